@@ -1,0 +1,17 @@
+"""Matched analog layout primitives for open PDKs."""
+
+from kadri.errors import KadriError
+
+__version__ = "0.1.0"
+
+__all__ = ["KadriError", "pair", "mirror"]
+
+
+def pair(*args, **kwargs):
+    from kadri.prims.pair import pair as build
+    return build(*args, **kwargs)
+
+
+def mirror(*args, **kwargs):
+    from kadri.prims.mirror import mirror as build
+    return build(*args, **kwargs)

@@ -1,0 +1,92 @@
+import argparse
+import sys
+import time
+
+from kadri.errors import KadriError
+
+NOT_BUILT = {
+    "size": "sizing from the design equations",
+    "sim": "corner and Monte Carlo simulation",
+    "signoff": "the signoff verb",
+    "views": "the views verb",
+}
+
+
+def _guard(value):
+    if not value:
+        raise KadriError("--no-guard is not supported: the guard ring is the body connection of the array")
+    return True
+
+
+def _add_common(parser):
+    parser.add_argument("--kit", required=True, help="process kit, such as sky130")
+    parser.add_argument("--dev", required=True, help="device, such as nfet_01v8")
+    parser.add_argument("--l", type=float, default=1.0, help="gate length in um (default 1)")
+    parser.add_argument("--dummies", type=int, default=2, help="dummy units at each row end (default 2)")
+    parser.add_argument("--guard", action=argparse.BooleanOptionalAction, default=True,
+                        help="guard ring round the array (default on)")
+    parser.add_argument("--centroid", action="store_true", help="two-row common-centroid placement")
+    parser.add_argument("--name", help="cell name (default: built from the parameters)")
+    parser.add_argument("--out", default="build/gen", help="output folder (default build/gen)")
+
+
+def build_parser():
+    parser = argparse.ArgumentParser(prog="kadri", description="Matched analog primitives on open PDKs.")
+    verbs = parser.add_subparsers(dest="verb", required=True)
+
+    gen = verbs.add_parser("gen", help="draw a primitive: Magic script, schematic, placement report, GDS")
+    kinds = gen.add_subparsers(dest="kind", required=True)
+
+    pair = kinds.add_parser("pair", help="differential pair, devices A and B")
+    _add_common(pair)
+    pair.add_argument("--w", type=float, required=True, help="total width of each device in um")
+    pair.add_argument("--fingers", type=int, help="fingers of each device (checked against --w)")
+    pair.add_argument("--pattern", default="ABBA", help="one-row pattern (default ABBA)")
+
+    mirror = kinds.add_parser("mirror", help="ratioed mirror, devices A, B, C ... sharing gate and source")
+    _add_common(mirror)
+    mirror.add_argument("--ratio", required=True, help="unit ratio such as 1:1:4")
+    mirror.add_argument("--w", type=float, help="width of one ratio step in um (default: one unit finger)")
+    mirror.add_argument("--pattern", help="one-row pattern, when not --centroid")
+
+    for verb, what in NOT_BUILT.items():
+        stub = verbs.add_parser(verb, help=f"{what} (not built yet)")
+        stub.add_argument("rest", nargs=argparse.REMAINDER)
+    return parser
+
+
+def _generate(args):
+    from kadri.prims.mirror import mirror
+    from kadri.prims.pair import pair
+
+    _guard(args.guard)
+    if args.kind == "pair":
+        cell = pair(kit=args.kit, dev=args.dev, w=args.w, l=args.l, fingers=args.fingers, pattern=args.pattern,
+                    dummies=args.dummies, centroid=args.centroid, name=args.name)
+    else:
+        cell = mirror(kit=args.kit, dev=args.dev, ratio=args.ratio, w=args.w, l=args.l, centroid=args.centroid,
+                      pattern=args.pattern, dummies=args.dummies, name=args.name)
+    start = time.monotonic()
+    written = cell.write(args.out)
+    seconds = time.monotonic() - start
+    for note in cell.notes:
+        print(f"note: {note}")
+    for path in written:
+        print(f"wrote {path}")
+    print(f"drew {cell.name} in {seconds:.1f} s")
+    return 0
+
+
+def main(argv=None):
+    args = build_parser().parse_args(argv)
+    try:
+        if args.verb == "gen":
+            return _generate(args)
+        raise KadriError(f"'kadri {args.verb}': {NOT_BUILT[args.verb]} is not built yet")
+    except KadriError as error:
+        print(f"kadri: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

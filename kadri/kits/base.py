@@ -1,0 +1,106 @@
+from dataclasses import dataclass, field
+
+
+@dataclass(frozen=True)
+class UnitShape:
+    """Where the kit generator puts the parts of a one-finger device.
+
+    Offsets are taken from the lower-left corner of the drawn diffusion, for
+    a device with its gate contact on top (topc 1, botc 0).
+    """
+    bbox_dx: float          # diffusion left edge minus cell box left edge
+    bbox_dy: float          # diffusion bottom minus cell box bottom
+    top_above_diff: float   # cell box top minus diffusion top
+    right_of_diff: float    # cell box right minus diffusion right
+    sd_width: float         # source and drain met1 strips
+    sd_inset: float         # strip left edge inside the diffusion edge
+    gate_inset: float       # gate met1 strip ends inside the diffusion edges
+    gate_y0: float          # gate met1 strip, above the diffusion top
+    gate_y1: float
+    sd_extension: float     # diffusion beyond the gate on each side
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str               # short name used on the command line
+    model: str              # kit model name in netlists
+    generator: str          # Magic gencell name
+    polarity: str           # "n" or "p"
+    rail: str               # body and guard ring net
+    shape: UnitShape
+
+
+@dataclass(frozen=True)
+class Rules:
+    """Spacings the placer needs, in um."""
+    grid: float
+    diff_space: float
+    met1_space: float
+    met2_space: float
+    met3_space: float
+    via1_size: float        # Magic via1 area (cut plus met1 and met2 surround)
+    via1_pad: float         # met1 length round a via1 on a narrow strip
+    via2_size: float
+    met3_via2_enclosure: float
+    strap_width: float      # met2 vertical wires
+    track_width: float      # met3 horizontal wires
+    gate_line_width: float  # met1 gate lines
+    gate_line_gap: float    # gate line to the gate contact strips
+    ring_width: float
+    ring_cut_width: float   # licon band inside the ring
+    ring_mcon_width: float
+    well_enclosure: float   # n-well around n-taps
+
+
+@dataclass(frozen=True)
+class Layers:
+    """Magic type names painted by the placer."""
+    ptap: str
+    ptap_contact: str
+    ntap: str
+    ntap_contact: str
+    nwell: str
+    li: str
+    mcon: str
+    met1: str
+    via1: str
+    met2: str
+    via2: str
+    met3: str
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    pdk: str
+    magicrc: str            # relative to PDK_ROOT
+    lmin: float
+    unit_width: float       # every finger of every matched device has this width
+    devices: dict = field(default_factory=dict)
+    rules: Rules = None
+    layers: Layers = None
+
+    def device(self, name):
+        from kadri.errors import KadriError
+        for device in self.devices.values():
+            if name in (device.name, device.model):
+                return device
+        known = ", ".join(sorted(self.devices))
+        raise KadriError(f"kit {self.name} has no device '{name}' (devices: {known})")
+
+    def check_length(self, length):
+        from kadri.errors import KadriError
+        if not length >= self.lmin:
+            raise KadriError(f"length {length} um is under the {self.name} minimum of {self.lmin} um")
+        if abs(round(length / self.rules.grid) * self.rules.grid - length) > 1e-9:
+            raise KadriError(f"length {length} um is off the {self.rules.grid} um grid")
+
+    def fingers_for(self, width):
+        """Number of unit fingers that make up a device of this total width."""
+        from kadri.errors import KadriError
+        count = width / self.unit_width
+        if width <= 0 or abs(count - round(count)) > 1e-6:
+            raise KadriError(
+                f"width {width} um is not a whole multiple of the {self.name} unit finger width "
+                f"of {self.unit_width} um")
+        return int(round(count))

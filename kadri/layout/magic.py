@@ -1,0 +1,94 @@
+import os
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+from kadri.errors import KadriError
+from kadri.kits import magicrc, pdk_root
+
+
+def um(value):
+    return f"{value:.3f}um"
+
+
+class MagicScript:
+    """Builds the Tcl that Magic runs to draw one top cell."""
+
+    def __init__(self, top):
+        self.top = top
+        self.body = []
+        self.unit_cell = False
+
+    def unit(self, generator, **parameters):
+        settings = " ".join(f"{key} {value}" for key, value in parameters.items())
+        self.body += [
+            "# unit device from the kit generator",
+            "box values 0 0 0 0",
+            f"magic::gencell {generator} kadri_proto {settings} nf 1 guard 0 topc 1 botc 0",
+            f"set unit [lindex [cellname list children {self.top}] 0]",
+            "select cell kadri_proto",
+            "delete",
+            "",
+            "# units",
+        ]
+        self.unit_cell = True
+
+    def place(self, name, x, y, orientation):
+        self.body.append(f"box values {um(x)} {um(y)} {um(x)} {um(y)}; getcell $unit {orientation}; identify {name}")
+
+    def paint(self, layer, rect):
+        self.body.append(f"box values {um(rect.x0)} {um(rect.y0)} {um(rect.x1)} {um(rect.y1)}; paint {layer}")
+
+    def label(self, text, x, y, layer):
+        self.body.append(f"box values {um(x)} {um(y)} {um(x)} {um(y)}; label {text} c {layer}")
+
+    def text(self, gds="$gds_out"):
+        lines = [
+            f"# {self.top}: drawn by kadri",
+            "if {[catch {",
+            f"load {self.top}",
+            "snap internal",
+            *self.body,
+            "",
+            "select top cell",
+            f"gds write {gds}",
+            "} message]} {",
+            '    puts stderr "kadri: magic failed: $message"',
+            "    exit 3",
+            "}",
+            "quit -noprompt",
+            "",
+        ]
+        return "\n".join(lines)
+
+
+def magic_command(kit, script_path):
+    return ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc(kit)), str(script_path)]
+
+
+def run_magic(kit, tcl_text, gds_path, timeout=600):
+    """Run a drawing script and move its GDS into place only when Magic succeeded."""
+    if shutil.which("magic") is None:
+        raise KadriError("magic is not on PATH")
+    pdk_root()
+    gds_path = Path(gds_path)
+    with tempfile.TemporaryDirectory(prefix="kadri-magic-") as work:
+        work = Path(work)
+        script = work / "draw.tcl"
+        out = work / "out.gds"
+        script.write_text(f"set gds_out {{{out}}}\n" + tcl_text)
+        try:
+            result = subprocess.run(magic_command(kit, script), cwd=work, capture_output=True,
+                                    text=True, timeout=timeout, stdin=subprocess.DEVNULL)
+        except subprocess.TimeoutExpired:
+            raise KadriError(f"magic did not finish within {timeout} s")
+        log = result.stdout + result.stderr
+        if result.returncode != 0 or not out.is_file() or out.stat().st_size == 0:
+            tail = "\n".join(log.strip().splitlines()[-15:])
+            raise KadriError(f"magic failed (exit {result.returncode}):\n{tail}")
+        gds_path.parent.mkdir(parents=True, exist_ok=True)
+        staged = gds_path.with_name(f".{gds_path.name}.part")
+        shutil.copyfile(out, staged)
+        os.replace(staged, gds_path)
+    return log

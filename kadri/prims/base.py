@@ -1,0 +1,108 @@
+import os
+import shutil
+import tempfile
+from pathlib import Path
+
+from kadri.errors import KadriError
+from kadri.kits import get_kit
+from kadri.layout.magic import run_magic
+from kadri.prims.array import UnitArray
+from kadri.spice.render import render
+
+
+def _number(value):
+    text = f"{value:.4f}".rstrip("0").rstrip(".")
+    return text or "0"
+
+
+class Primitive:
+    """A matched group: its Magic script, its schematic and its placement report."""
+
+    kind = "primitive"
+
+    def __init__(self, kit, dev, length, rows, nets, ports, dummies, guard, name, notes):
+        self.kit = get_kit(kit) if isinstance(kit, str) else kit
+        self.device = self.kit.device(dev)
+        self.length = float(length)
+        self.nets = nets
+        self.ports = ports
+        self.notes = list(notes)
+        self.name = name
+        self.array = UnitArray(self.kit, self.device, self.length, rows, nets,
+                               dummies=dummies, guard=guard, name=name)
+
+    @property
+    def counts(self):
+        counts = {}
+        for row in self.array.rows:
+            for letter in row:
+                counts[letter] = counts.get(letter, 0) + 1
+        return dict(sorted(counts.items()))
+
+    def widths(self):
+        return {letter: count * self.kit.unit_width for letter, count in self.counts.items()}
+
+    def tcl(self):
+        return self.array.tcl()
+
+    def netlist(self):
+        units = []
+        for letter, count in self.counts.items():
+            nets = self.nets[letter]
+            for index in range(1, count + 1):
+                units.append({"device": letter, "index": index, "drain": nets["d"],
+                              "gate": nets["g"], "source": nets["s"]})
+        return render("primitive.spice.j2", name=self.name, summary=self.summary(), ports=self.ports,
+                      units=units, body=self.device.rail, model=self.device.model,
+                      width=_number(self.kit.unit_width), length=_number(self.length))
+
+    def summary(self):
+        counts = ":".join(str(count) for count in self.counts.values())
+        return (f"{self.kind}, {self.kit.name} {self.device.name}, {counts} units of "
+                f"{_number(self.kit.unit_width)}/{_number(self.length)} um")
+
+    def report(self):
+        lines = [f"{self.name}: {self.summary()}"]
+        lines += [f"note: {note}" for note in self.notes]
+        lines.append("rows (bottom first): " + " | ".join("".join(row) for row in self.array.rows))
+        lines.append(f"dummies per row end: {self.array.dummies}")
+        lines.append("")
+        lines.append("device  units  width_um  centroid_x_um  centroid_y_um")
+        placement = self.array.placement()
+        for letter in self.counts:
+            points = placement[letter]
+            cx = sum(x for x, _ in points) / len(points)
+            cy = sum(y for _, y in points) / len(points)
+            lines.append(f"{letter:<7} {len(points):>5}  {_number(len(points) * self.kit.unit_width):>8}"
+                         f"  {cx:>13.4f}  {cy:>13.4f}")
+        lines.append("")
+        lines.append("unit diffusion centres (um):")
+        for key, points in placement.items():
+            lines.append(f"{key}: " + " ".join(f"({x:.3f},{y:.3f})" for x, y in points))
+        return "\n".join(lines) + "\n"
+
+    def gds(self, path):
+        return run_magic(self.kit, self.tcl(), path)
+
+    def write(self, folder):
+        """Write NAME.tcl, NAME.spice, NAME.placement and NAME.gds, all or none."""
+        folder = Path(folder)
+        texts = {".tcl": self.tcl(), ".spice": self.netlist(), ".placement": self.report()}
+        folder.mkdir(parents=True, exist_ok=True)
+        with tempfile.TemporaryDirectory(prefix=".kadri-", dir=folder) as staging:
+            staging = Path(staging)
+            for suffix, text in texts.items():
+                (staging / f"{self.name}{suffix}").write_text(text)
+            self.gds(staging / f"{self.name}.gds")
+            written = []
+            for suffix in (".tcl", ".spice", ".placement", ".gds"):
+                target = folder / f"{self.name}{suffix}"
+                os.replace(staging / f"{self.name}{suffix}", target)
+                written.append(target)
+        return written
+
+
+def check_name(name):
+    if not name or not all(ch.isalnum() or ch == "_" for ch in name) or not name[0].isalpha():
+        raise KadriError(f"cell name '{name}' must start with a letter and hold only letters, digits and _")
+    return name

@@ -1,0 +1,88 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+GOOD_PAIR = ["gen", "pair", "--kit", "sky130", "--dev", "nfet_01v8", "--w", "1", "--l", "1", "--name", "cli_pair"]
+
+
+def _run(arguments, env=None):
+    return subprocess.run([sys.executable, "-m", "kadri.cli", *arguments], capture_output=True, text=True,
+                          env=env, timeout=300)
+
+
+def _files(folder):
+    return sorted(path.name for path in folder.rglob("*")) if folder.exists() else []
+
+
+@pytest.mark.parametrize("change", [
+    ["--kit", "nokit"],
+    ["--dev", "nfet_05v0"],
+    ["--l", "0.1"],
+    ["--w", "0.75"],
+    ["--fingers", "3"],
+    ["--pattern", "ABCA"],
+    ["--no-guard"],
+    ["--name", "9bad"],
+])
+def test_bad_input_exits_non_zero_and_writes_nothing(tmp_path, change):
+    arguments = list(GOOD_PAIR)
+    for index in range(0, len(change), 2):
+        option = change[index]
+        if option in arguments and index + 1 < len(change):
+            arguments[arguments.index(option) + 1] = change[index + 1]
+        else:
+            arguments += change[index:index + 2]
+    out = tmp_path / "out"
+    result = _run(arguments + ["--out", str(out)])
+    assert result.returncode != 0
+    assert result.stderr.startswith("kadri: ") or "usage" in result.stderr
+    assert _files(out) == []
+
+
+def test_bad_mirror_ratio_fails(tmp_path):
+    out = tmp_path / "out"
+    result = _run(["gen", "mirror", "--kit", "sky130", "--dev", "pfet_01v8", "--ratio", "1:0:4", "--out", str(out)])
+    assert result.returncode != 0
+    assert "zero" in result.stderr
+    assert _files(out) == []
+
+
+def test_missing_pdk_root_fails(tmp_path):
+    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    out = tmp_path / "out"
+    result = _run(GOOD_PAIR + ["--out", str(out)], env=env)
+    assert result.returncode != 0
+    assert "PDK_ROOT" in result.stderr
+    assert _files(out) == []
+
+
+def test_magic_failure_leaves_the_old_cell_in_place(tmp_path):
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "magic").write_text("#!/bin/sh\necho 'magic: simulated crash' >&2\nexit 1\n")
+    (fake / "magic").chmod(0o755)
+    env = dict(os.environ, PATH=f"{fake}{os.pathsep}{os.environ['PATH']}")
+    out = tmp_path / "out"
+    out.mkdir()
+    (out / "cli_pair.gds").write_bytes(b"previous good cell")
+    result = _run(GOOD_PAIR + ["--out", str(out)], env=env)
+    assert result.returncode != 0
+    assert "magic failed" in result.stderr
+    assert _files(out) == ["cli_pair.gds"]
+    assert (out / "cli_pair.gds").read_bytes() == b"previous good cell"
+
+
+def test_verbs_not_built_yet_fail():
+    result = _run(["size", "opamp2s", "--kit", "sky130"])
+    assert result.returncode != 0
+    assert "not built yet" in result.stderr
+
+
+def test_good_pair_writes_four_files(tmp_path, sky130):
+    out = tmp_path / "out"
+    result = _run(GOOD_PAIR + ["--out", str(out)])
+    assert result.returncode == 0, result.stderr
+    assert _files(out) == ["cli_pair.gds", "cli_pair.placement", "cli_pair.spice", "cli_pair.tcl"]
+    assert f"wrote {out / 'cli_pair.gds'}" in result.stdout

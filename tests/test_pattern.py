@@ -1,0 +1,64 @@
+import pytest
+
+from kadri import KadriError
+from kadri.prims.pattern import centroid_rows, centroids, parse_ratio, row_pattern, spread_row
+
+
+def test_abba_repeats_in_order():
+    assert row_pattern("ABBA", {"A": 4, "B": 4}) == list("ABBAABBA")
+
+
+def test_abab_and_aabb_are_accepted():
+    assert row_pattern("ABAB", {"A": 2, "B": 2}) == list("ABAB")
+    assert row_pattern("AABB", {"A": 4, "B": 4}) == list("AABBAABB")
+
+
+def test_ratio_1_1_4_is_doubled_and_centred():
+    rows, factor = centroid_rows(dict(zip("ABC", parse_ratio("1:1:4"))))
+    assert factor == 2
+    flat = [letter for row in rows for letter in row]
+    assert (flat.count("A"), flat.count("B"), flat.count("C")) == (2, 2, 8)
+    assert len(rows) == 2 and len(rows[0]) == len(rows[1]) == 6
+    middle = centroids(rows)
+    assert middle["A"] == middle["B"] == middle["C"] == (2.5, 0.5)
+
+
+def test_even_ratio_is_not_doubled():
+    rows, factor = centroid_rows({"A": 2, "B": 2, "C": 8})
+    assert factor == 1
+    assert sum(len(row) for row in rows) == 12
+
+
+def test_centroids_of_an_unbalanced_placement_differ():
+    rows = [list("AABB"), list("AABB")]
+    middle = centroids(rows)
+    assert middle["A"] != middle["B"]
+    assert middle["A"][0] < middle["B"][0]
+    rows = [list("BBAA"), list("BBAA")]
+    middle = centroids(rows)
+    assert middle["A"][0] > middle["B"][0]
+
+
+def test_spread_row_keeps_small_devices_in_the_middle():
+    row = spread_row({"A": 1, "B": 1, "C": 4})
+    assert row[2:4] == ["A", "B"]
+    assert row.count("C") == 4
+
+
+@pytest.mark.parametrize("pattern, counts", [
+    ("ABCA", {"A": 2, "B": 2}),       # letter C is no device
+    ("AAAA", {"A": 4, "B": 4}),       # B missing
+    ("abba", {"A": 2, "B": 2}),       # lower case
+    ("ABBA", {"A": 3, "B": 3}),       # pattern does not fit the counts
+    ("AAB", {"A": 4, "B": 4}),        # unequal repeats
+    ("", {"A": 1, "B": 1}),
+])
+def test_pattern_that_does_not_match_the_devices_fails(pattern, counts):
+    with pytest.raises(KadriError):
+        row_pattern(pattern, counts)
+
+
+@pytest.mark.parametrize("ratio", ["1:0:4", "0:1", "1", "1:x", "1:-1", "1;1", "", "1:1:", "1.5:1"])
+def test_bad_ratio_fails(ratio):
+    with pytest.raises(KadriError):
+        parse_ratio(ratio)
