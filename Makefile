@@ -1,7 +1,8 @@
 # kadri-prims: reference cells, tests and sign-off
 
-PYTHON ?= python3
 BUILD := build
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
 PRIMS_SKY130 := $(BUILD)/prims/sky130
 KADRI := $(PYTHON) -m kadri.cli
 SOURCES := pyproject.toml $(shell find kadri -name '*.py' -o -name '*.j2')
@@ -18,8 +19,9 @@ all: prims-sky130
 setup: $(BUILD)/.setup
 
 $(BUILD)/.setup: pyproject.toml
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --no-cache-dir --editable '.[test]'
-	@mkdir -p $(BUILD) && touch $@
+	@touch $@
 
 prims-sky130: $(REFERENCE_GDS)
 
