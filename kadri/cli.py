@@ -41,7 +41,7 @@ def build_parser():
     _add_common(pair)
     pair.add_argument("--w", type=float, required=True, help="total width of each device in um")
     pair.add_argument("--fingers", type=int, help="fingers of each device (checked against --w)")
-    pair.add_argument("--pattern", default="ABBA", help="one-row pattern (default ABBA)")
+    pair.add_argument("--pattern", help="one-row pattern (default ABBA)")
 
     mirror = kinds.add_parser("mirror", help="ratioed mirror, devices A, B, C ... sharing gate and source")
     _add_common(mirror)

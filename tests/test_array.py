@@ -81,3 +81,30 @@ def test_no_guard_is_refused():
 def test_fingers_must_match_the_width():
     with pytest.raises(KadriError, match="fingers"):
         pair(kit="sky130", dev="nfet_01v8", w=4, l=1, fingers=4, name="i")
+
+
+@pytest.mark.parametrize("dummies", [1.5, -1, "2", True])
+def test_dummy_count_must_be_a_whole_number(dummies):
+    with pytest.raises(KadriError, match="dummy count"):
+        pair(kit="sky130", dev="nfet_01v8", w=2, l=1, dummies=dummies, name="j")
+
+
+@pytest.mark.parametrize("width", [float("inf"), float("nan"), 1e-7, "2"])
+def test_odd_widths_fail_cleanly(width):
+    with pytest.raises(KadriError, match="width"):
+        pair(kit="sky130", dev="nfet_01v8", w=width, l=1, name="k")
+
+
+def test_pattern_with_centroid_is_refused():
+    with pytest.raises(KadriError, match="pattern"):
+        pair(kit="sky130", dev="nfet_01v8", w=2, l=1, pattern="AABB", centroid=True, name="m")
+    with pytest.raises(KadriError, match="pattern"):
+        mirror(kit="sky130", dev="nfet_01v8", ratio="1:2", pattern="BAB", centroid=True, name="n")
+
+
+def test_default_names_follow_what_is_drawn():
+    assert mirror(kit="sky130", dev="nfet_01v8", ratio="1 : 2").name == "mirror_nfet_01v8_1_2_l1"
+    doubled = pair(kit="sky130", dev="nfet_01v8", w=2.5, l=1, centroid=True)
+    assert doubled.name == "pair_nfet_01v8_w5_l1_cc"
+    assert doubled.widths() == {"A": 5.0, "B": 5.0}
+    assert any("doubled" in note for note in doubled.notes)

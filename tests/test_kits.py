@@ -49,3 +49,10 @@ def test_devices_by_short_and_model_name():
     assert kit.device("nfet_01v8") is kit.device("sky130_fd_pr__nfet_01v8")
     with pytest.raises(KadriError, match="no device"):
         kit.device("nfet_05v0")
+
+
+@pytest.mark.parametrize("length", [float("inf"), float("nan"), "1", None])
+def test_odd_lengths_fail_cleanly(length):
+    kit = get_kit("sky130")
+    with pytest.raises(KadriError, match="length"):
+        kit.check_length(length)

@@ -36,7 +36,8 @@ def test_pair_labels_every_port_on_metal(tmp_path, sky130):
     assert all(metal.startswith("met") for metal, _ in found.values())
 
 
-@pytest.mark.parametrize("dev, length", [("nfet_01v8", 1.0), ("nfet_01v8", 0.5), ("pfet_01v8", 1.0), ("pfet_01v8", 2.0)])
+@pytest.mark.parametrize("dev, length", [("nfet_01v8", 1.0), ("nfet_01v8", 0.5), ("nfet_01v8", 0.15),
+                                         ("pfet_01v8", 1.0), ("pfet_01v8", 2.0), ("pfet_01v8", 0.18)])
 def test_generator_shape_matches_the_kit_model(tmp_path, sky130, dev, length):
     cell = pair(kit="sky130", dev=dev, w=1, l=length, pattern="ABBA", dummies=1, name="shape")
     cell.write(tmp_path)
@@ -55,10 +56,11 @@ def test_generator_shape_matches_the_kit_model(tmp_path, sky130, dev, length):
     boxes = sorted((box.left * dbu - diff.left * dbu, box.bottom * dbu - diff.bottom * dbu,
                     box.right * dbu - diff.left * dbu, box.top * dbu - diff.bottom * dbu)
                    for box in (polygon.bbox() for polygon in metal.each()))
+    gate = max(width - 2 * shape.gate_inset, shape.gate_min_width)
     expected = sorted([
         (shape.sd_inset, 0.0, shape.sd_inset + shape.sd_width, 0.5),
         (width - shape.sd_inset - shape.sd_width, 0.0, width - shape.sd_inset, 0.5),
-        (shape.gate_inset, 0.5 + shape.gate_y0, width - shape.gate_inset, 0.5 + shape.gate_y1),
+        (width / 2 - gate / 2, 0.5 + shape.gate_y0, width / 2 + gate / 2, 0.5 + shape.gate_y1),
     ])
     assert boxes == [pytest.approx(box, abs=0.001) for box in expected]
 

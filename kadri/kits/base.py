@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 
@@ -15,6 +16,7 @@ class UnitShape:
     sd_width: float         # source and drain met1 strips
     sd_inset: float         # strip left edge inside the diffusion edge
     gate_inset: float       # gate met1 strip ends inside the diffusion edges
+    gate_min_width: float   # short gates get a wider contact strip, centred on the gate
     gate_y0: float          # gate met1 strip, above the diffusion top
     gate_y1: float
     sd_extension: float     # diffusion beyond the gate on each side
@@ -90,6 +92,8 @@ class Kit:
 
     def check_length(self, length):
         from kadri.errors import KadriError
+        if isinstance(length, bool) or not isinstance(length, (int, float)) or not math.isfinite(length):
+            raise KadriError(f"length {length!r} is not a number of um")
         if not length >= self.lmin:
             raise KadriError(f"length {length} um is under the {self.name} minimum of {self.lmin} um")
         if abs(round(length / self.rules.grid) * self.rules.grid - length) > 1e-9:
@@ -98,8 +102,10 @@ class Kit:
     def fingers_for(self, width):
         """Number of unit fingers that make up a device of this total width."""
         from kadri.errors import KadriError
+        if not isinstance(width, (int, float)) or not math.isfinite(width):
+            raise KadriError(f"width {width!r} is not a number of um")
         count = width / self.unit_width
-        if width <= 0 or abs(count - round(count)) > 1e-6:
+        if round(count) < 1 or abs(count - round(count)) > 1e-6:
             raise KadriError(
                 f"width {width} um is not a whole multiple of the {self.name} unit finger width "
                 f"of {self.unit_width} um")

@@ -2,13 +2,13 @@ from kadri.kits.base import Device, Kit, Layers, Rules, UnitShape
 
 NFET_SHAPE = UnitShape(
     bbox_dx=0.0, bbox_dy=0.13, top_above_diff=0.44, right_of_diff=0.0,
-    sd_width=0.23, sd_inset=0.03, gate_inset=0.31, gate_y0=0.16, gate_y1=0.39,
+    sd_width=0.23, sd_inset=0.03, gate_inset=0.31, gate_min_width=0.29, gate_y0=0.16, gate_y1=0.39,
     sd_extension=0.29)
 
 # The pfet cell carries its own n-well, 0.18 um round the diffusion.
 PFET_SHAPE = UnitShape(
     bbox_dx=0.18, bbox_dy=0.31, top_above_diff=0.50, right_of_diff=0.18,
-    sd_width=0.23, sd_inset=0.03, gate_inset=0.31, gate_y0=0.205, gate_y1=0.435,
+    sd_width=0.23, sd_inset=0.03, gate_inset=0.31, gate_min_width=0.29, gate_y0=0.205, gate_y1=0.435,
     sd_extension=0.29)
 
 KIT = Kit(

@@ -46,6 +46,7 @@ class MagicScript:
     def text(self, gds="$gds_out"):
         lines = [
             f"# {self.top}: drawn by kadri",
+            f"if {{![info exists gds_out]}} {{ set gds_out {self.top}.gds }}",
             "if {[catch {",
             f"load {self.top}",
             "snap internal",

@@ -71,8 +71,8 @@ class UnitArray:
         self.guard = guard
         self.name = name
         kit.check_length(length)
-        if dummies < 0:
-            raise KadriError("the dummy count cannot be negative")
+        if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:
+            raise KadriError(f"the dummy count must be a whole number of 0 or more, not {dummies!r}")
         if not guard:
             raise KadriError("an array without its guard ring has no body connection; drop --no-guard")
         if not self.rows or any(not row for row in self.rows):
@@ -107,9 +107,10 @@ class UnitArray:
     def _gate_strip(self, unit):
         shape = self.device.shape
         d = unit.diff
+        half = max(d.width - 2 * shape.gate_inset, shape.gate_min_width) / 2
         if unit.up:
-            return Rect(d.x0 + shape.gate_inset, d.y1 + shape.gate_y0, d.x1 - shape.gate_inset, d.y1 + shape.gate_y1)
-        return Rect(d.x0 + shape.gate_inset, d.y0 - shape.gate_y1, d.x1 - shape.gate_inset, d.y0 - shape.gate_y0)
+            return Rect(d.cx - half, d.y1 + shape.gate_y0, d.cx + half, d.y1 + shape.gate_y1)
+        return Rect(d.cx - half, d.y0 - shape.gate_y1, d.cx + half, d.y0 - shape.gate_y0)
 
     def _cell_origin(self, unit):
         """Lower-left corner of the generator's cell box for this unit."""

@@ -1,3 +1,4 @@
+from kadri.errors import KadriError
 from kadri.kits import get_kit
 from kadri.prims.base import Primitive, check_name
 from kadri.prims.pattern import centroid_rows, letters, parse_ratio, row_pattern, spread_row
@@ -19,6 +20,8 @@ def mirror(kit, dev, ratio="1:1", w=None, l=1.0, centroid=False, pattern=None, d
     names = letters(len(steps))
     counts = {letter: step * per_step for letter, step in zip(names, steps)}
     notes = []
+    if centroid and pattern:
+        raise KadriError("a pattern sets a one-row placement; --centroid builds its own two-row placement")
     if centroid:
         rows, factor = centroid_rows(counts)
         if factor != 1:
@@ -31,6 +34,6 @@ def mirror(kit, dev, ratio="1:1", w=None, l=1.0, centroid=False, pattern=None, d
         rows = [spread_row(counts)]
     nets = {letter: {"d": f"D{letter}", "g": "G", "s": "S"} for letter in names}
     ports = [f"D{letter}" for letter in names] + ["G", "S", device.rail]
-    tag = ratio.replace(":", "_") + ("_cc" if centroid else "")
+    tag = "_".join(str(step) for step in steps) + ("_cc" if centroid else "")
     name = check_name(name or f"mirror_{device.name}_{tag}_l{l:g}".replace(".", "p"))
     return Mirror(kit, dev, l, rows, nets, ports, dummies, guard, name, notes)

@@ -1,0 +1,93 @@
+Design review findings
+======================
+
+The architecture was reviewed once before design work started, by three reviewers who
+worked from hand calculations and short ngspice decks on single devices and bare stages.
+The table keeps each finding with the fix the architecture took and the test or run that
+covers it. A row that says "not yet run" belongs to a later step of the plan and has no
+covering test in the project yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - gm1 falls to 69 to 77 uS at ss, 125 C while Cc rises 10 to 12%, so the loop
+       unity-gain frequency lands at 9.1 to 9.7 MHz against the 10 MHz row.
+     - high
+     - Size at the corners. The loop unity-gain frequency must reach 12 MHz at ss_hot with
+       Cc high, and the sizing code prints it at every corner.
+     - Not yet run. The sizing comparison (within 15% at ss_hot) and the op-amp's
+       unity_gain_bandwidth row come with the sizing and op-amp steps.
+   * - R2
+     - With C1 and the mirror doublet counted, phase margin is 55 to 57.6 deg at ff_cold
+       instead of the planned 60 deg or more.
+     - high
+     - The sizing model includes C1, CL with wiring and the mirror pole and zero, Rz puts
+       a left-half-plane zero near p2, and 65 deg is the target at ff_cold with Cc low.
+     - Not yet run. The sizing comparison (within 5 deg at ff_cold) and the op-amp's
+       phase_margin row come later.
+   * - R3
+     - At VCM = 0.6 V on ihp-sg13g2 the tail sits in triode and first-stage CMRR is 40 to
+       59 dB at ss_hot. The plan had no CMRR budget.
+     - high
+     - Bias units in weak inversion, VDS5 at least VDSAT5 + 50 mV at every corner, CMRR
+       predicted per corner with 6 dB margin, and each kit's bench common mode taken from
+       its window.
+     - Not yet run. The sizing comparison (within 6 dB at ss_hot) and the op-amp's cmrr row
+       come later.
+   * - R4
+     - M2 sits at 0.41 V at ss_hot and gm/ID falls 27%, so ihp-sg13g2 DC gain is 59.5 to
+       60.6 dB at ss_hot, not 66 dB.
+     - high
+     - Stage gains predicted at the real drain voltages with 63 dB as the ss_hot target,
+       M1 and M2 at 4 to 8 um, M7 on a long unit of its own.
+     - Not yet run. The sizing comparison (within 3 dB at ss_hot) and the dc_gain row of
+       opamp2s_sg13g2 come later.
+   * - R5
+     - 0.5 mV + 3 x 1.8 mV sits exactly on the 6 mV limit, so with 40 samples one corner
+       fails with probability 0.42. The PMOS load alone gives 2.3 to 3.2 mV of sigma on
+       sky130.
+     - high
+     - Budget 0.5 mV systematic and 1.4 mV sigma at every corner, with the load mismatch
+       and gm3/gm1 of each corner included.
+     - Not yet run. The offset rows of the op-amp configurations and the sigma comparison
+       (within 30% of 40 samples) come later. The pfet pair of prims_sky130 prints its own
+       offset sigma as a stretch row (pair_p_offset).
+   * - R6
+     - The headroom table took VGS from the wrong device. At a 0.9 V sky130 common mode
+       the tail node falls to 0.06 to 0.14 V, and sf was missing from the slow corners.
+     - medium
+     - Window computed from the sized schematic's operating point at every corner and
+       crossing, measured by the icmr bench, with sf at -40 C and 1.62 V added to the
+       crossings.
+     - Not yet run. The icmr bench, the window comparison (within 50 mV) and the crossings
+       study come later.
+   * - R7
+     - All gates of a 1:1:4 mirror share one net, so assigning units by gate net puts
+       every unit in one device, and the bipolar array has no gate at all.
+     - high
+     - Units are assigned to devices by drain or emitter net, traced through contacts and
+       metal, and fewer than two devices is a failure.
+     - Not yet run. The centroid check, its test cases (a misplaced mirror and bipolar
+       array) and the pair_aabb fault are listed in signoff/pending.
+   * - R8
+     - On ihp-sg13g2 one finger's current does not scale with its width, so a wide M6
+       finger carries a few uA instead of 50 uA.
+     - medium
+     - Each kit module fixes the unit finger width and sizing varies only finger counts.
+     - Partly. The sky130 kit module fixes the unit finger at 0.5 um and rejects any other
+       width (tests/test_kits.py, test_widths_are_whole_unit_fingers). The ihp-sg13g2 test
+       that twice the fingers give twice the current within 2% is not yet run.
+   * - R9
+     - The plan's own stages add up to 70 minutes of CI on 2 cores.
+     - high
+     - Budget in CPU-minutes, configurations run one after another on all cores, and
+       every stage timed on 8 and 2 cores in doc/ci_time.md.
+     - Partly. The build and the prims_sky130 run are timed in doc/ci_time.md. The op-amp
+       configurations are not built yet.

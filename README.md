@@ -1,0 +1,64 @@
+# kadri-prims
+
+kadri-prims draws matched analog primitives (differential pairs and ratioed current
+mirrors, later bipolar arrays) on open PDKs, and will build analog blocks from them, the
+first being a two-stage Miller op-amp. Each primitive is an array of identical unit
+transistors drawn by the kit's own Magic device generator and placed, wired, dummied and
+guard-ringed by our code. From one description it writes the Magic script, the SPICE
+subcircuit (written from the description, never from the layout), a placement report and
+the GDS.
+
+SKY130 is supported now. IHP SG13G2 is installed on the machine but its kit module is not
+built yet, so `--kit ihp-sg13g2` stops with a clear message.
+
+## Commands
+
+Run both from the repository root. Each sets up its own Python environment in
+`build/venv` on first use.
+
+| Command | What it does |
+|---|---|
+| `make` | draws the sky130 reference pairs and mirrors into `build/prims/sky130/`, renders their testbenches into `build/benches/`, and prints where every GDS went |
+| `make test` | runs the test suite (pytest) |
+
+`make signoff` then runs `signoff run signoff/prims_sky130.toml`. CI runs `.ci/run`,
+which builds everything from source, signs off every configuration one after another,
+prints `signoff/pending` and runs the tests.
+
+## Drawing a primitive
+
+```
+kadri gen pair --kit sky130 --dev nfet_01v8 --w 4 --l 1 --fingers 8 --pattern ABBA --dummies 2 --guard --out cells
+kadri gen mirror --kit sky130 --dev pfet_01v8 --ratio 1:1:4 --centroid --out cells
+```
+
+Each command writes `NAME.tcl`, `NAME.spice`, `NAME.placement` and `NAME.gds` into the
+`--out` folder, all four or none. The same objects are available from Python:
+
+```python
+from kadri import pair
+cell = pair(kit="sky130", dev="nfet_01v8", w=4, l=1, pattern="ABBA")
+cell.tcl()          # Magic script
+cell.netlist()      # SPICE subcircuit
+cell.gds("p.gds")   # runs Magic
+```
+
+`w` is the total width of each device and must be a whole number of unit fingers
+(0.5 um on sky130). For a mirror, `w` is the width of one ratio step. The design is
+described in doc/prims.md.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Python 3.11 with venv and pip | the package, Jinja2, KLayout's Python module and pytest (installed by `make`) |
+| Magic with the kits' rc files | drawing through `magic::gencell` |
+| ngspice, Netgen, KLayout | used by the sign-off command |
+| `signoff` | the project's sign-off |
+| `PDK_ROOT` | must hold `sky130A` |
+
+## Sign-off
+
+The project's sign-off is the machine's `signoff` command. Its last line is the verdict,
+and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending`, which holds every open item of the project.
