@@ -1,11 +1,11 @@
 Design review findings
 ======================
 
-The architecture was reviewed once before design work started, by three reviewers who
-worked from hand calculations and short ngspice decks on single devices and bare stages.
-The table keeps each finding with the fix the architecture took and the test or run that
-covers it. A row that says "not yet run" belongs to a later step of the plan and has no
-covering test in the project yet.
+These are the findings of "Design review of the architecture", R1 to R9, from the review
+held before design work started. Its three reviewers worked from hand calculations and
+short ngspice decks on single devices and bare stages. The table keeps each finding with
+the fix the architecture took and the test or run that covers it. A row that says "not
+yet run" belongs to a later step of the plan and has no covering test in the project yet.
 
 .. list-table::
    :header-rows: 1

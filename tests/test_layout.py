@@ -73,3 +73,28 @@ def test_generator_shape_matches_the_kit_model(tmp_path, sky130, dev, length):
                    for unit_ in cell.array.layout.units)
     assert {unit_.orientation for unit_ in cell.array.layout.units} == {"0", "h", "v", "180"}
     assert drawn == meant
+
+
+def test_magic_complaints_fail_the_run(tmp_path, sky130):
+    from kadri import KadriError
+    from kadri.layout.geometry import Rect
+    from kadri.layout.magic import MagicScript, run_magic
+
+    script = MagicScript("bad_layer")
+    script.paint("nosuchlayer", Rect(0, 0, 1, 1))
+    with pytest.raises(KadriError, match="Unrecognized layer"):
+        run_magic(sky130, script.text(), tmp_path / "bad_layer.gds", "bad_layer")
+    assert not (tmp_path / "bad_layer.gds").exists()
+
+    script = MagicScript("loose_label")
+    script.label("X", 5, 5, "metal3")
+    with pytest.raises(KadriError, match="Moving label"):
+        run_magic(sky130, script.text(), tmp_path / "loose_label.gds", "loose_label")
+
+
+def test_magic_complaint_filter_reads_both_kinds_of_line():
+    from kadri.layout.magic import complaints
+
+    log = "Cell top couldn't be read\nCell other couldn't be read\nUnrecognized layer: x\nall fine\n"
+    assert complaints(log, "top") == ["Cell other couldn't be read", "Unrecognized layer: x"]
+    assert complaints("Cell top couldn't be read\nCreating new cell\n", "top") == []

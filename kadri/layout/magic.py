@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import tempfile
@@ -64,11 +65,31 @@ class MagicScript:
         return "\n".join(lines)
 
 
+# Magic reports these and carries on, so they are caught from its output.
+COMPLAINTS = [
+    re.compile(r"Unrecognized layer"),
+    re.compile(r"Moving label"),
+    re.compile(r"\berror\b", re.IGNORECASE),
+]
+UNREAD_CELL = re.compile(r"^Cell (\S+) couldn't be read")
+
+
+def complaints(log, top):
+    found = []
+    for line in log.splitlines():
+        unread = UNREAD_CELL.match(line.strip())
+        if unread and unread.group(1) != top:
+            found.append(line.strip())
+        elif any(pattern.search(line) for pattern in COMPLAINTS):
+            found.append(line.strip())
+    return found
+
+
 def magic_command(kit, script_path):
     return ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc(kit)), str(script_path)]
 
 
-def run_magic(kit, tcl_text, gds_path, timeout=600):
+def run_magic(kit, tcl_text, gds_path, top, timeout=600):
     """Run a drawing script and move its GDS into place only when Magic succeeded."""
     if shutil.which("magic") is None:
         raise KadriError("magic is not on PATH")
@@ -88,6 +109,9 @@ def run_magic(kit, tcl_text, gds_path, timeout=600):
         if result.returncode != 0 or not out.is_file() or out.stat().st_size == 0:
             tail = "\n".join(log.strip().splitlines()[-15:])
             raise KadriError(f"magic failed (exit {result.returncode}):\n{tail}")
+        found = complaints(log, top)
+        if found:
+            raise KadriError("magic failed: it reported\n" + "\n".join(found[:10]))
         gds_path.parent.mkdir(parents=True, exist_ok=True)
         staged = gds_path.with_name(f".{gds_path.name}.part")
         shutil.copyfile(out, staged)

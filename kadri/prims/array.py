@@ -51,6 +51,7 @@ class ArrayLayout:
     pieces: list = field(default_factory=list)      # met3 pieces that carry a net
     labels: list = field(default_factory=list)      # (net, x, y, layer)
     ring: Rect = None
+    inner: Rect = None
     core: Rect = None
 
 
@@ -323,7 +324,8 @@ class UnitArray:
             half = min(0.15, width / 2)
             layout.shapes.append(("met1", Rect(inner.x0 - 0.05, mid - half, first.diff.x0 + shape.sd_inset + 0.05, mid + half).snapped(), rail))
             layout.shapes.append(("met1", Rect(last.diff.x1 - shape.sd_inset - 0.05, mid - half, inner.x1 + 0.05, mid + half).snapped(), rail))
-        layout.labels.append((rail, snap(outer.x0 + rules.ring_width / 2), snap(outer.cy), "met1"))
+        # the middle of the band is mcon, so the label sits at its inner edge
+        layout.labels.append((rail, snap(inner.x0 - 0.05), snap(outer.cy), "met1"))
         layout.inner = inner
         return layout
 

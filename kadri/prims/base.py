@@ -82,7 +82,7 @@ class Primitive:
         return "\n".join(lines) + "\n"
 
     def gds(self, path):
-        return run_magic(self.kit, self.tcl(), path)
+        return run_magic(self.kit, self.tcl(), path, self.name)
 
     def write(self, folder):
         """Write NAME.tcl, NAME.spice, NAME.placement and NAME.gds, all or none."""

@@ -32,7 +32,8 @@ kadri gen pair --kit sky130 --dev nfet_01v8 --w 4 --l 1 --fingers 8 --pattern AB
 kadri gen mirror --kit sky130 --dev pfet_01v8 --ratio 1:1:4 --centroid --out cells
 ```
 
-Each command writes `NAME.tcl`, `NAME.spice`, `NAME.placement` and `NAME.gds` into the
+After `make`, the command is `build/venv/bin/kadri` (or install the package into any
+Python 3.11 environment with `pip install .`). Each command writes `NAME.tcl`, `NAME.spice`, `NAME.placement` and `NAME.gds` into the
 `--out` folder, all four or none. The same objects are available from Python:
 
 ```python
