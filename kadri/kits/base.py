@@ -43,7 +43,6 @@ class Rules:
     via1_size: float        # Magic via1 area (cut plus met1 and met2 surround)
     via1_pad: float         # met1 length round a via1 on a narrow strip
     via2_size: float
-    met3_via2_enclosure: float
     strap_width: float      # met2 vertical wires
     track_width: float      # met3 horizontal wires
     gate_line_width: float  # met1 gate lines

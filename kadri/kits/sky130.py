@@ -32,7 +32,6 @@ KIT = Kit(
         via1_size=0.26,
         via1_pad=0.32,
         via2_size=0.30,
-        met3_via2_enclosure=0.065,
         strap_width=0.30,
         track_width=0.50,
         gate_line_width=0.40,

@@ -19,7 +19,6 @@ class MagicScript:
     def __init__(self, top):
         self.top = top
         self.body = []
-        self.unit_cell = False
 
     def unit(self, generator, **parameters):
         settings = " ".join(f"{key} {value}" for key, value in parameters.items())
@@ -33,7 +32,6 @@ class MagicScript:
             "",
             "# units",
         ]
-        self.unit_cell = True
 
     def place(self, name, x, y, orientation):
         self.body.append(f"box values {um(x)} {um(y)} {um(x)} {um(y)}; getcell $unit {orientation}; identify {name}")

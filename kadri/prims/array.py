@@ -39,20 +39,24 @@ class Unit:
 
 @dataclass
 class Piece:
+    """A third-metal stretch of one net, drawn later from the common left edge to x1."""
     net: str
-    rect: Rect
-    kind: str               # "gate" stub or "track"
+    y0: float
+    y1: float
+    x1: float
+
+    @property
+    def cy(self):
+        return (self.y0 + self.y1) / 2
 
 
 @dataclass
 class ArrayLayout:
     units: list = field(default_factory=list)
     shapes: list = field(default_factory=list)      # (layer, Rect, net)
-    pieces: list = field(default_factory=list)      # met3 pieces that carry a net
     labels: list = field(default_factory=list)      # (net, x, y, layer)
     ring: Rect = None
     inner: Rect = None
-    core: Rect = None
 
 
 class UnitArray:
@@ -241,8 +245,8 @@ class UnitArray:
                 layout.shapes.append(("met2", Rect(pad_left, line.cy - 0.2, x_stack + 0.15, line.cy + 0.2), gate_net))
                 layout.shapes.append(("via2", centred(x_stack - VIA2_STEP, line.cy, rules.via2_size, rules.via2_size), gate_net))
                 stub_right = x_stack - VIA2_STEP + 0.25
-                pieces.append(Piece(gate_net, Rect(stub_right - 0.01, line.cy - rules.track_width / 2,
-                                                   stub_right, line.cy + rules.track_width / 2), "gate"))
+                pieces.append(Piece(gate_net, line.cy - rules.track_width / 2, line.cy + rules.track_width / 2,
+                                    stub_right))
 
                 for unit in side_units:
                     gate = self._gate_strip(unit)
@@ -270,8 +274,7 @@ class UnitArray:
                 for net in sorted({self.nets[u.device]["d"] for u in side_units}
                                   | {self.nets[u.device]["s"] for u in side_units}):
                     cy = track_centre(net)
-                    pieces.append(Piece(net, Rect(0, cy - rules.track_width / 2, x_right + 0.3,
-                                                  cy + rules.track_width / 2), "track"))
+                    pieces.append(Piece(net, cy - rules.track_width / 2, cy + rules.track_width / 2, x_right + 0.3))
 
         # spines for nets in more than one piece
         by_net = {}
@@ -290,11 +293,10 @@ class UnitArray:
         x_left = snap(x_left)
 
         for piece in pieces:
-            rect = Rect(x_left, piece.rect.y0, piece.rect.x1, piece.rect.y1).snapped()
+            rect = Rect(x_left, piece.y0, piece.x1, piece.y1).snapped()
             layout.shapes.append(("met3", rect, piece.net))
-            layout.pieces.append(Piece(piece.net, rect, piece.kind))
         for net in spine_nets:
-            ys = [piece.rect.cy for piece in by_net[net]]
+            ys = [piece.cy for piece in by_net[net]]
             x = spine_x[net]
             half = rules.strap_width / 2
             layout.shapes.append(("met2", Rect(x - half, min(ys) - 0.25, x + half, max(ys) + 0.25).snapped(), net))
@@ -304,16 +306,15 @@ class UnitArray:
         # above and below reach the port through equal wiring.
         for net in sorted(by_net):
             if net in spine_x:
-                ys = [piece.rect.cy for piece in by_net[net]]
+                ys = [piece.cy for piece in by_net[net]]
                 layout.labels.append((net, snap(spine_x[net]), snap((min(ys) + max(ys)) / 2), "met2"))
             else:
-                layout.labels.append((net, snap(x_left + 0.15), snap(by_net[net][0].rect.cy), "met3"))
+                layout.labels.append((net, snap(x_left + 0.15), snap(by_net[net][0].cy), "met3"))
 
         # guard ring
         core = bound([rect for _, rect, _ in layout.shapes] + [u.diff for u in layout.units])
         inner = core.grown(RING_CLEAR).snapped()
         outer = inner.grown(rules.ring_width).snapped()
-        layout.core = core
         layout.ring = outer
         for unit_row in range(len(oriented)):
             row_dummies = [u for u in layout.units if u.device is None and u.row == unit_row]

@@ -1,22 +1,31 @@
 import sys
 from pathlib import Path
 
+from kadri.prims.pattern import letters, parse_ratio
 from kadri.spice.render import render
+
+
+def _values(values):
+    """Mirror benches name each output and its step against device A."""
+    if "ratio" not in values:
+        return values
+    steps = parse_ratio(values["ratio"])
+    names = letters(len(steps))
+    outputs = [(letter, step / steps[0]) for letter, step in zip(names[1:], steps[1:])]
+    return dict(values, letters=names, steps=[(letter, f"{step:g}") for letter, step in outputs])
 
 # reference cells of prims_sky130 and the bench that measures each
 PRIM_BENCHES = {
     "pair_n": ("prims/pair_offset.sp.j2", dict(cell="kp_pair_n", polarity="n", vcm=0.9, vdrain=1.2,
-                                               itail="20u", sense="-")),
+                                               itail="20u")),
     "pair_p": ("prims/pair_offset.sp.j2", dict(cell="kp_pair_p", polarity="p", vcm=0.4, vdrain=0.2,
-                                               itail="20u", sense="")),
+                                               itail="20u")),
     "pair_n_lmin": ("prims/pair_offset.sp.j2", dict(cell="kp_pair_n_lmin", polarity="n", vcm=0.9, vdrain=1.2,
-                                                    itail="20u", sense="-")),
+                                                    itail="20u")),
     "pair_p_lmin_cc": ("prims/pair_offset.sp.j2", dict(cell="kp_pair_p_lmin_cc", polarity="p", vcm=0.4,
-                                                       vdrain=0.2, itail="20u", sense="")),
-    "mirror_n": ("prims/mirror_ratio.sp.j2", dict(cell="kp_mirror_n", polarity="n", ratio="1:1:4", iref="10u",
-                                                  letters="ABC", steps=[("B", 1), ("C", 4)])),
-    "mirror_p": ("prims/mirror_ratio.sp.j2", dict(cell="kp_mirror_p", polarity="p", ratio="1:1:4", iref="10u",
-                                                  letters="ABC", steps=[("B", 1), ("C", 4)])),
+                                                       vdrain=0.2, itail="20u")),
+    "mirror_n": ("prims/mirror_ratio.sp.j2", dict(cell="kp_mirror_n", polarity="n", ratio="1:1:4", iref="10u")),
+    "mirror_p": ("prims/mirror_ratio.sp.j2", dict(cell="kp_mirror_p", polarity="p", ratio="1:1:4", iref="10u")),
 }
 
 
@@ -26,7 +35,7 @@ def write_prim_benches(folder):
     written = []
     for name, (template, values) in PRIM_BENCHES.items():
         path = folder / f"{name}.sp"
-        path.write_text(render(template, **values))
+        path.write_text(render(template, **_values(values)))
         written.append(path)
     return written
 

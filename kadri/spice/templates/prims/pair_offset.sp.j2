@@ -1,3 +1,4 @@
+{% set sense = "-" if polarity == "n" else "" -%}
 * {{ cell }}: input offset, the gate difference that balances the drain currents
 * A servo moves GB until both drains, held at the same voltage, carry the same current.
 .param vcm = {{ vcm }}
