@@ -1,16 +1,26 @@
-# kadri-prims: reference cells, tests and sign-off
+# kadri-prims: reference cells, layout checks, tests and sign-off
 
 BUILD := build
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 PRIMS_SKY130 := $(BUILD)/prims/sky130
 KADRI := $(PYTHON) -m kadri.cli
-SOURCES := pyproject.toml $(shell find kadri -name '*.py' -o -name '*.j2')
+# a change of a drawing command below redraws the cells too
+SOURCES := Makefile pyproject.toml $(shell find kadri -name '*.py' -o -name '*.j2')
 
-REFERENCE_SKY130 := kp_pair_n kp_pair_p kp_mirror_n kp_mirror_p kp_pair_n_lmin kp_pair_p_lmin_cc
+REFERENCE_SKY130 := kp_pair_n kp_pair_p kp_mirror_n kp_mirror_p kp_pair_n_lmin kp_pair_p_lmin_cc kp_pnp_1_8
 REFERENCE_GDS := $(REFERENCE_SKY130:%=$(PRIMS_SKY130)/%.gds)
 
-.PHONY: all setup prims-sky130 test signoff clean
+# dummy units at each row end, drawn and then required by check-layout
+DUMMIES_kp_pair_n := 2
+DUMMIES_kp_pair_p := 2
+DUMMIES_kp_mirror_n := 2
+DUMMIES_kp_mirror_p := 2
+DUMMIES_kp_pair_n_lmin := 1
+DUMMIES_kp_pair_p_lmin_cc := 2
+DUMMIES_kp_pnp_1_8 := 1
+
+.PHONY: all setup prims-sky130 check-layout test signoff clean
 
 all: prims-sky130
 	@echo "reference cells (GDS):"
@@ -31,26 +41,40 @@ $(BUILD)/benches/prims_sky130/.done: $(SOURCES) | setup
 
 # each rule writes NAME.tcl, NAME.spice, NAME.placement and NAME.gds together
 $(PRIMS_SKY130)/kp_pair_n.gds: $(SOURCES) | setup
-	$(KADRI) gen pair --kit sky130 --dev nfet_01v8 --w 4 --l 1 --fingers 8 --pattern ABBA --dummies 2 --guard \
-		--name kp_pair_n --out $(PRIMS_SKY130)
+	$(KADRI) gen pair --kit sky130 --dev nfet_01v8 --w 4 --l 1 --fingers 8 --pattern ABBA \
+		--dummies $(DUMMIES_kp_pair_n) --guard --name kp_pair_n --out $(PRIMS_SKY130)
 
 $(PRIMS_SKY130)/kp_pair_p.gds: $(SOURCES) | setup
-	$(KADRI) gen pair --kit sky130 --dev pfet_01v8 --w 4 --l 1 --fingers 8 --pattern ABBA --dummies 2 --guard \
-		--name kp_pair_p --out $(PRIMS_SKY130)
+	$(KADRI) gen pair --kit sky130 --dev pfet_01v8 --w 4 --l 1 --fingers 8 --pattern ABBA \
+		--dummies $(DUMMIES_kp_pair_p) --guard --name kp_pair_p --out $(PRIMS_SKY130)
 
 $(PRIMS_SKY130)/kp_mirror_n.gds: $(SOURCES) | setup
-	$(KADRI) gen mirror --kit sky130 --dev nfet_01v8 --ratio 1:1:4 --centroid --name kp_mirror_n --out $(PRIMS_SKY130)
+	$(KADRI) gen mirror --kit sky130 --dev nfet_01v8 --ratio 1:1:4 --centroid \
+		--dummies $(DUMMIES_kp_mirror_n) --name kp_mirror_n --out $(PRIMS_SKY130)
 
 $(PRIMS_SKY130)/kp_mirror_p.gds: $(SOURCES) | setup
-	$(KADRI) gen mirror --kit sky130 --dev pfet_01v8 --ratio 1:1:4 --centroid --name kp_mirror_p --out $(PRIMS_SKY130)
+	$(KADRI) gen mirror --kit sky130 --dev pfet_01v8 --ratio 1:1:4 --centroid \
+		--dummies $(DUMMIES_kp_mirror_p) --name kp_mirror_p --out $(PRIMS_SKY130)
 
 $(PRIMS_SKY130)/kp_pair_n_lmin.gds: $(SOURCES) | setup
-	$(KADRI) gen pair --kit sky130 --dev nfet_01v8 --w 2 --l 0.15 --pattern ABAB --dummies 1 \
-		--name kp_pair_n_lmin --out $(PRIMS_SKY130)
+	$(KADRI) gen pair --kit sky130 --dev nfet_01v8 --w 2 --l 0.15 --pattern ABBA \
+		--dummies $(DUMMIES_kp_pair_n_lmin) --name kp_pair_n_lmin --out $(PRIMS_SKY130)
 
 $(PRIMS_SKY130)/kp_pair_p_lmin_cc.gds: $(SOURCES) | setup
 	$(KADRI) gen pair --kit sky130 --dev pfet_01v8 --w 2 --l 0.15 --centroid \
-		--name kp_pair_p_lmin_cc --out $(PRIMS_SKY130)
+		--dummies $(DUMMIES_kp_pair_p_lmin_cc) --name kp_pair_p_lmin_cc --out $(PRIMS_SKY130)
+
+$(PRIMS_SKY130)/kp_pnp_1_8.gds: $(SOURCES) | setup
+	$(KADRI) gen bjt-array --kit sky130 --dev pnp_05v5 --ratio 1:8 \
+		--dummies $(DUMMIES_kp_pnp_1_8) --name kp_pnp_1_8 --out $(PRIMS_SKY130)
+
+# centroid, dummies and guard ring of every reference cell; every cell is
+# checked and the target fails if any one fails
+check-layout: prims-sky130
+	@status=0; \
+	$(foreach cell,$(REFERENCE_SKY130),$(KADRI) check --kit sky130 --dummies $(DUMMIES_$(cell)) \
+		$(PRIMS_SKY130)/$(cell).gds || status=1;) \
+	exit $$status
 
 test: setup
 	$(PYTHON) -m pytest -q tests

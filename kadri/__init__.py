@@ -4,7 +4,7 @@ from kadri.errors import KadriError
 
 __version__ = "0.1.0"
 
-__all__ = ["KadriError", "pair", "mirror"]
+__all__ = ["KadriError", "pair", "mirror", "bjt_array"]
 
 
 def pair(*args, **kwargs):
@@ -14,4 +14,9 @@ def pair(*args, **kwargs):
 
 def mirror(*args, **kwargs):
     from kadri.prims.mirror import mirror as build
+    return build(*args, **kwargs)
+
+
+def bjt_array(*args, **kwargs):
+    from kadri.prims.bjt_array import bjt_array as build
     return build(*args, **kwargs)

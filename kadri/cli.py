@@ -49,6 +49,22 @@ def build_parser():
     mirror.add_argument("--w", type=float, help="width of one ratio step in um (default: one unit finger)")
     mirror.add_argument("--pattern", help="one-row pattern, when not --centroid")
 
+    bjt = kinds.add_parser("bjt-array", help="bipolar array, emitters EA, EB ... sharing base and collector")
+    bjt.add_argument("--kit", required=True, help="process kit, such as sky130")
+    bjt.add_argument("--dev", required=True, help="bipolar device, such as pnp_05v5")
+    bjt.add_argument("--ratio", required=True, help="unit ratio such as 1:8")
+    bjt.add_argument("--dummies", type=int, default=1, help="rings of dummy units round the core (default 1)")
+    bjt.add_argument("--name", help="cell name (default: built from the parameters)")
+    bjt.add_argument("--out", default="build/gen", help="output folder (default build/gen)")
+
+    check = verbs.add_parser("check", help="layout checks of a matched group: centroid, dummies, guard ring")
+    check.add_argument("gds", help="GDS file")
+    check.add_argument("--kit", default="sky130", help="process kit of the layout (default sky130)")
+    check.add_argument("--cell", help="cell to judge (default: the only top cell)")
+    check.add_argument("--dummies", type=int, default=1,
+                       help="dummy units required at each row end (default 1)")
+    check.add_argument("--only", help="comma-separated checks to run (default centroid,dummies,ring)")
+
     for verb, what in NOT_BUILT.items():
         stub = verbs.add_parser(verb, help=f"{what} (not built yet)")
         stub.add_argument("rest", nargs=argparse.REMAINDER)
@@ -59,6 +75,10 @@ def _generate(args):
     from kadri.prims.mirror import mirror
     from kadri.prims.pair import pair
 
+    if args.kind == "bjt-array":
+        from kadri.prims.bjt_array import bjt_array
+        cell = bjt_array(kit=args.kit, dev=args.dev, ratio=args.ratio, dummies=args.dummies, name=args.name)
+        return _write(cell, args.out)
     _guard(args.guard)
     if args.kind == "pair":
         cell = pair(kit=args.kit, dev=args.dev, w=args.w, l=args.l, fingers=args.fingers, pattern=args.pattern,
@@ -66,8 +86,12 @@ def _generate(args):
     else:
         cell = mirror(kit=args.kit, dev=args.dev, ratio=args.ratio, w=args.w, l=args.l, centroid=args.centroid,
                       pattern=args.pattern, dummies=args.dummies, name=args.name)
+    return _write(cell, args.out)
+
+
+def _write(cell, out):
     start = time.monotonic()
-    written = cell.write(args.out)
+    written = cell.write(out)
     seconds = time.monotonic() - start
     for note in cell.notes:
         print(f"note: {note}")
@@ -77,11 +101,24 @@ def _generate(args):
     return 0
 
 
+def _check(args):
+    from kadri.checks.layout import CHECKS, run
+    from kadri.kits import get_kit
+
+    if args.dummies < 0:
+        raise KadriError(f"--dummies must be 0 or more, not {args.dummies}")
+    only = CHECKS if args.only is None else tuple(name.strip() for name in args.only.split(","))
+    run(get_kit(args.kit), args.gds, cell=args.cell, required_dummies=args.dummies, only=only)
+    return 0
+
+
 def main(argv=None):
     args = build_parser().parse_args(argv)
     try:
         if args.verb == "gen":
             return _generate(args)
+        if args.verb == "check":
+            return _check(args)
         raise KadriError(f"'kadri {args.verb}': {NOT_BUILT[args.verb]} is not built yet")
     except KadriError as error:
         print(f"kadri: {error}", file=sys.stderr)

@@ -71,6 +71,43 @@ class Layers:
 
 
 @dataclass(frozen=True)
+class Bipolar:
+    """A bipolar unit that the kit generator draws as one fixed cell.
+
+    Offsets are in um from the lower-left corner of the cell box, which the
+    generator places at the current box.
+    """
+    name: str
+    model: str
+    generator: str
+    polarity: str           # "pnp" or "npn"
+    rail: str               # collector, the substrate for a vertical pnp
+    pitch: float            # units abut at this step, sharing their collector rings
+    box: float              # cell box side
+    emitter_metal: tuple    # met1 pad over the emitter (x0, y0, x1, y1)
+    base_band: tuple        # bottom side of the base li ring
+    base_ring: tuple        # base li ring, outer edge
+    collector_ring: tuple   # collector li ring, outer edge
+    collector_width: float  # width of the collector li ring
+
+
+@dataclass(frozen=True)
+class GdsLayers:
+    """GDS (layer, datatype) pairs that the layout checks read."""
+    diff: tuple
+    tap: tuple
+    poly: tuple
+    nwell: tuple
+    nplus: tuple
+    pplus: tuple
+    bipolar: tuple          # marker of a bipolar device
+    contact: tuple          # diffusion and poly up to the first conductor
+    conductors: tuple       # from the first conductor up
+    vias: tuple             # vias[i] joins conductors[i] and conductors[i + 1]
+    texts: tuple            # label datatypes of each conductor, in the same order
+
+
+@dataclass(frozen=True)
 class Kit:
     name: str
     pdk: str
@@ -80,6 +117,8 @@ class Kit:
     devices: dict = field(default_factory=dict)
     rules: Rules = None
     layers: Layers = None
+    bipolars: dict = field(default_factory=dict)
+    gds: GdsLayers = None
 
     def device(self, name):
         from kadri.errors import KadriError
@@ -88,6 +127,14 @@ class Kit:
                 return device
         known = ", ".join(sorted(self.devices))
         raise KadriError(f"kit {self.name} has no device '{name}' (devices: {known})")
+
+    def bipolar(self, name):
+        from kadri.errors import KadriError
+        for device in self.bipolars.values():
+            if name in (device.name, device.model):
+                return device
+        known = ", ".join(sorted(self.bipolars)) or "none"
+        raise KadriError(f"kit {self.name} has no bipolar device '{name}' (bipolar devices: {known})")
 
     def check_length(self, length):
         from kadri.errors import KadriError

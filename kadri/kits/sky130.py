@@ -1,4 +1,4 @@
-from kadri.kits.base import Device, Kit, Layers, Rules, UnitShape
+from kadri.kits.base import Bipolar, Device, GdsLayers, Kit, Layers, Rules, UnitShape
 
 NFET_SHAPE = UnitShape(
     bbox_dx=0.0, bbox_dy=0.13, top_above_diff=0.44, right_of_diff=0.0,
@@ -10,6 +10,18 @@ PFET_SHAPE = UnitShape(
     bbox_dx=0.18, bbox_dy=0.31, top_above_diff=0.50, right_of_diff=0.18,
     sd_width=0.23, sd_inset=0.03, gate_inset=0.31, gate_min_width=0.29, gate_y0=0.205, gate_y1=0.435,
     sd_extension=0.29)
+
+# The kit draws this device in one fixed form, copied from its own library
+# by the generator. Its collector ring is the substrate tie of the unit.
+PNP_3P40 = Bipolar(
+    name="pnp_05v5", model="sky130_fd_pr__pnp_05v5_W3p40L3p40",
+    generator="sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40", polarity="pnp", rail="C",
+    pitch=6.44, box=6.70,
+    emitter_metal=(1.825, 1.825, 4.875, 4.875),
+    base_band=(0.945, 0.945, 5.755, 1.305),
+    base_ring=(0.945, 0.945, 5.755, 5.755),
+    collector_ring=(0.13, 0.13, 6.57, 6.57),
+    collector_width=0.495)
 
 KIT = Kit(
     name="sky130",
@@ -41,6 +53,14 @@ KIT = Kit(
         ring_mcon_width=0.30,
         well_enclosure=0.18,
     ),
+    bipolars={"pnp_05v5": PNP_3P40},
+    gds=GdsLayers(
+        diff=(65, 20), tap=(65, 44), poly=(66, 20), nwell=(64, 20), nplus=(93, 44), pplus=(94, 20),
+        bipolar=(82, 44), contact=(66, 44),
+        conductors=((67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20)),
+        vias=((67, 44), (68, 44), (69, 44), (70, 44), (71, 44)),
+        texts=(((67, 5), (67, 16)), ((68, 5), (68, 16)), ((69, 5), (69, 16)), ((70, 5), (70, 16)),
+               ((71, 5), (71, 16)), ((72, 5), (72, 16)))),
     layers=Layers(
         ptap="psubdiff", ptap_contact="psubdiffcont",
         ntap="nsubdiff", ntap_contact="nsubdiffcont",

@@ -25,7 +25,7 @@ class MagicScript:
         self.body += [
             "# unit device from the kit generator",
             "box values 0 0 0 0",
-            f"magic::gencell {generator} kadri_proto {settings} nf 1 guard 0 topc 1 botc 0",
+            f"magic::gencell {generator} kadri_proto {settings}".rstrip(),
             f"set unit [lindex [cellname list children {self.top}] 0]",
             "select cell kadri_proto",
             "delete",
@@ -35,6 +35,9 @@ class MagicScript:
 
     def place(self, name, x, y, orientation):
         self.body.append(f"box values {um(x)} {um(y)} {um(x)} {um(y)}; getcell $unit {orientation}; identify {name}")
+
+    def erase(self, layer, rect):
+        self.body.append(f"box values {um(rect.x0)} {um(rect.y0)} {um(rect.x1)} {um(rect.y1)}; erase {layer}")
 
     def paint(self, layer, rect):
         self.body.append(f"box values {um(rect.x0)} {um(rect.y0)} {um(rect.x1)} {um(rect.y1)}; paint {layer}")

@@ -343,7 +343,7 @@ class UnitArray:
     def tcl(self):
         kit, rules, layers = self.kit, self.kit.rules, self.kit.layers
         script = MagicScript(self.name)
-        script.unit(self.device.generator, w=kit.unit_width, l=self.length)
+        script.unit(self.device.generator, w=kit.unit_width, l=self.length, nf=1, guard=0, topc=1, botc=0)
         for index, unit in enumerate(self.layout.units):
             x, y = self._cell_origin(unit)
             name = f"X{unit.device}_{index}" if unit.device else f"XDUMMY_{index}"
@@ -358,32 +358,36 @@ class UnitArray:
         return script.text()
 
     def _ring(self, script):
-        rules, layers = self.kit.rules, self.kit.layers
-        inner, outer = self.layout.inner, self.layout.ring
-        band = rules.ring_width
-        sides = [Rect(outer.x0, outer.y0, outer.x1, inner.y0), Rect(outer.x0, inner.y1, outer.x1, outer.y1),
-                 Rect(outer.x0, outer.y0, inner.x0, outer.y1), Rect(inner.x1, outer.y0, outer.x1, outer.y1)]
-        if self.device.polarity == "p":
-            script.paint(layers.nwell, outer.grown(rules.well_enclosure).snapped())
-            tap, contact = layers.ntap, layers.ntap_contact
-        else:
-            tap, contact = layers.ptap, layers.ptap_contact
-        cut_inset = (band - rules.ring_cut_width) / 2
-        mcon_inset = (band - rules.ring_mcon_width) / 2
-        for side in sides:
-            script.paint(tap, side.snapped())
-        for side in self._band_centres(outer, band, cut_inset):
-            script.paint(contact, side.snapped())
-        for side in sides:
-            script.paint(layers.li, side.snapped())
-            script.paint(layers.met1, side.snapped())
-        for side in self._band_centres(outer, band, mcon_inset):
-            script.paint(layers.mcon, side.snapped())
+        paint_ring(script, self.kit, self.layout.inner, self.layout.ring, self.device.polarity == "p")
 
-    @staticmethod
-    def _band_centres(outer, band, inset):
-        """The four sides of a ring, each shrunk by inset across its width."""
-        a = outer.grown(-inset)
-        b = outer.grown(-(band - inset))
-        return [Rect(a.x0, a.y0, a.x1, b.y0), Rect(a.x0, b.y1, a.x1, a.y1),
-                Rect(a.x0, a.y0, b.x0, a.y1), Rect(b.x1, a.y0, a.x1, a.y1)]
+
+def _band_centres(outer, band, inset):
+    """The four sides of a ring, each shrunk by inset across its width."""
+    a = outer.grown(-inset)
+    b = outer.grown(-(band - inset))
+    return [Rect(a.x0, a.y0, a.x1, b.y0), Rect(a.x0, b.y1, a.x1, a.y1),
+            Rect(a.x0, a.y0, b.x0, a.y1), Rect(b.x1, a.y0, a.x1, a.y1)]
+
+
+def paint_ring(script, kit, inner, outer, in_well):
+    """A closed tap ring between inner and outer: n-well taps inside a well, or substrate taps."""
+    rules, layers = kit.rules, kit.layers
+    band = rules.ring_width
+    sides = [Rect(outer.x0, outer.y0, outer.x1, inner.y0), Rect(outer.x0, inner.y1, outer.x1, outer.y1),
+             Rect(outer.x0, outer.y0, inner.x0, outer.y1), Rect(inner.x1, outer.y0, outer.x1, outer.y1)]
+    if in_well:
+        script.paint(layers.nwell, outer.grown(rules.well_enclosure).snapped())
+        tap, contact = layers.ntap, layers.ntap_contact
+    else:
+        tap, contact = layers.ptap, layers.ptap_contact
+    cuts = _band_centres(outer, band, (band - rules.ring_cut_width) / 2)
+    mcons = _band_centres(outer, band, (band - rules.ring_mcon_width) / 2)
+    for side in sides:
+        script.paint(tap, side.snapped())
+    for side in cuts:
+        script.paint(contact, side.snapped())
+    for side in sides:
+        script.paint(layers.li, side.snapped())
+        script.paint(layers.met1, side.snapped())
+    for side in mcons:
+        script.paint(layers.mcon, side.snapped())

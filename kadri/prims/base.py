@@ -10,12 +10,36 @@ from kadri.prims.array import UnitArray
 from kadri.spice.render import render
 
 
-def _number(value):
+def number(value):
     text = f"{value:.4f}".rstrip("0").rstrip(".")
     return text or "0"
 
 
-class Primitive:
+class Drawn:
+    """A cell drawn by Magic from its own script, with its schematic and placement report."""
+
+    def gds(self, path):
+        return run_magic(self.kit, self.tcl(), path, self.name)
+
+    def write(self, folder):
+        """Write NAME.tcl, NAME.spice, NAME.placement and NAME.gds, all or none."""
+        folder = Path(folder)
+        texts = {".tcl": self.tcl(), ".spice": self.netlist(), ".placement": self.report()}
+        folder.mkdir(parents=True, exist_ok=True)
+        with tempfile.TemporaryDirectory(prefix=".kadri-", dir=folder) as staging:
+            staging = Path(staging)
+            for suffix, text in texts.items():
+                (staging / f"{self.name}{suffix}").write_text(text)
+            self.gds(staging / f"{self.name}.gds")
+            written = []
+            for suffix in (".tcl", ".spice", ".placement", ".gds"):
+                target = folder / f"{self.name}{suffix}"
+                os.replace(staging / f"{self.name}{suffix}", target)
+                written.append(target)
+        return written
+
+
+class Primitive(Drawn):
     """A matched group: its Magic script, its schematic and its placement report."""
 
     kind = "primitive"
@@ -54,12 +78,12 @@ class Primitive:
                               "gate": nets["g"], "source": nets["s"]})
         return render("primitive.spice.j2", name=self.name, summary=self.summary(), ports=self.ports,
                       units=units, body=self.device.rail, model=self.device.model,
-                      width=_number(self.kit.unit_width), length=_number(self.length))
+                      width=number(self.kit.unit_width), length=number(self.length))
 
     def summary(self):
         counts = ":".join(str(count) for count in self.counts.values())
         return (f"{self.kind}, {self.kit.name} {self.device.name}, {counts} units of "
-                f"{_number(self.kit.unit_width)}/{_number(self.length)} um")
+                f"{number(self.kit.unit_width)}/{number(self.length)} um")
 
     def report(self):
         lines = [f"{self.name}: {self.summary()}"]
@@ -73,33 +97,13 @@ class Primitive:
             points = placement[letter]
             cx = sum(x for x, _ in points) / len(points)
             cy = sum(y for _, y in points) / len(points)
-            lines.append(f"{letter:<7} {len(points):>5}  {_number(len(points) * self.kit.unit_width):>8}"
+            lines.append(f"{letter:<7} {len(points):>5}  {number(len(points) * self.kit.unit_width):>8}"
                          f"  {cx:>13.4f}  {cy:>13.4f}")
         lines.append("")
         lines.append("unit diffusion centres (um):")
         for key, points in placement.items():
             lines.append(f"{key}: " + " ".join(f"({x:.3f},{y:.3f})" for x, y in points))
         return "\n".join(lines) + "\n"
-
-    def gds(self, path):
-        return run_magic(self.kit, self.tcl(), path, self.name)
-
-    def write(self, folder):
-        """Write NAME.tcl, NAME.spice, NAME.placement and NAME.gds, all or none."""
-        folder = Path(folder)
-        texts = {".tcl": self.tcl(), ".spice": self.netlist(), ".placement": self.report()}
-        folder.mkdir(parents=True, exist_ok=True)
-        with tempfile.TemporaryDirectory(prefix=".kadri-", dir=folder) as staging:
-            staging = Path(staging)
-            for suffix, text in texts.items():
-                (staging / f"{self.name}{suffix}").write_text(text)
-            self.gds(staging / f"{self.name}.gds")
-            written = []
-            for suffix in (".tcl", ".spice", ".placement", ".gds"):
-                target = folder / f"{self.name}{suffix}"
-                os.replace(staging / f"{self.name}{suffix}", target)
-                written.append(target)
-        return written
 
 
 def check_name(name):

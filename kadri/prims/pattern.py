@@ -87,3 +87,40 @@ def centroids(rows):
             total[1] += row_index
             total[2] += 1
     return {letter: (x / n, y / n) for letter, (x, y, n) in sums.items()}
+
+
+def square_centroid(counts):
+    """The smallest square grid with every device point-symmetric about its centre.
+
+    A device with an odd count must own the centre, so only one can be odd and
+    the side is then odd; otherwise every count is doubled. The smallest devices
+    sit nearest the centre, and spare places are left empty (None) for dummies.
+    Returns (grid, factor), grid[row][column] with row 0 at the bottom.
+    """
+    factor = 2 if sum(count % 2 for count in counts.values()) > 1 else 1
+    counts = {letter: count * factor for letter, count in counts.items()}
+    odd = [letter for letter, count in counts.items() if count % 2]
+    total = sum(counts.values())
+    side = 1
+    while side * side < total + (1 if side % 2 and not odd else 0) or (odd and side % 2 == 0):
+        side += 1
+    grid = [[None] * side for _ in range(side)]
+    middle = (side - 1) / 2
+    pairs = []
+    for row in range(side):
+        for column in range(side):
+            image = (side - 1 - row, side - 1 - column)
+            if (row, column) < image:
+                distance = (row - middle) ** 2 + (column - middle) ** 2
+                pairs.append((distance, row, column, image))
+    pairs.sort()
+    remaining = iter(pairs)
+    for letter in sorted(counts, key=lambda key: (counts[key], key)):
+        count = counts[letter]
+        if count % 2:
+            grid[side // 2][side // 2] = letter
+        for _ in range(count // 2):
+            _, row, column, (image_row, image_column) = next(remaining)
+            grid[row][column] = letter
+            grid[image_row][image_column] = letter
+    return grid, factor

@@ -6,7 +6,7 @@ from kadri.spice.render import render
 
 
 def _values(values):
-    """Mirror benches name each output and its step against device A."""
+    """Ratioed benches name each output and its step against device A."""
     if "ratio" not in values:
         return values
     steps = parse_ratio(values["ratio"])
@@ -26,6 +26,9 @@ PRIM_BENCHES = {
                                                        vdrain=0.2, itail="20u")),
     "mirror_n": ("prims/mirror_ratio.sp.j2", dict(cell="kp_mirror_n", polarity="n", ratio="1:1:4", iref="10u")),
     "mirror_p": ("prims/mirror_ratio.sp.j2", dict(cell="kp_mirror_p", polarity="p", ratio="1:1:4", iref="10u")),
+    # 1 uA per emitter, where the model alone sits 1.1 to 1.3% above kT/q ln 8 at all three
+    # temperature corners; at 2 uA the high-temperature corner reaches 1.4%
+    "pnp": ("prims/bjt_dvbe.sp.j2", dict(cell="kp_pnp_1_8", ratio="1:8", ie="1u")),
 }
 
 
