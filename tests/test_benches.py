@@ -34,3 +34,13 @@ def test_mirror_bench_scales_each_output_by_its_ratio(decks, name, rail):
     assert "let err_c_pct = (i(vic) / (4 * 10u) - 1) * 100" in text
     assert "let err_c_mid_pct = (i(vmc) / (4 * 10u) - 1) * 100" in text
     assert "{iref}" not in text.split(".control")[1]
+
+
+def test_pnp_bench_compares_with_kt_over_q_ln_8(decks):
+    text = decks["pnp"]
+    assert "xdut ea eb 0 0 kp_pnp_1_8" in text
+    assert ".param ie = 1u" in text
+    assert "ia vdd ea {ie}" in text and "ib vdd eb {ie}" in text
+    assert "let dvbe_err_pct = ((v(ea) - v(eb)) / (vt * ln(8)) - 1) * 100" in text
+    assert "let ratio_err_pct = (exp((v(ea) - v(eb)) / vt) / 8 - 1) * 100" in text
+    assert "let vt = 8.617333262e-5 * (v(t) + 273.15)" in text

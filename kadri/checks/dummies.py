@@ -50,8 +50,8 @@ def check(extraction, required):
                 for side, count in zip(sides, (left, right)):
                     if count < required:
                         first = line[0] if side in ("left", "bottom") else line[-1]
-                        raise CheckFailure(f"{kind} {what} {index} has {count} dummies at its {side} end "
-                                           f"(from {extraction.where(first)}), {required} required")
+                        raise CheckFailure(f"{kind} {what} {index} ends in {count} of the {required} required "
+                                           f"dummies at its {side} end, at {extraction.where(first)}")
                 counts.append(f"{left}/{right}")
             parts.append(f"{kind} {what}s {' '.join(counts)}")
     return "; ".join(parts) + f" dummies at the ends, {required} required"
