@@ -74,8 +74,14 @@ yet run" belongs to a later step of the plan and has no covering test in the pro
      - high
      - Units are assigned to devices by drain or emitter net, traced through contacts and
        metal, and fewer than two devices is a failure.
-     - Not yet run. The centroid check, its test cases (a misplaced mirror and bipolar
-       array) and the pair_aabb fault are listed in signoff/pending.
+     - The centroid check assigns units by drain or emitter net (kadri/checks/centroid.py)
+       and runs on every reference cell in `make check-layout`, which CI runs. Its tests in
+       tests/test_checks.py: test_mirror_with_one_unit_of_c_moved_fails (one of eight C
+       units moved 100 nm in a mirror whose gates are one net),
+       test_bipolar_array_with_the_one_unit_off_centre (5 nm passes, 6 nm fails),
+       test_one_device_only_fails, test_mirror_reports_the_worst_device and
+       test_pair_with_one_device_moved. The pair_aabb fault of prims_sky130 is caught
+       by it. The ihp-sg13g2 cells are not built yet.
    * - R8
      - On ihp-sg13g2 one finger's current does not scale with its width, so a wide M6
        finger carries a few uA instead of 50 uA.

@@ -28,6 +28,13 @@ def _check(kit, path, **options):
     return True, lines, ""
 
 
+def _fails(kit, path, check, text):
+    ok, lines, _ = _check(kit, path, only=(check,))
+    assert not ok
+    assert text in lines[0], lines[0]
+    return lines
+
+
 def _distance(lines):
     text = next(line for line in lines if " centroid: " in line)
     return float(re.search(r"([\d.]+) nm (?:from|\()", text).group(1))
@@ -99,9 +106,7 @@ def test_mirror_with_one_unit_of_c_moved_fails(sky130, cells, tmp_path):
     gds = Gds(path)
     first_c = _units(cell, "C")[:1]
     gds.move(gds.instances_at(first_c), dx_nm=100)
-    ok, lines, _ = _check(sky130, gds.save(tmp_path / "moved.gds"), only=("centroid",))
-    assert not ok
-    assert "DC" in lines[0]
+    lines = _fails(sky130, gds.save(tmp_path / "moved.gds"), "centroid", "DC")
     # one of 8 units moved by 100 nm moves the centroid of C by 12.5 nm
     assert _distance(lines) == pytest.approx(12.5, abs=0.05)
 
@@ -127,42 +132,25 @@ def test_one_device_only_fails(sky130, cells, tmp_path):
     gds.delete(gds.instances_at(_units(cell, "B")))
     gds.unlabel("DB")
     gds.unlabel("GB")
-    ok, lines, _ = _check(sky130, gds.save(tmp_path / "one.gds"), only=("centroid",))
-    assert not ok
-    assert "1 device (DA+S)" in lines[0]
+    _fails(sky130, gds.save(tmp_path / "one.gds"), "centroid", "1 device (DA+S)")
 
 
 def test_missing_label_fails(sky130, cells, tmp_path):
     _, path = cells["pair"]
     gds = Gds(path)
     gds.unlabel("DA")
-    ok, lines, _ = _check(sky130, gds.save(tmp_path / "nolabel.gds"), only=("centroid",))
-    assert not ok
-    assert "reaches no port" in lines[0]
+    _fails(sky130, gds.save(tmp_path / "nolabel.gds"), "centroid", "reaches no port")
 
 
-def test_port_with_no_unit_fails(sky130, cells, tmp_path):
+@pytest.mark.parametrize("label, message", [("DX", "port DX reaches no unit"), ("DA", "port DA is on 2 nets")])
+def test_label_on_floating_metal_fails(sky130, cells, tmp_path, label, message):
     _, path = cells["pair"]
     gds = Gds(path)
     box = gds.top.bbox()
     x, y = box.right * gds.layout.dbu + 5, box.top * gds.layout.dbu + 5
     gds.add(MET3, (x, y, x + 1, y + 1))
-    gds.label(MET3_LABEL, "DX", x + 0.5, y + 0.5)
-    ok, lines, _ = _check(sky130, gds.save(tmp_path / "stray.gds"), only=("centroid",))
-    assert not ok
-    assert "port DX reaches no unit" in lines[0]
-
-
-def test_port_on_two_nets_fails(sky130, cells, tmp_path):
-    _, path = cells["pair"]
-    gds = Gds(path)
-    box = gds.top.bbox()
-    x, y = box.right * gds.layout.dbu + 5, box.top * gds.layout.dbu + 5
-    gds.add(MET3, (x, y, x + 1, y + 1))
-    gds.label(MET3_LABEL, "DA", x + 0.5, y + 0.5)
-    ok, lines, _ = _check(sky130, gds.save(tmp_path / "twice.gds"), only=("centroid",))
-    assert not ok
-    assert "port DA is on 2 nets" in lines[0]
+    gds.label(MET3_LABEL, label, x + 0.5, y + 0.5)
+    _fails(sky130, gds.save(tmp_path / "stray.gds"), "centroid", message)
 
 
 def test_shorted_ports_fail(sky130, cells, tmp_path):
@@ -172,9 +160,7 @@ def test_shorted_ports_fail(sky130, cells, tmp_path):
     tracks = [rect for layer, rect, net in cell.array.layout.shapes if layer == "met3" and net in ("DA", "DB")]
     x1 = max(rect.x1 for rect in tracks)
     gds.add(MET3, (x1 - 0.5, min(rect.y0 for rect in tracks), x1, max(rect.y1 for rect in tracks)))
-    ok, lines, _ = _check(sky130, gds.save(tmp_path / "short.gds"), only=("centroid",))
-    assert not ok
-    assert "ports DA and DB are one net" in lines[0]
+    _fails(sky130, gds.save(tmp_path / "short.gds"), "centroid", "ports DA and DB are one net")
 
 
 def test_missing_and_garbled_gds_fail(sky130, tmp_path):
@@ -332,9 +318,7 @@ def test_diffusion_outside_the_ring_fails(sky130, cells, tmp_path):
     box = gds.top.bbox()
     x, y = box.right * gds.layout.dbu + 2, box.bottom * gds.layout.dbu
     gds.add(DIFF, (x, y, x + 0.5, y + 0.5))
-    ok, lines, _ = _check(sky130, gds.save(tmp_path / "outside.gds"), only=("ring",))
-    assert not ok
-    assert "1 diffusion(s) lie outside the ring" in lines[0]
+    _fails(sky130, gds.save(tmp_path / "outside.gds"), "ring", "1 diffusion(s) lie outside the ring")
 
 
 def test_two_rings_fail(sky130, cells, tmp_path):
@@ -343,9 +327,7 @@ def test_two_rings_fail(sky130, cells, tmp_path):
     outer = gds.top.bbox().enlarged(gds.nm(2))
     second = db.Region(outer) - db.Region(outer.enlarged(-gds.nm(0.5)))
     gds.replace(TAP, flat_taps(gds) + second)
-    ok, lines, _ = _check(sky130, gds.save(tmp_path / "two.gds"), only=("ring",))
-    assert not ok
-    assert "2 tap loops" in lines[0]
+    _fails(sky130, gds.save(tmp_path / "two.gds"), "ring", "2 separate tap shapes")
 
 
 def test_ring_with_two_holes_fails(sky130, cells, tmp_path):
@@ -355,9 +337,7 @@ def test_ring_with_two_holes_fails(sky130, cells, tmp_path):
     ring = taps.bbox()
     bar = db.Box(ring.center().x - gds.nm(0.1), ring.bottom, ring.center().x + gds.nm(0.1), ring.top)
     gds.replace(TAP, taps + db.Region(bar))
-    ok, lines, _ = _check(sky130, gds.save(tmp_path / "bar.gds"), only=("ring",))
-    assert not ok
-    assert "2 holes" in lines[0]
+    _fails(sky130, gds.save(tmp_path / "bar.gds"), "ring", "2 holes")
 
 
 # command line
@@ -388,3 +368,80 @@ def test_command_line(sky130, cells, tmp_path):
     result = _kadri("check", str(tmp_path / "none.gds"))
     assert result.returncode == 1
     assert "is not there" in result.stderr
+
+
+# cases from a probe of the checks
+
+def _loop(box, width):
+    outer = db.Region(box)
+    return outer - db.Region(box.enlarged(-width))
+
+
+def test_second_loop_with_a_spur_onto_the_bipolar_units_fails(sky130, cells, tmp_path):
+    cell, path = cells["bjt"]
+    gds = Gds(path)
+    inner = cell.inner
+    loop = _loop(db.DBox(inner.x0 + 0.1, inner.y0 + 0.1, inner.x1 - 0.1, inner.y1 - 0.1).to_itype(gds.layout.dbu),
+                 gds.nm(0.2))
+    spur = db.Region(db.DBox(inner.x0 + 0.2, 3.0, 0.2, 3.3).to_itype(gds.layout.dbu))
+    gds.replace(TAP, flat_taps(gds) + loop + spur)
+    _fails(sky130, gds.save(tmp_path / "spur.gds"), "ring", "2 separate tap shapes")
+
+
+def test_stray_tap_touching_the_bipolar_units_fails(sky130, cells, tmp_path):
+    _, path = cells["bjt"]
+    gds = Gds(path)
+    gds.replace(TAP, flat_taps(gds) + db.Region(db.DBox(-0.4, 3.0, 0.2, 3.3).to_itype(gds.layout.dbu)))
+    _fails(sky130, gds.save(tmp_path / "stray.gds"), "ring", "2 separate tap shapes")
+
+
+@pytest.mark.parametrize("pair", [(70, 5), (69, 44)])
+def test_label_on_no_metal_fails(sky130, cells, tmp_path, pair):
+    _, path = cells["pair"]
+    gds = Gds(path)
+    box = gds.top.bbox()
+    gds.label(pair, "DA", box.left * gds.layout.dbu - 5, box.bottom * gds.layout.dbu)
+    _fails(sky130, gds.save(tmp_path / "off.gds"), "centroid", f"on {pair[0]}/{pair[1]} is on no metal")
+
+
+@pytest.mark.parametrize("poly_x", [(-1.3, -0.9), (-2.1, -0.9)])
+def test_poly_over_diffusion_that_makes_no_transistor_fails(sky130, cells, tmp_path, poly_x):
+    _, path = cells["pair"]
+    gds = Gds(path)
+    gds.add(DIFF, (-2.0, 2.0, -1.0, 2.5))
+    gds.add((66, 20), (poly_x[0], 1.8, poly_x[1], 2.7))
+    with pytest.raises(KadriError, match="KLayout made no device of a shape"):
+        run(sky130, gds.save(tmp_path / "gate.gds"), out=lambda line: None)
+
+
+def test_stray_transistor_fails(sky130, cells, tmp_path):
+    _, path = cells["pair"]
+    gds = Gds(path)
+    gds.add(DIFF, (-2.0, 2.0, -1.0, 2.5))
+    gds.add((66, 20), (-1.6, 1.8, -1.4, 2.7))
+    _fails(sky130, gds.save(tmp_path / "stray.gds"), "centroid", "reaches no port")
+
+
+@pytest.mark.parametrize("key", ["pair", "mirror", "aabb"])
+@pytest.mark.parametrize("rotation", [db.Trans.R90, db.Trans.R270, db.Trans.M45])
+def test_a_turned_cell_is_judged_as_drawn(sky130, cells, tmp_path, key, rotation):
+    _, path = cells[key]
+    gds = Gds(path)
+    gds.top.transform(db.Trans(rotation))
+    ok, lines, message = _check(sky130, gds.save(tmp_path / "turned.gds"), required_dummies=2)
+    assert ok == (key != "aabb"), (lines, message)
+    assert " rows 2/2" in lines[1]
+    assert "FAIL" not in lines[1] and "FAIL" not in lines[2]
+
+
+def test_a_cell_wrapped_in_another_says_where_its_labels_are(sky130, cells, tmp_path):
+    _, path = cells["pair"]
+    gds = Gds(path)
+    wrapper = gds.layout.create_cell("wrap")
+    wrapper.insert(db.CellInstArray(gds.top.cell_index(), db.Trans()))
+    wrapped = gds.save(tmp_path / "wrapped.gds")
+    ok, lines, _ = _check(sky130, wrapped, only=("centroid",))
+    assert not ok
+    assert "labels inside subcells are not read" in lines[0]
+    ok, lines, message = _check(sky130, wrapped, cell="t_pair", required_dummies=2)
+    assert ok, (lines, message)

@@ -86,3 +86,25 @@ def test_good_pair_writes_four_files(tmp_path, sky130):
     assert result.returncode == 0, result.stderr
     assert _files(out) == ["cli_pair.gds", "cli_pair.placement", "cli_pair.spice", "cli_pair.tcl"]
     assert f"wrote {out / 'cli_pair.gds'}" in result.stdout
+
+
+def test_bad_names_and_folders_fail_with_a_message(tmp_path):
+    good = ["gen", "bjt-array", "--kit", "sky130", "--dev", "pnp_05v5", "--ratio", "1:8"]
+    for name in ("c" * 65, "\u00e9t\u00e9"):
+        out = tmp_path / "names"
+        result = _run(good + ["--name", name, "--out", str(out)])
+        assert result.returncode == 1 and result.stderr.startswith("kadri: cell name")
+        assert _files(out) == []
+    afile = tmp_path / "afile"
+    afile.write_text("")
+    result = _run(good + ["--out", str(afile)])
+    assert result.returncode == 1 and "cannot be made" in result.stderr
+
+
+def test_a_folder_in_the_way_leaves_nothing_behind(tmp_path):
+    out = tmp_path / "out"
+    (out / "blocked.gds").mkdir(parents=True)
+    result = _run(["gen", "bjt-array", "--kit", "sky130", "--dev", "pnp_05v5", "--ratio", "1:8",
+                   "--name", "blocked", "--out", str(out)])
+    assert result.returncode == 1 and "is a folder" in result.stderr
+    assert _files(out) == ["blocked.gds"]

@@ -9,6 +9,8 @@ from kadri.checks.extract import CheckFailure
 
 def _ports(extraction):
     """Every port is one net, on a net of its own, reaching a unit."""
+    for label, where in extraction.stray_labels:
+        raise CheckFailure(f"label {label} at {where} is on no metal of its layer, so it names no net")
     for label, nets in sorted(extraction.label_nets.items()):
         if len(nets) > 1:
             raise CheckFailure(f"port {label} is on {len(nets)} nets that are not connected")
@@ -27,8 +29,12 @@ def devices(extraction, kind, units):
     for unit in active:
         for terminal, net in unit.nets.items():
             if extraction.net_name(net) is None:
+                hint = ""
+                if extraction.inner_labels:
+                    hint = (f" ({extraction.inner_labels} labels inside subcells are not read; "
+                            "judge the cell that holds them with --cell)")
                 raise CheckFailure(f"the {kind} unit at {extraction.where(unit)} has terminal {terminal} "
-                                   "on a net that reaches no port")
+                                   f"on a net that reaches no port{hint}")
     if not active:
         raise CheckFailure(f"every {kind} unit is a dummy; a matched group needs two devices")
     keys = [frozenset(unit.nets[terminal] for terminal in unit.identity) for unit in active]

@@ -40,8 +40,15 @@ def check(extraction, required):
         raise CheckFailure("no unit found (no poly over diffusion and no bipolar emitter)")
     parts = []
     for kind, units in sorted(groups.items()):
-        # a bipolar array is a square of units, so its columns are judged too
-        axes = [("row", "y"), ("column", "x")] if kind == "pnp" else [("row", "y")]
+        # A bipolar array is a square of units, so its columns are judged too.
+        # MOS rows run the way the units line up, which is along y in a cell
+        # turned by 90 degrees.
+        if kind == "pnp":
+            axes = [("row", "y"), ("column", "x")]
+        elif len(lines(units, "x")) < len(lines(units, "y")):
+            axes = [("row", "x")]
+        else:
+            axes = [("row", "y")]
         for what, axis in axes:
             counts = []
             for index, line in enumerate(lines(units, axis), start=1):

@@ -48,6 +48,8 @@ class Extraction:
     taps: db.Region = None                             # taps that belong to no bipolar unit
     device_taps: db.Region = None
     diffusions: db.Region = None
+    stray_labels: list = field(default_factory=list)   # (text, where) of labels on no metal
+    inner_labels: int = 0                              # labels inside subcells, not read
 
     def um(self, value):
         return float(value) * self.dbu
@@ -69,6 +71,8 @@ class Extraction:
 
 def read_layout(path, cell=None):
     path = Path(path)
+    if path.is_dir():
+        raise KadriError(f"GDS {path} is a folder, not a file")
     if not path.is_file():
         raise KadriError(f"GDS {path} is not there")
     layout = db.Layout()
@@ -78,6 +82,8 @@ def read_layout(path, cell=None):
         raise KadriError(f"GDS {path} cannot be read: {str(error).splitlines()[0]}")
     if cell is None:
         tops = layout.top_cells()
+        if not tops:
+            raise KadriError(f"GDS {path} holds no cell")
         if len(tops) != 1:
             names = ", ".join(top.name for top in tops) or "none"
             raise KadriError(f"GDS {path} has {len(tops)} top cells ({names}); name one with --cell")
@@ -93,23 +99,27 @@ def _flat_copy(layout, top):
     """The cell flattened into a layout of its own, with only its own labels kept.
 
     Labels inside the kit's device cells (Emitter, Base ...) are dropped, so
-    every net is named by the ports of the cell that is judged.
+    every net is named by the ports of the cell that is judged. Returns the
+    layout, its cell and the number of labels dropped.
     """
     flat = db.Layout()
     flat.dbu = layout.dbu
     target = flat.create_cell(top.name)
+    inner = 0
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         into = flat.layer(info)
         shapes = target.shapes(into)
         iterator = top.begin_shapes_rec(index)
-        iterator.shape_flags = db.Shapes.SAll - db.Shapes.STexts
         while not iterator.at_end():
-            shapes.insert(iterator.shape(), iterator.trans())
+            if not iterator.shape().is_text():
+                shapes.insert(iterator.shape(), iterator.trans())
+            elif iterator.cell_index() != top.cell_index():
+                inner += 1
             iterator.next()
         for shape in top.shapes(index).each(db.Shapes.STexts):
             shapes.insert(shape)
-    return flat, target
+    return flat, target, inner
 
 
 def _copied(iterator):
@@ -142,7 +152,7 @@ def _centroid(region):
 def extract(kit, path, cell=None):
     """Read one cell and return its units with the nets of their terminals."""
     layout, top = read_layout(path, cell)
-    flat, target = _flat_copy(layout, top)
+    flat, target, inner_labels = _flat_copy(layout, top)
     gds = kit.gds
     box = target.bbox()
     if box.empty():
@@ -155,6 +165,7 @@ def extract(kit, path, cell=None):
     plain_taps = _copied(target.begin_shapes_rec(flat.layer(*gds.tap)))
     plain_markers = _copied(target.begin_shapes_rec(flat.layer(*gds.bipolar)))
     plain_diffusions = _copied(target.begin_shapes_rec(flat.layer(*gds.diff)))
+    stray = _stray_labels(flat, target, gds)
 
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, target, []))
 
@@ -187,15 +198,16 @@ def extract(kit, path, cell=None):
     nsd = derived(source_drain - nwell, "nsd")
     psd = derived(source_drain & nwell, "psd")
     emitter = derived(((diff & pplus & nwell) & marker) - poly, "emitter")
+    base = derived(nwell.interacting(marker), "base")
     ptap = derived((tap & pplus) - nwell, "ptap")
     ntap = derived((tap & nplus) & nwell, "ntap")
 
     l2n.extract_devices(db.DeviceExtractorMOS4Transistor("nmos"), {"SD": nsd, "G": ngate, "P": poly, "W": substrate})
     l2n.extract_devices(db.DeviceExtractorMOS4Transistor("pmos"), {"SD": psd, "G": pgate, "P": poly, "W": nwell})
-    l2n.extract_devices(db.DeviceExtractorBJT3Transistor("pnp"), {"E": emitter, "B": nwell, "C": substrate})
+    l2n.extract_devices(db.DeviceExtractorBJT3Transistor("pnp"), {"E": emitter, "B": base, "C": substrate})
 
     # connectivity
-    for layer in [nsd, psd, emitter, ptap, ntap, poly, contact, substrate, nwell] + conductors + vias:
+    for layer in [nsd, psd, emitter, ptap, ntap, poly, contact, substrate, nwell, base] + conductors + vias:
         l2n.connect(layer)
     for layer in (nsd, psd, emitter, ptap, ntap, poly):
         l2n.connect(layer, contact)
@@ -205,16 +217,24 @@ def extract(kit, path, cell=None):
         l2n.connect(via, conductors[index + 1])
     l2n.connect(substrate, ptap)
     l2n.connect(nwell, ntap)
+    l2n.connect(base, ntap)
     for conductor, layers in zip(conductors, texts):
         for text in layers:
             l2n.connect(conductor, text)
     l2n.extract_netlist()
 
+    # a gate or emitter that makes no device is a unit the checks would miss
+    for entry in l2n.each_log_entry():
+        if entry.severity in (db.Severity.Warning, db.Severity.Error):
+            box = entry.geometry.bbox()
+            raise CheckFailure(f"cell {target.name}: KLayout made no device of a shape at "
+                               f"({box.center().x:.3f}, {box.center().y:.3f}) um: {entry.message}")
+
     circuits = list(l2n.netlist().each_circuit_top_down())
     if not circuits:
         raise KadriError(f"cell {target.name}: KLayout extracted no circuit")
     circuit = circuits[0]
-    result = Extraction(cell=target.name, dbu=flat.dbu)
+    result = Extraction(cell=target.name, dbu=flat.dbu, stray_labels=stray, inner_labels=inner_labels)
 
     # port labels of every net
     text_layers = [text for layers in texts for text in layers]
@@ -254,7 +274,35 @@ def extract(kit, path, cell=None):
         centre, area = _centroid(defining)
         result.units.append(Unit(kind, nets, centre, area, defining.bbox()))
 
-    result.taps = plain_taps.not_interacting(plain_markers)
-    result.device_taps = plain_taps.interacting(plain_markers)
+    # The kit's pnp collector ring reaches 5 nm past its marker, so a unit's
+    # own taps are those within two grid steps of the marker.
+    units = plain_markers.sized(int(round(2 * kit.rules.grid / flat.dbu)))
+    result.taps = plain_taps - units
+    result.device_taps = plain_taps & units
     result.diffusions = plain_diffusions
     return result
+
+
+def _stray_labels(flat, target, gds):
+    """Labels of the cell that sit on no shape of their own conductor, or on a layer that is no label layer."""
+    stray = []
+    label_layers = {pair: conductor for conductor, pairs in zip(gds.conductors, gds.texts) for pair in pairs}
+    drawn = set(gds.conductors) | set(gds.vias) | {gds.diff, gds.tap, gds.poly, gds.contact}
+    for index in flat.layer_indexes():
+        info = flat.get_info(index)
+        pair = (info.layer, info.datatype)
+        texts = list(target.shapes(index).each(db.Shapes.STexts))
+        if not texts:
+            continue
+        if pair in label_layers:
+            metal = _copied(target.begin_shapes_rec(flat.layer(*label_layers[pair])))
+        elif pair in drawn:
+            metal = db.Region()
+        else:
+            continue
+        for shape in texts:
+            point = shape.text.trans.disp
+            if metal.interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty():
+                where = f"({point.x * flat.dbu:.3f}, {point.y * flat.dbu:.3f}) um on {pair[0]}/{pair[1]}"
+                stray.append((shape.text_string, where))
+    return stray

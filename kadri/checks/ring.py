@@ -10,7 +10,8 @@ def check(extraction):
     if not loops:
         raise CheckFailure("no tap ring found")
     if len(loops) > 1:
-        raise CheckFailure(f"{len(loops)} tap loops found; one closed ring is required")
+        raise CheckFailure(f"{len(loops)} separate tap shapes found outside the units; "
+                           "one closed ring is required")
     ring = loops[0]
     holes = ring.holes()
     if holes == 0:
@@ -27,5 +28,8 @@ def check(extraction):
         box = next(outside.each_merged()).bbox()
         raise CheckFailure(f"{outside.count()} diffusion(s) lie outside the ring, one at "
                            f"({extraction.um(box.center().x):.3f}, {extraction.um(box.center().y):.3f}) um")
-    inside = contents.count()
-    return f"1 loop, 1 hole, {inside} diffusions inside"
+    diffusions = extraction.diffusions.merged().count()
+    line = f"1 loop, 1 hole, {diffusions} diffusions inside"
+    if not extraction.device_taps.is_empty():
+        line += f" with {extraction.device_taps.merged().count()} tap shapes of the bipolar units"
+    return line

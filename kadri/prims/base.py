@@ -1,5 +1,5 @@
 import os
-import shutil
+import re
 import tempfile
 from pathlib import Path
 
@@ -25,14 +25,22 @@ class Drawn:
         """Write NAME.tcl, NAME.spice, NAME.placement and NAME.gds, all or none."""
         folder = Path(folder)
         texts = {".tcl": self.tcl(), ".spice": self.netlist(), ".placement": self.report()}
-        folder.mkdir(parents=True, exist_ok=True)
+        suffixes = (".tcl", ".spice", ".placement", ".gds")
+        try:
+            folder.mkdir(parents=True, exist_ok=True)
+        except OSError as error:
+            raise KadriError(f"output folder {folder} cannot be made: {error.strerror}")
+        blocked = [folder / f"{self.name}{suffix}" for suffix in suffixes
+                   if (folder / f"{self.name}{suffix}").is_dir()]
+        if blocked:
+            raise KadriError(f"{blocked[0]} is a folder, so the cell cannot be written there")
         with tempfile.TemporaryDirectory(prefix=".kadri-", dir=folder) as staging:
             staging = Path(staging)
             for suffix, text in texts.items():
                 (staging / f"{self.name}{suffix}").write_text(text)
             self.gds(staging / f"{self.name}.gds")
             written = []
-            for suffix in (".tcl", ".spice", ".placement", ".gds"):
+            for suffix in suffixes:
                 target = folder / f"{self.name}{suffix}"
                 os.replace(staging / f"{self.name}{suffix}", target)
                 written.append(target)
@@ -106,7 +114,12 @@ class Primitive(Drawn):
         return "\n".join(lines) + "\n"
 
 
+NAME_LIMIT = 64
+
+
 def check_name(name):
-    if not name or not all(ch.isalnum() or ch == "_" for ch in name) or not name[0].isalpha():
-        raise KadriError(f"cell name '{name}' must start with a letter and hold only letters, digits and _")
+    if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", name):
+        raise KadriError(f"cell name '{name}' must start with a letter and hold only ASCII letters, digits and _")
+    if len(name) > NAME_LIMIT:
+        raise KadriError(f"cell name '{name[:20]}...' has {len(name)} characters; at most {NAME_LIMIT} are allowed")
     return name

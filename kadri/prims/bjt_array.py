@@ -228,7 +228,8 @@ def bjt_array(kit, dev, ratio="1:8", dummies=1, name=None):
     side = len(grid)
     spare = sum(1 for row in grid for letter in row if letter is None)
     if spare:
-        notes.append(f"the {side} x {side} core has {spare} spare places, drawn as dummies")
+        places = "place" if spare == 1 else "places"
+        notes.append(f"the {side} x {side} core has {spare} spare {places}, drawn as dummies")
     tag = "_".join(str(step * factor) for step in steps)
     name = check_name(name or f"bjt_{device.name}_{tag}".replace(".", "p"))
     return BjtArray(kit, device, grid, dummies, name, notes, ratio)

@@ -1,12 +1,13 @@
 # kadri-prims
 
-kadri-prims draws matched analog primitives (differential pairs and ratioed current
-mirrors, later bipolar arrays) on open PDKs, and will build analog blocks from them, the
-first being a two-stage Miller op-amp. Each primitive is an array of identical unit
-transistors drawn by the kit's own Magic device generator and placed, wired, dummied and
-guard-ringed by our code. From one description it writes the Magic script, the SPICE
-subcircuit (written from the description, never from the layout), a placement report and
-the GDS.
+kadri-prims draws matched analog primitives (differential pairs, ratioed current mirrors
+and bipolar arrays) on open PDKs, and will build analog blocks from them, the first being
+a two-stage Miller op-amp. Each primitive is an array of identical unit devices drawn by
+the kit's own Magic device generator and placed, wired, dummied and guard-ringed by our
+code. From one description it writes the Magic script, the SPICE subcircuit (written from
+the description, never from the layout), a placement report and the GDS. Three layout
+checks judge the drawn result: the devices' common centroid, the dummies at every row end
+and the closed guard ring.
 
 SKY130 is supported now. IHP SG13G2 is installed on the machine but its kit module is not
 built yet, so `--kit ihp-sg13g2` stops with a clear message.
@@ -18,10 +19,11 @@ Run both from the repository root. Each sets up its own Python environment in
 
 | Command | What it does |
 |---|---|
-| `make` | draws the sky130 reference pairs and mirrors into `build/prims/sky130/`, renders their testbenches into `build/benches/`, and prints where every GDS went |
+| `make` | draws the sky130 reference pairs, mirrors and bipolar array into `build/prims/sky130/`, renders their testbenches into `build/benches/`, and prints where every GDS went |
 | `make test` | runs the test suite (pytest) |
 
-`make signoff` then runs `signoff run signoff/prims_sky130.toml`. CI runs `.ci/run`,
+`make check-layout` runs the layout checks on every reference cell, and `make signoff`
+runs `signoff run signoff/prims_sky130.toml`. CI runs `.ci/run`,
 which builds everything from source, signs off every configuration one after another,
 prints `signoff/pending` and runs the tests.
 
@@ -30,6 +32,7 @@ prints `signoff/pending` and runs the tests.
 ```
 kadri gen pair --kit sky130 --dev nfet_01v8 --w 4 --l 1 --fingers 8 --pattern ABBA --dummies 2 --guard --out cells
 kadri gen mirror --kit sky130 --dev pfet_01v8 --ratio 1:1:4 --centroid --out cells
+kadri gen bjt-array --kit sky130 --dev pnp_05v5 --ratio 1:8 --out cells
 ```
 
 After `make`, the command is `build/venv/bin/kadri` (or install the package into any
@@ -45,8 +48,22 @@ cell.gds("p.gds")   # runs Magic
 ```
 
 `w` is the total width of each device and must be a whole number of unit fingers
-(0.5 um on sky130). For a mirror, `w` is the width of one ratio step. The design is
-described in doc/prims.md.
+(0.5 um on sky130). For a mirror, `w` is the width of one ratio step. A bipolar array
+takes a ratio and the number of dummy rings (`--dummies`, default 1), and
+`bjt_array(kit=..., dev=..., ratio=...)` is its Python form. The design is described in
+doc/prims.md.
+
+## Checking a layout
+
+```
+kadri check cells/kp_pair_n.gds --dummies 2
+```
+
+This reads the GDS and its port labels, and needs no description. It prints one line for
+each of the centroid, dummies and ring checks and exits with 1 when one fails. `--cell`
+picks a cell other than the only top cell, `--dummies` sets the dummy units required at
+each row end (default 1), `--only` runs some of the checks, and `--kit` names the kit
+(default sky130).
 
 ## Tools
 

@@ -14,6 +14,7 @@ and closes a guard ring round the group.
 |---|---|---|
 | pair | one row from a pattern (ABBA by default, also ABAB and AABB), or two rows with `--centroid` | A: DA, GA, S. B: DB, GB, S |
 | mirror | one row (spread, or a pattern) or two rows with `--centroid` | A, B, C...: drains DA, DB, DC..., shared G and S |
+| bjt-array | a square grid, common centroid, inside one or more rings of dummy units | A, B, C...: emitters EA, EB, EC..., shared base B and collector C |
 
 In two rows the lower row is spread with the smallest devices in the middle and the upper
 row is its point image, so every device's centroid sits on the array centre. A device
@@ -65,8 +66,114 @@ off. The areas are the extracted cell areas from the same run.
 | kp_pair_p | the same in pfet_01v8 | 342.7 |
 | kp_mirror_n | `kadri gen mirror --kit sky130 --dev nfet_01v8 --ratio 1:1:4 --centroid` | 453.4 |
 | kp_mirror_p | the same in pfet_01v8 | 462.8 |
-| kp_pair_n_lmin | nfet_01v8, w 2, l 0.15, ABAB, one dummy | 115.6 |
+| kp_pair_n_lmin | nfet_01v8, w 2, l 0.15, ABBA, one dummy | 115.6 |
 | kp_pair_p_lmin_cc | pfet_01v8, w 2, l 0.15, two-row centroid | 225.3 |
+| kp_pnp_1_8 | `kadri gen bjt-array --kit sky130 --dev pnp_05v5 --ratio 1:8` | 1306.6 |
+
+kp_pair_n_lmin was first drawn ABAB. The centroid check measured its A and B centroids
+1000 nm apart, one unit pitch at l = 0.15 um, because ABAB is interdigitated but not
+common-centroid. It is now drawn ABBA, which puts them on one point and took its
+systematic offset from -1.2 uV to -0.30 uV. ABAB and AABB stay available as patterns, and
+the check fails them as it should.
+
+## Bipolar array
+
+The unit is the kit's only drawn form of the vertical pnp, sky130_fd_pr__pnp_05v5_W3p40L3p40
+(a 3.4 x 3.4 um emitter in an n-well base, inside its own p+ collector ring). The kit
+generator places it as a fixed cell, and our code places the units, draws the dummies,
+the wiring and the guard ring. Units abut at a pitch of 6.44 um, so neighbouring
+collector rings merge into one substrate mesh.
+
+The core is the smallest square in which every device is point-symmetric about the
+centre, with the smallest device nearest the centre. A device with an odd number of units
+must hold the centre, so when two devices are odd every count is doubled, and spare
+places in the core are drawn as dummies. The generator reports both in its notes. Ratio
+1:8 gives a 3 x 3 core with A in the middle, and one ring of dummies makes it 5 x 5.
+
+| Ratio | Core | Notes |
+|---|---|---|
+| 1:8 | 3 x 3, A in the centre | none |
+| 1:24 | 5 x 5, A in the centre | none |
+| 1:4 | 3 x 3, B on the four sides, dummies in the corners | 4 spare places |
+| 1:1 | 2 x 2, each device on one diagonal | doubled to 2:2 |
+| 1:3 | 3 x 3, dummy in the centre | doubled to 2:6 |
+
+Every active unit gets a via1 on its emitter pad and a met2 strap up to the met3 track of
+its device, one track per device in each row of units. The bottom side of each active
+base ring gets met1 and contacts, and is taken the same way to a base track in the same
+row. Pieces of one net in several rows are joined by a met2 spine left of the array, with
+the port label on the spine. A dummy has its emitter, base and collector tied together in
+li, and the collector mesh is tied in li to the guard ring on all four sides. The guard
+ring is a substrate tap ring like that of an nfet group, 0.75 um clear of the units,
+because their p+ implant reaches the cell edge and psdm.1 asks for 0.38 um. The array wires
+at most four devices.
+
+The bench forces 1 uA into each emitter, with base and collector grounded, and prints
+VEA - VEB against kT/q ln 8 at the corner's temperature. At that current the kit model
+alone sits 1.12 to 1.32% above kT/q ln 8 over the five corners, so the 2% row has room
+while a wrong unit count, a wrong ratio or a unit left off the wiring would break it (with
+one of the eight B units lost, kT/q ln 7 falls 6.4% short of kT/q ln 8). By a hand
+estimate at tt, about 0.7% of the excess comes from the model's reverse Early voltage of
+4.3 V, which acts on the 54 mV difference of the two VBE, 0.26% from the base current
+(the collector currents of the two devices differ by that much more than 8), and 0.09%
+from its emission coefficient of 1.0009. At 2 uA the hot corner rises to 1.43%, and at
+10 uA the error is 1.8 to 2.5%. We found these figures with a deck of our own that places
+the model directly (tt, ss at 125 C and ff at -40 C, 0.1 to 20 uA), and its tt figure at
+1 uA, 1.1866%, equals the one signoff measured on the extracted cell.
+
+## Layout checks
+
+`kadri check GDS [--cell NAME] [--dummies N]` judges the drawn layout of a matched group
+and needs nothing but the GDS and its labels. It flattens the cell, keeps only the cell's
+own labels, and builds the netlist with KLayout's LayoutToNetlist and its MOS4 and BJT3
+device extractors, so a unit is a gate (poly over diffusion) or an emitter (p+ diffusion in
+an n-well inside the kit's pnp marker). Each terminal of each unit is traced through
+contacts and metal to its labelled port. Units of one kind (nmos, pmos or pnp) form one
+group. `make check-layout` runs the three checks on every reference cell, each with the
+dummy count it was drawn with.
+
+| Check | What it judges | Limit |
+|---|---|---|
+| centroid | Units are sorted into devices by their drain nets (MOS) or emitter net (pnp), never by the gate, which all units of a mirror share. The area centroid of every device must meet every other's. | one grid step, 5 nm |
+| dummies | Counted from each end of every row, and of every column in a bipolar array, a dummy being a unit whose terminals are all on its body (MOS) or collector (pnp) net. | the requested count on each end |
+| ring | The tap layer, less the taps inside bipolar units, must be one closed loop with one hole, holding every diffusion of the cell. | none |
+
+The centroid check fails as well when a unit terminal reaches no port, when a port reaches
+no unit, when two ports are one net or one port is on two nets, when a label sits on no
+metal of its layer, and when a group has fewer than two devices. Only the labels of the
+judged cell count. A cell that holds the group one level down fails with a hint to name
+the group's cell with `--cell`. Rows follow the direction the units line up in, so a cell
+turned by 90 degrees is judged as drawn. The taps of a bipolar unit are those within two
+grid steps of its pnp marker, because the kit's collector ring reaches 5 nm past the
+marker. Any other tap, even one that touches the units, counts against the ring.
+
+Every check prints one line per cell with its figure. `kadri check` runs all three,
+prints a FAIL line for each broken rule, and exits with 1 when one has failed. A GDS that
+is missing, empty or unreadable fails, and so does poly over diffusion that makes no
+transistor, because a unit the extractor drops would escape every check.
+
+These are the figures of every reference cell from `make check-layout` on 2026-12-25.
+The dummy counts are those at the left and right end of each row, bottom row first.
+
+| Cell | Centroid, worst distance | Dummies per row end | Ring |
+|---|---|---|---|
+| kp_pair_n | 0.0 nm (DA, DB) | 2/2, 2 required | 1 loop, 1 hole, 20 diffusions inside |
+| kp_pair_p | 0.0 nm (DA, DB) | 2/2, 2 required | 1 loop, 1 hole, 20 diffusions inside |
+| kp_mirror_n | 0.0 nm (DA, DB, DC) | 2/2 2/2, 2 required | 1 loop, 1 hole, 20 diffusions inside |
+| kp_mirror_p | 0.0 nm (DA, DB, DC) | 2/2 2/2, 2 required | 1 loop, 1 hole, 20 diffusions inside |
+| kp_pair_n_lmin | 0.0 nm (DA, DB) | 1/1, 1 required | 1 loop, 1 hole, 10 diffusions inside |
+| kp_pair_p_lmin_cc | 0.0 nm (DA, DB) | 2/2 2/2, 2 required | 1 loop, 1 hole, 16 diffusions inside |
+| kp_pnp_1_8 | 0.0 nm (EA, EB) | rows 5/5 1/1 1/1 1/1 5/5 and columns the same, 1 required | 1 loop, 1 hole, 25 diffusions inside with 26 tap shapes of the bipolar units |
+
+The 26 unit tap shapes of kp_pnp_1_8 are the 25 base rings and the merged collector mesh.
+As a hand check, the AABB pair of the pair_aabb fault (8 + 8 units of
+kp_pair_n) has A in columns 0 1 4 5 8 9 12 13 and B in columns 2 3 6 7 10 11 14 15, whose
+means are two pitches apart, 2 x 1.85 um = 3.700 um. The check reports 3700.0 nm
+(tests/test_checks.py runs both this case and the ABAB one).
+
+Two faults of signoff/prims_sky130.toml prove that the checks bite on the reference
+cells. pair_aabb draws kp_pair_n AABB, and ring_side leaves the top side out of every ring
+drawn by the engine. `make check-layout` must fail on the centroid and on the ring.
 
 ## Sign-off figures
 
@@ -74,14 +181,16 @@ The specification of the primitives holds no figures. The configuration adds bin
 on what the drawn wiring must achieve, a systematic offset of each pair under 0.05 mV and
 a ratio error of each mirror under 0.05% at matched drain voltages, both with wire
 resistance extracted, which is a tenth of the op-amp's 0.5 mV systematic-offset budget.
-Mismatch figures are stretch rows that gate nothing. The table comes from `signoff run
-signoff/prims_sky130.toml` on 2026-12-25, which ended in SIGNOFF PASS.
+The bipolar array must give kT/q ln 8 within 2% at equal emitter currents. Mismatch
+figures are stretch rows that gate nothing. The table comes from `signoff run
+signoff/prims_sky130.toml` on 2026-12-25, which ended in SIGNOFF PASS with both faults
+caught.
 
 | Row | Figure | Worst corner or statistic |
 |---|---|---|
 | pair_n_systematic | -0.27 uV | fs |
 | pair_p_systematic | 0.27 uV | ss_hot |
-| pair_n_lmin_systematic | -1.2 uV | fs |
+| pair_n_lmin_systematic | -0.30 uV | fs |
 | pair_p_lmin_cc_systematic | -0.43 uV | ss_hot |
 | mirror_n_systematic_b, _c | -0.0008%, 0.0002% | ff_cold |
 | mirror_p_systematic_b, _c | -0.0004%, 0.0002% | ff_cold |
@@ -91,14 +200,23 @@ signoff/prims_sky130.toml` on 2026-12-25, which ended in SIGNOFF PASS.
 | mirror_p_ratio_b, _c | 2.99%, 2.24% | sigma of 30 samples, tt |
 | mirror_n_ratio_mid | -0.88% to 0.98% | outputs at half the supply, over the five corners |
 | mirror_p_ratio_mid | -2.53% to -1.52% | outputs at half the supply, over the five corners |
+| pnp_dvbe | 1.12% to 1.32% | ss_hot is the highest, ff_cold and sf the lowest |
+| pnp_ratio | 0.31% | sigma of 30 samples, tt |
 
 As a hand check on the offset bench, Pelgrom's law with the nfet_01v8 threshold mismatch
 of about 5 mV um and 4 um2 of gate per side gives sqrt(2) x 5 / sqrt(4) = 3.5 mV, against
 the 3.40 mV measured. With 30 samples the sample sigma spreads about 13%, so the two agree.
 
+The pnp ratio sigma has a hand check too. The kit model gives each unit a saturation
+current mismatch of 0.13 x 1.662% = 0.216% and a base current mismatch of
+0.45 x 5.537% = 2.49%. With a current gain of about 14 at 1 uA, the second moves the
+collector current by 2.49% / 14 = 0.175%, so one unit varies by 0.278%. The ratio of one
+unit to eight varies by sqrt(1 + 1/8) x 0.278% = 0.295%, against the 0.31% measured.
+
 ## Limits of the engine
 
-The engine wires one gate net per side of a row, which covers pairs and mirrors. It needs
+The engine wires one gate net per side of a row, which covers pairs and mirrors. The
+bipolar array wires at most four devices, one met3 track each within a unit row. It needs
 its own guard ring as the body connection, so `--no-guard` is refused for now. Lengths
 from the kit minimum (0.15 um) up are drawn; below 0.33 um the generator widens the gate
 contact strip to 0.29 um and the placer follows it.
