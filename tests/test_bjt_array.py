@@ -4,7 +4,7 @@ from fractions import Fraction
 
 import pytest
 
-from kadri import KadriError, bjt_array
+from kadri import bjt_array
 from kadri.prims.pattern import square_centroid
 
 

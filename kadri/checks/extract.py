@@ -9,7 +9,6 @@ import klayout.db as db
 from kadri.errors import KadriError
 
 
-
 class CheckFailure(KadriError):
     """A layout check found a broken rule."""
 

@@ -36,9 +36,6 @@ class MagicScript:
     def place(self, name, x, y, orientation):
         self.body.append(f"box values {um(x)} {um(y)} {um(x)} {um(y)}; getcell $unit {orientation}; identify {name}")
 
-    def erase(self, layer, rect):
-        self.body.append(f"box values {um(rect.x0)} {um(rect.y0)} {um(rect.x1)} {um(rect.y1)}; erase {layer}")
-
     def paint(self, layer, rect):
         self.body.append(f"box values {um(rect.x0)} {um(rect.y0)} {um(rect.x1)} {um(rect.y1)}; paint {layer}")
 

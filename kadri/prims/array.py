@@ -341,7 +341,7 @@ class UnitArray:
         return table
 
     def tcl(self):
-        kit, rules, layers = self.kit, self.kit.rules, self.kit.layers
+        kit, layers = self.kit, self.kit.layers
         script = MagicScript(self.name)
         script.unit(self.device.generator, w=kit.unit_width, l=self.length, nf=1, guard=0, topc=1, botc=0)
         for index, unit in enumerate(self.layout.units):

@@ -5,7 +5,7 @@ from kadri.kits import get_kit
 from kadri.layout.geometry import Rect, bound, centred, snap
 from kadri.layout.magic import MagicScript
 from kadri.prims.array import paint_ring
-from kadri.prims.base import Drawn, check_name, number
+from kadri.prims.base import Drawn, check_name
 from kadri.prims.pattern import letters, parse_ratio, square_centroid
 from kadri.spice.render import render
 
@@ -27,14 +27,13 @@ RING_CLEAR = 0.75
 class BjtArray(Drawn):
     kind = "bjt-array"
 
-    def __init__(self, kit, device, grid, dummies, name, notes, ratio):
+    def __init__(self, kit, device, grid, dummies, name, notes):
         self.kit = kit
         self.device = device
         self.core = grid
         self.dummies = dummies
         self.name = name
         self.notes = list(notes)
-        self.ratio = ratio
         self.order = sorted({letter for row in grid for letter in row if letter})
         self.ports = [f"E{letter}" for letter in self.order] + ["B", device.rail]
         side = len(grid) + 2 * dummies
@@ -232,4 +231,4 @@ def bjt_array(kit, dev, ratio="1:8", dummies=1, name=None):
         notes.append(f"the {side} x {side} core has {spare} spare {places}, drawn as dummies")
     tag = "_".join(str(step * factor) for step in steps)
     name = check_name(name or f"bjt_{device.name}_{tag}".replace(".", "p"))
-    return BjtArray(kit, device, grid, dummies, name, notes, ratio)
+    return BjtArray(kit, device, grid, dummies, name, notes)

@@ -7,37 +7,54 @@ figures were taken with the affinity of the measured process set to two cores
 
 ## Drawing the reference cells
 
-`kadri gen` reports its own drawing time (the Magic run and the file moves). Each
-reference cell took 0.4 s in a clean `make`. Three repeats of the kp_pair_n command
-(`kadri gen pair --kit sky130 --dev nfet_01v8 --w 4 --l 1 --fingers 8 --pattern ABBA
+`kadri gen` reports its own drawing time (the Magic run and the file moves). In the clean
+8-core CI run below, each reference cell took 0.3 to 0.5 s. Three repeats of the kp_pair_n
+command (`kadri gen pair --kit sky130 --dev nfet_01v8 --w 4 --l 1 --fingers 8 --pattern ABBA
 --dummies 2 --guard`) took 0.48 to 0.50 s of wall time each, Python start-up included.
 
 | Cell | Drawing time |
 |---|---|
-| kp_pair_n, kp_pair_p | 0.4 s |
+| kp_pair_n, kp_pair_p | 0.4 s, 0.5 s |
 | kp_mirror_n, kp_mirror_p | 0.4 s |
-| kp_pair_n_lmin, kp_pair_p_lmin_cc | 0.4 s |
+| kp_pair_n_lmin, kp_pair_p_lmin_cc | 0.3 s, 0.4 s |
+| kp_pnp_1_8 | 0.4 s |
+
+## Layout checks
+
+`make check-layout` runs the centroid, dummies and ring checks on the seven reference
+cells, one `kadri check` process per cell, each on one core. With the cells already
+drawn, two runs took 1.8 to 1.9 s of wall time and 1.9 s of CPU time, on 8 cores and with
+`taskset -c 0,1` alike.
+
+| Command | Cores | Wall time | CPU time (user + sys) |
+|---|---|---|---|
+| `make -s check-layout` | 8 | 1.8 to 1.9 s | 1.8 to 1.9 s |
+| `taskset -c 0,1 make -s check-layout` | 2 | 1.8 to 1.9 s | 1.8 to 1.9 s |
 
 ## prims_sky130 sign-off
 
-A whole run covers DRC (KLayout deck and Magic), LVS, extraction with wire resistance,
-and the benches: 4 mismatch rows of 30 samples at tt and 6 benches at 5 corners.
+A whole run covers DRC (KLayout deck and Magic), LVS, extraction (wire resistance on the
+six MOS cells, capacitance only on the bipolar array), the benches (5 mismatch rows of 30
+samples at tt and 7 benches at 5 corners) and the two faults, pair_aabb and ring_side,
+each of which rebuilds the cells in a copy of the project and runs `make check-layout`.
 
-| Command | Cores | Wall time |
-|---|---|---|
-| `signoff run signoff/prims_sky130.toml -j 8` | 8 | 9.1 s |
-| `taskset -c 0,1 signoff run signoff/prims_sky130.toml -j 2` | 2 | 29.6 s |
+| Command | Cores | Wall time | CPU time (user + sys) |
+|---|---|---|---|
+| `signoff run signoff/prims_sky130.toml -j 8` | 8 | 19.7 s | 78.6 s |
+| `taskset -c 0,1 signoff run signoff/prims_sky130.toml -j 2` | 2 | 45.3 s | 78.9 s |
+
+Both ended in SIGNOFF PASS. The faults took 10 to 11 s of either run.
 
 ## Whole CI
 
 `.ci/run` on a clean clone with an empty HOME, including the virtual environment and its
-pip installs, the build, the sign-off and the tests.
+pip installs, the build, the layout checks, the sign-off and the tests.
 
 | Command | Cores | Wall time | CPU time (user + sys) |
 |---|---|---|---|
-| `CI=true HOME=$(mktemp -d) bash .ci/run` | 8 | 27.3 s | 81.8 s |
-| `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` | 2 | 43.6 s | 66.4 s |
+| `CI=true HOME=$(mktemp -d) bash .ci/run` | 8 | 47.7 s | 101.8 s |
+| `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` | 2 | 73.2 s | 107.2 s |
 
-Of the 8-core run, the build took 13 s (mostly the pip installs), the sign-off 9 s and
-the tests about 5 s. The op-amp configurations are not built yet, so the plan's 100
-CPU-minutes are not yet tested against a real run.
+Of the 8-core run, the build took 16 s (mostly the pip installs), the layout checks 1 s,
+the sign-off 18 s and the 167 tests 13 s. The op-amp configurations are not built yet, so
+the plan's 100 CPU-minutes are not yet tested against a real run.
