@@ -1,11 +1,10 @@
-import subprocess
-import sys
 from fractions import Fraction
 
 import pytest
 
 from kadri import bjt_array
 from kadri.prims.pattern import square_centroid
+from kadri_cli import run_kadri
 
 
 def _centres(grid):
@@ -86,10 +85,6 @@ def test_every_active_unit_is_wired_and_no_dummy_is():
         assert cell.grid[row][column] is not None
 
 
-def _kadri(*arguments):
-    return subprocess.run([sys.executable, "-m", "kadri.cli", *arguments], capture_output=True, text=True,
-                          timeout=300)
-
 
 @pytest.mark.parametrize("change, message", [
     (["--ratio", "1:0"], "zero"),
@@ -104,7 +99,7 @@ def test_bad_input_fails_and_writes_nothing(tmp_path, change, message):
     arguments.update(dict(zip(change[::2], change[1::2])))
     out = tmp_path / "out"
     flat = [item for pair in arguments.items() for item in pair]
-    result = _kadri("gen", "bjt-array", *flat, "--out", str(out))
+    result = run_kadri("gen", "bjt-array", *flat, "--out", str(out))
     assert result.returncode != 0
     assert result.stderr.startswith("kadri: ")
     assert message in result.stderr
@@ -113,7 +108,7 @@ def test_bad_input_fails_and_writes_nothing(tmp_path, change, message):
 
 def test_good_array_writes_four_files(tmp_path, sky130):
     out = tmp_path / "out"
-    result = _kadri("gen", "bjt-array", "--kit", "sky130", "--dev", "pnp_05v5", "--ratio", "1:8",
+    result = run_kadri("gen", "bjt-array", "--kit", "sky130", "--dev", "pnp_05v5", "--ratio", "1:8",
                     "--name", "b18", "--out", str(out))
     assert result.returncode == 0, result.stderr
     assert sorted(path.name for path in out.iterdir()) == ["b18.gds", "b18.placement", "b18.spice", "b18.tcl"]

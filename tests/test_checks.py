@@ -1,6 +1,4 @@
 import re
-import subprocess
-import sys
 
 import klayout.db as db
 import pytest
@@ -8,6 +6,7 @@ import pytest
 from gds_edit import DIFF, MET3, MET3_LABEL, TAP, Gds, flat_taps
 from kadri import KadriError, bjt_array, mirror, pair
 from kadri.checks.layout import run
+from kadri_cli import run_kadri
 
 
 def _draw(cell, folder):
@@ -342,30 +341,26 @@ def test_ring_with_two_holes_fails(sky130, cells, tmp_path):
 
 # command line
 
-def _kadri(*arguments):
-    return subprocess.run([sys.executable, "-m", "kadri.cli", *arguments], capture_output=True, text=True,
-                          timeout=300)
-
 
 def test_command_line(sky130, cells, tmp_path):
     _, path = cells["pair"]
-    result = _kadri("check", str(path), "--dummies", "2")
+    result = run_kadri("check", str(path), "--dummies", "2")
     assert result.returncode == 0, result.stderr
     assert [line.split(":")[0] for line in result.stdout.splitlines()] == [
         "t_pair centroid", "t_pair dummies", "t_pair ring"]
 
     _, aabb = cells["aabb"]
-    result = _kadri("check", str(aabb), "--dummies", "2")
+    result = run_kadri("check", str(aabb), "--dummies", "2")
     assert result.returncode == 1
     assert "t_aabb centroid: FAIL" in result.stdout
     assert "t_aabb ring: 1 loop" in result.stdout
     assert "centroid failed" in result.stderr
 
     for arguments in (["--only", "centre"], ["--dummies", "-1"], ["--kit", "nokit"]):
-        result = _kadri("check", str(path), *arguments)
+        result = run_kadri("check", str(path), *arguments)
         assert result.returncode != 0
         assert result.stderr.startswith("kadri: ")
-    result = _kadri("check", str(tmp_path / "none.gds"))
+    result = run_kadri("check", str(tmp_path / "none.gds"))
     assert result.returncode == 1
     assert "is not there" in result.stderr
 

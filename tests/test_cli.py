@@ -1,15 +1,10 @@
 import os
-import subprocess
-import sys
 
 import pytest
 
+from kadri_cli import run_kadri
+
 GOOD_PAIR = ["gen", "pair", "--kit", "sky130", "--dev", "nfet_01v8", "--w", "1", "--l", "1", "--name", "cli_pair"]
-
-
-def _run(arguments, env=None):
-    return subprocess.run([sys.executable, "-m", "kadri.cli", *arguments], capture_output=True, text=True,
-                          env=env, timeout=300)
 
 
 def _files(folder):
@@ -35,7 +30,7 @@ def test_bad_input_exits_non_zero_and_writes_nothing(tmp_path, change):
         else:
             arguments += change[index:index + 2]
     out = tmp_path / "out"
-    result = _run(arguments + ["--out", str(out)])
+    result = run_kadri(*arguments + ["--out", str(out)])
     assert result.returncode != 0
     assert result.stderr.startswith("kadri: ") or "usage" in result.stderr
     assert _files(out) == []
@@ -43,7 +38,7 @@ def test_bad_input_exits_non_zero_and_writes_nothing(tmp_path, change):
 
 def test_bad_mirror_ratio_fails(tmp_path):
     out = tmp_path / "out"
-    result = _run(["gen", "mirror", "--kit", "sky130", "--dev", "pfet_01v8", "--ratio", "1:0:4", "--out", str(out)])
+    result = run_kadri("gen", "mirror", "--kit", "sky130", "--dev", "pfet_01v8", "--ratio", "1:0:4", "--out", str(out))
     assert result.returncode != 0
     assert "zero" in result.stderr
     assert _files(out) == []
@@ -52,7 +47,7 @@ def test_bad_mirror_ratio_fails(tmp_path):
 def test_missing_pdk_root_fails(tmp_path):
     env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
     out = tmp_path / "out"
-    result = _run(GOOD_PAIR + ["--out", str(out)], env=env)
+    result = run_kadri(*GOOD_PAIR + ["--out", str(out)], env=env)
     assert result.returncode != 0
     assert "PDK_ROOT" in result.stderr
     assert _files(out) == []
@@ -67,7 +62,7 @@ def test_magic_failure_leaves_the_old_cell_in_place(tmp_path):
     out = tmp_path / "out"
     out.mkdir()
     (out / "cli_pair.gds").write_bytes(b"previous good cell")
-    result = _run(GOOD_PAIR + ["--out", str(out)], env=env)
+    result = run_kadri(*GOOD_PAIR + ["--out", str(out)], env=env)
     assert result.returncode != 0
     assert "magic failed" in result.stderr
     assert _files(out) == ["cli_pair.gds"]
@@ -75,14 +70,14 @@ def test_magic_failure_leaves_the_old_cell_in_place(tmp_path):
 
 
 def test_verbs_not_built_yet_fail():
-    result = _run(["size", "opamp2s", "--kit", "sky130"])
+    result = run_kadri("size", "opamp2s", "--kit", "sky130")
     assert result.returncode != 0
     assert "not built yet" in result.stderr
 
 
 def test_good_pair_writes_four_files(tmp_path, sky130):
     out = tmp_path / "out"
-    result = _run(GOOD_PAIR + ["--out", str(out)])
+    result = run_kadri(*GOOD_PAIR + ["--out", str(out)])
     assert result.returncode == 0, result.stderr
     assert _files(out) == ["cli_pair.gds", "cli_pair.placement", "cli_pair.spice", "cli_pair.tcl"]
     assert f"wrote {out / 'cli_pair.gds'}" in result.stdout
@@ -92,19 +87,19 @@ def test_bad_names_and_folders_fail_with_a_message(tmp_path):
     good = ["gen", "bjt-array", "--kit", "sky130", "--dev", "pnp_05v5", "--ratio", "1:8"]
     for name in ("c" * 65, "\u00e9t\u00e9"):
         out = tmp_path / "names"
-        result = _run(good + ["--name", name, "--out", str(out)])
+        result = run_kadri(*good + ["--name", name, "--out", str(out)])
         assert result.returncode == 1 and result.stderr.startswith("kadri: cell name")
         assert _files(out) == []
     afile = tmp_path / "afile"
     afile.write_text("")
-    result = _run(good + ["--out", str(afile)])
+    result = run_kadri(*good + ["--out", str(afile)])
     assert result.returncode == 1 and "cannot be made" in result.stderr
 
 
 def test_a_folder_in_the_way_leaves_nothing_behind(tmp_path):
     out = tmp_path / "out"
     (out / "blocked.gds").mkdir(parents=True)
-    result = _run(["gen", "bjt-array", "--kit", "sky130", "--dev", "pnp_05v5", "--ratio", "1:8",
-                   "--name", "blocked", "--out", str(out)])
+    result = run_kadri("gen", "bjt-array", "--kit", "sky130", "--dev", "pnp_05v5", "--ratio", "1:8",
+                   "--name", "blocked", "--out", str(out))
     assert result.returncode == 1 and "is a folder" in result.stderr
     assert _files(out) == ["blocked.gds"]

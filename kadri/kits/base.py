@@ -84,6 +84,7 @@ class Bipolar:
     rail: str               # collector, the substrate for a vertical pnp
     pitch: float            # units abut at this step, sharing their collector rings
     box: float              # cell box side
+    emitter_area: float     # um2 of one unit
     emitter_metal: tuple    # met1 pad over the emitter (x0, y0, x1, y1)
     base_band: tuple        # bottom side of the base li ring
     base_ring: tuple        # base li ring, outer edge

@@ -16,7 +16,7 @@ PFET_SHAPE = UnitShape(
 PNP_3P40 = Bipolar(
     name="pnp_05v5", model="sky130_fd_pr__pnp_05v5_W3p40L3p40",
     generator="sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40", polarity="pnp", rail="C",
-    pitch=6.44, box=6.70,
+    pitch=6.44, box=6.70, emitter_area=11.56,
     emitter_metal=(1.825, 1.825, 4.875, 4.875),
     base_band=(0.945, 0.945, 5.755, 1.305),
     base_ring=(0.945, 0.945, 5.755, 5.755),

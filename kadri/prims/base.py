@@ -18,6 +18,31 @@ def number(value):
 class Drawn:
     """A cell drawn by Magic from its own script, with its schematic and placement report."""
 
+    @property
+    def counts(self):
+        counts = {}
+        for letter in self.unit_letters():
+            counts[letter] = counts.get(letter, 0) + 1
+        return dict(sorted(counts.items()))
+
+    def report(self):
+        lines = [f"{self.name}: {self.summary()}"]
+        lines += [f"note: {note}" for note in self.notes]
+        lines += self.arrangement()
+        lines.append("")
+        lines.append(f"device  units  {self.size_column:>8}  centroid_x_um  centroid_y_um")
+        placement = self.placement()
+        for letter, count in self.counts.items():
+            points = placement[letter]
+            cx = sum(x for x, _ in points) / len(points)
+            cy = sum(y for _, y in points) / len(points)
+            lines.append(f"{letter:<7} {count:>5}  {self.size(count):>8}  {cx:>13.4f}  {cy:>13.4f}")
+        lines.append("")
+        lines.append("unit centres (um):")
+        for key, points in placement.items():
+            lines.append(f"{key}: " + " ".join(f"({x:.3f},{y:.3f})" for x, y in points))
+        return "\n".join(lines) + "\n"
+
     def gds(self, path):
         return run_magic(self.kit, self.tcl(), path, self.name)
 
@@ -63,13 +88,16 @@ class Primitive(Drawn):
         self.array = UnitArray(self.kit, self.device, self.length, rows, nets,
                                dummies=dummies, guard=guard, name=name)
 
-    @property
-    def counts(self):
-        counts = {}
-        for row in self.array.rows:
-            for letter in row:
-                counts[letter] = counts.get(letter, 0) + 1
-        return dict(sorted(counts.items()))
+    size_column = "width_um"
+
+    def unit_letters(self):
+        return [letter for row in self.array.rows for letter in row]
+
+    def size(self, count):
+        return number(count * self.kit.unit_width)
+
+    def placement(self):
+        return self.array.placement()
 
     def widths(self):
         return {letter: count * self.kit.unit_width for letter, count in self.counts.items()}
@@ -93,25 +121,9 @@ class Primitive(Drawn):
         return (f"{self.kind}, {self.kit.name} {self.device.name}, {counts} units of "
                 f"{number(self.kit.unit_width)}/{number(self.length)} um")
 
-    def report(self):
-        lines = [f"{self.name}: {self.summary()}"]
-        lines += [f"note: {note}" for note in self.notes]
-        lines.append("rows (bottom first): " + " | ".join("".join(row) for row in self.array.rows))
-        lines.append(f"dummies per row end: {self.array.dummies}")
-        lines.append("")
-        lines.append("device  units  width_um  centroid_x_um  centroid_y_um")
-        placement = self.array.placement()
-        for letter in self.counts:
-            points = placement[letter]
-            cx = sum(x for x, _ in points) / len(points)
-            cy = sum(y for _, y in points) / len(points)
-            lines.append(f"{letter:<7} {len(points):>5}  {number(len(points) * self.kit.unit_width):>8}"
-                         f"  {cx:>13.4f}  {cy:>13.4f}")
-        lines.append("")
-        lines.append("unit diffusion centres (um):")
-        for key, points in placement.items():
-            lines.append(f"{key}: " + " ".join(f"({x:.3f},{y:.3f})" for x, y in points))
-        return "\n".join(lines) + "\n"
+    def arrangement(self):
+        return ["rows (bottom first): " + " | ".join("".join(row) for row in self.array.rows),
+                f"dummies per row end: {self.array.dummies}"]
 
 
 NAME_LIMIT = 64

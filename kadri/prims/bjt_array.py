@@ -45,14 +45,13 @@ class BjtArray(Drawn):
         self.labels = []        # (net, x, y, layer attribute)
         self._draw()
 
-    @property
-    def counts(self):
-        counts = {}
-        for row in self.core:
-            for letter in row:
-                if letter:
-                    counts[letter] = counts.get(letter, 0) + 1
-        return dict(sorted(counts.items()))
+    size_column = "area_um2"
+
+    def unit_letters(self):
+        return [letter for row in self.core for letter in row if letter]
+
+    def size(self, count):
+        return f"{count * self.device.emitter_area:g}"
 
     def _origin(self, row, column):
         pitch = self.device.pitch
@@ -186,26 +185,11 @@ class BjtArray(Drawn):
         side = len(self.core)
         return f"bjt-array, {self.kit.name} {self.device.name}, {counts} units on a {side} x {side} core"
 
-    def report(self):
-        lines = [f"{self.name}: {self.summary()}"]
-        lines += [f"note: {note}" for note in self.notes]
-        lines.append("grid (top row first, . for a dummy):")
-        for row in reversed(self.grid):
-            lines.append("  " + "".join(letter or "." for letter in row))
+    def arrangement(self):
+        lines = ["grid (top row first, . for a dummy):"]
+        lines += ["  " + "".join(letter or "." for letter in row) for row in reversed(self.grid)]
         lines.append(f"dummy rings: {self.dummies}")
-        lines.append("")
-        lines.append("device  units  centroid_x_um  centroid_y_um")
-        placement = self.placement()
-        for letter in self.counts:
-            points = placement[letter]
-            cx = sum(x for x, _ in points) / len(points)
-            cy = sum(y for _, y in points) / len(points)
-            lines.append(f"{letter:<7} {len(points):>5}  {cx:>13.4f}  {cy:>13.4f}")
-        lines.append("")
-        lines.append("unit centres (um):")
-        for key, points in placement.items():
-            lines.append(f"{key}: " + " ".join(f"({x:.3f},{y:.3f})" for x, y in points))
-        return "\n".join(lines) + "\n"
+        return lines
 
 
 def bjt_array(kit, dev, ratio="1:8", dummies=1, name=None):
