@@ -14,11 +14,11 @@ def test_unknown_kit_lists_the_installed_ones():
     assert "sky130" in installed_kits()
 
 
-def test_sg13g2_is_not_built_yet():
+def test_sg13g2_layout_is_not_built_yet():
     if "ihp-sg13g2" not in installed_kits():
         pytest.fail("ihp-sg13g2 is expected under PDK_ROOT on this machine")
     with pytest.raises(KadriError, match="not built yet"):
-        get_kit("ihp-sg13g2")
+        get_kit("ihp-sg13g2").require_layout()
 
 
 def test_missing_pdk_root_fails(monkeypatch):

@@ -4,10 +4,10 @@ from pathlib import Path
 
 from kadri.errors import KadriError
 
-# kit name -> (folder under PDK_ROOT, module, built)
+# kit name -> (folder under PDK_ROOT, module)
 KNOWN = {
-    "sky130": ("sky130A", "kadri.kits.sky130", True),
-    "ihp-sg13g2": ("ihp-sg13g2", None, False),
+    "sky130": ("sky130A", "kadri.kits.sky130"),
+    "ihp-sg13g2": ("ihp-sg13g2", "kadri.kits.sg13g2"),
 }
 
 
@@ -22,7 +22,7 @@ def pdk_root():
 
 def installed_kits():
     root = pdk_root()
-    return [name for name, (folder, _, _) in KNOWN.items() if (root / folder).is_dir()]
+    return [name for name, (folder, _) in KNOWN.items() if (root / folder).is_dir()]
 
 
 def get_kit(name):
@@ -30,9 +30,7 @@ def get_kit(name):
     if name not in installed:
         listed = ", ".join(installed) if installed else "none"
         raise KadriError(f"kit '{name}' is not installed under {pdk_root()} (installed kits: {listed})")
-    folder, module, built = KNOWN[name]
-    if not built:
-        raise KadriError(f"kit '{name}' is installed but its kadri module is not built yet")
+    folder, module = KNOWN[name]
     return importlib.import_module(module).KIT
 
 

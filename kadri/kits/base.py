@@ -109,6 +109,27 @@ class GdsLayers:
 
 
 @dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str            # tt ss ff sf fs
+    vdd: float
+    temp: float
+    res: str = None         # passive corner in the kit's own words, None for typical
+    cap: str = None
+
+
+@dataclass(frozen=True)
+class Passives:
+    """The kit's MIM capacitor and poly resistor, as the op-amp uses them."""
+    cap: str                # model of the MIM capacitor
+    cap_density: float      # fF per um2, for a first plate size
+    cap_max_side: float     # largest plate side in um
+    res: str                # model of the poly resistor
+    res_width: float        # um
+    res_sheet: float        # ohm per square, for a first length
+
+
+@dataclass(frozen=True)
 class Kit:
     name: str
     pdk: str
@@ -120,6 +141,25 @@ class Kit:
     layers: Layers = None
     bipolars: dict = field(default_factory=dict)
     gds: GdsLayers = None
+    short: str = None               # in file names: designs/opamp2s_SHORT.toml
+    layout_built: bool = True
+    vdd_range: tuple = None         # rated supply of the core devices, V
+    corners: tuple = ()             # the locked sign-off corners
+    passives: Passives = None
+    spice: object = None            # model set-up and instance lines for ngspice
+
+    def require_layout(self):
+        from kadri.errors import KadriError
+        if not self.layout_built:
+            raise KadriError(f"the layout half of kit '{self.name}' is not built yet")
+
+    def corner(self, name):
+        from kadri.errors import KadriError
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
+        known = ", ".join(corner.name for corner in self.corners)
+        raise KadriError(f"kit {self.name} has no corner '{name}' (corners: {known})")
 
     def device(self, name):
         from kadri.errors import KadriError

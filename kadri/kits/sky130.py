@@ -1,4 +1,5 @@
-from kadri.kits.base import Bipolar, Device, GdsLayers, Kit, Layers, Rules, UnitShape
+from kadri.kits.base import Bipolar, Corner, Device, GdsLayers, Kit, Layers, Passives, Rules, UnitShape
+from kadri.kits.spice import Sky130Spice
 
 NFET_SHAPE = UnitShape(
     bbox_dx=0.0, bbox_dy=0.13, top_above_diff=0.44, right_of_diff=0.0,
@@ -23,8 +24,23 @@ PNP_3P40 = Bipolar(
     collector_ring=(0.13, 0.13, 6.57, 6.57),
     collector_width=0.495)
 
+# the locked sign-off corners, compared with the specification's file by a test
+CORNERS = (
+    Corner("tt", "tt", 1.8, 27),
+    Corner("ss_hot", "ss", 1.62, 125, res="high", cap="high"),
+    Corner("ff_cold", "ff", 1.98, -40, res="low", cap="low"),
+    Corner("sf", "sf", 1.8, 27),
+    Corner("fs", "fs", 1.8, 27),
+)
+
 KIT = Kit(
     name="sky130",
+    short="sky130",
+    vdd_range=(1.62, 1.98),
+    corners=CORNERS,
+    passives=Passives(cap="sky130_fd_pr__cap_mim_m3_1", cap_density=2.0, cap_max_side=30.0,
+                      res="sky130_fd_pr__res_high_po", res_width=0.35, res_sheet=325.0),
+    spice=Sky130Spice(),
     pdk="sky130A",
     magicrc="sky130A/libs.tech/magic/sky130A.magicrc",
     lmin=0.15,

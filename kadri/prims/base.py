@@ -79,6 +79,7 @@ class Primitive(Drawn):
 
     def __init__(self, kit, dev, length, rows, nets, ports, dummies, guard, name, notes):
         self.kit = get_kit(kit) if isinstance(kit, str) else kit
+        self.kit.require_layout()
         self.device = self.kit.device(dev)
         self.length = float(length)
         self.nets = nets

@@ -195,6 +195,7 @@ class BjtArray(Drawn):
 def bjt_array(kit, dev, ratio="1:8", dummies=1, name=None):
     """A square common-centroid array; device A's emitter is EA, and so on."""
     kit = get_kit(kit) if isinstance(kit, str) else kit
+    kit.require_layout()
     device = kit.bipolar(dev)
     steps = parse_ratio(ratio)
     if len(steps) > MAX_DEVICES:

@@ -12,6 +12,7 @@ def mirror(kit, dev, ratio="1:1", w=None, l=1.0, centroid=False, pattern=None, d
            name=None):
     """Ratioed mirror: every device shares gate and source; w is the width of one ratio step."""
     kit = get_kit(kit) if isinstance(kit, str) else kit
+    kit.require_layout()
     device = kit.device(dev)
     kit.check_length(l)
     steps = parse_ratio(ratio)

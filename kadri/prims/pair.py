@@ -10,6 +10,7 @@ class Pair(Primitive):
 
 def pair(kit, dev, w, l, fingers=None, pattern=None, dummies=2, guard=True, centroid=False, name=None):
     kit = get_kit(kit) if isinstance(kit, str) else kit
+    kit.require_layout()
     device = kit.device(dev)
     kit.check_length(l)
     units = kit.fingers_for(w)
