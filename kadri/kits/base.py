@@ -127,6 +127,7 @@ class Passives:
     res: str                # model of the poly resistor
     res_width: float        # um
     res_sheet: float        # ohm per square, for a first length
+    cap_high: float         # capacitance of the high corner against typical
 
 
 @dataclass(frozen=True)
@@ -143,7 +144,7 @@ class Kit:
     gds: GdsLayers = None
     short: str = None               # in file names: designs/opamp2s_SHORT.toml
     layout_built: bool = True
-    vdd_range: tuple = None         # rated supply of the core devices, V
+    vdd_range: tuple = None         # lowest nominal supply, highest rated supply of the core devices, V
     corners: tuple = ()             # the locked sign-off corners
     passives: Passives = None
     spice: object = None            # model set-up and instance lines for ngspice

@@ -28,6 +28,6 @@ KIT = Kit(
     vdd_range=(1.08, 1.32),
     corners=CORNERS,
     passives=Passives(cap="cap_cmim", cap_density=1.5, cap_max_side=30.0,
-                      res="rppd", res_width=0.5, res_sheet=260.0),
+                      res="rppd", res_width=0.5, res_sheet=260.0, cap_high=1.10),
     spice=Sg13g2Spice(),
 )

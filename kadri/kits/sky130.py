@@ -39,7 +39,7 @@ KIT = Kit(
     vdd_range=(1.62, 1.98),
     corners=CORNERS,
     passives=Passives(cap="sky130_fd_pr__cap_mim_m3_1", cap_density=2.0, cap_max_side=30.0,
-                      res="sky130_fd_pr__res_high_po", res_width=0.35, res_sheet=325.0),
+                      res="sky130_fd_pr__res_high_po", res_width=0.35, res_sheet=325.0, cap_high=1.115),
     spice=Sky130Spice(),
     pdk="sky130A",
     magicrc="sky130A/libs.tech/magic/sky130A.magicrc",

@@ -96,7 +96,8 @@ class Sky130Spice(Spice):
         """Operating-point vector of a kit transistor instance at path (x1.xm3)."""
         model = self.nmos if polarity == "n" else self.pmos
         names = {"id": "id", "gm": "gm", "gds": "gds", "gmb": "gmbs", "vth": "vth", "vdsat": "vdsat",
-                 "cgg": "cgg", "cgs": "cgs", "cgd": "cgd", "cdd": "cdd"}
+                 "cgg": "cgg", "cgs": "cgs", "cgd": "cgd", "cdd": "cdd",
+                 "cgso": "cgso", "cgdo": "cgdo", "cjd": "capbd", "cdg": "cdg"}
         return f"@m.{path.lower()}.m{model}[{names[quantity]}]"
 
 
@@ -156,7 +157,8 @@ class Sg13g2Spice(Spice):
     def op_vector(self, path, polarity, quantity):
         model = self.nmos if polarity == "n" else self.pmos
         names = {"id": "ids", "gm": "gm", "gds": "gds", "gmb": "gmb", "vth": "vth", "vdsat": "vdss",
-                 "cgg": "cgg", "cgs": "cgs", "cgd": "cgd", "cdd": "cdd"}
+                 "cgg": "cgg", "cgs": "cgs", "cgd": "cgd", "cdd": "cdd",
+                 "cgso": "cgsol", "cgdo": "cgdol", "cjd": "cjd", "cdg": "cdg"}
         return f"@n.{path.lower()}.n{model}[{names[quantity]}]"
 
 

@@ -1,0 +1,1 @@
+"""Operating-point tables of the kits' unit fingers, and their generator."""

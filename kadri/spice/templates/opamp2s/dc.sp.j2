@@ -1,0 +1,15 @@
+* {{ cell }}: supply current and offset of the follower at the common mode
+* idd_ua is the current out of the supply, the {{ ibias }} reference included.
+.param vcm = {{ vcm }}
+vdd vdd 0 {vdd}
+ibias vdd ibias {{ ibias }}
+vinp inp 0 {vcm}
+cl out 0 {{ cl }}
+xdut inp out out ibias vdd 0 {{ cell }}
+.control
+op
+let vos_mv = (v(out) - v(inp)) * 1e3
+let idd_ua = -i(vdd) * 1e6
+print idd_ua vos_mv
+.endc
+.end
