@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 PRIMS_SKY130 := $(BUILD)/prims/sky130
 KADRI := $(PYTHON) -m kadri.cli
 # a change of a drawing command below redraws the cells too
-SOURCES := Makefile pyproject.toml $(shell find kadri -name '*.py' -o -name '*.j2')
+SOURCES := Makefile pyproject.toml $(shell find kadri -name '*.py' -o -name '*.j2' -o -name '*.csv')
 
 REFERENCE_SKY130 := kp_pair_n kp_pair_p kp_mirror_n kp_mirror_p kp_pair_n_lmin kp_pair_p_lmin_cc kp_pnp_1_8
 REFERENCE_GDS := $(REFERENCE_SKY130:%=$(PRIMS_SKY130)/%.gds)
@@ -20,11 +20,34 @@ DUMMIES_kp_pair_n_lmin := 1
 DUMMIES_kp_pair_p_lmin_cc := 2
 DUMMIES_kp_pnp_1_8 := 1
 
-.PHONY: all setup prims-sky130 check-layout test signoff clean
+OPAMP_KITS := sky130 sg13g2
+KIT_sky130 := sky130
+KIT_sg13g2 := ihp-sg13g2
+OPAMP_BUILT := $(OPAMP_KITS:%=$(BUILD)/opamp2s/%/.done)
 
-all: prims-sky130
+.PHONY: all setup prims-sky130 opamp2s check-layout opdata size test signoff clean
+
+all: prims-sky130 opamp2s
 	@echo "reference cells (GDS):"
 	@for gds in $(REFERENCE_GDS); do echo "  $$gds"; done
+	@echo "op-amp schematics and benches:"
+	@for kit in $(OPAMP_KITS); do echo "  $(BUILD)/opamp2s/$$kit/opamp2s.spice, $(BUILD)/benches/opamp2s_$$kit/"; done
+
+# schematic netlist and the ten benches of each kit, from its committed design file
+opamp2s: $(OPAMP_BUILT)
+
+$(BUILD)/opamp2s/%/.done: designs/opamp2s_%.toml $(SOURCES) | setup
+	$(PYTHON) -m kadri.blocks.opamp2s.build --kit $(KIT_$*) --out $(BUILD)
+	@touch $@
+
+# operating-point tables of both kits, committed beside their generator
+opdata: setup
+	$(PYTHON) -m kadri.kits.data.opdata --kit sky130 --kit ihp-sg13g2
+
+# rewrites the committed design files from the tables and the design equations
+size: setup
+	$(KADRI) size opamp2s --kit sky130 --vdd 1.8 --cl 2p
+	$(KADRI) size opamp2s --kit ihp-sg13g2 --vdd 1.2 --cl 2p
 
 setup: $(BUILD)/.setup
 
@@ -79,8 +102,10 @@ check-layout: prims-sky130
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: prims-sky130
+signoff: all
 	signoff run signoff/prims_sky130.toml
+	signoff run signoff/opamp2s_sky130.toml
+	signoff run signoff/opamp2s_sg13g2.toml
 
 clean:
 	rm -rf $(BUILD)

@@ -5,8 +5,6 @@ import time
 from kadri.errors import KadriError
 
 NOT_BUILT = {
-    "size": "sizing from the design equations",
-    "sim": "corner and Monte Carlo simulation",
     "signoff": "the signoff verb",
     "views": "the views verb",
 }
@@ -65,6 +63,18 @@ def build_parser():
                        help="dummy units required at each row end (default 1)")
     check.add_argument("--only", help="comma-separated checks to run (default centroid,dummies,ring)")
 
+    size = verbs.add_parser("size", help="size a block from its design equations and write designs/BLOCK_KIT.toml")
+    size.add_argument("block", choices=["opamp2s"], help="block to size")
+    size.add_argument("--kit", required=True, help="process kit, such as sky130")
+    size.add_argument("--vdd", required=True, help="nominal supply in V, such as 1.8")
+    size.add_argument("--cl", default="2p", help="load capacitance, such as 2p (default 2p)")
+    size.add_argument("--out", help="design file (default designs/opamp2s_KIT.toml)")
+    size.add_argument("--target", action="append", default=[], metavar="NAME=VALUE",
+                      help="move one sizing target, such as gain_db=66 (repeatable)")
+
+    from kadri.sim import add_arguments as add_sim_arguments
+    add_sim_arguments(verbs.add_parser("sim", help="op-amp benches at every corner and over mismatch samples"))
+
     for verb, what in NOT_BUILT.items():
         stub = verbs.add_parser(verb, help=f"{what} (not built yet)")
         stub.add_argument("rest", nargs=argparse.REMAINDER)
@@ -112,6 +122,32 @@ def _check(args):
     return 0
 
 
+def _targets(items):
+    from kadri.blocks.opamp2s.design import spice_number
+    from kadri.blocks.opamp2s.sizing import TARGETS
+
+    targets = {}
+    for item in items:
+        name, _, value = item.partition("=")
+        if name not in TARGETS or not value:
+            raise KadriError(f"--target {item}: use NAME=VALUE with NAME one of {', '.join(TARGETS)}")
+        targets[name] = spice_number(value, "", f"target {name}")
+    return targets
+
+
+def _size(args):
+    from kadri.blocks.opamp2s.sizing import size
+    from kadri.kits import get_kit
+
+    kit = get_kit(args.kit)
+    command = f"kadri size opamp2s --kit {args.kit} --vdd {args.vdd} --cl {args.cl}"
+    command += "".join(f" --target {item}" for item in args.target)
+    start = time.monotonic()
+    size(kit, args.vdd, args.cl, command=command, out=args.out, targets=_targets(args.target))
+    print(f"sized in {time.monotonic() - start:.1f} s")
+    return 0
+
+
 def main(argv=None):
     args = build_parser().parse_args(argv)
     try:
@@ -119,6 +155,11 @@ def main(argv=None):
             return _generate(args)
         if args.verb == "check":
             return _check(args)
+        if args.verb == "size":
+            return _size(args)
+        if args.verb == "sim":
+            from kadri.sim import main as simulate
+            return simulate(args)
         raise KadriError(f"'kadri {args.verb}': {NOT_BUILT[args.verb]} is not built yet")
     except KadriError as error:
         print(f"kadri: {error}", file=sys.stderr)

@@ -70,9 +70,15 @@ def test_magic_failure_leaves_the_old_cell_in_place(tmp_path):
 
 
 def test_verbs_not_built_yet_fail():
-    result = run_kadri("size", "opamp2s", "--kit", "sky130")
+    result = run_kadri("views", "opamp2s")
     assert result.returncode != 0
     assert "not built yet" in result.stderr
+
+
+def test_sim_of_a_kit_not_installed_fails():
+    result = run_kadri("sim", "opamp2s", "--kit", "nokit")
+    assert result.returncode != 0
+    assert "not installed" in result.stderr
 
 
 def test_good_pair_writes_four_files(tmp_path, sky130):

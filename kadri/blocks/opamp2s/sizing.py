@@ -1,0 +1,503 @@
+import math
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+from kadri.blocks.opamp2s import analysis
+from kadri.blocks.opamp2s.design import TOPOLOGY, Design, Device, design_path, spice_number
+from kadri.errors import KadriError
+
+IREF = 5e-6
+TAIL_UNITS = 5
+SINK_UNITS = 12
+WIRING = 0.0        # schematic sizing; the layout issue adds its own
+
+# targets of the sizing, each at the corner where it binds
+TARGETS = {
+    "ugb_mhz": 12.0,        # ss_hot, Cc high, at least
+    "pm_deg": 65.0,         # ff_cold, Cc low, at least
+    "gain_db": 63.0,        # ss_hot, at least
+    "cmrr_db": 66.0,        # ss_hot and fs, at least
+    "vos_sys_mv": 0.5,      # every corner, at most
+    "vos_sigma_mv": 1.4,    # every corner, at most
+    "idd_ua": 100.0,        # ff_cold, at most
+}
+TAIL_MARGIN = 0.05
+PM_FLOOR = 60.0
+
+FINGERS = (8, 12, 16, 24, 32, 48, 64, 96, 128)
+SEARCH = {
+    "sky130": dict(pair=(0.5, 1, 2), load=(1, 2, 4), bias=(1, 2, 4), pair_fingers=FINGERS, load_fingers=FINGERS,
+                   cc=(0.5e-12, 3e-12)),
+    "sg13g2": dict(pair=(2, 4, 8), load=(1, 2, 4), bias=(2, 4, 8), pair_fingers=FINGERS, load_fingers=FINGERS,
+                   cc=(0.5e-12, 3e-12)),
+}
+MAX_FINGERS = 400
+VDSAT_BIAS = 0.12
+REFINE_ROUNDS = 8
+
+
+def corners_for(kit, vdd):
+    """The locked corners, their supplies scaled to the nominal asked for."""
+    nominal = kit.corner("tt").vdd
+    return [replace(corner, vdd=round(corner.vdd * vdd / nominal, 4)) for corner in kit.corners]
+
+
+def check_inputs(kit, vdd, cl):
+    low, high = kit.vdd_range
+    if not (vdd >= low and vdd * 1.1 <= high + 1e-9):
+        raise KadriError(f"supply {vdd:g} V is outside the rating of the {kit.name} core devices: the nominal "
+                         f"must be at least {low:g} V, and 10% above it at most {high:g} V")
+    if not cl > 0:
+        raise KadriError(f"load {cl:g} F must be above zero")
+    if cl > 100e-12:
+        raise KadriError(f"load {cl:g} F is beyond the 100 pF this op-amp is sized for")
+
+
+@dataclass
+class Candidate:
+    design: Design
+    predictions: dict = field(default_factory=dict)     # corner name -> figures
+    slack: float = -math.inf
+    area: float = math.inf
+
+
+class TablePoint:
+    """The operating point of a candidate as the tables give it, in the shape
+    of analysis.OperatingPoint. Body effect and the mirrors' drain-voltage
+    errors are left out here; the operating point of the sized schematic has them."""
+
+    def __init__(self, sizer, design, corner):
+        self.design, self.kit, self.corner = design, sizer.kit, corner
+        self.fits = True
+        nmos, pmos = sizer.table("n", corner.name), sizer.table("p", corner.name)
+        d = design.devices
+        vdd, vcm = corner.vdd, design.vcm
+        i1 = TAIL_UNITS * IREF / 2
+        i6 = SINK_UNITS * IREF
+        unit = d["m8"].fingers
+
+        def look(table, name, vds, current):
+            low, high = table.vds[0], table.vds[-1]
+            if vds < low or vds > high:
+                self.fits = self.fits and vds >= low
+                vds = min(max(vds, low), high)
+            try:
+                row = table.at(d[name].length, vds, id=current / d[name].fingers)
+            except KadriError:
+                self.fits = False
+                row = table.at(d[name].length, vds, vgs=table.vgs[-1])
+            entry = {key: row[key] * d[name].fingers if key in ("id", "gm", "gds", "cgg", "cgd", "cdd") else row[key]
+                     for key in ("id", "gm", "gds", "vth", "vdsat", "cgg", "cgd", "cdd")}
+            entry["gmb"] = 0.0
+            entry["vgs"] = row["vgs"]
+            # the tables hold intrinsic charges only; the overlaps and the
+            # junction wait for the operating point, and Cdg is taken as the
+            # usual saturation share of the gate charge
+            entry.update(cgso=0.0, cgdo=0.0, cjd=0.0, cdg=entry["cgg"] / 3)
+            entry["cgate"], entry["cdrain"] = entry["cgg"], entry["cdd"]
+            return entry
+
+        vgs8 = 0.5
+        for _ in range(4):
+            m8 = look(nmos, "m8", vgs8, IREF)
+            vgs8 = m8["vgs"]
+        m1 = look(nmos, "m1", 0.4, i1)
+        tail = vcm - m1["vgs"]
+        m5 = look(nmos, "m5", tail, TAIL_UNITS * IREF * d["m5"].fingers / (TAIL_UNITS * unit))
+        vsg3 = 0.7
+        for _ in range(4):
+            m3 = look(pmos, "m3", vsg3, i1)
+            vsg3 = m3["vgs"]
+        n1 = vdd - vsg3
+        m1 = look(nmos, "m1", n1 - tail, i1)
+        m2 = dict(m1)
+        m4 = dict(m3)
+        m6 = look(pmos, "m6", vdd - vcm, i6)
+        m7 = look(nmos, "m7", vcm, i6)
+        self.device = {"m1": m1, "m2": m2, "m3": m3, "m4": m4, "m5": m5, "m6": m6, "m7": m7, "m8": m8}
+        self.node = {"out": vcm, "xdut.out1": n1, "xdut.n1": n1, "xdut.tail": tail, "ibias": vgs8, "inp": vcm}
+        self.idd = IREF + TAIL_UNITS * IREF + i6
+        self.cc = sizer.cc_at(design, corner)
+        self.rz = sizer.rz_at(design, corner)
+
+    def vds(self, name):
+        return analysis.OperatingPoint.vds(self, name)
+
+
+class Sizer:
+    def __init__(self, kit, vdd, cl, folder, log=print, targets=None):
+        check_inputs(kit, vdd, cl)
+        self.targets = dict(TARGETS, **(targets or {}))
+        from kadri.opdata import Table
+        self.kit, self.vdd, self.cl = kit, vdd, cl
+        self.folder = Path(folder)
+        self.log = log
+        self.corners = corners_for(kit, vdd)
+        self._tables = {}
+        self._table_class = Table
+        self._spread = {}
+        self._resistor = None
+
+    def table(self, polarity, corner_name):
+        key = (polarity, corner_name)
+        if key not in self._tables:
+            self._tables[key] = self._table_class.load(self.kit, polarity, corner_name)
+        return self._tables[key]
+
+    def corner(self, name):
+        return next(corner for corner in self.corners if corner.name == name)
+
+    # passives
+    def cc_at(self, design, corner):
+        factor = {"high": self.kit.passives.cap_high, "wcs": self.kit.passives.cap_high,
+                  "low": 2 - self.kit.passives.cap_high, "bcs": 2 - self.kit.passives.cap_high}.get(corner.cap, 1.0)
+        return design.cc_plates * design.cc_side ** 2 * self.kit.passives.cap_density * 1e-15 * factor
+
+    def resistor(self):
+        """Resistance against length of the kit's poly resistor at tt, from two probes."""
+        if self._resistor is None:
+            passives, spice = self.kit.passives, self.kit.spice
+            lines = ["* resistor probe", spice.header(self.corner("tt"))]
+            for index, length in enumerate((5.0, 20.0)):
+                lines.append(spice.res(f"r{index}", f"p{index}", "0", "0", passives.res_width, length))
+                lines.append(f"v{index} p{index} 0 0.1")
+            lines += [".control", "op", "let ishort = -i(v0)", "let ilong = -i(v1)", "print ishort ilong",
+                      ".endc", ".end", ""]
+            values = analysis.run_ngspice(self.kit, "\n".join(lines), self.folder / "resistor")
+            try:
+                short, long = 0.1 / values["ishort"], 0.1 / values["ilong"]
+            except KeyError as error:
+                raise KadriError(f"resistor probe: {error} was not printed") from error
+            slope = (long - short) / 15.0
+            self._resistor = (short - 5.0 * slope, slope)
+        return self._resistor
+
+    def rz_length(self, ohms):
+        offset, slope = self.resistor()
+        return max(round((ohms - offset) / slope, 2), 1.0)
+
+    def rz_at(self, design, corner):
+        offset, slope = self.resistor()
+        return offset + slope * design.rz_length
+
+    def spread(self, polarity, length, current, corner_name="tt"):
+        key = (polarity, length, round(current, 12), corner_name)
+        if key not in self._spread:
+            folder = self.folder / f"spread_{polarity}_{length:g}_{corner_name}"
+            self._spread[key] = analysis.unit_spread(self.kit, self.corner(corner_name), polarity, length,
+                                                     current, folder)
+        return self._spread[key]
+
+    # first cut from the tables
+    def bias_fingers(self, length):
+        table = self.table("n", "tt")
+        for fingers in range(1, MAX_FINGERS // SINK_UNITS + 1):
+            try:
+                row = table.at(length, 0.5, id=IREF / fingers)
+            except KadriError:
+                continue
+            if row["vdsat"] <= VDSAT_BIAS:
+                return fingers
+        return None
+
+    def compensation(self, length, fingers):
+        """Cc that puts gm1/Cc at the loop unity-gain target at ss_hot, with a
+        quarter more for the higher poles and the high capacitor corner on top."""
+        table = self.table("n", "ss_hot")
+        current = TAIL_UNITS * IREF / 2
+        row = table.at(length, 0.4, id=current / fingers)
+        gm = row["gm"] * fingers
+        return gm / (2 * math.pi * self.targets["ugb_mhz"] * 1e6 * 1.25 * self.kit.passives.cap_high)
+
+    def build(self, lengths, fingers, cc, vcm, rz_length=5.0):
+        pair, load, bias = lengths
+        n1, n3, unit = fingers
+        devices = {
+            "m1": Device("m1", n1, pair), "m2": Device("m2", n1, pair),
+            "m3": Device("m3", n3, load), "m4": Device("m4", n3, load),
+            "m5": Device("m5", TAIL_UNITS * unit, bias),
+            "m6": Device("m6", max(1, round(n3 * 2 * SINK_UNITS / TAIL_UNITS)), load),
+            "m7": Device("m7", SINK_UNITS * unit, bias), "m8": Device("m8", unit, bias),
+        }
+        plates, side = self.plates(cc)
+        return Design(kit=self.kit.name, vdd=self.vdd, cl=f"{self.cl * 1e12:g}p", ibias="5u", vcm=vcm,
+                      devices=devices, cc_side=side, cc_plates=plates, rz_length=rz_length,
+                      rz_width=self.kit.passives.res_width)
+
+    def plates(self, cc):
+        """Square MIM plates in parallel, each within the largest side."""
+        passives = self.kit.passives
+        area = cc / (passives.cap_density * 1e-15)
+        plates = max(1, math.ceil(area / passives.cap_max_side ** 2))
+        return plates, round(math.sqrt(area / plates), 2)
+
+    def sigma_units(self, design, corner_name="tt", exact=True):
+        """Measured unit-finger spreads of the pair and the load; the search
+        takes them at one current density per length to save runs."""
+        i1 = TAIL_UNITS * IREF / 2
+        d = design.devices
+        pair = i1 / d["m1"].fingers if exact else 1e-6 * self.kit.unit_width
+        load = i1 / d["m3"].fingers if exact else 0.5e-6 * self.kit.unit_width
+        return {"m1": self.spread("n", d["m1"].length, pair, corner_name),
+                "m3": self.spread("p", d["m3"].length, load, corner_name)}
+
+    def set_rz(self, design, point):
+        """Rz = (1 + (C2 + C1)/Cc)/gm6, the zero on the output pole."""
+        d = point.device
+        c1 = d["m6"]["cgate"] + d["m2"]["cdrain"] + d["m4"]["cdrain"]
+        c2 = self.cl + WIRING + d["m6"]["cdrain"] + d["m7"]["cdrain"]
+        ohms = (1 + (c1 + c2) / point.cc) / d["m6"]["gm"]
+        design.rz_length = self.rz_length(ohms)
+
+    def table_predictions(self, design):
+        sigma = self.sigma_units(design, exact=False)
+        result, fits = {}, True
+        for corner in self.corners:
+            point = TablePoint(self, design, corner)
+            fits = fits and point.fits
+            result[corner.name] = analysis.predict(point, sigma)
+        return result, fits
+
+    def search(self, vcm):
+        space = SEARCH[self.kit.short]
+        best = None
+        for pair in space["pair"]:
+            for load in space["load"]:
+                for bias in space["bias"]:
+                    unit = self.bias_fingers(bias)
+                    if unit is None:
+                        continue
+                    for n1 in space["pair_fingers"]:
+                        try:
+                            cc = self.compensation(pair, n1)
+                        except KadriError:
+                            continue
+                        if not space["cc"][0] <= cc <= space["cc"][1]:
+                            continue
+                        for n3 in space["load_fingers"]:
+                            design = self.build((pair, load, bias), (n1, n3, unit), cc, vcm)
+                            if design.devices["m6"].fingers > MAX_FINGERS:
+                                continue
+                            try:
+                                self.set_rz(design, TablePoint(self, design, self.corner("tt")))
+                                predictions, fits = self.table_predictions(design)
+                            except KadriError:
+                                continue
+                            candidate = Candidate(design, predictions,
+                                                  slack(predictions, self.targets) if fits else -1.0,
+                                                  area(self.kit, design))
+                            if best is None or better(candidate, best):
+                                best = candidate
+        if best is None:
+            raise KadriError(f"no sizing in the search space of {self.kit.name} fits the tables")
+        return best
+
+
+    # the sized schematic
+    def verify(self, design, tag):
+        ops, predictions = {}, {}
+        for corner in self.corners:
+            op = analysis.operating_point(design, self.kit, corner, self.folder / tag / corner.name)
+            ops[corner.name] = op
+            predictions[corner.name] = analysis.predict(op, self.sigma_units(design, corner.name))
+        return ops, predictions
+
+    def choose_vcm(self, predictions):
+        low = max(figures["icmr_lo_v"] for figures in predictions.values()) + TAIL_MARGIN
+        high = min(figures["icmr_hi_v"] for figures in predictions.values()) - TAIL_MARGIN
+        return round(0.5 * (low + high) / 0.005) * 0.005, low, high
+
+    def tune_rz(self, design, ops):
+        """Rz that gives the best least phase margin over the corners; the
+        operating point does not depend on it, so no rerun is needed."""
+        offset, slope = self.resistor()
+        present = offset + slope * design.rz_length
+        best = None
+        for step in range(41):
+            length = max(round(design.rz_length * 0.5 * 4 ** (step / 40), 2), 1.0)
+            scale = (offset + slope * length) / present
+            margins = {}
+            for name, op in ops.items():
+                saved = op.rz
+                op.rz = saved * scale
+                try:
+                    margins[name] = analysis.loop_response(op, self.cl)["pm_deg"]
+                finally:
+                    op.rz = saved
+            score = min(min(margins.values()) - PM_FLOOR, margins["ff_cold"] - self.targets["pm_deg"])
+            if best is None or score > best[0]:
+                best = (score, length, scale)
+        design.rz_length = best[1]
+        for op in ops.values():
+            op.rz *= best[2]
+
+    def refine(self, design):
+        attempts = []
+        for _ in range(REFINE_ROUNDS):
+            tag = f"round{len(attempts) + 1}"
+            ops, predictions = self.verify(design, tag)
+            vcm, low, high = self.choose_vcm(predictions)
+            if abs(vcm - design.vcm) > 0.004:
+                design.vcm = vcm
+                ops, predictions = self.verify(design, tag)
+            self.tune_rz(design, ops)
+            predictions = {name: analysis.predict(op, self.sigma_units(design, name)) for name, op in ops.items()}
+            missed = unmet(predictions, self.targets)
+            attempts.append((summary(design), missed, predictions))
+            self.log(f"size: round {len(attempts)}: {summary(design)}; "
+                     + ("every target met" if not missed else "unmet " + ", ".join(missed)))
+            if not missed or not self.adjust(design, missed):
+                break
+        return design, attempts
+
+    def adjust(self, design, missed):
+        """One step toward the first unmet target that a size can move."""
+        d = design.devices
+        if any(item.startswith(("margin_m1", "margin_m2", "vos_sigma")) for item in missed):
+            fingers = round(d["m3"].fingers * 1.25) + 1
+            d["m3"].fingers = d["m4"].fingers = fingers
+            d["m6"].fingers = max(1, round(fingers * 2 * SINK_UNITS / TAIL_UNITS))
+            return True
+        if any(item.startswith("pm_deg") for item in missed):
+            design.cc_plates, design.cc_side = self.plates(self.cc_at(design, self.corner("tt")) * 1.15)
+            return True
+        if "ugb_mhz@ss_hot" in missed:
+            design.cc_plates, design.cc_side = self.plates(self.cc_at(design, self.corner("tt")) / 1.1)
+            return True
+        return False
+
+
+def unmet(predictions, T):
+    missed = []
+    for name, figures in predictions.items():
+        if figures["vos_sigma_mv"] > T["vos_sigma_mv"]:
+            missed.append(f"vos_sigma_mv@{name}")
+        if abs(figures["vos_sys_mv"]) > T["vos_sys_mv"]:
+            missed.append(f"vos_sys_mv@{name}")
+        if figures["pm_deg"] < PM_FLOOR:
+            missed.append(f"pm_deg@{name}")
+        for device, margin in figures["margins"].items():
+            if margin < TAIL_MARGIN:
+                missed.append(f"margin_{device}@{name}")
+    if predictions["ss_hot"]["ugb_mhz"] < T["ugb_mhz"]:
+        missed.append("ugb_mhz@ss_hot")
+    if predictions["ff_cold"]["pm_deg"] < T["pm_deg"] and "pm_deg@ff_cold" not in missed:
+        missed.append("pm_deg@ff_cold")
+    if predictions["ss_hot"]["gain_db"] < T["gain_db"]:
+        missed.append("gain_db@ss_hot")
+    for name in ("ss_hot", "fs"):
+        if predictions[name]["cmrr_db"] < T["cmrr_db"]:
+            missed.append(f"cmrr_db@{name}")
+    if predictions["ff_cold"]["idd_ua"] > T["idd_ua"]:
+        missed.append("idd_ua@ff_cold")
+    return missed
+
+
+def summary(design):
+    d = design.devices
+    return (f"pair {d['m1'].fingers}x{d['m1'].length:g}, load {d['m3'].fingers}x{d['m3'].length:g}, "
+            f"driver {d['m6'].fingers}x{d['m6'].length:g}, bias unit {d['m8'].fingers}x{d['m8'].length:g}, "
+            f"Cc {design.cc_plates} x {design.cc_side:g} um, Rz {design.rz_length:g} um, vcm {design.vcm:.3f} V")
+
+
+def slack(predictions, T):
+    """The least normalised margin over every target; at or above zero when all are met."""
+    terms = []
+    for name, figures in predictions.items():
+        terms.append((T["vos_sigma_mv"] - figures["vos_sigma_mv"]) / T["vos_sigma_mv"])
+        terms.append((T["vos_sys_mv"] - abs(figures["vos_sys_mv"])) / T["vos_sys_mv"])
+        terms.append((figures["pm_deg"] - PM_FLOOR) / PM_FLOOR)
+        for device, margin in figures["margins"].items():
+            terms.append((margin - TAIL_MARGIN) / 0.2)
+    terms.append(predictions["ss_hot"]["ugb_mhz"] / T["ugb_mhz"] - 1)
+    terms.append((predictions["ff_cold"]["pm_deg"] - T["pm_deg"]) / T["pm_deg"])
+    terms.append((predictions["ss_hot"]["gain_db"] - T["gain_db"]) / 20)
+    for name in ("ss_hot", "fs"):
+        terms.append((predictions[name]["cmrr_db"] - T["cmrr_db"]) / 20)
+    terms.append(1 - predictions["ff_cold"]["idd_ua"] / T["idd_ua"])
+    return min(terms)
+
+
+def area(kit, design):
+    gates = sum(device.fingers * kit.unit_width * device.length for device in design.devices.values())
+    return gates + design.cc_plates * design.cc_side ** 2
+
+
+def better(first, second):
+    if (first.slack >= 0) != (second.slack >= 0):
+        return first.slack >= 0
+    if first.slack >= 0:
+        return first.area < second.area
+    return first.slack > second.slack
+
+
+START_VCM = {"sky130": 1.0, "sg13g2": 0.62}
+
+ROWS = (
+    ("gain1_db", "first-stage gain", "dB", 1),
+    ("gain2_db", "second-stage gain", "dB", 1),
+    ("gain_db", "DC gain", "dB", 1),
+    ("ugb_mhz", "loop unity-gain frequency", "MHz", 2),
+    ("pm_deg", "phase margin", "deg", 1),
+    ("cmrr_db", "CMRR", "dB", 1),
+    ("vos_sys_mv", "systematic offset", "mV", 3),
+    ("vos_sigma_mv", "offset sigma", "mV", 3),
+    ("slew_vus", "slew rate", "V/us", 1),
+    ("idd_ua", "supply current", "uA", 1),
+    ("icmr_lo_v", "common-mode window, bottom", "V", 3),
+    ("icmr_hi_v", "common-mode window, top", "V", 3),
+    ("cc_pf", "Cc", "pF", 3),
+    ("rz_kohm", "Rz", "kohm", 2),
+)
+
+
+def report(predictions):
+    names = list(predictions)
+    lines = ["| figure | unit | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]
+    for key, label, unit, digits in ROWS:
+        cells = [f"{predictions[name][key]:.{digits}f}" for name in names]
+        lines.append(f"| {label} | {unit} | " + " | ".join(cells) + " |")
+    for device in TOPOLOGY:
+        cells = [f"{predictions[name]['margins'][device]:.3f}" for name in names]
+        lines.append(f"| VDS - VDSAT of {device} | V | " + " | ".join(cells) + " |")
+    for device in ("m4", "m5", "m7"):
+        cells = [f"{predictions[name]['ratios'][device] * 100:+.2f}" for name in names]
+        lines.append(f"| mirror error of {device} | % | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def size(kit, vdd, cl, *, command, out=None, folder=None, targets=None, log=print):
+    """Sizes the op-amp, prints its predicted figures and writes the design file.
+    Returns the design, its predictions per corner and the targets it misses."""
+    vdd = spice_number(vdd, "V", "supply")
+    cl = spice_number(cl, "F", "load")
+    folder = Path(folder or Path("build") / "size" / kit.short)
+    sizer = Sizer(kit, vdd, cl, folder, log=log, targets=targets)
+    path = Path(out) if out else design_path(kit)
+
+    first = sizer.search(START_VCM[kit.short])
+    log(f"size: first cut from the tables: {summary(first.design)}"
+        + ("" if first.slack >= 0 else f" (tables show a least margin of {first.slack:+.2f})"))
+    design, attempts = sizer.refine(first.design)
+    predictions, missed = attempts[-1][2], attempts[-1][1]
+    design.command = command
+    design.notes = [f"round {index}: {text}; " + ("every target met" if not miss else "unmet " + ", ".join(miss))
+                    for index, (text, miss, _) in enumerate(attempts, start=1)]
+
+    log("")
+    log(f"opamp2s on {kit.name}, {vdd:g} V, {cl * 1e12:g} pF, bench common mode {design.vcm:.3f} V")
+    log(report(predictions))
+    log("")
+    for item in missed:
+        key, corner = item.split("@")
+        figure = predictions[corner].get(key, predictions[corner]["margins"].get(key.replace("margin_", "")))
+        log(f"size: UNMET {key} at {corner}: best figure {figure:.3f}")
+    if not missed:
+        log("size: every target met at every corner")
+
+    path.parent.mkdir(parents=True, exist_ok=True)
+    staging = path.with_suffix(".toml.new")
+    staging.write_text(design.to_toml())
+    staging.replace(path)
+    log(f"wrote {path}")
+    return design, predictions, missed
