@@ -4,8 +4,9 @@ Design review findings
 These are the findings of "Design review of the architecture", R1 to R9, from the review
 held before design work started. Its three reviewers worked from hand calculations and
 short ngspice decks on single devices and bare stages. The table keeps each finding with
-the fix the architecture took and the test or run that covers it. A row that says "not
-yet run" belongs to a later step of the plan and has no covering test in the project yet.
+the fix the architecture took and the test or run that covers it. The comparisons of
+R1 to R6 are in tests/test_design_review.py and run on both kits, each against the
+committed design point, its predictions from `kadri size` and the project's own bench runs.
 
 .. list-table::
    :header-rows: 1
@@ -22,16 +23,19 @@ yet run" belongs to a later step of the plan and has no covering test in the pro
      - high
      - Size at the corners. The loop unity-gain frequency must reach 12 MHz at ss_hot with
        Cc high, and the sizing code prints it at every corner.
-     - Not yet run. The sizing comparison (within 15% at ss_hot) and the op-amp's
-       unity_gain_bandwidth row come with the sizing and op-amp steps.
+     - tests/test_design_review.py, test_r1_loop_unity_gain_frequency_at_ss_hot: the
+       predicted loop unity-gain frequency at ss_hot lies within 15% of the loop bench.
+       The unity_gain_bandwidth row of both op-amp configurations is judged on the
+       schematic in CI.
    * - R2
      - With C1 and the mirror doublet counted, phase margin is 55 to 57.6 deg at ff_cold
        instead of the planned 60 deg or more.
      - high
      - The sizing model includes C1, CL with wiring and the mirror pole and zero, Rz puts
        a left-half-plane zero near p2, and 65 deg is the target at ff_cold with Cc low.
-     - Not yet run. The sizing comparison (within 5 deg at ff_cold) and the op-amp's
-       phase_margin row come later.
+     - tests/test_design_review.py, test_r2_phase_margin_at_ff_cold: the predicted phase
+       margin at ff_cold lies within 5 deg of the loop bench. The phase_margin row of both
+       op-amp configurations is judged on the schematic in CI.
    * - R3
      - At VCM = 0.6 V on ihp-sg13g2 the tail sits in triode and first-stage CMRR is 40 to
        59 dB at ss_hot. The plan had no CMRR budget.
@@ -39,16 +43,18 @@ yet run" belongs to a later step of the plan and has no covering test in the pro
      - Bias units in weak inversion, VDS5 at least VDSAT5 + 50 mV at every corner, CMRR
        predicted per corner with 6 dB margin, and each kit's bench common mode taken from
        its window.
-     - Not yet run. The sizing comparison (within 6 dB at ss_hot) and the op-amp's cmrr row
-       come later.
+     - tests/test_design_review.py, test_r3_cmrr_at_ss_hot: the predicted CMRR at ss_hot
+       lies within 6 dB of the cmrr bench. The sizing report prints VDS - VDSAT of M5 at
+       every corner, and the cmrr row is judged on the schematic in CI.
    * - R4
      - M2 sits at 0.41 V at ss_hot and gm/ID falls 27%, so ihp-sg13g2 DC gain is 59.5 to
        60.6 dB at ss_hot, not 66 dB.
      - high
      - Stage gains predicted at the real drain voltages with 63 dB as the ss_hot target,
        M1 and M2 at 4 to 8 um, M7 on a long unit of its own.
-     - Not yet run. The sizing comparison (within 3 dB at ss_hot) and the dc_gain row of
-       opamp2s_sg13g2 come later.
+     - tests/test_design_review.py, test_r4_gain_at_ss_hot: the predicted gain at ss_hot
+       lies within 3 dB of the openloop bench. The dc_gain row is judged on the schematic
+       in CI. On ihp-sg13g2 it misses (doc/opamp2s.md has the attempts and the best figure).
    * - R5
      - 0.5 mV + 3 x 1.8 mV sits exactly on the 6 mV limit, so with 40 samples one corner
        fails with probability 0.42. The PMOS load alone gives 2.3 to 3.2 mV of sigma on
@@ -56,9 +62,9 @@ yet run" belongs to a later step of the plan and has no covering test in the pro
      - high
      - Budget 0.5 mV systematic and 1.4 mV sigma at every corner, with the load mismatch
        and gm3/gm1 of each corner included.
-     - Not yet run. The offset rows of the op-amp configurations and the sigma comparison
-       (within 30% of 40 samples) come later. The pfet pair of prims_sky130 prints its own
-       offset sigma as a stretch row (pair_p_offset).
+     - tests/test_design_review.py, test_r5_offset_sigma_of_40_samples: the predicted sigma
+       at tt lies within 30% of the sigma of 40 mismatch samples of the dc bench. The
+       offset rows of both op-amp configurations run 40 samples at every corner in CI.
    * - R6
      - The headroom table took VGS from the wrong device. At a 0.9 V sky130 common mode
        the tail node falls to 0.06 to 0.14 V, and sf was missing from the slow corners.
@@ -66,8 +72,11 @@ yet run" belongs to a later step of the plan and has no covering test in the pro
      - Window computed from the sized schematic's operating point at every corner and
        crossing, measured by the icmr bench, with sf at -40 C and 1.62 V added to the
        crossings.
-     - Not yet run. The icmr bench, the window comparison (within 50 mV) and the crossings
-       study come later.
+     - tests/test_design_review.py, test_r6_window_top_at_the_narrowest_corner and
+       test_r6_window_bottom_at_the_narrowest_corner. Both are listed misses
+       (kadri:miss:icmr_top_edge, kadri:miss:icmr_low_edge): the icmr bench's 10 mV
+       tracking criterion holds well past the saturation edges that the sizing predicts.
+       The crossings study is not run yet.
    * - R7
      - All gates of a 1:1:4 mirror share one net, so assigning units by gate net puts
        every unit in one device, and the bipolar array has no gate at all.
@@ -87,13 +96,14 @@ yet run" belongs to a later step of the plan and has no covering test in the pro
        finger carries a few uA instead of 50 uA.
      - medium
      - Each kit module fixes the unit finger width and sizing varies only finger counts.
-     - Partly. The sky130 kit module fixes the unit finger at 0.5 um and rejects any other
-       width (tests/test_kits.py, test_widths_are_whole_unit_fingers). The ihp-sg13g2 test
-       that twice the fingers give twice the current within 2% is not yet run.
+     - The sky130 kit module fixes the unit finger at 0.5 um and the ihp-sg13g2 module at
+       2 um, and both reject any other width (tests/test_kits.py). tests/test_opdata.py
+       checks on ihp-sg13g2 that two fingers carry twice the current of one within 2%,
+       and that one 16 um pmos finger carries less than 7.6 unit fingers.
    * - R9
      - The plan's own stages add up to 70 minutes of CI on 2 cores.
      - high
      - Budget in CPU-minutes, configurations run one after another on all cores, and
        every stage timed on 8 and 2 cores in doc/ci_time.md.
-     - Partly. The build and the prims_sky130 run are timed in doc/ci_time.md. The op-amp
-       configurations are not built yet.
+     - The build, the prims_sky130 run and both op-amp configurations on their schematics
+       are timed in doc/ci_time.md. The op-amp layouts are not drawn yet.

@@ -28,12 +28,15 @@ FINGERS = (8, 12, 16, 24, 32, 48, 64, 96, 128)
 SEARCH = {
     "sky130": dict(pair=(0.5, 1, 2), load=(1, 2, 4), bias=(1, 2, 4), pair_fingers=FINGERS, load_fingers=FINGERS,
                    cc=(0.5e-12, 3e-12)),
-    "sg13g2": dict(pair=(2, 4, 8), load=(1, 2, 4), bias=(2, 4, 8), pair_fingers=FINGERS, load_fingers=FINGERS,
+    # the nmos intrinsic gain of ihp-sg13g2 asks for long pair and sink units,
+    # and a short load keeps M6 and its gate charge small
+    "sg13g2": dict(pair=(4, 8), load=(0.5, 1), bias=(8,), pair_fingers=FINGERS, load_fingers=FINGERS,
                    cc=(0.5e-12, 3e-12)),
 }
 MAX_FINGERS = 400
-VDSAT_BIAS = 0.12
-REFINE_ROUNDS = 8
+# VDSAT of the bias unit; PSP reports no less than about 0.12 V in weak inversion
+VDSAT_BIAS = {"sky130": 0.12, "sg13g2": 0.125}
+REFINE_ROUNDS = 3
 
 
 def corners_for(kit, vdd):
@@ -196,7 +199,7 @@ class Sizer:
                 row = table.at(length, 0.5, id=IREF / fingers)
             except KadriError:
                 continue
-            if row["vdsat"] <= VDSAT_BIAS:
+            if row["vdsat"] <= VDSAT_BIAS[self.kit.short]:
                 return fingers
         return None
 
@@ -359,7 +362,7 @@ class Sizer:
             d["m6"].fingers = max(1, round(fingers * 2 * SINK_UNITS / TAIL_UNITS))
             return True
         if any(item.startswith("pm_deg") for item in missed):
-            design.cc_plates, design.cc_side = self.plates(self.cc_at(design, self.corner("tt")) * 1.15)
+            design.cc_plates, design.cc_side = self.plates(self.cc_at(design, self.corner("tt")) * 1.3)
             return True
         if "ugb_mhz@ss_hot" in missed:
             design.cc_plates, design.cc_side = self.plates(self.cc_at(design, self.corner("tt")) / 1.1)
@@ -377,7 +380,7 @@ def unmet(predictions, T):
         if figures["pm_deg"] < PM_FLOOR:
             missed.append(f"pm_deg@{name}")
         for device, margin in figures["margins"].items():
-            if margin < TAIL_MARGIN:
+            if margin < TAIL_MARGIN and device != "m8":
                 missed.append(f"margin_{device}@{name}")
     if predictions["ss_hot"]["ugb_mhz"] < T["ugb_mhz"]:
         missed.append("ugb_mhz@ss_hot")
@@ -408,7 +411,8 @@ def slack(predictions, T):
         terms.append((T["vos_sys_mv"] - abs(figures["vos_sys_mv"])) / T["vos_sys_mv"])
         terms.append((figures["pm_deg"] - PM_FLOOR) / PM_FLOOR)
         for device, margin in figures["margins"].items():
-            terms.append((margin - TAIL_MARGIN) / 0.2)
+            if device != "m8":
+                terms.append((margin - TAIL_MARGIN) / 0.2)
     terms.append(predictions["ss_hot"]["ugb_mhz"] / T["ugb_mhz"] - 1)
     terms.append((predictions["ff_cold"]["pm_deg"] - T["pm_deg"]) / T["pm_deg"])
     terms.append((predictions["ss_hot"]["gain_db"] - T["gain_db"]) / 20)

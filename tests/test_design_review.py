@@ -1,0 +1,104 @@
+import math
+import os
+import statistics
+
+import pytest
+
+from kadri.blocks.opamp2s.benches import FIGURES, render_bench
+from kadri.blocks.opamp2s.design import load_design
+from kadri.blocks.opamp2s.netlist import render_netlist
+from kadri.blocks.opamp2s.sizing import Sizer
+from kadri.kits import get_kit
+from kadri.sim import sample_seed
+from kadri.spice.runner import Run, run_many, run_one
+
+SAMPLES = 40
+SEED = 11
+
+
+class Sized:
+    """A committed design point with its predictions and its own bench runs."""
+
+    def __init__(self, kit_name, folder):
+        self.kit = get_kit(kit_name)
+        self.design = load_design(self.kit)
+        self.folder = folder
+        self.netlist = folder / "opamp2s.spice"
+        self.netlist.write_text(render_netlist(self.design, self.kit))
+        sizer = Sizer(self.kit, self.design.vdd, 2e-12, folder / "size", log=lambda text: None)
+        self.ops, self.predicted = sizer.verify(self.design, "verify")
+
+    def run(self, bench, corner, mismatch=False, seed=None, tag=""):
+        deck = render_bench(bench, vcm=self.design.vcm, cl=self.design.cl, ibias=self.design.ibias)
+        return Run(name=f"{corner}/{bench}{tag}", folder=self.folder / corner / f"{bench}{tag}", deck=deck,
+                   kit=self.kit, corner=self.kit.corner(corner), mismatch=mismatch, seed=seed,
+                   netlist=self.netlist, expect=FIGURES[bench])
+
+    def bench(self, bench, corner):
+        result = run_one(self.run(bench, corner))
+        assert result.ok, f"{bench} at {corner} failed: {result.error}"
+        return result.figures
+
+
+@pytest.fixture(scope="module", params=["sky130", "ihp-sg13g2"])
+def sized(request, tmp_path_factory):
+    return Sized(request.param, tmp_path_factory.mktemp(request.param))
+
+
+def test_r1_loop_unity_gain_frequency_at_ss_hot(sized):
+    measured = sized.bench("loop", "ss_hot")["ugb_mhz"]
+    predicted = sized.predicted["ss_hot"]["ugb_mhz"]
+    assert abs(predicted / measured - 1) <= 0.15, (predicted, measured)
+
+
+def test_r2_phase_margin_at_ff_cold(sized):
+    measured = sized.bench("loop", "ff_cold")["pm_deg"]
+    predicted = sized.predicted["ff_cold"]["pm_deg"]
+    assert abs(predicted - measured) <= 5, (predicted, measured)
+
+
+def test_r3_cmrr_at_ss_hot(sized):
+    measured = sized.bench("cmrr", "ss_hot")["cmrr_db"]
+    predicted = sized.predicted["ss_hot"]["cmrr_db"]
+    assert abs(predicted - measured) <= 6, (predicted, measured)
+
+
+def test_r4_gain_at_ss_hot(sized):
+    measured = sized.bench("openloop", "ss_hot")["gain_db"]
+    predicted = sized.predicted["ss_hot"]["gain_db"]
+    assert abs(predicted - measured) <= 3, (predicted, measured)
+
+
+def test_r5_offset_sigma_of_40_samples(sized):
+    runs = [sized.run("dc", "tt", mismatch=True, seed=sample_seed(SEED, index), tag=f"_{index}")
+            for index in range(1, SAMPLES + 1)]
+    results = run_many(runs, jobs=len(os.sched_getaffinity(0)))
+    failed = [result.name for result in results if not result.ok]
+    assert not failed, failed
+    measured = statistics.stdev(result.figures["vos_mv"] for result in results)
+    predicted = sized.predicted["tt"]["vos_sigma_mv"]
+    assert abs(predicted / measured - 1) <= 0.30, (predicted, measured)
+
+
+def _narrowest(sized):
+    return min(sized.predicted, key=lambda name: sized.predicted[name]["icmr_hi_v"] - sized.predicted[name]["icmr_lo_v"])
+
+
+@pytest.mark.xfail(strict=True, reason="kadri:miss:icmr_top_edge")
+def test_r6_window_top_at_the_narrowest_corner(sized):
+    corner = _narrowest(sized)
+    measured = sized.bench("icmr", corner)["icmr_hi_v"]
+    assert abs(sized.predicted[corner]["icmr_hi_v"] - measured) <= 0.05, (corner, measured)
+
+
+@pytest.mark.xfail(strict=True, reason="kadri:miss:icmr_low_edge")
+def test_r6_window_bottom_at_the_narrowest_corner(sized):
+    corner = _narrowest(sized)
+    measured = sized.bench("icmr", corner)["icmr_lo_v"]
+    assert abs(sized.predicted[corner]["icmr_lo_v"] - measured) <= 0.05, (corner, measured)
+
+
+def test_predictions_cover_every_corner(sized):
+    assert set(sized.predicted) == {corner.name for corner in sized.kit.corners}
+    for figures in sized.predicted.values():
+        assert math.isfinite(figures["pm_deg"]) and figures["ugb_mhz"] > 0

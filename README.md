@@ -9,8 +9,9 @@ the description, never from the layout), a placement report and the GDS. Three l
 checks judge the drawn result: the devices' common centroid, the dummies at every row end
 and the closed guard ring.
 
-SKY130 is supported now. IHP SG13G2 is installed on the machine but its kit module is not
-built yet, so `--kit ihp-sg13g2` stops with a clear message.
+The primitives are drawn on SKY130. The op-amp is sized, netlisted and simulated on both
+SKY130 and IHP SG13G2, on its schematic so far. The ihp-sg13g2 layout half is not built
+yet, so `kadri gen --kit ihp-sg13g2` stops with a clear message.
 
 ## Commands
 
@@ -19,11 +20,13 @@ Run both from the repository root. Each sets up its own Python environment in
 
 | Command | What it does |
 |---|---|
-| `make` | draws the sky130 reference pairs, mirrors and bipolar array into `build/prims/sky130/`, renders their testbenches into `build/benches/`, and prints where every GDS went |
+| `make` | draws the sky130 reference pairs, mirrors and bipolar array into `build/prims/sky130/`, writes the op-amp netlist of each kit into `build/opamp2s/`, renders every testbench into `build/benches/`, and prints where everything went |
 | `make test` | runs the test suite (pytest) |
 
 `make check-layout` runs the layout checks on every reference cell, and `make signoff`
-runs `signoff run signoff/prims_sky130.toml`. CI runs `.ci/run`,
+runs `signoff run` on the three configurations (prims_sky130, opamp2s_sky130 and
+opamp2s_sg13g2). `make opdata` regenerates the operating-point tables and `make size`
+the two design files, both committed. CI runs `.ci/run`,
 which builds everything from source, signs off every configuration one after another,
 prints `signoff/pending` and runs the tests.
 
@@ -53,6 +56,22 @@ takes a ratio and the number of dummy rings (`--dummies`, default 1), and
 `bjt_array(kit=..., dev=..., ratio=...)` is its Python form. The design is described in
 doc/prims.md.
 
+## Sizing and simulating the op-amp
+
+```
+kadri size opamp2s --kit sky130 --vdd 1.8 --cl 2p
+kadri sim opamp2s --kit sky130 --corners tt,ss,ff,sf,fs --mc 40 --seed 11
+```
+
+`kadri size` applies the design equations with the operating-point tables of
+`kadri/kits/data/`, checks the sized schematic at its operating point at every locked
+corner, prints the predicted figures per corner and writes `designs/opamp2s_KIT.toml`.
+A target it cannot reach is printed as UNMET with its best figure. `kadri sim` runs the ten
+benches at the named corners (ss and ff stand for ss_hot and ff_cold) and the dc bench over
+mismatch samples, each run one ngspice process in its own folder under `build/sim/`, and
+writes the figures as CSV and Markdown. It judges nothing against the specification. The
+design is described in doc/opamp2s.md.
+
 ## Checking a layout
 
 ```
@@ -69,11 +88,11 @@ each row end (default 1), `--only` runs some of the checks, and `--kit` names th
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 with venv and pip | the package, Jinja2, KLayout's Python module and pytest (installed by `make`) |
+| Python 3.11 with venv and pip | the package, Jinja2, quantiphy, KLayout's Python module and pytest (installed by `make`) |
 | Magic with the kits' rc files | drawing through `magic::gencell` |
 | ngspice, Netgen, KLayout | used by the sign-off command |
 | `signoff` | the project's sign-off |
-| `PDK_ROOT` | must hold `sky130A` |
+| `PDK_ROOT` | must hold `sky130A` and `ihp-sg13g2` |
 
 ## Sign-off
 
