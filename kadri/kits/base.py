@@ -148,6 +148,7 @@ class Kit:
     corners: tuple = ()             # the locked sign-off corners
     passives: Passives = None
     spice: object = None            # model set-up and instance lines for ngspice
+    grid: float = 0.005             # manufacturing grid, um, where no layout rules are given yet
 
     def require_layout(self):
         from kadri.errors import KadriError
@@ -184,8 +185,9 @@ class Kit:
             raise KadriError(f"length {length!r} is not a number of um")
         if not length >= self.lmin:
             raise KadriError(f"length {length} um is under the {self.name} minimum of {self.lmin} um")
-        if abs(round(length / self.rules.grid) * self.rules.grid - length) > 1e-9:
-            raise KadriError(f"length {length} um is off the {self.rules.grid} um grid")
+        grid = self.rules.grid if self.rules else self.grid
+        if abs(round(length / grid) * grid - length) > 1e-9:
+            raise KadriError(f"length {length} um is off the {grid} um grid")
 
     def fingers_for(self, width):
         """Number of unit fingers that make up a device of this total width."""

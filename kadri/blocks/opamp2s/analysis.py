@@ -223,7 +223,7 @@ def loop_response(op, cl):
     if dc < 1:
         raise KadriError("loop gain is under one at DC")
     low, high = 1e-3, 1e13
-    for _ in range(200):
+    for _ in range(80):
         middle = math.sqrt(low * high)
         if abs(gain(middle)) > 1:
             low = middle

@@ -349,7 +349,8 @@ class Sizer:
             attempts.append((summary(design), missed, predictions))
             self.log(f"size: round {len(attempts)}: {summary(design)}; "
                      + ("every target met" if not missed else "unmet " + ", ".join(missed)))
-            if not missed or not self.adjust(design, missed):
+            # the design must stay the one whose figures were printed
+            if not missed or len(attempts) == REFINE_ROUNDS or not self.adjust(design, missed):
                 break
         return design, attempts
 
