@@ -45,6 +45,43 @@ each of which rebuilds the cells in a copy of the project and runs `make check-l
 
 Both ended in SIGNOFF PASS. The faults took 10 to 11 s of either run.
 
+## Operating-point tables
+
+`make opdata` runs one ngspice process per kit, polarity and corner (20 runs) on all
+cores and rewrites the committed tables. A rerun on 2026-12-25 wrote byte-identical
+tables in 1.1 s of wall time and 4.2 s of CPU time on 8 cores, with two other one-core
+jobs running beside it. The tables are not rebuilt in CI.
+
+## Sizing
+
+`kadri size` is one Python process that starts one ngspice run at a time. It is not run
+in CI, because its output is the committed design file.
+
+| Command | Wall time | Note |
+|---|---|---|
+| `kadri size opamp2s --kit sky130 --vdd 1.8 --cl 2p` | 163 s | met every target in its first round |
+| `kadri size opamp2s --kit ihp-sg13g2 --vdd 1.2 --cl 2p` | 377 s | three rounds, the most it takes |
+
+Most of the time goes to the search over the tables and to the Rz sweep, both of which
+solve the small-signal loop model many times in Python.
+
+## Op-amp sign-off on the schematic
+
+Each op-amp configuration runs ten benches at five corners (the settling, swing and icmr
+benches are skipped by signoff because no row uses them) and 40 mismatch samples of the
+dc bench at every corner, 235 ngspice runs in all. There is no layout yet, so DRC, LVS and
+extraction are not run.
+
+| Command | Cores | Wall time | CPU time (user + sys) |
+|---|---|---|---|
+| `signoff run signoff/opamp2s_sky130.toml` | 8 | 57.1 s | 6.7 min |
+| `taskset -c 6,7 signoff run signoff/opamp2s_sky130.toml` | 2 | 234 s | 7.5 min |
+| `signoff run signoff/opamp2s_sg13g2.toml` | 8 | 155.9 s | 14.9 min |
+
+The sky130 8-core run was alone on the machine. The ihp-sg13g2 run shared it with one pytest process of the design-review tests. Its 40 samples of the dc bench at five corners dominate, at about 3 s each, because the netlist holds about 950 PSP transistors; the 2-core run of this configuration was not taken in this session. The 2-core run shared the machine with
+one `kadri size` process, which may have taken some of its two cores. The plan budgets
+45 CPU-minutes for opamp2s_sky130 with its layout and faults, and 25 for opamp2s_sg13g2.
+
 ## Whole CI
 
 `.ci/run` on a clean clone with an empty HOME, including the virtual environment and its
@@ -55,6 +92,4 @@ pip installs, the build, the layout checks, the sign-off and the tests.
 | `CI=true HOME=$(mktemp -d) bash .ci/run` | 8 | 47.7 s | 101.8 s |
 | `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` | 2 | 73.2 s | 107.2 s |
 
-Of the 8-core run, the build took 16 s (mostly the pip installs), the layout checks 1 s,
-the sign-off 18 s and the 167 tests 13 s. The op-amp configurations are not built yet, so
-the plan's 100 CPU-minutes are not yet tested against a real run.
+These two runs are from before the op-amp configurations were added to CI. The clean-clone run of this session, with all three configurations, is given in the closing note of issue 6 and is not yet repeated on 2 cores.

@@ -1,0 +1,172 @@
+# Two-stage Miller op-amp (opamp2s)
+
+The op-amp is the two-stage topology of "Design of Two-Stage CMOS Op-Amp and Analyze the
+Effect of Scaling", section II, with a nulling resistor in series with the Miller
+capacitor. An NMOS pair (M1, M2) drives a PMOS mirror load (M3, M4), a PMOS common-source
+stage (M6) with an NMOS sink (M7) gives the second gain, and one bias mirror (M8 as the
+diode, M5 as the tail, M7 as the sink) is fed with 5 uA through IBIAS. Cc runs from the
+first-stage output to Rz, and Rz to OUT. The block holds no ideal element: every
+transistor is repeated unit fingers of the kit's own device, Cc is one or more square
+plates of the kit's MIM capacitor and Rz is the kit's poly resistor.
+
+| Port | Direction | Description |
+|---|---|---|
+| INP, INN | input | non-inverting and inverting inputs (M2 and M1 gates) |
+| OUT | output | drives 2 pF |
+| IBIAS | input | 5 uA sunk into the drain of M8, from an external reference |
+| VDD, VSS | supply | 1.8 V on sky130, 1.2 V on ihp-sg13g2, 10% tolerance |
+
+The schematic is rendered from `kadri/spice/templates/blocks/opamp2s.spice.j2` with the
+design file `designs/opamp2s_KIT.toml`, which `kadri size` writes. The mirror ratios are
+fixed at 1:5:12 (5 uA reference, 25 uA tail, 60 uA second stage), so the nominal supply
+current is 90 uA against the 120 uA limit.
+
+## How the sizing works
+
+`kadri size` works in two steps. The first is a search over the pair, load and bias
+lengths and the pair and load finger counts, with every figure taken from the
+operating-point tables of `kadri/kits/data/` (one unit finger per polarity, swept in VGS at
+several lengths and drain voltages at every locked corner). For each candidate the bias
+unit gets the fewest fingers that put its VDSAT under 0.12 V (0.125 V on ihp-sg13g2, where
+PSP reports no less in weak inversion), Cc is set so that gm1/Cc reaches 1.25 times the
+12 MHz target at ss_hot with Cc high, M6 gets the finger count of the systematic-offset
+condition (W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5 at the load's length, and Rz puts the zero on
+the output pole, Rz = (1 + (C1 + C2)/Cc)/gm6. The candidate with the smallest gate and
+capacitor area that meets every target wins, or the one with the largest least margin
+when none does.
+
+The second step runs the operating point of the sized schematic in the dc bench's
+follower at every locked corner and predicts each figure from it:
+
+| Figure | From |
+|---|---|
+| stage gains, CMRR | a small-signal solution of the first stage (tail, mirror node, output) with gm, gmb and gds at the real drain voltages, and gm6/(gds6 + gds7) |
+| loop unity-gain frequency, phase margin | a small-signal model of the whole op-amp (tail, mirror node, first-stage output, the node between Cc and Rz, OUT, INN) with the overlap and junction capacitances, Cgd of M6 and the transcapacitance Cdg of every signal device, broken in the OUT to INN wire by a voltage and a current injection as the loop bench does |
+| systematic offset | the first-stage output against the mirror node, divided by the first-stage gain |
+| offset sigma | the measured spread of 100 unit fingers of the pair and of the load at their own current and corner, scaled by finger count, with the load term times gm3/gm1 |
+| common-mode window | VGS1 (body effect included) + VDSAT5 at the bottom, VDD - VSG3 + VTN1 at the top |
+| supply current, slew | the operating point, and the lower of I5/Cc and I7/(CL + Cc) |
+
+The bench common mode is put in the middle of the window common to all corners, 50 mV in
+from each edge. Rz is then chosen from a sweep of its length for the best least phase
+margin, which needs no new operating point. If a target is missed, one size is moved
+(the load for headroom and offset, Cc for phase margin, Cc the other way for bandwidth)
+and the check runs again, at most three times. Each round is written into the design
+file's notes, and a target still missed is printed as UNMET with its best figure.
+
+Two model facts matter for the predictions. The kits report intrinsic charges only, so
+the overlap capacitances and the drain junction are added to every node. The
+transcapacitance Cdg of the large weak-inversion pair and driver delays their gm and costs
+about 10 deg at the unity-gain frequency on sky130. Without it the prediction was 12 deg
+above the loop bench. The pair's gate capacitance also loads OUT through INN, which a bare
+voltage injection misses by about another 10 deg.
+
+## sky130
+
+`kadri size opamp2s --kit sky130 --vdd 1.8 --cl 2p` met every target at every corner in
+its first round (163 s on this machine).
+
+| Device | Role | Fingers of 0.5 um | L (um) |
+|---|---|---|---|
+| M1, M2 | input pair | 96 each | 2 |
+| M3, M4 | mirror load | 48 each | 1 |
+| M5 | tail | 35 | 1 |
+| M6 | second-stage driver | 230 | 1 |
+| M7 | second-stage sink | 84 | 1 |
+| M8 | bias diode | 7 | 1 |
+| Cc | one MIM plate | 29.71 x 29.71 um | |
+| Rz | res_high_po, 0.35 um wide | 3.33 um long | |
+
+The bench common mode is 1.065 V. Predicted figures come from the sizing run above, and
+simulated ones from `signoff run signoff/opamp2s_sky130.toml` on the schematic (the run of
+2026-12-25, after the design file was written). Both ran at the five locked corners.
+
+| Figure | tt | ss_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|
+| DC gain, predicted / simulated (dB) | 76.6 / 76.6 | 71.3 / 71.2 | 80.6 / 80.5 | 75.8 / 75.8 | 77.0 / 77.0 |
+| loop unity-gain frequency (MHz) | 23.9 / 23.5 | 16.2 / 16.0 | 32.4 / 31.7 | 24.3 / 23.8 | 23.4 / 23.0 |
+| phase margin (deg) | 75.4 / 74.7 | 81.4 / 80.8 | 67.5 / 67.1 | 74.9 / 74.4 | 75.5 / 74.8 |
+| CMRR (dB) | 80.0 / 80.0 | 81.5 / 81.6 | 81.3 / 81.2 | 87.1 / 87.1 | 77.9 / 77.9 |
+| supply current (uA) | 91.4 / 91.4 | 91.6 / 91.6 | 91.4 / 91.4 | 92.1 / 92.1 | 90.8 / 90.8 |
+| slew rate (V/us) | 13.4 / 12.4 | 12.0 / 11.3 | 15.1 / 13.6 | 13.6 / 13.1 | 13.2 / 12.1 |
+| offset sigma, predicted (mV) | 1.27 | 1.30 | 1.27 | 1.27 | 1.27 |
+| window (V), predicted | 0.80 to 1.44 | 0.81 to 1.32 | 0.79 to 1.57 | 0.76 to 1.34 | 0.83 to 1.53 |
+
+The offset row of the same sign-off run holds -3.24 mV at worst (ss_hot, mean minus three
+sigma of 40 samples) against the 6 mV limit. The stretch rows give PSRR 70.0 dB, slew
+11.3 V/us and noise 33.7 uVrms, each at ss_hot. The slew bench reads 7 to 10% under the
+I5/Cc prediction because its 80% point falls in the linear settling at the end of the step.
+
+The thin margins on sky130 are the phase margin at ff_cold (67 deg against 60) and the
+offset (3.2 mV of the 6 mV, most of it the load's mismatch times gm3/gm1). The mirror
+errors of M5 and M7 (-3 to -6% and +4 to +5%) come from their drain voltages, 0.3 V and
+1.07 V, against the diode's 0.69 V. They move the supply current by about 1 uA.
+
+## ihp-sg13g2
+
+`kadri size opamp2s --kit ihp-sg13g2 --vdd 1.2 --cl 2p` took all three rounds (377 s on
+this machine) and leaves three sizing targets unmet, each still inside the
+specification's limit.
+
+| Device | Role | Fingers of 2 um | L (um) |
+|---|---|---|---|
+| M1, M2 | input pair | 24 each | 4 |
+| M3, M4 | mirror load | 64 each | 0.5 |
+| M5 | tail | 125 | 8 |
+| M6 | second-stage driver | 307 | 0.5 |
+| M7 | second-stage sink | 300 | 8 |
+| M8 | bias diode | 25 | 8 |
+| Cc | two MIM plates | 25.26 x 25.26 um each | |
+| Rz | rppd, 0.5 um wide | 5.86 um long | |
+
+The bench common mode is 0.74 V. The NMOS intrinsic gain of this kit is low, so the pair
+and the whole bias mirror take long units (4 and 8 um), and the load and driver take the
+short 0.5 um PMOS to keep M6 and its gate charge, C1, small. The search space on this kit
+is held to those lengths (pair 4 or 8 um, load 0.5 or 1 um, bias 8 um).
+
+| Round | Change | Unmet sizing targets |
+|---|---|---|
+| 1 | first cut from the tables, Cc 1.62 pF | phase margin at ff_cold, gain at ss_hot, supply current at ff_cold |
+| 2 | Cc 30% larger (2.10 pF) | loop unity-gain frequency at ss_hot, gain, supply current |
+| 3 | Cc 10% smaller (1.91 pF) | phase margin at ff_cold (63.6 deg), gain at ss_hot (62.4 dB), supply current at ff_cold (104.4 uA) |
+
+Before the search was narrowed, five hand-picked points were run through the same
+operating-point check. Their gain at ss_hot was 56.1 to 59.3 dB: a pair of 16 fingers at
+8 um gave the most (59.3 dB) but only 8.6 MHz at ss_hot, and 32 fingers at 4 or 8 um with
+a 1.2 pF Cc left the phase margin at 10 to 42 deg because of the pair's gate charge.
+
+Predicted figures are from the sizing run above, simulated ones from
+`signoff run signoff/opamp2s_sg13g2.toml` on the schematic (the run of 2026-12-25 after the
+design file was written), at the five locked corners.
+
+| Figure | tt | ss_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|
+| DC gain, predicted / simulated (dB) | 66.2 / 66.1 | 62.4 / 62.4 | 68.9 / 68.9 | 66.2 / 66.2 | 66.1 / 66.0 |
+| loop unity-gain frequency (MHz) | 18.3 / 18.2 | 12.0 / 12.0 | 26.4 / 26.3 | 17.9 / 17.8 | 18.7 / 18.7 |
+| phase margin (deg) | 70.1 / 70.0 | 73.5 / 73.5 | 63.6 / 63.3 | 70.4 / 70.2 | 69.9 / 69.7 |
+| CMRR (dB) | 70.1 / 70.1 | 67.4 / 67.4 | 71.9 / 71.9 | 69.8 / 69.8 | 70.2 / 70.2 |
+| supply current (uA) | 103.2 / 103.2 | 102.7 / 102.7 | 104.4 / 104.4 | 102.4 / 102.4 | 104.0 / 104.0 |
+| slew rate (V/us) | 14.0 / 10.4 | 12.8 / 9.7 | 15.7 / 11.3 | 13.8 / 10.3 | 14.2 / 10.6 |
+| offset sigma, predicted (mV) | 0.73 | 0.74 | 0.72 | 0.73 | 0.72 |
+| window (V), predicted | 0.45 to 1.12 | 0.48 to 1.00 | 0.41 to 1.25 | 0.46 to 1.16 | 0.43 to 1.08 |
+
+Every binding row holds on the schematic. The offset row holds -2.27 mV at worst (ss_hot).
+The stretch rows give PSRR 67.6 dB and noise 38.2 uVrms at ss_hot, but the slew rate
+misses its 10 V/us stretch row at ss_hot (9.71 V/us) and meets it at the other corners.
+The bench reads about 25% under I5/Cc here, more than on sky130, because the larger Cc
+and the slower second stage stretch the linear part of the step. The thinnest binding
+margins are the gain at ss_hot (62.4 dB against 60) and the unity-gain frequency at
+ss_hot (12.0 MHz against 10).
+
+The mirror errors are the weak point of this kit. M7 carries 18 to 21% more than 12 times
+M8, because its drain sits at 0.74 V and the diode's at about 0.3 V, and the NMOS output
+resistance is low even at 8 um. That puts the supply current at 102 to 104 uA against the
+100 uA sizing target (120 uA is the limit). A unit of its own for M7 with its own
+reference diode, as the architecture allows, is the next step for this row and for the gain.
+
+## Where the figures come from
+
+The predicted tables are copied from the output of `kadri size` (also kept in the notes of
+each design file), and the simulated figures from `build/signoff/NAME/spec/values.csv` of
+the sign-off runs named above. tests/test_design_review.py repeats the comparisons of the
+design review (R1 to R6) on both kits on every CI run.
