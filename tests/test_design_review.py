@@ -98,6 +98,13 @@ def test_r6_window_bottom_at_the_narrowest_corner(sized):
     assert abs(sized.predicted[corner]["icmr_lo_v"] - measured) <= 0.05, (corner, measured)
 
 
+def test_slew_stretch_row_at_ss_hot(sized, request):
+    # a stretch row, so signoff only prints it; the miss is listed here instead
+    if sized.kit.name == "ihp-sg13g2":
+        request.node.add_marker(pytest.mark.xfail(strict=True, reason="kadri:miss:sg13g2_slew"))
+    assert sized.bench("slew", "ss_hot")["slew_vus"] >= 10
+
+
 def test_predictions_cover_every_corner(sized):
     assert set(sized.predicted) == {corner.name for corner in sized.kit.corners}
     for figures in sized.predicted.values():

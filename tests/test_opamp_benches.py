@@ -198,8 +198,8 @@ def test_every_deck_is_written_for_signoff(tmp_path):
         assert text.rstrip().endswith(".end")
         assert not re.search(r"(?im)^\s*\.(lib|include|inc|temp|options?)\b|^\s*\.param\s+vdd\b", text)
         assert "\n.param vcm = 0.6\n" in text
-        assert "\nibias vdd ibias 4u\n" in text
-        assert "\ncl out 0 1.5p\n" in text
+        assert "\nibias vdd ibias 4e-06\n" in text
+        assert "\ncl out 0 1.5e-12\n" in text
         assert re.search(r"(?m)^xdut inp (inn|out) out ibias vdd (0|vss) opamp2s_x$", text)
 
 
@@ -411,7 +411,7 @@ def test_bad_values_are_refused(options, message):
 
 def test_values_may_carry_their_unit():
     text = render_bench("dc", vcm=VCM, cl="2pF", ibias="5uA")
-    assert "\ncl out 0 2pF\n" in text and "\nibias vdd ibias 5uA\n" in text
+    assert "\ncl out 0 2e-12\n" in text and "\nibias vdd ibias 5e-06\n" in text
 
 
 def test_unknown_bench_is_refused():

@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import shutil
@@ -13,6 +12,10 @@ def _folder(path):
     if not folder.is_dir():
         raise KadriError(f"model folder {folder} is missing")
     return folder
+
+
+# operating-point quantities, in the project's names; each kit maps the ones it names otherwise
+QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "cgso", "cgdo", "cjd", "cdg")
 
 
 def _um(value):
@@ -30,18 +33,54 @@ class Spice:
         spiceinit = Path(folder) / ".spiceinit"
         spiceinit.write_text("set num_threads=1\n")
 
-    def seed_lines(self, seed):
-        if seed is None:
-            return []
-        if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
-            raise KadriError(f"seed {seed!r} must be a whole number from 1 up")
-        return [f".option seed={seed}"]
+    def header(self, corner, *, mismatch=False, seed=None):
+        """The model set-up of the corner, then its seed, temperature and supply."""
+        for value in (corner.res, corner.cap):
+            if value not in self.passive_words:
+                words = ", ".join(word for word in self.passive_words if word)
+                raise KadriError(f"corner {corner.name}: {self.kit} passives are {words} or typical, not {value!r}")
+        res, cap = self.passive_words[corner.res], self.passive_words[corner.cap]
+        lines = [f"* {corner.name}: {corner.process}, {corner.vdd:g} V, {corner.temp:g} C, "
+                 f"res {res}, cap {cap}{', mismatch' if mismatch else ''}"]
+        lines += self.models(corner, mismatch)
+        if seed is not None:
+            if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+                raise KadriError(f"seed {seed!r} must be a whole number from 1 up")
+            lines.append(f".option seed={seed}")
+        lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+        return "\n".join(lines) + "\n"
+
+    def mos(self, name, polarity, drain, gate, source, body, width, length):
+        model = self.nmos if polarity == "n" else self.pmos
+        return f"X{name} {drain} {gate} {source} {body} {model} {self._size(width, length)}{self.mos_extra}"
+
+    def cap(self, name, top, bottom, width, length):
+        return f"X{name} {top} {bottom} {self.capacitor} {self._size(width, length)}"
+
+    def res(self, name, first, second, body, width, length):
+        return f"X{name} {first} {second} {body} {self.resistor} {self._size(width, length)}{self.res_extra}"
+
+    def _size(self, width, length):
+        return f"w={_um(width)}{self.scale} l={_um(length)}{self.scale}"
+
+    def op_vector(self, path, polarity, quantity):
+        """Operating-point vector of a kit transistor instance at path (x1.xm3)."""
+        if quantity not in QUANTITIES:
+            raise KadriError(f"no operating-point quantity '{quantity}' (quantities: {', '.join(QUANTITIES)})")
+        model = self.nmos if polarity == "n" else self.pmos
+        return f"@{self.prefix}.{path.lower()}.{self.prefix}{model}[{self.vectors.get(quantity, quantity)}]"
 
 
 class Sky130Spice(Spice):
+    kit = "sky130"
     library = "sky130A/libs.tech/combined"
     nmos = "sky130_fd_pr__nfet_01v8"
     pmos = "sky130_fd_pr__pfet_01v8"
+    capacitor = "sky130_fd_pr__cap_mim_m3_1"
+    resistor = "sky130_fd_pr__res_high_po"
+    scale, mos_extra, res_extra = "", "", ""
+    prefix = "m"
+    vectors = {"gmb": "gmbs", "cjd": "capbd"}
     passive_words = {None: "nom", "high": "high", "low": "low"}
     rescap_words = {None: "typical", "high": "high", "low": "low"}
 
@@ -53,20 +92,16 @@ class Sky130Spice(Spice):
             raise KadriError(f"{path} has no section '{name}'")
         return path.parent, match.group(1)
 
-    def header(self, corner, *, mismatch=False, seed=None):
+    def models(self, corner, mismatch):
         """The kit's own library section of the corner's process, with the
         resistor and capacitor parameter files of the corner's passives."""
-        for value in (corner.res, corner.cap):
-            if value not in self.passive_words:
-                raise KadriError(f"corner {corner.name}: sky130 passives are high, low or typical, not {value!r}")
         folder, body = self._section(corner.process + ("_mm" if mismatch else ""))
         res, cap = self.passive_words[corner.res], self.passive_words[corner.cap]
         rescap = f"res_{self.rescap_words[corner.res]}__cap_{self.rescap_words[corner.cap]}"
         body = body.replace("parameters_res_nom.spice", f"parameters_res_{res}.spice")
         body = body.replace("parameters_cap_nom.spice", f"parameters_cap_{cap}.spice")
         body = body.replace("res_typical__cap_typical", rescap)
-        lines = [f"* {corner.name}: {corner.process}, {corner.vdd:g} V, {corner.temp:g} C, "
-                 f"res {res}, cap {cap}{', mismatch' if mismatch else ''}"]
+        lines = []
         for line in body.splitlines():
             line = line.strip()
             if not line or line.startswith("*"):
@@ -78,34 +113,20 @@ class Sky130Spice(Spice):
                     raise KadriError(f"model file {path} is missing")
                 line = f".include {path}"
             lines.append(line)
-        lines += self.seed_lines(seed)
-        lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
-        return "\n".join(lines) + "\n"
-
-    def mos(self, name, polarity, drain, gate, source, body, width, length):
-        model = self.nmos if polarity == "n" else self.pmos
-        return f"X{name} {drain} {gate} {source} {body} {model} w={_um(width)} l={_um(length)}"
-
-    def cap(self, name, top, bottom, width, length):
-        return f"X{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={_um(width)} l={_um(length)}"
-
-    def res(self, name, first, second, body, width, length):
-        return f"X{name} {first} {second} {body} sky130_fd_pr__res_high_po w={_um(width)} l={_um(length)}"
-
-    def op_vector(self, path, polarity, quantity):
-        """Operating-point vector of a kit transistor instance at path (x1.xm3)."""
-        model = self.nmos if polarity == "n" else self.pmos
-        names = {"id": "id", "gm": "gm", "gds": "gds", "gmb": "gmbs", "vth": "vth", "vdsat": "vdsat",
-                 "cgg": "cgg", "cgs": "cgs", "cgd": "cgd", "cdd": "cdd",
-                 "cgso": "cgso", "cgdo": "cgdo", "cjd": "capbd", "cdg": "cdg"}
-        return f"@m.{path.lower()}.m{model}[{names[quantity]}]"
+        return lines
 
 
 class Sg13g2Spice(Spice):
-    models = "ihp-sg13g2/libs.tech/ngspice/models"
+    kit = "ihp-sg13g2"
+    library = "ihp-sg13g2/libs.tech/ngspice/models"
     spiceinit = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     nmos = "sg13_lv_nmos"
     pmos = "sg13_lv_pmos"
+    capacitor = "cap_cmim"
+    resistor = "rppd"
+    scale, mos_extra, res_extra = "u", " ng=1", " b=0"
+    prefix = "n"
+    vectors = {"id": "ids", "vdsat": "vdss", "cgso": "cgsol", "cgdo": "cgdol"}
     passive_words = {None: "typ", "wcs": "wcs", "bcs": "bcs"}
 
     def env(self):
@@ -122,16 +143,11 @@ class Sg13g2Spice(Spice):
         with target.open("a") as stream:
             stream.write("set num_threads=1\n")
 
-    def header(self, corner, *, mismatch=False, seed=None):
-        for value in (corner.res, corner.cap):
-            if value not in self.passive_words:
-                raise KadriError(f"corner {corner.name}: ihp-sg13g2 passives are bcs, wcs or typical, "
-                                 f"not {value!r}")
-        folder = _folder(self.models)
+    def models(self, corner, mismatch):
+        folder = _folder(self.library)
         suffix = "_mismatch" if mismatch else ""
         res, cap = self.passive_words[corner.res], self.passive_words[corner.cap]
-        lines = [f"* {corner.name}: {corner.process}, {corner.vdd:g} V, {corner.temp:g} C, "
-                 f"res {res}, cap {cap}{', mismatch' if mismatch else ''}"]
+        lines = []
         for library, section in (("cornerMOSlv.lib", f"mos_{corner.process}{suffix}"),
                                  ("cornerRES.lib", f"res_{res}"), ("cornerCAP.lib", f"cap_{cap}")):
             path = folder / library
@@ -140,35 +156,10 @@ class Sg13g2Spice(Spice):
             if not re.search(rf"^\.lib\s+{re.escape(section)}\s*$", path.read_text(), re.M | re.I):
                 raise KadriError(f"{path} has no section '{section}'")
             lines.append(f".lib {path} {section}")
-        lines += self.seed_lines(seed)
-        lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
-        return "\n".join(lines) + "\n"
-
-    def mos(self, name, polarity, drain, gate, source, body, width, length):
-        model = self.nmos if polarity == "n" else self.pmos
-        return f"X{name} {drain} {gate} {source} {body} {model} w={_um(width)}u l={_um(length)}u ng=1"
-
-    def cap(self, name, top, bottom, width, length):
-        return f"X{name} {top} {bottom} cap_cmim w={_um(width)}u l={_um(length)}u"
-
-    def res(self, name, first, second, body, width, length):
-        return f"X{name} {first} {second} {body} rppd w={_um(width)}u l={_um(length)}u b=0"
-
-    def op_vector(self, path, polarity, quantity):
-        model = self.nmos if polarity == "n" else self.pmos
-        names = {"id": "ids", "gm": "gm", "gds": "gds", "gmb": "gmb", "vth": "vth", "vdsat": "vdss",
-                 "cgg": "cgg", "cgs": "cgs", "cgd": "cgd", "cdd": "cdd",
-                 "cgso": "cgsol", "cgdo": "cgdol", "cjd": "cjd", "cdg": "cdg"}
-        return f"@n.{path.lower()}.n{model}[{names[quantity]}]"
+        return lines
 
 
 def ngspice_env(kit):
     env = dict(os.environ)
     env.update(kit.spice.env())
     return env
-
-
-def finite(value, what):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise KadriError(f"{what} {value!r} is not a finite number")
-    return float(value)

@@ -1,4 +1,4 @@
-* Behavioural op-amp for the bench tests, every figure known by hand
+* Behavioural op-amp for the bench tests, with every figure in closed form
 * tests/test_opamp_benches.py reads the defaults below, so keep them as plain numbers.
 * Only rnoise makes noise, because every other element is a controlled source or a capacitor.
 .subckt opamp2s inp inn out ibias vdd vss

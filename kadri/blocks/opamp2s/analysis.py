@@ -1,13 +1,10 @@
 import cmath
 import math
-import re
-import subprocess
-from pathlib import Path
 
 from kadri.blocks.opamp2s.design import TOPOLOGY, spice_number
 from kadri.blocks.opamp2s.netlist import render_netlist, unit_path
 from kadri.errors import KadriError
-from kadri.kits.spice import ngspice_env
+from kadri.spice.runner import Run, run_one
 
 QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgd", "cdd", "cgso", "cgdo", "cjd", "cdg")
 SCALED = ("id", "gm", "gds", "gmb", "cgg", "cgd", "cdd", "cgso", "cgdo", "cjd", "cdg")
@@ -26,7 +23,6 @@ def op_deck(design, kit, corner):
             prints.append(spice.op_vector(f"xdut.{unit_path(name)}", TOPOLOGY[name][1], quantity))
     lines = [
         "* opamp2s operating point",
-        spice.header(corner),
         render_netlist(design, kit),
         "vdd vdd 0 {vdd}",
         f"ibias vdd ibias {design.ibias}",
@@ -51,38 +47,13 @@ def op_deck(design, kit, corner):
     return "\n".join(lines), prints
 
 
-def _values(text):
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*(\S+)\s+=\s+(\S+)\s*$", line)
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError as error:
-                raise KadriError(f"ngspice printed '{line.strip()}', which is not a number") from error
-    return values
-
-
-def run_ngspice(kit, deck, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    kit.spice.prepare(folder)
-    (folder / "run.sp").write_text(deck)
-    try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                env=ngspice_env(kit), timeout=600)
-    except FileNotFoundError as error:
-        raise KadriError("ngspice is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise KadriError(f"ngspice did not finish in {folder}") from error
-    output = result.stdout + result.stderr
-    (folder / "run.out").write_text(output)
-    bad = [line for line in output.splitlines()
-           if re.search(r"\berror\b|could not find|failed|timestep too small|no such vector", line, re.I)]
-    if result.returncode != 0 or bad:
-        first = bad[0] if bad else f"exit status {result.returncode}"
-        raise KadriError(f"ngspice failed in {folder}: {first.strip()}")
-    return _values(result.stdout)
+def simulate(kit, corner, deck, folder, mismatch=False, seed=None):
+    """Figures of one deck (title line first, no models) at one corner; a failed run raises."""
+    result = run_one(Run(name=f"{corner.name}/{deck.splitlines()[0].lstrip('* ')}", folder=folder, deck=deck,
+                         kit=kit, corner=corner, mismatch=mismatch, seed=seed))
+    if not result.ok:
+        raise KadriError(f"ngspice failed in {folder}: {result.error}")
+    return result.figures
 
 
 class OperatingPoint:
@@ -129,7 +100,7 @@ class OperatingPoint:
 
 def operating_point(design, kit, corner, folder):
     deck, prints = op_deck(design, kit, corner)
-    values = run_ngspice(kit, deck, folder)
+    values = simulate(kit, corner, deck, folder)
     return OperatingPoint(design, kit, corner, values, prints)
 
 
@@ -289,15 +260,14 @@ def predict(op, sigma_unit):
 SPREAD_UNITS = 100
 
 
-def spread_deck(kit, corner, polarity, length, current, seed, count=SPREAD_UNITS):
+def spread_deck(kit, corner, polarity, length, current, count=SPREAD_UNITS):
     """Diode-connected unit fingers, each on its own current source; with the
     kit's mismatch on, the spread of their gate voltages is the unit's threshold
     spread at that current."""
     spice = kit.spice
     rail = "0" if polarity == "n" else "vdd"
     # a shunt on every node keeps the solver away from a singular start
-    lines = ["* unit finger gate-voltage spread", spice.header(corner, mismatch=True, seed=seed),
-             ".option rshunt=1e12", "vdd vdd 0 {vdd}"]
+    lines = ["* unit finger gate-voltage spread", ".option rshunt=1e12", "vdd vdd 0 {vdd}"]
     for index in range(count):
         node = f"g{index}"
         lines.append(spice.mos(f"u{index}", polarity, node, node, rail, rail, kit.unit_width, length))
@@ -313,7 +283,8 @@ def spread_deck(kit, corner, polarity, length, current, seed, count=SPREAD_UNITS
 
 def unit_spread(kit, corner, polarity, length, current, folder, seed=1, count=SPREAD_UNITS):
     """Sample standard deviation of the gate voltage of one unit finger, V."""
-    values = run_ngspice(kit, spread_deck(kit, corner, polarity, length, current, seed, count), folder)
+    values = simulate(kit, corner, spread_deck(kit, corner, polarity, length, current, count), folder,
+                      mismatch=True, seed=seed)
     volts = []
     for index in range(count):
         key = f"v(g{index})"

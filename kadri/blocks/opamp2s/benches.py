@@ -3,6 +3,7 @@ import numbers
 import re
 from pathlib import Path
 
+from kadri.blocks.opamp2s.design import spice_number
 from kadri.errors import KadriError
 from kadri.spice.render import render
 
@@ -22,7 +23,6 @@ FIGURES = {
     "icmr": ("icmr_lo_v", "icmr_hi_v"),
 }
 
-_SPICE_VALUE = r"(\d+\.?\d*|\.\d+)(e[-+]?\d+)?(meg|[fpnumkgt])?"
 _CELL = re.compile(r"[A-Za-z_][\w.]*")
 
 
@@ -37,10 +37,11 @@ def _common_mode(vcm):
 
 
 def _positive_value(what, text, unit):
-    match = re.fullmatch(_SPICE_VALUE + unit + "?", str(text), re.I)
-    if not match or float(match[1] + (match[2] or "")) <= 0:
-        raise KadriError(f"{what} must be a positive SPICE value such as 2p or 5u, not {text!r}")
-    return str(text)
+    """The value as a plain number, so the deck never depends on how a unit was written."""
+    value = spice_number(text, unit, what)
+    if value <= 0:
+        raise KadriError(f"{what} must be a positive value such as 2p or 5u, not {text!r}")
+    return f"{value:g}"
 
 
 def render_bench(name, *, vcm=None, cell="opamp2s", cl="2p", ibias="5u"):

@@ -52,9 +52,6 @@ class Device:
     def role(self):
         return TOPOLOGY[self.name][0]
 
-    @property
-    def polarity(self):
-        return TOPOLOGY[self.name][1]
 
 
 @dataclass

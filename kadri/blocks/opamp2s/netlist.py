@@ -12,8 +12,7 @@ def render_netlist(design, kit, name="opamp2s", source=None):
 
     def mos(device, drain, gate, source_node, body):
         entry = design.devices[device]
-        polarity = TOPOLOGY[device][1]
-        return "\n".join(spice.mos(f"{device}_{index}", polarity, drain, gate, source_node, body,
+        return "\n".join(spice.mos(f"{device}_{index}", TOPOLOGY[device][1], drain, gate, source_node, body,
                                    kit.unit_width, entry.length)
                          for index in range(1, entry.fingers + 1))
 

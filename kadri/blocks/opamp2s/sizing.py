@@ -160,13 +160,13 @@ class Sizer:
         """Resistance against length of the kit's poly resistor at tt, from two probes."""
         if self._resistor is None:
             passives, spice = self.kit.passives, self.kit.spice
-            lines = ["* resistor probe", spice.header(self.corner("tt"))]
+            lines = ["* resistor probe"]
             for index, length in enumerate((5.0, 20.0)):
                 lines.append(spice.res(f"r{index}", f"p{index}", "0", "0", passives.res_width, length))
                 lines.append(f"v{index} p{index} 0 0.1")
             lines += [".control", "op", "let ishort = -i(v0)", "let ilong = -i(v1)", "print ishort ilong",
                       ".endc", ".end", ""]
-            values = analysis.run_ngspice(self.kit, "\n".join(lines), self.folder / "resistor")
+            values = analysis.simulate(self.kit, self.corner("tt"), "\n".join(lines), self.folder / "resistor")
             try:
                 short, long = 0.1 / values["ishort"], 0.1 / values["ilong"]
             except KeyError as error:
