@@ -76,6 +76,8 @@ committed design point, its predictions from `kadri size` and the project's own 
        test_r6_window_bottom_at_the_narrowest_corner. Both are listed misses
        (kadri:miss:icmr_top_edge, kadri:miss:icmr_low_edge): the icmr bench's 10 mV
        tracking criterion holds well past the saturation edges that the sizing predicts.
+       On ihp-sg13g2 the follower tracks down to 0 V, so the bench finds no bottom edge
+       and fails there.
        The crossings study is not run yet.
    * - R7
      - All gates of a 1:1:4 mirror share one net, so assigning units by gate net puts

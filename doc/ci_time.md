@@ -65,6 +65,20 @@ in CI, because its output is the committed design file.
 Most of the time goes to the search over the tables and to the Rz sweep, both of which
 solve the small-signal loop model many times in Python.
 
+## Corner and mismatch simulation
+
+`kadri sim opamp2s --corners tt,ss,ff,sf,fs --mc 40 --seed 11` runs the ten benches at five
+corners and the dc bench over 40 samples per corner, 250 ngspice runs, each with one
+thread, on a pool as wide as the free cores. It stays out of CI.
+
+| Kit | Cores | Wall time | CPU time (user + sys) |
+|---|---|---|---|
+| sky130 | 8 | 228 s | 29.7 min |
+| ihp-sg13g2 | 8 | 204 s | 20.6 min |
+
+Both were taken alone on the machine. One sky130 dc run of the op-amp takes about 6 s
+when started by hand, and 5 to 10 s each with eight running at once.
+
 ## Op-amp sign-off on the schematic
 
 Each op-amp configuration runs ten benches at five corners (the settling, swing and icmr
@@ -76,10 +90,12 @@ extraction are not run.
 |---|---|---|---|
 | `signoff run signoff/opamp2s_sky130.toml` | 8 | 57.1 s | 6.7 min |
 | `taskset -c 6,7 signoff run signoff/opamp2s_sky130.toml` | 2 | 234 s | 7.5 min |
-| `signoff run signoff/opamp2s_sg13g2.toml` | 8 | 155.9 s | 14.9 min |
+| `signoff run signoff/opamp2s_sg13g2.toml` | 8 | 113.7 s | 13.8 min |
+| `taskset -c 0,1 signoff run signoff/opamp2s_sg13g2.toml -j 2` | 2 | 373 s | 12.3 min |
 
-The sky130 8-core run was alone on the machine. The ihp-sg13g2 run shared it with one pytest process of the design-review tests. Its 40 samples of the dc bench at five corners dominate, at about 3 s each, because the netlist holds about 950 PSP transistors; the 2-core run of this configuration was not taken in this session. The 2-core run shared the machine with
-one `kadri size` process, which may have taken some of its two cores. The plan budgets
+The sky130 8-core run was alone on the machine. So was the ihp-sg13g2 8-core run. Its 40 samples of the dc bench at five corners dominate, at about 3 s each, because the netlist holds about 950 PSP transistors. The sky130 2-core run shared the machine with
+one `kadri size` process, which may have taken some of its two cores; the ihp-sg13g2 2-core
+run was alone. The plan budgets
 45 CPU-minutes for opamp2s_sky130 with its layout and faults, and 25 for opamp2s_sg13g2.
 
 ## Whole CI

@@ -153,6 +153,8 @@ design file was written), at the five locked corners.
 Every binding row holds on the schematic. The offset row holds -2.27 mV at worst (ss_hot).
 The stretch rows give PSRR 67.6 dB and noise 38.2 uVrms at ss_hot, but the slew rate
 misses its 10 V/us stretch row at ss_hot (9.71 V/us) and meets it at the other corners.
+signoff only prints a stretch row, so the miss is kept as a failing test case
+(test_slew_stretch_row_at_ss_hot, listed as kadri:miss:sg13g2_slew).
 The bench reads about 25% under I5/Cc here, more than on sky130, because the larger Cc
 and the slower second stage stretch the linear part of the step. The thinnest binding
 margins are the gain at ss_hot (62.4 dB against 60) and the unity-gain frequency at
@@ -163,6 +165,23 @@ M8, because its drain sits at 0.74 V and the diode's at about 0.3 V, and the NMO
 resistance is low even at 8 um. That puts the supply current at 102 to 104 uA against the
 100 uA sizing target (120 uA is the limit). A unit of its own for M7 with its own
 reference diode, as the architecture allows, is the next step for this row and for the gain.
+
+## Offset over mismatch and the window
+
+`kadri sim opamp2s --kit KIT --corners tt,ss,ff,sf,fs --mc 40 --seed 11` gives the offset
+sigma of 40 samples per corner. On sky130 it is 1.346 to 1.371 mV against the predicted
+1.27 to 1.30 mV, and on ihp-sg13g2 0.736 to 0.770 mV against 0.72 to 0.74 mV. The
+predictions sit 3 to 6% low, well inside the 30% the design review asks for.
+
+The icmr bench measures the range where the follower output stays within 10 mV of its
+input (after the offset at the bench common mode is taken off). On sky130 that range is
+0.10 to 1.42 V at ss_hot, much wider than the predicted window of 0.81 to 1.32 V,
+because the weak-inversion pair keeps its gain when the tail leaves saturation, and the
+follower keeps tracking a little past the point where M1 enters triode. On ihp-sg13g2 the
+follower tracks all the way down to 0 V, so the bench finds no bottom edge and fails at
+every corner (at sf the sweep also hits a failed gmin step). signoff runs neither, as no
+row of the specification uses them. Both window comparisons of the design review are
+listed misses.
 
 ## Where the figures come from
 
