@@ -101,11 +101,16 @@ run was alone. The plan budgets
 ## Whole CI
 
 `.ci/run` on a clean clone with an empty HOME, including the virtual environment and its
-pip installs, the build, the layout checks, the sign-off and the tests.
+pip installs, the build, the layout checks, the three sign-off runs and the tests.
 
 | Command | Cores | Wall time | CPU time (user + sys) |
 |---|---|---|---|
-| `CI=true HOME=$(mktemp -d) bash .ci/run` | 8 | 47.7 s | 101.8 s |
-| `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` | 2 | 73.2 s | 107.2 s |
+| `CI=true HOME=$(mktemp -d) bash .ci/run` | 8 | 468.7 s | 34.0 min |
+| `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` | 2 | 990.0 s | 29.1 min |
 
-These two runs are from before the op-amp configurations were added to CI. The clean-clone run of this session, with all three configurations, is given in the closing note of issue 6 and is not yet repeated on 2 cores.
+Of the 8-core run, the build took 15 s, the layout checks 2 s, prims_sky130 20 s,
+opamp2s_sky130 63 s, opamp2s_sg13g2 113 s and the 417 tests 256 s. The design-review tests
+take most of the test time, since they run the benches and 40 mismatch samples of both kits
+again. The plan's 100 CPU-minutes hold with room for the layouts, extraction and faults
+still to come, at 29 to 34 CPU-minutes now. On 2 cores the sign-off runs took 43, 206
+and 388 s and the tests 337 s, so the run ends well within the 60-minute limit.
