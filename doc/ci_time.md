@@ -77,7 +77,7 @@ thread, on a pool as wide as the free cores. It stays out of CI.
 | ihp-sg13g2 | 8 | 204 s | 20.6 min |
 
 Both were taken alone on the machine. One sky130 dc run of the op-amp takes about 6 s
-when started by hand, and 5 to 10 s each with eight running at once.
+on its own, and 5 to 10 s each with eight running at once.
 
 ## Op-amp sign-off on the schematic
 
