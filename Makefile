@@ -21,6 +21,8 @@ DUMMIES_kp_pair_p_lmin_cc := 2
 DUMMIES_kp_pnp_1_8 := 1
 
 OPAMP_KITS := sky130 sg13g2
+# matched groups of the sky130 op-amp layout, judged by check-layout
+OPAMP_GROUPS := pair load bias
 KIT_sky130 := sky130
 KIT_sg13g2 := ihp-sg13g2
 OPAMP_BUILT := $(OPAMP_KITS:%=$(BUILD)/opamp2s/%/.done)
@@ -33,7 +35,8 @@ all: prims-sky130 opamp2s
 	@echo "op-amp schematics and benches:"
 	@for kit in $(OPAMP_KITS); do echo "  $(BUILD)/opamp2s/$$kit/opamp2s.spice, $(BUILD)/benches/opamp2s_$$kit/"; done
 
-# schematic netlist and the ten benches of each kit, from its committed design file
+# schematic netlist and the ten benches of each kit, from its committed design file, and
+# the layout where the kit's layout half is built
 opamp2s: $(OPAMP_BUILT)
 
 $(BUILD)/opamp2s/%/.done: designs/opamp2s_%.toml $(SOURCES) | setup
@@ -93,10 +96,12 @@ $(PRIMS_SKY130)/kp_pnp_1_8.gds: $(SOURCES) | setup
 
 # centroid, dummies and guard ring of every reference cell; every cell is
 # checked and the target fails if any one fails
-check-layout: prims-sky130
+check-layout: prims-sky130 opamp2s
 	@status=0; \
 	$(foreach cell,$(REFERENCE_SKY130),$(KADRI) check --kit sky130 --dummies $(DUMMIES_$(cell)) \
 		$(PRIMS_SKY130)/$(cell).gds || status=1;) \
+	$(foreach group,$(OPAMP_GROUPS),$(KADRI) check --kit sky130 --dummies 2 --cell opamp2s_$(group) \
+		$(BUILD)/opamp2s/sky130/opamp2s.gds || status=1;) \
 	exit $$status
 
 test: setup

@@ -25,8 +25,10 @@ committed design point, its predictions from `kadri size` and the project's own 
        Cc high, and the sizing code prints it at every corner.
      - tests/test_design_review.py, test_r1_loop_unity_gain_frequency_at_ss_hot: the
        predicted loop unity-gain frequency at ss_hot lies within 15% of the loop bench.
-       The unity_gain_bandwidth row of both op-amp configurations is judged on the
-       schematic in CI.
+       On sky130 the unity_gain_bandwidth row of opamp2s_sky130 holds it on the extracted
+       netlist at every corner, and tests/test_post_layout.py compares the loop model with
+       the layout's wiring against the loop bench on that netlist. On ihp-sg13g2 the row is
+       judged on the schematic.
    * - R2
      - With C1 and the mirror doublet counted, phase margin is 55 to 57.6 deg at ff_cold
        instead of the planned 60 deg or more.
@@ -34,8 +36,11 @@ committed design point, its predictions from `kadri size` and the project's own 
      - The sizing model includes C1, CL with wiring and the mirror pole and zero, Rz puts
        a left-half-plane zero near p2, and 65 deg is the target at ff_cold with Cc low.
      - tests/test_design_review.py, test_r2_phase_margin_at_ff_cold: the predicted phase
-       margin at ff_cold lies within 5 deg of the loop bench. The phase_margin row of both
-       op-amp configurations is judged on the schematic in CI.
+       margin at ff_cold lies within 5 deg of the loop bench. On sky130 the phase_margin
+       row of opamp2s_sky130 holds it on the extracted netlist, after the driver was
+       shortened (doc/opamp2s.md, "After extraction"), and tests/test_post_layout.py
+       repeats the comparison with wiring. On ihp-sg13g2 the row is judged on the
+       schematic.
    * - R3
      - At VCM = 0.6 V on ihp-sg13g2 the tail sits in triode and first-stage CMRR is 40 to
        59 dB at ss_hot. The plan had no CMRR budget.
@@ -45,7 +50,8 @@ committed design point, its predictions from `kadri size` and the project's own 
        its window.
      - tests/test_design_review.py, test_r3_cmrr_at_ss_hot: the predicted CMRR at ss_hot
        lies within 6 dB of the cmrr bench. The sizing report prints VDS - VDSAT of M5 at
-       every corner, and the cmrr row is judged on the schematic in CI.
+       every corner. The cmrr row of opamp2s_sky130 holds it on the extracted netlist, and
+       that of opamp2s_sg13g2 on the schematic.
    * - R4
      - M2 sits at 0.41 V at ss_hot and gm/ID falls 27%, so ihp-sg13g2 DC gain is 59.5 to
        60.6 dB at ss_hot, not 66 dB.
@@ -53,8 +59,10 @@ committed design point, its predictions from `kadri size` and the project's own 
      - Stage gains predicted at the real drain voltages with 63 dB as the ss_hot target,
        M1 and M2 at 4 to 8 um, M7 on a long unit of its own.
      - tests/test_design_review.py, test_r4_gain_at_ss_hot: the predicted gain at ss_hot
-       lies within 3 dB of the openloop bench. The dc_gain row is judged on the schematic
-       in CI. On ihp-sg13g2 it misses (doc/opamp2s.md has the attempts and the best figure).
+       lies within 3 dB of the openloop bench. The dc_gain row of opamp2s_sky130 holds it
+       on the extracted netlist, and that of opamp2s_sg13g2 on the schematic. The sizing
+       target of 63 dB is missed on ihp-sg13g2 (doc/opamp2s.md has the attempts and the
+       best figure).
    * - R5
      - 0.5 mV + 3 x 1.8 mV sits exactly on the 6 mV limit, so with 40 samples one corner
        fails with probability 0.42. The PMOS load alone gives 2.3 to 3.2 mV of sigma on
@@ -64,7 +72,8 @@ committed design point, its predictions from `kadri size` and the project's own 
        and gm3/gm1 of each corner included.
      - tests/test_design_review.py, test_r5_offset_sigma_of_40_samples: the predicted sigma
        at tt lies within 30% of the sigma of 40 mismatch samples of the dc bench. The
-       offset rows of both op-amp configurations run 40 samples at every corner in CI.
+       offset row of opamp2s_sky130 runs 40 samples at every corner on the extracted
+       netlist, and that of opamp2s_sg13g2 on the schematic.
    * - R6
      - The headroom table took VGS from the wrong device. At a 0.9 V sky130 common mode
        the tail node falls to 0.06 to 0.14 V, and sf was missing from the slow corners.

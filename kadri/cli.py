@@ -5,7 +5,6 @@ import time
 from kadri.errors import KadriError
 
 NOT_BUILT = {
-    "signoff": "the signoff verb",
     "views": "the views verb",
 }
 
@@ -71,6 +70,15 @@ def build_parser():
     size.add_argument("--out", help="design file (default designs/opamp2s_KIT.toml)")
     size.add_argument("--target", action="append", default=[], metavar="NAME=VALUE",
                       help="move one sizing target, such as gain_db=66 (repeatable)")
+    size.add_argument("--wiring", metavar="NETLIST",
+                      help="extracted netlist of the drawn op-amp, whose node capacitances the loop model adds")
+    size.add_argument("--start", metavar="DESIGN",
+                      help="refine this design file (the drawn one) instead of searching the tables")
+
+    signoff = verbs.add_parser("signoff", help="build a block for one kit and hand over to signoff run")
+    signoff.add_argument("block", choices=["opamp2s"], help="block to build and sign off")
+    signoff.add_argument("--kit", required=True, help="process kit, such as sky130")
+    signoff.add_argument("--jobs", type=int, help="cores for signoff (its -j; default all)")
 
     from kadri.sim import add_arguments as add_sim_arguments
     add_sim_arguments(verbs.add_parser("sim", help="op-amp benches at every corner and over mismatch samples"))
@@ -142,10 +150,50 @@ def _size(args):
     kit = get_kit(args.kit)
     command = f"kadri size opamp2s --kit {args.kit} --vdd {args.vdd} --cl {args.cl}"
     command += "".join(f" --target {item}" for item in args.target)
+    wiring = None
+    if args.wiring:
+        from kadri.blocks.opamp2s.wiring import node_caps
+        wiring = node_caps(args.wiring)
+        command += f" --wiring {args.wiring}"
+    first = None
+    if args.start:
+        from kadri.blocks.opamp2s.design import load_design
+        first = load_design(kit, args.start)
+        command += f" --start {args.start}"
     start = time.monotonic()
-    size(kit, args.vdd, args.cl, command=command, out=args.out, targets=_targets(args.target))
+    size(kit, args.vdd, args.cl, command=command, out=args.out, targets=_targets(args.target), wiring=wiring,
+         start=first)
     print(f"sized in {time.monotonic() - start:.1f} s")
     return 0
+
+
+def _signoff(args):
+    """Build, then run signoff with its own output and exit status."""
+    import shutil
+    import subprocess
+    from pathlib import Path
+
+    from kadri.blocks.opamp2s.build import build
+    from kadri.kits import get_kit
+
+    kit = get_kit(args.kit)
+    config = Path("signoff") / f"{args.block}_{kit.short}.toml"
+    if not config.is_file():
+        raise KadriError(f"{config} is not there; run kadri from the project's root")
+    if shutil.which("signoff") is None:
+        raise KadriError("signoff is not on PATH")
+    if args.jobs is not None and args.jobs < 1:
+        raise KadriError(f"--jobs must be 1 or more, not {args.jobs}")
+    if not kit.layout_built:
+        print(f"kadri: the {kit.name} layout of {args.block} is not drawn yet, so {config} "
+              "judges the schematic only", file=sys.stderr)
+    for path in build(kit.name, "build"):
+        print(f"wrote {path}", file=sys.stderr)
+    sys.stderr.flush()
+    command = ["signoff", "run", str(config)]
+    if args.jobs:
+        command += ["-j", str(args.jobs)]
+    return subprocess.run(command).returncode
 
 
 def main(argv=None):
@@ -157,6 +205,8 @@ def main(argv=None):
             return _check(args)
         if args.verb == "size":
             return _size(args)
+        if args.verb == "signoff":
+            return _signoff(args)
         if args.verb == "sim":
             from kadri.sim import main as simulate
             return simulate(args)

@@ -1,8 +1,14 @@
 import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
 from kadri_cli import run_kadri
+
+ROOT = Path(__file__).resolve().parent.parent
 
 GOOD_PAIR = ["gen", "pair", "--kit", "sky130", "--dev", "nfet_01v8", "--w", "1", "--l", "1", "--name", "cli_pair"]
 
@@ -109,3 +115,44 @@ def test_a_folder_in_the_way_leaves_nothing_behind(tmp_path):
                    "--name", "blocked", "--out", str(out))
     assert result.returncode == 1 and "is a folder" in result.stderr
     assert _files(out) == ["blocked.gds"]
+
+
+def _signoff(tmp_path, *arguments, status=0):
+    """kadri signoff in a copy of the project's inputs, with a stand-in signoff first on PATH."""
+    fake = Path(__file__).parent / "cases" / "fake_signoff"
+    for folder in ("designs", "signoff"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    env = dict(os.environ, PATH=f"{fake}{os.pathsep}{os.environ['PATH']}", FAKE_SIGNOFF_STATUS=str(status))
+    return subprocess.run([sys.executable, "-m", "kadri.cli", "signoff", *arguments], cwd=tmp_path,
+                          capture_output=True, text=True, env=env, timeout=300)
+
+
+@pytest.mark.parametrize("status", [0, 1, 2])
+def test_signoff_verb_builds_then_passes_signoff_through(tmp_path, sky130, status):
+    result = _signoff(tmp_path, "opamp2s", "--kit", "sky130", "--jobs", "2", status=status)
+    assert result.returncode == status
+    assert result.stdout == ("fake signoff: run signoff/opamp2s_sky130.toml -j 2\n"
+                             "SIGNOFF FAIL fake\n")
+    assert "fake signoff: stderr line" in result.stderr
+    assert (tmp_path / "build" / "opamp2s" / "sky130" / "opamp2s.gds").is_file()
+    assert (tmp_path / "build" / "benches" / "opamp2s_sky130" / "loop.sp").is_file()
+
+
+def test_signoff_verb_says_when_a_kit_has_no_layout(tmp_path):
+    result = _signoff(tmp_path, "opamp2s", "--kit", "ihp-sg13g2")
+    assert result.returncode == 0
+    assert "ihp-sg13g2 layout of opamp2s is not drawn yet" in result.stderr
+    assert "judges the schematic only" in result.stderr
+    assert result.stdout.endswith("SIGNOFF FAIL fake\n")
+    assert not list((tmp_path / "build").rglob("*.gds"))
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["opamp2s", "--kit", "nokit"], "not installed"),
+    (["opamp2s", "--kit", "sky130", "--jobs", "0"], "--jobs must be 1 or more"),
+])
+def test_signoff_verb_refuses_bad_input(tmp_path, arguments, message):
+    result = _signoff(tmp_path, *arguments)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert "fake signoff" not in result.stdout

@@ -22,6 +22,8 @@ class Sized:
     def __init__(self, kit_name, folder):
         self.kit = get_kit(kit_name)
         self.design = load_design(self.kit)
+        # the schematic carries no wiring, so the predictions are made without it
+        self.design.wiring = {}
         self.folder = folder
         self.netlist = folder / "opamp2s.spice"
         self.netlist.write_text(render_netlist(self.design, self.kit))

@@ -196,7 +196,10 @@ def test_every_deck_is_written_for_signoff(tmp_path):
         text = path.read_text()
         assert text.startswith("* opamp2s_x: ")
         assert text.rstrip().endswith(".end")
-        assert not re.search(r"(?im)^\s*\.(lib|include|inc|temp|options?)\b|^\s*\.param\s+vdd\b", text)
+        assert not re.search(r"(?im)^\s*\.(lib|include|inc|temp)\b|^\s*\.param\s+vdd\b", text)
+        # solver options only: noise has no KLU in ngspice
+        options = re.findall(r"(?im)^\s*\.options?\b.*$", text)
+        assert options == [".options rshunt=1e12" if path.stem == "noise" else ".options klu rshunt=1e12"]
         assert "\n.param vcm = 0.6\n" in text
         assert "\nibias vdd ibias 4e-06\n" in text
         assert "\ncl out 0 1.5e-12\n" in text

@@ -68,6 +68,8 @@ class Layers:
     met2: str
     via2: str
     met3: str
+    via3: str = None
+    met4: str = None
 
 
 @dataclass(frozen=True)
@@ -131,6 +133,24 @@ class Passives:
 
 
 @dataclass(frozen=True)
+class PassiveShapes:
+    """Where the kit's generators put the terminals of the MIM plate and the
+    poly resistor, relative to the generated cell's origin.
+
+    Every box is four (k, c) pairs, x0 y0 x1 y1, each coordinate k * h + c
+    with h half the plate side of a MIM (centred on its origin) or half the
+    length of a resistor (which runs up the y axis).
+    """
+    cap_generator: str
+    res_generator: str
+    cap_bottom: tuple       # bottom plate, on the lower metal
+    cap_top: tuple          # top plate contact, on the upper metal
+    cap_bottom_tap: tuple   # bottom plate brought up to the upper metal
+    res_head: tuple         # upper terminal on the first metal; the lower one is its mirror image
+    res_extent: tuple       # everything the generator draws, its tap ring included
+
+
+@dataclass(frozen=True)
 class Kit:
     name: str
     pdk: str
@@ -147,6 +167,7 @@ class Kit:
     vdd_range: tuple = None         # lowest nominal supply, highest rated supply of the core devices, V
     corners: tuple = ()             # the locked sign-off corners
     passives: Passives = None
+    passive_shapes: PassiveShapes = None
     spice: object = None            # model set-up and instance lines for ngspice
     grid: float = 0.005             # manufacturing grid, um, where no layout rules are given yet
 
@@ -154,6 +175,12 @@ class Kit:
         from kadri.errors import KadriError
         if not self.layout_built:
             raise KadriError(f"the layout half of kit '{self.name}' is not built yet")
+
+    def passive_box(self, name, size):
+        """One box of the passive shapes for a plate side or resistor length, in um."""
+        half = size / 2
+        values = [k * half + c for k, c in getattr(self.passive_shapes, name)]
+        return tuple(round(value, 4) for value in values)
 
     def corner(self, name):
         from kadri.errors import KadriError

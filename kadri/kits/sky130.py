@@ -1,4 +1,4 @@
-from kadri.kits.base import Bipolar, Corner, Device, GdsLayers, Kit, Layers, Passives, Rules, UnitShape
+from kadri.kits.base import Bipolar, Corner, Device, GdsLayers, Kit, Layers, Passives, PassiveShapes, Rules, UnitShape
 from kadri.kits.spice import Sky130Spice
 
 NFET_SHAPE = UnitShape(
@@ -24,6 +24,18 @@ PNP_3P40 = Bipolar(
     collector_ring=(0.13, 0.13, 6.57, 6.57),
     collector_width=0.495)
 
+# Measured on the generators' GDS for plates of 10, 20 and 29.71 um and a
+# 0.35 um resistor of 3.33 um; the tests read them back from a drawn block.
+PASSIVE_SHAPES = PassiveShapes(
+    cap_generator="sky130::sky130_fd_pr__cap_mim_m3_1",
+    res_generator="sky130::sky130_fd_pr__res_high_po_0p35",
+    cap_bottom=((-1, -0.93), (-1, -0.2), (1, 0.93), (1, 0.2)),
+    cap_top=((-1, -0.535), (-1, 0.195), (1, -0.925), (1, -0.195)),
+    cap_bottom_tap=((1, 0.43), (-1, -0.14), (1, 0.91), (1, 0.14)),
+    res_head=((0, -0.125), (1, -0.055), (0, 0.125), (1, 2.05)),
+    res_extent=((0, -0.95), (-1, -2.855), (0, 0.95), (1, 2.855)),
+)
+
 # the locked sign-off corners, compared with the specification's file by a test
 CORNERS = (
     Corner("tt", "tt", 1.8, 27),
@@ -40,6 +52,7 @@ KIT = Kit(
     corners=CORNERS,
     passives=Passives(cap="sky130_fd_pr__cap_mim_m3_1", cap_density=2.0, cap_max_side=30.0,
                       res="sky130_fd_pr__res_high_po", res_width=0.35, res_sheet=325.0, cap_high=1.115),
+    passive_shapes=PASSIVE_SHAPES,
     spice=Sky130Spice(),
     pdk="sky130A",
     magicrc="sky130A/libs.tech/magic/sky130A.magicrc",
@@ -81,5 +94,6 @@ KIT = Kit(
         ptap="psubdiff", ptap_contact="psubdiffcont",
         ntap="nsubdiff", ntap_contact="nsubdiffcont",
         nwell="nwell", li="locali", mcon="viali",
-        met1="metal1", via1="via1", met2="metal2", via2="via2", met3="metal3"),
+        met1="metal1", via1="via1", met2="metal2", via2="via2", met3="metal3",
+        via3="via3", met4="metal4"),
 )

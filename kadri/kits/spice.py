@@ -50,9 +50,16 @@ class Spice:
         lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
         return "\n".join(lines) + "\n"
 
-    def mos(self, name, polarity, drain, gate, source, body, width, length):
+    def mos(self, name, polarity, drain, gate, source, body, width, length, diffusion=None):
+        """One transistor; diffusion = (area, perimeter) of each source and drain, in um2 and um."""
         model = self.nmos if polarity == "n" else self.pmos
-        return f"X{name} {drain} {gate} {source} {body} {model} {self._size(width, length)}{self.mos_extra}"
+        junctions = ""
+        if diffusion:
+            if self.scale:
+                raise KadriError(f"junction sizes are written for scaled models only, not for {self.kit}")
+            area, perimeter = diffusion
+            junctions = f" ad={_um(area)} as={_um(area)} pd={_um(perimeter)} ps={_um(perimeter)}"
+        return f"X{name} {drain} {gate} {source} {body} {model} {self._size(width, length)}{junctions}{self.mos_extra}"
 
     def cap(self, name, top, bottom, width, length):
         return f"X{name} {top} {bottom} {self.capacitor} {self._size(width, length)}"

@@ -33,6 +33,21 @@ class MagicScript:
             "# units",
         ]
 
+    def generated(self, variable, generator, **parameters):
+        """A kit-generated cell kept in a Tcl variable for instance()."""
+        settings = " ".join(f"{key} {value}" for key, value in parameters.items())
+        self.body += [
+            "box values 0 0 0 0",
+            f"magic::gencell {generator} kadri_proto {settings}".rstrip(),
+            f"set {variable} [lindex [cellname list children {self.top}] 0]",
+            "select cell kadri_proto",
+            "delete",
+        ]
+
+    def instance(self, cell, name, x, y):
+        """Place a cell with its own origin at (x, y), unrotated."""
+        self.body.append(f"getcell {cell} child 0 0 parent {um(x)} {um(y)}; identify {name}")
+
     def place(self, name, x, y, orientation):
         self.body.append(f"box values {um(x)} {um(y)} {um(x)} {um(y)}; getcell $unit {orientation}; identify {name}")
 
@@ -42,15 +57,18 @@ class MagicScript:
     def label(self, text, x, y, layer):
         self.body.append(f"box values {um(x)} {um(y)} {um(x)} {um(y)}; label {text} c {layer}")
 
-    def text(self, gds="$gds_out"):
+    def cell_lines(self):
+        return [f"load {self.top}", "snap internal", *self.body, ""]
+
+    def text(self, gds="$gds_out", subcells=()):
+        """The whole script; subcells are drawn first, each from its own MagicScript."""
+        drawn = [line for sub in subcells for line in sub.cell_lines()]
         lines = [
             f"# {self.top}: drawn by kadri",
             f"if {{![info exists gds_out]}} {{ set gds_out {self.top}.gds }}",
             "if {[catch {",
-            f"load {self.top}",
-            "snap internal",
-            *self.body,
-            "",
+            *drawn,
+            *self.cell_lines(),
             "select top cell",
             f"gds write {gds}",
             "} message]} {",
@@ -72,11 +90,13 @@ COMPLAINTS = [
 UNREAD_CELL = re.compile(r"^Cell (\S+) couldn't be read")
 
 
-def complaints(log, top):
+def complaints(log, top, new_cells=()):
+    """Lines of Magic's log that mean the drawing went wrong; loading a cell
+    that the script itself creates is expected."""
     found = []
     for line in log.splitlines():
         unread = UNREAD_CELL.match(line.strip())
-        if unread and unread.group(1) != top:
+        if unread and unread.group(1) != top and unread.group(1) not in new_cells:
             found.append(line.strip())
         elif any(pattern.search(line) for pattern in COMPLAINTS):
             found.append(line.strip())
@@ -87,7 +107,7 @@ def magic_command(kit, script_path):
     return ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc(kit)), str(script_path)]
 
 
-def run_magic(kit, tcl_text, gds_path, top, timeout=600):
+def run_magic(kit, tcl_text, gds_path, top, timeout=600, new_cells=()):
     """Run a drawing script and move its GDS into place only when Magic succeeded."""
     if shutil.which("magic") is None:
         raise KadriError("magic is not on PATH")
@@ -107,7 +127,7 @@ def run_magic(kit, tcl_text, gds_path, top, timeout=600):
         if result.returncode != 0 or not out.is_file() or out.stat().st_size == 0:
             tail = "\n".join(log.strip().splitlines()[-15:])
             raise KadriError(f"magic failed (exit {result.returncode}):\n{tail}")
-        found = complaints(log, top)
+        found = complaints(log, top, new_cells)
         if found:
             raise KadriError("magic failed: it reported\n" + "\n".join(found[:10]))
         gds_path.parent.mkdir(parents=True, exist_ok=True)

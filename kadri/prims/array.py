@@ -62,7 +62,8 @@ class ArrayLayout:
 class UnitArray:
     """A matched group of units in one or more rows.
 
-    rows: list of rows, each a list of device letters, left to right.
+    rows: list of rows, each a list of device letters, left to right; None
+    is a dummy, for a row that cannot be filled.
     nets: letter -> {"d": drain net, "g": gate net, "s": source net}.
     """
 
@@ -85,7 +86,7 @@ class UnitArray:
         widths = {len(row) for row in self.rows}
         if len(widths) != 1:
             raise KadriError("every row of an array must have the same number of units")
-        self.order = sorted({letter for row in self.rows for letter in row})
+        self.order = sorted({letter for row in self.rows for letter in row if letter is not None})
         missing = [letter for letter in self.order if letter not in nets]
         if missing:
             raise KadriError(f"no nets given for device(s) {''.join(missing)}")
@@ -139,6 +140,9 @@ class UnitArray:
             seen = {}
             entries = []
             for column, letter in enumerate(row):
+                if letter is None:
+                    entries.append(None)
+                    continue
                 index = self.order.index(letter)
                 count = seen.get(letter, 0)
                 seen[letter] = count + 1
@@ -328,6 +332,21 @@ class UnitArray:
         # the middle of the band is mcon, so the label sits at its inner edge
         layout.labels.append((rail, snap(inner.x0 - 0.05), snap(outer.cy), "met1"))
         layout.inner = inner
+
+        # a source on the rail net is tied down to the bottom band of the ring
+        if rail in by_net and rail not in gate_nets_of(self.nets):
+            pieces_of_rail = by_net[rail]
+            band = (outer.y0 + inner.y0) / 2
+            top = min(piece.cy for piece in pieces_of_rail)
+            if rail in spine_x:
+                x = spine_x[rail]
+            else:
+                x = x_left + 0.3
+                layout.shapes.append(("via2", centred(x, top, rules.via2_size, rules.via2_size).snapped(), rail))
+            half = rules.strap_width / 2
+            layout.shapes.append(("met2", Rect(x - half, band - 0.2, x + half, top).snapped(), rail))
+            layout.shapes.append(("met1", centred(x, band, rules.via1_size, rules.via1_pad).snapped(), rail))
+            layout.shapes.append(("via1", centred(x, band, rules.via1_size, rules.via1_size).snapped(), rail))
         return layout
 
     # outputs
@@ -341,6 +360,9 @@ class UnitArray:
         return table
 
     def tcl(self):
+        return self.script().text()
+
+    def script(self):
         kit, layers = self.kit, self.kit.layers
         script = MagicScript(self.name)
         script.unit(self.device.generator, w=kit.unit_width, l=self.length, nf=1, guard=0, topc=1, botc=0)
@@ -355,10 +377,14 @@ class UnitArray:
         self._ring(script)
         for net, x, y, layer in self.layout.labels:
             script.label(net, x, y, layer_names[layer])
-        return script.text()
+        return script
 
     def _ring(self, script):
         paint_ring(script, self.kit, self.layout.inner, self.layout.ring, self.device.polarity == "p")
+
+
+def gate_nets_of(nets):
+    return {entry["g"] for entry in nets.values()}
 
 
 def _band_centres(outer, band, inset):

@@ -142,6 +142,10 @@ def first_stage(op, vinp, vinn):
     return _solve(matrix, vector)[2]
 
 
+# the loop model's nodes in the order of its matrix, as wiring names them
+WIRED = ("tail", "n1", "out1", "cz", "OUT")
+
+
 def loop_response(op, cl):
     """Loop gain of the follower from the small-signal model of the whole
     op-amp (tail, mirror node, first-stage output, the node between Cc and
@@ -161,6 +165,17 @@ def loop_response(op, cl):
     c2 = cl + m6["cdrain"] - m6["cgdo"] + m7["cdrain"]
     cc, gz = op.cc, 1 / op.rz
 
+    # wiring of the extracted layout, when the design carries it: each
+    # node to ground, and between two nodes where the key is "a-b"
+    wiring = op.design.wiring
+    ctail += wiring.get("tail", 0.0)
+    cn1 += wiring.get("n1", 0.0)
+    c1 += wiring.get("out1", 0.0)
+    c2 += wiring.get("OUT", 0.0)
+    cz = wiring.get("cz", 0.0)
+    couplings = [(WIRED.index(a), WIRED.index(b), value) for a, b, value in
+                 (key.split("-") + [value] for key, value in wiring.items() if "-" in key)]
+
     def solve(s, voltage):
         # The drain charge follows the gate (the transcapacitance Cdg), which
         # delays each gm; it costs the large weak-inversion devices here about
@@ -174,11 +189,16 @@ def loop_response(op, cl):
              -gm["m1"] - s * cgs1, 0],
             [-k1, m1["gds"] + gm["m3"] + m3["gds"] + s * (cn1 + cgd1), 0, 0, 0, gm["m1"] - s * cgd1, 0],
             [-k2, gm["m4"], m2["gds"] + m4["gds"] + s * (c1 + cc + cgd6), -s * cc, -s * cgd6, 0, 0],
-            [0, 0, -s * cc, s * cc + gz, -gz, 0, 0],
+            [0, 0, -s * cc, s * (cc + cz) + gz, -gz, 0, 0],
             [0, 0, gm["m6"] - s * cgd6, -gz, m6["gds"] + m7["gds"] + gz + s * (c2 + cgd6), 0, 1],
             [-s * cgs1, -s * cgd1, 0, 0, 0, s * (cgs1 + cgd1), -1],
             [0, 0, 0, 0, -1, 1, 0],
         ]
+        for a, b, value in couplings:
+            matrix[a][a] += s * value
+            matrix[b][b] += s * value
+            matrix[a][b] -= s * value
+            matrix[b][a] -= s * value
         vector = [0, 0, 0, 0, 0, 0, 1] if voltage else [0, 0, 0, 0, 0, 1, 0]
         return _solve(matrix, vector)
 

@@ -68,6 +68,7 @@ class Design:
     cc_plates: int = 1
     command: str = ""
     notes: list = field(default_factory=list)
+    wiring: dict = field(default_factory=dict)     # node -> farads, from an extracted layout
 
     def width(self, kit, name):
         return self.devices[name].fingers * kit.unit_width
@@ -82,6 +83,9 @@ class Design:
                       f"length = {device.length:g}", ""]
         lines += ["[cc]", f"side = {self.cc_side:.2f}", f"plates = {self.cc_plates}", "", "[rz]", f"length = {self.rz_length:.2f}",
                   f"width = {self.rz_width:g}", ""]
+        if self.wiring:
+            lines += ['# wiring capacitance of the extracted layout, fF: a node to ground, or "a-b" between two nodes',
+                      "[wiring]"] + [f'"{node}" = {value * 1e15:.1f}' for node, value in self.wiring.items()] + [""]
         if self.notes:
             lines += ["[notes]", "lines = ["] + [f'  "{note}",' for note in self.notes] + ["]", ""]
         return "\n".join(lines)
@@ -115,7 +119,8 @@ def load_design(kit, path=None):
                         vcm=float(top["vcm"]), devices=devices, cc_side=float(data["cc"]["side"]),
                         rz_length=float(data["rz"]["length"]), rz_width=float(data["rz"]["width"]),
                         cc_plates=int(data["cc"].get("plates", 1)),
-                        notes=list(data.get("notes", {}).get("lines", [])))
+                        notes=list(data.get("notes", {}).get("lines", [])),
+                        wiring={str(node): float(value) * 1e-15 for node, value in data.get("wiring", {}).items()})
     except (KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
         raise KadriError(f"{path} is not a readable opamp2s design: {error}") from error
     spice_number(design.cl, "F", f"{path}: cl")

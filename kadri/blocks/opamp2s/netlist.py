@@ -2,6 +2,15 @@ from kadri.blocks.opamp2s.design import TOPOLOGY
 from kadri.spice.render import render
 
 
+def diffusion(kit, polarity):
+    """Area and perimeter of the source or drain of one drawn unit, where the kit's layout is built."""
+    device = next(device for device in kit.devices.values() if device.polarity == polarity)
+    if not kit.layout_built or device.shape is None:
+        return None
+    extension = device.shape.sd_extension
+    return kit.unit_width * extension, 2 * (kit.unit_width + extension)
+
+
 def unit_path(name, index=1):
     """Instance path of one unit finger inside the op-amp."""
     return f"x{name}_{index}"
@@ -12,8 +21,9 @@ def render_netlist(design, kit, name="opamp2s", source=None):
 
     def mos(device, drain, gate, source_node, body):
         entry = design.devices[device]
-        return "\n".join(spice.mos(f"{device}_{index}", TOPOLOGY[device][1], drain, gate, source_node, body,
-                                   kit.unit_width, entry.length)
+        polarity = TOPOLOGY[device][1]
+        return "\n".join(spice.mos(f"{device}_{index}", polarity, drain, gate, source_node, body,
+                                   kit.unit_width, entry.length, diffusion=diffusion(kit, polarity))
                          for index in range(1, entry.fingers + 1))
 
     def cap(device, top, bottom):

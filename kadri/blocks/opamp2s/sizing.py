@@ -9,7 +9,6 @@ from kadri.errors import KadriError
 IREF = 5e-6
 TAIL_UNITS = 5
 SINK_UNITS = 12
-WIRING = 0.0        # schematic sizing; the layout issue adds its own
 
 # targets of the sizing, each at the corner where it binds
 TARGETS = {
@@ -37,6 +36,8 @@ MAX_FINGERS = 400
 # VDSAT of the bias unit; PSP reports no less than about 0.12 V in weak inversion
 VDSAT_BIAS = {"sky130": 0.12, "sg13g2": 0.125}
 REFINE_ROUNDS = 3
+# shortest driver length that a post-layout phase-margin miss may take
+SHORT_DRIVER = {"sky130": 0.5, "sg13g2": 0.5}
 
 
 def corners_for(kit, vdd):
@@ -128,8 +129,9 @@ class TablePoint:
 
 
 class Sizer:
-    def __init__(self, kit, vdd, cl, folder, log=print, targets=None):
+    def __init__(self, kit, vdd, cl, folder, log=print, targets=None, wiring=None):
         check_inputs(kit, vdd, cl)
+        self.wiring = dict(wiring or {})
         self.targets = dict(TARGETS, **(targets or {}))
         from kadri.opdata import Table
         self.kit, self.vdd, self.cl = kit, vdd, cl
@@ -193,8 +195,10 @@ class Sizer:
 
     # first cut from the tables
     def bias_fingers(self, length):
+        # Even counts only: the bias mirror's two-row common centroid then
+        # needs no doubling, so the layout draws the sized devices.
         table = self.table("n", "tt")
-        for fingers in range(1, MAX_FINGERS // SINK_UNITS + 1):
+        for fingers in range(2, MAX_FINGERS // SINK_UNITS + 1, 2):
             try:
                 row = table.at(length, 0.5, id=IREF / fingers)
             except KadriError:
@@ -247,8 +251,9 @@ class Sizer:
     def set_rz(self, design, point):
         """Rz = (1 + (C2 + C1)/Cc)/gm6, the zero on the output pole."""
         d = point.device
-        c1 = d["m6"]["cgate"] + d["m2"]["cdrain"] + d["m4"]["cdrain"]
-        c2 = self.cl + WIRING + d["m6"]["cdrain"] + d["m7"]["cdrain"]
+        wiring = design.wiring
+        c1 = d["m6"]["cgate"] + d["m2"]["cdrain"] + d["m4"]["cdrain"] + wiring.get("out1", 0.0)
+        c2 = self.cl + wiring.get("OUT", 0.0) + d["m6"]["cdrain"] + d["m7"]["cdrain"]
         ohms = (1 + (c1 + c2) / point.cc) / d["m6"]["gm"]
         design.rz_length = self.rz_length(ohms)
 
@@ -335,6 +340,9 @@ class Sizer:
             op.rz *= best[2]
 
     def refine(self, design):
+        # the first cut is taken from the tables alone; the wiring of a drawn
+        # layout, when given, is added for the rounds on the sized schematic
+        design.wiring = dict(self.wiring)
         attempts = []
         for _ in range(REFINE_ROUNDS):
             tag = f"round{len(attempts) + 1}"
@@ -358,11 +366,22 @@ class Sizer:
         """One step toward the first unmet target that a size can move."""
         d = design.devices
         if any(item.startswith(("margin_m1", "margin_m2", "vos_sigma")) for item in missed):
-            fingers = round(d["m3"].fingers * 1.25) + 1
+            # whole ABBA rows of the layout: a multiple of eight
+            fingers = 8 * round(d["m3"].fingers * 1.25 / 8)
             d["m3"].fingers = d["m4"].fingers = fingers
-            d["m6"].fingers = max(1, round(fingers * 2 * SINK_UNITS / TAIL_UNITS))
+            ratio = d["m6"].length / d["m3"].length
+            d["m6"].fingers = max(1, round(fingers * 2 * SINK_UNITS / TAIL_UNITS * ratio))
             return True
         if any(item.startswith("pm_deg") for item in missed):
+            # Past layout, most of the charge at out1 is the driver's gate and
+            # wiring, so M6 is shortened before Cc grows. Its fingers shrink
+            # with its length, which keeps W/L and so the systematic offset.
+            floor = SHORT_DRIVER[self.kit.short]
+            if design.wiring and d["m6"].length > floor:
+                length = max(floor, d["m6"].length / 2)
+                d["m6"].fingers = max(1, round(d["m6"].fingers * length / d["m6"].length))
+                d["m6"].length = length
+                return True
             design.cc_plates, design.cc_side = self.plates(self.cc_at(design, self.corner("tt")) * 1.3)
             return True
         if "ugb_mhz@ss_hot" in missed:
@@ -471,19 +490,25 @@ def report(predictions):
     return "\n".join(lines)
 
 
-def size(kit, vdd, cl, *, command, out=None, folder=None, targets=None, log=print):
+def size(kit, vdd, cl, *, command, out=None, folder=None, targets=None, wiring=None, start=None, log=print):
     """Sizes the op-amp, prints its predicted figures and writes the design file.
     Returns the design, its predictions per corner and the targets it misses."""
     vdd = spice_number(vdd, "V", "supply")
     cl = spice_number(cl, "F", "load")
     folder = Path(folder or Path("build") / "size" / kit.short)
-    sizer = Sizer(kit, vdd, cl, folder, log=log, targets=targets)
+    sizer = Sizer(kit, vdd, cl, folder, log=log, targets=targets, wiring=wiring)
     path = Path(out) if out else design_path(kit)
 
-    first = sizer.search(START_VCM[kit.short])
-    log(f"size: first cut from the tables: {summary(first.design)}"
-        + ("" if first.slack >= 0 else f" (tables show a least margin of {first.slack:+.2f})"))
-    design, attempts = sizer.refine(first.design)
+    if start is None:
+        best = sizer.search(START_VCM[kit.short])
+        first = best.design
+        log(f"size: first cut from the tables: {summary(first)}"
+            + ("" if best.slack >= 0 else f" (tables show a least margin of {best.slack:+.2f})"))
+    else:
+        # a drawn design is refined as it stands, since its wiring is the one given
+        first = start
+        log(f"size: starting from the drawn design: {summary(first)}")
+    design, attempts = sizer.refine(first)
     predictions, missed = attempts[-1][2], attempts[-1][1]
     design.command = command
     design.notes = [f"round {index}: {text}; " + ("every target met" if not miss else "unmet " + ", ".join(miss))

@@ -1,0 +1,479 @@
+"""Layout of the two-stage op-amp: four matched groups drawn by the unit array
+engine, the kit's MIM plate and poly resistor, and our own routing on the
+fourth metal, which the groups leave free.
+
+The NMOS side holds the bias mirror at the bottom and the input pair above it,
+the PMOS side one n-well with the mirror load and the driver M6 beside it. Cc
+and Rz sit above the load. Every group is a subcell with its own labels, so the
+layout checks can judge it alone; the top cell labels only the six ports.
+"""
+
+import os
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from kadri.blocks.opamp2s.netlist import render_netlist
+from kadri.errors import KadriError
+from kadri.layout.geometry import Rect, bound, centred, snap
+from kadri.layout.magic import MagicScript, run_magic
+from kadri.prims.array import UnitArray
+from kadri.prims.pattern import centroid_rows, row_pattern
+
+NAME = "opamp2s"
+DUMMIES = 2
+# Four rows at most: a taller array puts p-diffusion out of the kit's 15 um
+# latch-up reach of its ring (LU.3).
+ROWS = 4
+
+# routing on the fourth metal
+WIRE = 0.40          # met4 wire width
+VIA3 = 0.32          # Magic's via3 area
+VIA2 = 0.30
+VIA1 = 0.26
+STACK_PAD = {"met1": (0.26, 0.32), "met2": (0.32, 0.40), "met3": (0.50, 0.50)}
+EDGE_PIN = 1.0       # length of a port pin at the block edge
+
+# clearances of the floorplan
+RING_GAP = 1.0       # between two guard rings of one kind, bridged in met1
+WELL_GAP = 1.5       # pair ring to the n-well of the PMOS side
+PASSIVE_GAP = 1.5    # n-well to the MIM plate and the resistor's tap ring
+CHANNEL = 1.0        # out1 channel above the load's n-well
+RES_GAP = 1.5        # MIM plate to the resistor, and the resistor to the driver's n-well
+
+
+@dataclass(frozen=True)
+class GroupPlan:
+    key: str
+    polarity: str
+    devices: tuple          # device names in letter order A, B, C
+    nets: dict              # device name -> (drain, gate, source)
+
+
+GROUPS = (
+    GroupPlan("bias", "n", ("m8", "m5", "m7"),
+              {"m8": ("IBIAS", "IBIAS", "VSS"), "m5": ("tail", "IBIAS", "VSS"), "m7": ("OUT", "IBIAS", "VSS")}),
+    GroupPlan("pair", "n", ("m1", "m2"),
+              {"m1": ("n1", "INN", "tail"), "m2": ("out1", "INP", "tail")}),
+    GroupPlan("load", "p", ("m3", "m4"),
+              {"m3": ("n1", "n1", "VDD"), "m4": ("out1", "n1", "VDD")}),
+    GroupPlan("driver", "p", ("m6",),
+              {"m6": ("OUT", "out1", "VDD")}),
+)
+MATCHED = ("pair", "load", "bias")
+LETTERS = "ABC"
+
+
+def abba_rows(count, most):
+    """ABBA rows for a pair of devices of count units each: as many rows as
+    the count allows, up to most, each row holding an even share."""
+    for rows in range(most, 0, -1):
+        if count % (2 * rows) == 0:
+            return [row_pattern("ABBA", {"A": count // rows, "B": count // rows}) for _ in range(rows)]
+    raise KadriError(f"{count} units per device cannot be placed ABBA; use an even finger count")
+
+
+def single_rows(count, rows):
+    """Rows of one device; a count that does not divide leaves dummies at
+    alternate ends of the top rows."""
+    columns = -(-count // rows)
+    spare = rows * columns - count
+    grid = [["A"] * columns for _ in range(rows)]
+    for index in range(spare):
+        row = grid[rows - 1 - index]
+        row[-1 if index % 2 == 0 else 0] = None
+    return grid
+
+
+@dataclass
+class Group:
+    plan: GroupPlan
+    array: UnitArray
+    x: float = 0.0
+    y: float = 0.0
+
+    @property
+    def cell(self):
+        return self.array.name
+
+    @property
+    def ring(self):
+        return self.array.layout.ring.moved(self.x, self.y)
+
+    @property
+    def outline(self):
+        """The ring, with the n-well round it on the PMOS side."""
+        if self.plan.polarity == "p":
+            return self.ring.grown(self.array.kit.rules.well_enclosure)
+        return self.ring
+
+    def pieces(self, net, kind="track"):
+        """Third-metal pieces of a net in block coordinates, bottom first.
+        Tracks run the width of the array; stubs are the gate pieces at its left."""
+        found = []
+        for layer, rect, owner in self.array.layout.shapes:
+            if layer != "met3" or owner != net:
+                continue
+            long = rect.x1 > 0
+            if (kind == "track") == long:
+                found.append(rect.moved(self.x, self.y))
+        if not found:
+            raise KadriError(f"group {self.plan.key} has no {kind} of net {net}")
+        return sorted(found, key=lambda rect: rect.cy)
+
+    def device_of(self, letter):
+        return self.plan.devices[LETTERS.index(letter)]
+
+
+@dataclass
+class Shape:
+    route: str
+    net: str
+    layer: str
+    rect: Rect
+
+
+@dataclass
+class Block:
+    groups: dict = field(default_factory=dict)
+    shapes: list = field(default_factory=list)
+    pins: list = field(default_factory=list)           # (port, layer, rect)
+    cc: list = field(default_factory=list)             # plate centres
+    rz: tuple = None                                   # resistor centre
+    well: list = field(default_factory=list)           # n-well fillers
+
+
+class OpampLayout:
+    """The block drawn from a design: groups, passives and routes, all in um."""
+
+    def __init__(self, design, kit):
+        kit.require_layout()
+        if kit.passive_shapes is None or kit.layers.met4 is None:
+            raise KadriError(f"kit {kit.name} has no MIM, resistor or fourth-metal data for the op-amp layout")
+        if design.kit != kit.name:
+            raise KadriError(f"the design is for {design.kit}, not {kit.name}")
+        if design.cc_plates != 1:
+            raise KadriError(f"the layout draws Cc as one plate, and the design asks for {design.cc_plates}")
+        if abs(design.rz_width - kit.passives.res_width) > 1e-9:
+            raise KadriError(f"kit {kit.name} draws its resistor {kit.passives.res} only {kit.passives.res_width:g} um "
+                             f"wide, and the design asks for {design.rz_width:g} um")
+        self.design = design
+        self.kit = kit
+        self.rules = kit.rules
+        self.block = Block()
+        self._groups()
+        self._floorplan()
+        self._route()
+
+    # groups
+
+    def _rows(self, plan):
+        d = self.design.devices
+        if plan.key == "pair":
+            return abba_rows(d["m1"].fingers, ROWS)
+        if plan.key == "load":
+            return abba_rows(d["m3"].fingers, ROWS)
+        if plan.key == "bias":
+            counts = {letter: d[name].fingers for letter, name in zip(LETTERS, plan.devices)}
+            rows, factor = centroid_rows(counts)
+            if factor != 1:
+                raise KadriError("the bias mirror needs an even finger count for every device, so its two-row "
+                                 "centroid holds the sized devices; resize the op-amp")
+            return rows
+        return single_rows(d["m6"].fingers, ROWS)
+
+    def _groups(self):
+        d = self.design.devices
+        for plan in GROUPS:
+            lengths = {d[name].length for name in plan.devices}
+            if len(lengths) != 1:
+                raise KadriError(f"the {plan.key} devices {', '.join(plan.devices)} must share one length")
+            if plan.key == "pair" and d["m1"].fingers != d["m2"].fingers:
+                raise KadriError("m1 and m2 must have the same finger count")
+            if plan.key == "load" and d["m3"].fingers != d["m4"].fingers:
+                raise KadriError("m3 and m4 must have the same finger count")
+            device = next(dev for dev in self.kit.devices.values() if dev.polarity == plan.polarity)
+            nets = {letter: dict(zip("dgs", plan.nets[name])) for letter, name in zip(LETTERS, plan.devices)}
+            array = UnitArray(self.kit, device, lengths.pop(), self._rows(plan), nets, dummies=DUMMIES,
+                              guard=True, name=f"{NAME}_{plan.key}")
+            self.block.groups[plan.key] = Group(plan, array)
+
+    # floorplan
+
+    def _floorplan(self):
+        g = self.block.groups
+        bias, pair, load, driver = g["bias"], g["pair"], g["load"], g["driver"]
+        enclosure = self.rules.well_enclosure
+
+        def put(group, x0, y0):
+            ring = group.array.layout.ring
+            group.x, group.y = snap(x0 - ring.x0), snap(y0 - ring.y0)
+
+        put(bias, 0.0, 0.0)
+        put(pair, 0.0, bias.ring.y1 + RING_GAP)
+        put(load, enclosure, pair.ring.y1 + WELL_GAP + enclosure)
+        put(driver, load.ring.x1 + RING_GAP, load.ring.y0)
+
+        # one n-well: the gap between the load and the driver is filled
+        self.block.well.append(Rect(load.ring.x1, load.outline.y0, driver.ring.x0, load.outline.y1))
+
+        # Cc over the right end of the load, Rz between it and the driver
+        side = self.design.cc_side
+        bottom = Rect(*self.kit.passive_box("cap_bottom", side))
+        extent = Rect(*self.kit.passive_box("res_extent", self.design.rz_length))
+        rz_x = driver.outline.x0 - RES_GAP - extent.x1
+        cc_x = rz_x + extent.x0 - RES_GAP - bottom.x1
+        cc_y = load.outline.y1 + CHANNEL + 2 * WIRE + PASSIVE_GAP - bottom.y0
+        if cc_x + bottom.x0 < load.outline.x0:
+            raise KadriError("Cc does not fit above the load; the load is narrower than the plate and the resistor")
+        self.block.cc = [(snap(cc_x), snap(cc_y))]
+        self.block.rz = (snap(rz_x), snap(cc_y))
+
+    # routing helpers
+
+    def wire(self, route, net, layer, rect):
+        self.block.shapes.append(Shape(route, net, layer, rect.snapped()))
+
+    def vertical(self, route, net, x, y0, y1, layer="met4"):
+        self.wire(route, net, layer, Rect(x - WIRE / 2, min(y0, y1) - WIRE / 2, x + WIRE / 2, max(y0, y1) + WIRE / 2))
+
+    def horizontal(self, route, net, y, x0, x1, layer="met4"):
+        self.wire(route, net, layer, Rect(min(x0, x1) - WIRE / 2, y - WIRE / 2, max(x0, x1) + WIRE / 2, y + WIRE / 2))
+
+    def via3(self, route, net, x, y):
+        self.wire(route, net, "via3", centred(x, y, VIA3, VIA3))
+
+    def stack(self, route, net, x, y, top="met4"):
+        """Vias from the first metal up to top at one point, with their pads."""
+        sizes = {"via1": VIA1, "via2": VIA2, "via3": VIA3}
+        for layer in ("met1", "via1", "met2", "via2", "met3", "via3"):
+            if layer == top or (layer == "via3" and top != "met4"):
+                break
+            if layer in STACK_PAD:
+                width, height = STACK_PAD[layer]
+                self.wire(route, net, layer, centred(x, y, width, height))
+            else:
+                self.wire(route, net, layer, centred(x, y, sizes[layer], sizes[layer]))
+
+    def drop(self, route, net, x, group, kind="track", span=None):
+        """A vertical wire at x over every piece of the net in the group, a via on each; returns their ys."""
+        ys = [piece.cy for piece in group.pieces(net, kind)]
+        for piece in group.pieces(net, kind):
+            if not piece.x0 + VIA3 / 2 + 0.05 <= x <= piece.x1 - VIA3 / 2 - 0.05:
+                raise KadriError(f"route {route}: x = {x:.3f} um misses a {net} piece of the {group.plan.key}")
+            self.via3(route, net, x, piece.cy)
+        return ys
+
+    def pin(self, port, layer, rect):
+        self.block.pins.append((port, layer, rect.snapped()))
+
+    def column(self, group, fraction):
+        """An x over the array's units, fraction of the way across."""
+        units = [unit.diff for unit in group.array.layout.units]
+        x0 = min(rect.x0 for rect in units) + group.x
+        x1 = max(rect.x1 for rect in units) + group.x
+        return snap(x0 + fraction * (x1 - x0))
+
+    # routes
+
+    def _route(self):
+        g = self.block.groups
+        bias, pair, load, driver = g["bias"], g["pair"], g["load"], g["driver"]
+        band = self.rules.ring_width
+
+        # tail: pair sources to the M5 drains
+        x = self.column(bias, 0.30)
+        ys = self.drop("tail", "tail", x, bias) + self.drop("tail", "tail", x, pair)
+        self.vertical("tail", "tail", x, min(ys), max(ys))
+
+        # VSS: the bias sources to its ring, the port on the bottom band
+        x = self.column(bias, 0.10)
+        ys = self.drop("VSS", "VSS", x, bias)
+        foot = bias.ring.y0 + band / 2
+        self.stack("VSS", "VSS", x, foot)
+        self.vertical("VSS", "VSS", x, bias.ring.y0 + WIRE / 2, max(ys))
+        self.pin("VSS", "met4", Rect(x - WIRE / 2, bias.ring.y0, x + WIRE / 2, bias.ring.y0 + EDGE_PIN))
+        for fraction in (0.05, 0.5, 0.95):
+            x = self.column(bias, fraction)
+            self.wire("VSS", "VSS", "met1", Rect(x - 0.5, bias.ring.y1 - band, x + 0.5, pair.ring.y0 + band))
+
+        # IBIAS: the diode's drain and every gate, to the bottom edge
+        x = self.column(bias, 0.20)
+        ys = self.drop("IBIAS", "IBIAS", x, bias)
+        self.vertical("IBIAS", "IBIAS", x, bias.ring.y0 + WIRE / 2, max(ys))
+        self.pin("IBIAS", "met4", Rect(x - WIRE / 2, bias.ring.y0, x + WIRE / 2, bias.ring.y0 + EDGE_PIN))
+
+        # inputs: the gate stubs of two middle rows, straight out to the left edge
+        rows = len(pair.array.rows)
+        inn = pair.pieces("INN", "stub")[(rows - 1) // 2]
+        inp = pair.pieces("INP", "stub")[rows // 2]
+        for port, piece in (("INN", inn), ("INP", inp)):
+            self.wire(port, port, "met3", Rect(pair.ring.x0, piece.y0, piece.x0, piece.y1))
+            self.pin(port, "met3", Rect(pair.ring.x0, piece.y0, pair.ring.x0 + EDGE_PIN, piece.y1))
+
+        # first-stage outputs: pair drains to the load, one span for both
+        plate = Rect(*self.kit.passive_box("cap_top", self.design.cc_side)).moved(*self.block.cc[0])
+        x_out1 = snap(plate.x0 + 2.0)
+        x_n1 = snap(x_out1 - 2.0)
+        spans = []
+        for net, x in (("n1", x_n1), ("out1", x_out1)):
+            ys = self.drop(f"{net}:pair-load", net, x, pair) + self.drop(f"{net}:pair-load", net, x, load)
+            spans.append((min(ys), max(ys)))
+        low = min(span[0] for span in spans)
+        high = max(span[1] for span in spans)
+        for net, x in (("n1", x_n1), ("out1", x_out1)):
+            self.vertical(f"{net}:pair-load", net, x, low, high)
+
+        # out1 on to Cc's top plate, and along the channel to the M6 gates
+        channel = snap(load.outline.y1 + CHANNEL + WIRE / 2)
+        self.wire("out1:cc", "out1", "met4", Rect(x_out1 - WIRE / 2, high + WIRE / 2, x_out1 + WIRE / 2, plate.y0 + WIRE))
+        x_gate = snap(driver.x + driver.array.layout.units[0].diff.x0 - 1.1)
+        self.horizontal("out1:m6", "out1", channel, x_out1, x_gate)
+        ys = self.drop("out1:m6", "out1", x_gate, driver, "stub")
+        self.vertical("out1:m6", "out1", x_gate, min(ys), max(max(ys), channel))
+
+        # OUT: the M7 drains up the right side to the M6 drains
+        x_out = self.column(bias, 0.92)
+        if not driver.ring.x0 + 2 < x_out < driver.ring.x1 - 2:
+            x_out = self.column(driver, 0.5)
+        ys = self.drop("OUT", "OUT", x_out, bias) + self.drop("OUT", "OUT", x_out, driver)
+        self.vertical("OUT", "OUT", x_out, min(ys), max(ys))
+        gap = snap((pair.ring.y1 + load.outline.y0) / 2)
+        right = max(driver.outline.x1, pair.ring.x1, bias.ring.x1)
+        self.horizontal("OUT", "OUT", gap, x_out, right - WIRE / 2)
+        self.pin("OUT", "met4", Rect(right - EDGE_PIN, gap - WIRE / 2, right, gap + WIRE / 2))
+
+        # Rz: its head to the Cc bottom plate (cz), its foot to the nearest M6 drain track
+        rz_x, rz_y = self.block.rz
+        head = Rect(*self.kit.passive_box("res_head", self.design.rz_length)).moved(rz_x, rz_y)
+        foot = Rect(head.x0, 2 * rz_y - head.y1, head.x1, 2 * rz_y - head.y0)
+        bottom = Rect(*self.kit.passive_box("cap_bottom", self.design.cc_side)).moved(*self.block.cc[0])
+        y = snap(head.y1 - 0.3)
+        self.stack("cz", "cz", head.cx, y, top="met3")
+        self.wire("cz", "cz", "met3", Rect(bottom.x1 - 0.5, y - 0.25, head.cx + 0.25, y + 0.25))
+        y = snap(foot.y0 + 0.3)
+        self.stack("OUT:rz", "OUT", foot.cx, y)
+        self.horizontal("OUT:rz", "OUT", y, foot.cx, x_out)
+        self.vertical("OUT:rz", "OUT", x_out, max(ys), y)
+
+        # VDD: the source tracks of each PMOS group to its ring; the rings bridged; the port on top
+        x = self.column(load, 0.05)
+        ys = self.drop("VDD", "VDD", x, load)
+        self.stack("VDD", "VDD", x, load.ring.y0 + band / 2)
+        self.vertical("VDD", "VDD", x, load.ring.y0 + band / 2, max(ys))
+        x = self.column(driver, 0.75)
+        ys = self.drop("VDD", "VDD", x, driver)
+        top = driver.ring.y1 - band / 2
+        self.stack("VDD", "VDD", x, top)
+        self.vertical("VDD", "VDD", x, min(ys), driver.ring.y1 - WIRE / 2)
+        self.pin("VDD", "met4", Rect(x - WIRE / 2, driver.ring.y1 - EDGE_PIN, x + WIRE / 2, driver.ring.y1))
+        for y in (load.ring.y0 + band / 2, load.ring.y1 - band / 2):
+            self.wire("VDD", "VDD", "met1", Rect(load.ring.x1 - band, y - 0.5, driver.ring.x0 + band, y + 0.5))
+
+    # outputs
+
+    def area(self):
+        box = self.outline()
+        return box.width * box.height
+
+    def outline(self):
+        rects = [group.outline for group in self.block.groups.values()]
+        rects += [shape.rect for shape in self.block.shapes]
+        for x, y in self.block.cc:
+            rects.append(Rect(*self.kit.passive_box("cap_bottom", self.design.cc_side)).moved(x, y))
+        rects.append(Rect(*self.kit.passive_box("res_extent", self.design.rz_length)).moved(*self.block.rz))
+        return bound(rects)
+
+    def routes(self):
+        """Per route: net, wire length along its centre lines, and via count."""
+        table = {}
+        for shape in self.block.shapes:
+            entry = table.setdefault(shape.route, {"net": shape.net, "length": 0.0, "vias": 0})
+            if shape.layer.startswith("via"):
+                entry["vias"] += 1
+            elif shape.layer in ("met3", "met4") and shape.rect.width != shape.rect.height:
+                entry["length"] += max(shape.rect.width, shape.rect.height) - min(shape.rect.width, shape.rect.height)
+        return table
+
+    def placement(self):
+        """Device name -> units, and their centres in block coordinates."""
+        table = {}
+        for group in self.block.groups.values():
+            for unit in group.array.layout.units:
+                if unit.device is None:
+                    continue
+                name = group.device_of(unit.device)
+                table.setdefault(name, []).append((round(unit.diff.cx + group.x, 4), round(unit.diff.cy + group.y, 4)))
+        return dict(sorted(table.items()))
+
+    def report(self):
+        box = self.outline()
+        lines = [f"{NAME}: {self.kit.name}, drawn from {self.design.kit} design, "
+                 f"{box.width:.2f} x {box.height:.2f} um, {self.area():.0f} um2", ""]
+        lines.append("group   cell              rows  columns  origin_x  origin_y")
+        for key, group in self.block.groups.items():
+            lines.append(f"{key:<7} {group.cell:<17} {len(group.array.rows):>4}  {len(group.array.rows[0]):>7}  "
+                         f"{group.x:>8.3f}  {group.y:>8.3f}")
+        lines += ["", "device  group    units  length_um  centroid_x_um  centroid_y_um"]
+        placement = self.placement()
+        for name, points in placement.items():
+            group = next(key for key, item in self.block.groups.items() if name in item.plan.devices)
+            cx = sum(x for x, _ in points) / len(points)
+            cy = sum(y for _, y in points) / len(points)
+            lines.append(f"{name:<7} {group:<7} {len(points):>6}  {self.design.devices[name].length:>9g}  "
+                         f"{cx:>13.4f}  {cy:>13.4f}")
+        for index, (x, y) in enumerate(self.block.cc, 1):
+            lines.append(f"cc_{index}    plate  {self.design.cc_side:g} x {self.design.cc_side:g} um at ({x:.3f}, {y:.3f})")
+        lines.append(f"rz      {self.design.rz_width:g} x {self.design.rz_length:g} um at "
+                     f"({self.block.rz[0]:.3f}, {self.block.rz[1]:.3f})")
+        lines += ["", "route            net    length_um  vias"]
+        for route, entry in sorted(self.routes().items()):
+            lines.append(f"{route:<16} {entry['net']:<6} {entry['length']:>9.3f}  {entry['vias']:>4}")
+        return "\n".join(lines) + "\n"
+
+    def netlist(self):
+        return render_netlist(self.design, self.kit)
+
+    def tcl(self):
+        layers = self.kit.layers
+        names = {"met1": layers.met1, "via1": layers.via1, "met2": layers.met2, "via2": layers.via2,
+                 "met3": layers.met3, "via3": layers.via3, "met4": layers.met4, "nwell": layers.nwell}
+        subcells = [group.array.script() for group in self.block.groups.values()]
+        script = MagicScript(NAME)
+        shapes = self.kit.passive_shapes
+        script.generated("cap", shapes.cap_generator, w=self.design.cc_side, l=self.design.cc_side)
+        script.generated("res", shapes.res_generator, l=self.design.rz_length, guard=1)
+        for group in self.block.groups.values():
+            script.instance(group.cell, f"X{group.plan.key}", group.x, group.y)
+        for index, (x, y) in enumerate(self.block.cc, 1):
+            script.instance("$cap", f"Xcc_{index}", x, y)
+        script.instance("$res", "Xrz", *self.block.rz)
+        for rect in self.block.well:
+            script.paint(names["nwell"], rect.snapped())
+        for shape in self.block.shapes:
+            script.paint(names[shape.layer], shape.rect)
+        for port, layer, rect in self.block.pins:
+            script.paint(names[layer], rect)
+            script.label(port, snap(rect.cx), snap(rect.cy), names[layer])
+        return script.text(subcells=subcells)
+
+    def gds(self, path):
+        cells = [group.cell for group in self.block.groups.values()]
+        return run_magic(self.kit, self.tcl(), path, NAME, new_cells=cells)
+
+    def write(self, folder):
+        """NAME.tcl, .spice, .placement and .gds, all or none."""
+        folder = Path(folder)
+        texts = {".tcl": self.tcl(), ".spice": self.netlist(), ".placement": self.report()}
+        folder.mkdir(parents=True, exist_ok=True)
+        with tempfile.TemporaryDirectory(prefix=".kadri-", dir=folder) as staging:
+            staging = Path(staging)
+            for suffix, text in texts.items():
+                (staging / f"{NAME}{suffix}").write_text(text)
+            self.gds(staging / f"{NAME}.gds")
+            written = []
+            for suffix in (".tcl", ".spice", ".placement", ".gds"):
+                os.replace(staging / f"{NAME}{suffix}", folder / f"{NAME}{suffix}")
+                written.append(folder / f"{NAME}{suffix}")
+        return written
+

@@ -1,0 +1,73 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from kadri.blocks.opamp2s.wiring import node_caps, read
+from kadri.errors import KadriError
+
+CASES = Path(__file__).parent / "cases" / "wiring"
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_totals_of_every_net_by_hand():
+    totals, pairs = read(CASES / "small.spice")
+    # out1: 10 + 2 + 4.5 + 3 + 50 fF over its pieces, the resistor left out
+    assert totals["out1"] == pytest.approx(69.5e-15)
+    assert totals["OUT"] == pytest.approx(104.5e-15)
+    assert totals["cz"] == pytest.approx(56e-15)
+    assert pairs[("OUT", "out1")] == pytest.approx(4.5e-15)
+
+
+def test_node_caps_split_ground_and_coupling():
+    caps = node_caps(CASES / "small.spice")
+    assert caps["out1"] == pytest.approx(12e-15)
+    assert caps["OUT"] == pytest.approx(100e-15)
+    assert caps["n1"] == pytest.approx(0.0, abs=1e-21)
+    assert caps["out1-OUT"] == pytest.approx(4.5e-15)
+    assert caps["out1-cz"] == pytest.approx(50e-15)
+    assert caps["n1-out1"] == pytest.approx(3e-15)
+    assert "tail-OUT" not in caps
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled.spice", "is not a number"),
+    ("bare.spice", "holds no subcircuit"),
+    ("absent.spice", "is not there"),
+])
+def test_bad_netlists_fail(case, message):
+    with pytest.raises(KadriError, match=message):
+        read(CASES / case)
+
+
+def test_a_node_without_capacitance_fails(tmp_path):
+    text = (CASES / "small.spice").read_text().replace("C5 tail VSS 7f\n", "")
+    path = tmp_path / "no_tail.spice"
+    path.write_text(text)
+    with pytest.raises(KadriError, match="no capacitance on tail"):
+        node_caps(path)
+
+
+def test_bottom_plate_to_substrate_by_hand(sky130):
+    """The extracted capacitance of Cc's bottom plate (cz) to VSS against the
+    plate's area and perimeter times the kit's third-metal coefficients
+    (12.37 aF/um2 and 40.99 aF/um in its Magic technology)."""
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    gds = ROOT / "build" / "opamp2s" / "sky130" / "opamp2s.gds"
+    if not gds.is_file():
+        pytest.fail(f"{gds} is not built; run make all first")
+    result = subprocess.run(["signoff", "extract", "signoff/opamp2s_sky130.toml"], cwd=ROOT,
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    totals, pairs = read(ROOT / "build" / "extracted" / "opamp2s.spice")
+    extracted = pairs[("VSS", "cz")]
+
+    from kadri.blocks.opamp2s.design import load_design
+    design = load_design(sky130)
+    x0, y0, x1, y1 = sky130.passive_box("cap_bottom", design.cc_side)
+    area = (x1 - x0) * (y1 - y0)
+    perimeter = 2 * ((x1 - x0) + (y1 - y0))
+    by_hand = area * 12.37e-18 + perimeter * 40.99e-18
+    assert extracted == pytest.approx(by_hand, rel=0.25)

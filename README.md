@@ -10,8 +10,10 @@ checks judge the drawn result: the devices' common centroid, the dummies at ever
 and the closed guard ring.
 
 The primitives are drawn on SKY130. The op-amp is sized, netlisted and simulated on both
-SKY130 and IHP SG13G2, on its schematic so far. The ihp-sg13g2 layout half is not built
-yet, so `kadri gen --kit ihp-sg13g2` stops with a clear message.
+SKY130 and IHP SG13G2. On SKY130 it is also drawn from the primitives and signed off on its
+extracted netlist. The ihp-sg13g2 layout half is not built yet, so `kadri gen --kit
+ihp-sg13g2` stops with a clear message and the ihp-sg13g2 op-amp is judged on its
+schematic.
 
 ## Commands
 
@@ -20,10 +22,11 @@ Run both from the repository root. Each sets up its own Python environment in
 
 | Command | What it does |
 |---|---|
-| `make` | draws the sky130 reference pairs, mirrors and bipolar array into `build/prims/sky130/`, writes the op-amp netlist of each kit into `build/opamp2s/`, renders every testbench into `build/benches/`, and prints where everything went |
+| `make` | draws the sky130 reference pairs, mirrors and bipolar array into `build/prims/sky130/`, writes the op-amp netlist of each kit and the sky130 op-amp layout into `build/opamp2s/`, renders every testbench into `build/benches/`, and prints where everything went |
 | `make test` | runs the test suite (pytest) |
 
-`make check-layout` runs the layout checks on every reference cell, and `make signoff`
+`make check-layout` runs the layout checks on every reference cell and on the matched
+groups of the sky130 op-amp (pair, load and bias mirror), and `make signoff`
 runs `signoff run` on the three configurations (prims_sky130, opamp2s_sky130 and
 opamp2s_sg13g2). `make opdata` regenerates the operating-point tables and `make size`
 the two design files, both committed. CI runs `.ci/run`,
@@ -66,11 +69,25 @@ kadri sim opamp2s --kit sky130 --corners tt,ss,ff,sf,fs --mc 40 --seed 11
 `kadri size` applies the design equations with the operating-point tables of
 `kadri/kits/data/`, checks the sized schematic at its operating point at every locked
 corner, prints the predicted figures per corner and writes `designs/opamp2s_KIT.toml`.
-A target it cannot reach is printed as UNMET with its best figure. `kadri sim` runs the ten
+A target it cannot reach is printed as UNMET with its best figure. Once a layout is drawn,
+`--wiring build/extracted/opamp2s.spice --start designs/opamp2s_sky130.toml` refines the
+drawn design with the wiring capacitance of its extracted netlist (from `signoff extract
+signoff/opamp2s_sky130.toml`) added to the loop model. `kadri sim` runs the ten
 benches at the named corners (ss and ff stand for ss_hot and ff_cold) and the dc bench over
 mismatch samples, each run one ngspice process in its own folder under `build/sim/`, and
 writes the figures as CSV and Markdown. It judges nothing against the specification. The
 design is described in doc/opamp2s.md.
+
+## Signing off the op-amp
+
+```
+kadri signoff opamp2s --kit sky130
+```
+
+This builds the op-amp of that kit (netlist, benches and, where the kit's layout half is
+built, the layout) and hands over to `signoff run signoff/opamp2s_KIT.toml`, whose output
+and exit status it passes through untouched. `--jobs N` gives signoff N cores. On
+ihp-sg13g2 it first says that the layout is not drawn, so signoff judges the schematic.
 
 ## Checking a layout
 

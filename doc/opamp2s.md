@@ -28,7 +28,8 @@ lengths and the pair and load finger counts, with every figure taken from the
 operating-point tables of `kadri/kits/data/` (one unit finger per polarity, swept in VGS at
 several lengths and drain voltages at every locked corner). For each candidate the bias
 unit gets the fewest fingers that put its VDSAT under 0.12 V (0.125 V on ihp-sg13g2, where
-PSP reports no less in weak inversion), Cc is set so that gm1/Cc reaches 1.25 times the
+PSP reports no less in weak inversion), rounded up to an even count so that the bias
+mirror's two-row common centroid holds the sized devices without doubling them, Cc is set so that gm1/Cc reaches 1.25 times the
 12 MHz target at ss_hot with Cc high, M6 gets the finger count of the systematic-offset
 condition (W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5 at the load's length, and Rz puts the zero on
 the output pole, Rz = (1 + (C1 + C2)/Cc)/gm6. The candidate with the smallest gate and
@@ -102,20 +103,120 @@ offset (3.2 mV of the 6 mV, most of it the load's mismatch times gm3/gm1). The m
 errors of M5 and M7 (-3 to -6% and +4 to +5%) come from their drain voltages, 0.3 V and
 1.07 V, against the diode's 0.69 V. They move the supply current by about 1 uA.
 
+## Layout on sky130
+
+The block is drawn from the design file by `kadri/blocks/opamp2s/layout.py`, which makes
+four matched groups with the unit array engine of the primitives, places the kit's MIM
+plate and poly resistor, and routes between them on the fourth metal, which the groups
+leave free. `make` writes the Magic script, the schematic, the placement report and the
+GDS into `build/opamp2s/sky130/`. The schematic is rendered from the same design object
+that the layout is drawn from.
+
+![Floorplan of the sky130 op-amp](opamp2s_sky130_floorplan.png)
+
+The plot is made by `doc/floorplan.py` from the GDS of the final design (see the commands
+below). From the bottom up:
+
+| Group | Cell | Devices | Placement |
+|---|---|---|---|
+| bias mirror | opamp2s_bias | M8, M5, M7 (8, 40, 96 units) | two rows, common centroid, two dummies each end |
+| input pair | opamp2s_pair | M1, M2 (96 units each) | four rows of ABBA, two dummies each end |
+| mirror load | opamp2s_load | M3, M4 (48 units each) | four rows of ABBA, two dummies each end |
+| driver | opamp2s_driver | M6 (115 units) | four rows of 29, one spare place left as a dummy |
+| Cc, Rz | top cell | one 29.71 um MIM plate, a 0.35 x 3.97 um res_high_po | above the load, Rz between Cc and the driver |
+
+The NMOS groups each have their own p-tap ring, bridged in the first metal. The load and
+the driver sit side by side in one n-well, each with its own n-tap ring. No group has
+more than four rows, because a taller array leaves p-diffusion more than 15 um from its
+ring (the kit's LU.3 rule). The bias mirror's two-row centroid needs an even finger count
+for every device, which the sizing gives, so nothing is doubled.
+
+The routing is straight met4 wires with via3 cuts onto the third-metal tracks of the
+groups:
+
+| Net | Route |
+|---|---|
+| n1, out1 | two verticals at 2 um apart over the pair and the load, both spanning the same rows, so they have the same length (52.1 um) and the same eight vias |
+| INP, INN | the gate stubs of the two middle pair rows, carried straight out to the left edge on met3 (0.5 um each, no via) |
+| out1 on | from the load up into Cc's top plate, and along a channel above the load's n-well to the M6 gates |
+| tail | one vertical over the pair and the M5 drains |
+| OUT | one vertical from the M7 drains, past the pair, through the driver's drains, to the foot of Rz, away from the out1 wires |
+| cz | third metal from Cc's bottom plate to the head of Rz |
+| VDD, VSS | source tracks to their rings, rings bridged, and a met4 pin |
+
+The ports are labelled in the top cell: INP and INN on met3 at the left edge, IBIAS and
+VSS on met4 at the bottom, OUT on met4 at the right and VDD on met4 at the top. The block
+measures 155.1 x 108.2 um, 16,784 um2 by the placement report (signoff's bounding box gives
+16,831 um2), against the 20,000 um2 stretch row.
+
+### Wiring capacitance
+
+`python -m kadri.blocks.opamp2s.wiring build/extracted/opamp2s.spice` sums the capacitors
+of the netlist that `signoff extract signoff/opamp2s_sky130.toml` writes, net by net
+(every capacitor on both of its nets). For the final layout:
+
+| Net | Wiring capacitance (fF) | The largest part |
+|---|---|---|
+| out1 | 409 | 78 fF to cz (Cc's top plate over its bottom plate), 101 fF to tail in the pair's tracks |
+| OUT | 344 | the driver's drain straps and the M7 drains beside their gate lines |
+| n1 | 323 | 98 fF to tail in the pair's tracks |
+| tail | 390 | the pair's tracks, next to n1 and out1 |
+| cz | 97 | 78 fF to out1 |
+
+out1 and OUT share 20 fF. The figures come from the extraction made with the final design
+(the run of 2026-12-25 that wrote the design file). tests/test_wiring.py checks the sum by
+hand on a small netlist and the bottom plate's 18.1 fF to VSS against its area and
+perimeter times the kit's third-metal coefficients (16.8 fF).
+
+### After extraction
+
+The first layout, drawn from the schematic sizing, failed the phase margin on its
+extracted netlist. The unit fingers of 0.5 um bring a strap, two vias and a share of the
+tracks each, so out1 carried 526 fF of wiring (200 fF of it to VDD in the driver's gate
+lines over its n-well) and OUT 465 fF. The loop model of the sizing now takes the wiring
+of the extracted netlist: each node's capacitance to ground, and each coupling between
+two of its nodes (tail, n1, out1, cz, OUT) as a capacitor between them. With it, the model
+read 51.8 deg at ff_cold against 50.1 deg from the bench.
+
+| Attempt | Change | Phase margin, ff_cold / tt (deg) | UGB at ss_hot (MHz) |
+|---|---|---|---|
+| 1 | schematic sizing, M6 230 x 1 um, Rz 3.33 um | 50.1 / 56.2 | 12.5 |
+| 2 | M6 at half the length and half the fingers (115 x 0.5 um, same W/L), Rz 3.97 um | 63.2 / 69.0 | 13.9 |
+| 3 | `kadri size ... --wiring --start` on attempt 2 with its own wiring: bench common mode 1.075 V | see below | see below |
+
+Attempt 1 is the full sign-off run of the first layout, attempt 2 `signoff sim
+signoff/opamp2s_sky130.toml loop openloop` on the second (2026-12-25). Other moves were
+tried in the model with the wiring of attempt 1 first: the best Rz gave 52 deg at
+ff_cold, a pair of 64 fingers 56 deg, and a third more M6 current (112 uA in all) 55 deg.
+Shortening M6 cuts its gate charge to a quarter and the wiring of out1 and OUT by about a
+quarter, and keeps W/L, so the systematic offset and gain move little. The sizing now does
+this by itself: after layout, a phase-margin miss first shortens M6 in this way before Cc
+grows. Attempt 3 is the committed design, refined by
+
+```
+kadri size opamp2s --kit sky130 --vdd 1.8 --cl 2p --wiring build/extracted/opamp2s.spice \
+    --start designs/opamp2s_sky130.toml
+```
+
+on the extraction of attempt 2, which kept every size, moved the bench common mode to
+1.075 V and left the CMRR target of 66 dB at ss_hot UNMET in the model (63.8 dB), inside the
+60 dB limit. The design file carries the wiring it was refined with, and
+tests/test_post_layout.py checks that it is still the wiring of the built layout.
+
 ## ihp-sg13g2
 
-`kadri size opamp2s --kit ihp-sg13g2 --vdd 1.2 --cl 2p` took all three rounds (377 s on
-this machine) and leaves three sizing targets unmet, each still inside the
+`kadri size opamp2s --kit ihp-sg13g2 --vdd 1.2 --cl 2p` took all three rounds (113 s on
+this machine, 2026-12-25) and leaves three sizing targets unmet, each still inside the
 specification's limit.
 
 | Device | Role | Fingers of 2 um | L (um) |
 |---|---|---|---|
 | M1, M2 | input pair | 24 each | 4 |
 | M3, M4 | mirror load | 64 each | 0.5 |
-| M5 | tail | 125 | 8 |
+| M5 | tail | 130 | 8 |
 | M6 | second-stage driver | 307 | 0.5 |
-| M7 | second-stage sink | 300 | 8 |
-| M8 | bias diode | 25 | 8 |
+| M7 | second-stage sink | 312 | 8 |
+| M8 | bias diode | 26 | 8 |
 | Cc | two MIM plates | 25.26 x 25.26 um each | |
 | Rz | rppd, 0.5 um wide | 5.86 um long | |
 
