@@ -197,9 +197,9 @@ def test_every_deck_is_written_for_signoff(tmp_path):
         assert text.startswith("* opamp2s_x: ")
         assert text.rstrip().endswith(".end")
         assert not re.search(r"(?im)^\s*\.(lib|include|inc|temp)\b|^\s*\.param\s+vdd\b", text)
-        # solver options only: noise has no KLU in ngspice
+        # solver options only, KLU where the sample runs are
         options = re.findall(r"(?im)^\s*\.options?\b.*$", text)
-        assert options == [".options rshunt=1e12" if path.stem == "noise" else ".options klu rshunt=1e12"]
+        assert options == [".options klu rshunt=1e12" if path.stem in ("dc", "slew") else ".options rshunt=1e12"]
         assert "\n.param vcm = 0.6\n" in text
         assert "\nibias vdd ibias 4e-06\n" in text
         assert "\ncl out 0 1.5e-12\n" in text
@@ -228,8 +228,9 @@ def test_openloop(measured):
 
 
 def test_openloop_gain_is_read_at_1_hz(tmp_path):
-    # the first pole at 2 Hz takes 0.97 dB off the gain at 1 Hz
-    cells, p = variant("opamp_low_pole", gbw=2 * DEFAULTS["a0"])
+    # The first pole at 2 Hz takes 0.97 dB off the gain at 1 Hz. A 1 nF Cc keeps the
+    # node's resistance at 80 Mohm, far under the benches' 1 Tohm rshunt.
+    cells, p = variant("opamp_low_pole", gbw=2 * DEFAULTS["a0"], cc=1e-9)
     figures = figures_of(tmp_path, "openloop", cell="opamp_low_pole", cells=cells)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(abs(open_loop(p, 1.0))), abs=0.01)
     assert 20 * math.log10(p["a0"]) - figures["gain_db"] == pytest.approx(0.969, abs=0.01)

@@ -1,7 +1,8 @@
 * {{ cell }}: supply current and offset of the follower at the common mode
 * idd_ua is the current out of the supply, the {{ ibias }} reference included.
-* KLU halves the run time on the extracted netlist, and 1 Tohm from every node to ground
-* gives a cut Cc plate a DC path; neither moves a figure
+* KLU cuts the run time on the extracted netlist by a third, and 1 Tohm from every node
+* to ground gives a cut Cc plate a DC path; neither moves a figure. The ac benches keep
+* the default solver, as KLU's gmin stepping fails on the sky130 schematic there.
 .options klu rshunt=1e12
 .param vcm = {{ vcm }}
 vdd vdd 0 {vdd}

@@ -1,6 +1,5 @@
 * {{ cell }}: input-referred noise of the follower, integrated from 1 Hz to 1 MHz
-* ngspice has no noise analysis with KLU, so this deck keeps the default solver;
-* 1 Tohm from every node to ground gives a cut Cc plate a DC path.
+* 1 Tohm from every node to ground gives a cut Cc plate a DC path and moves no figure
 .options rshunt=1e12
 .param vcm = {{ vcm }}
 vdd vdd 0 {vdd}

@@ -1,8 +1,9 @@
 * {{ cell }}: slew rate of the follower, the lower of rise and fall
 * The step runs 0.3 V either side of the common mode, kept 0.1 V inside the
 * supply, and each rate is taken between 20% and 80% of it.
-* KLU halves the run time on the extracted netlist, and 1 Tohm from every node to ground
-* gives a cut Cc plate a DC path; neither moves a figure
+* KLU cuts the run time on the extracted netlist by a third, and 1 Tohm from every node
+* to ground gives a cut Cc plate a DC path; neither moves a figure. The ac benches keep
+* the default solver, as KLU's gmin stepping fails on the sky130 schematic there.
 .options klu rshunt=1e12
 .param vcm = {{ vcm }}
 .param vstep_lo = {max(vcm - 0.3, 0.1)}

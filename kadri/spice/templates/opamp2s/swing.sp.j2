@@ -1,9 +1,8 @@
 * {{ cell }}: output swing, the range where the gain of the inverting stage holds within 1%
 * rin and rfb set a gain of -1 about the common mode. Each sweep starts with OUT
 * at the common mode, where the gain is taken as the reference.
-* KLU halves the run time on the extracted netlist, and 1 Tohm from every node to ground
-* gives a cut Cc plate a DC path; neither moves a figure
-.options klu rshunt=1e12
+* 1 Tohm from every node to ground gives a cut Cc plate a DC path and moves no figure
+.options rshunt=1e12
 .param vcm = {{ vcm }}
 vdd vdd 0 {vdd}
 ibias vdd ibias {{ ibias }}

@@ -203,6 +203,26 @@ on the extraction of attempt 2, which kept every size, moved the bench common mo
 60 dB limit. The design file carries the wiring it was refined with, and
 tests/test_post_layout.py checks that it is still the wiring of the built layout.
 
+### Faults
+
+Each fault is a patch under `tests/faults/`, planted by signoff in a copy of the project,
+which `make opamp2s` rebuilds. The named check must fail there.
+
+| Fault | Patch | Must fail | Caught in the CI run of 2026-12-25 by |
+|---|---|---|---|
+| m6_quarter | M6 at 29 of its 115 fingers in the design file, so netlist and layout alike | spec:phase_margin | FAULT_M6 |
+| cc_open | the out1 wire stops at the channel under Cc, so Cc's top plate floats in the layout only | lvs | LVS: the layout has a net of Cc's top plate alone, which the schematic lacks |
+| cc_open_phase | the same patch | spec:phase_margin | FAULT_CC |
+| m4_half | M4 at 24 of its 48 fingers in the design file, every second M4 unit drawn as a dummy | spec:offset | FAULT_M4 |
+| well_spacing | the n-well between the load and the driver left out, so the two wells stand 0.64 um apart | drc | nwell.2a (1.27 um), in the KLayout deck and in Magic |
+
+A floating Cc plate has no DC path, and ngspice then found the operating point only by a
+transient run, which gave a follower that was still oscillating: the first cc_open_phase
+runs read 92 deg at 3 MHz at tt, a pass. Every bench now sets `rshunt=1e12`, 1 Tohm from
+each node to ground, so the operating point is the circuit's own (44.5 MHz and -29.5 deg
+at tt under the fault). On the clean layout the option moves no printed digit of the loop,
+openloop, cmrr and dc benches at tt.
+
 ## ihp-sg13g2
 
 `kadri size opamp2s --kit ihp-sg13g2 --vdd 1.2 --cl 2p` took all three rounds (113 s on
