@@ -161,8 +161,8 @@ def test_route_lengths_against_the_drawn_wires(drawn):
 
 
 def test_equal_length_by_hand(drawn, sky130):
-    """By hand: both wires run from the lowest first-stage track of the pair to the
-    highest of the load, read as met3 in the drawn subcells."""
+    """A hand calculation: both wires run from the lowest first-stage track of the
+    pair to the highest of the load, read as met3 in the drawn subcells."""
     layout, gds = drawn
     source = _layout(gds)
     spans = []

@@ -8,16 +8,14 @@ and Rz sit above the load. Every group is a subcell with its own labels, so the
 layout checks can judge it alone; the top cell labels only the six ports.
 """
 
-import os
-import tempfile
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from kadri.blocks.opamp2s.netlist import render_netlist
 from kadri.errors import KadriError
 from kadri.layout.geometry import Rect, bound, centred, snap
 from kadri.layout.magic import MagicScript, run_magic
 from kadri.prims.array import UnitArray
+from kadri.prims.base import Drawn
 from kadri.prims.pattern import centroid_rows, row_pattern
 
 NAME = "opamp2s"
@@ -143,8 +141,11 @@ class Block:
     well: list = field(default_factory=list)           # n-well fillers
 
 
-class OpampLayout:
-    """The block drawn from a design: groups, passives and routes, all in um."""
+class OpampLayout(Drawn):
+    """The block drawn from a design: groups, passives and routes, all in um.
+    write() leaves NAME.tcl, .spice, .placement and .gds, all or none."""
+
+    name = NAME
 
     def __init__(self, design, kit):
         kit.require_layout()
@@ -460,20 +461,3 @@ class OpampLayout:
     def gds(self, path):
         cells = [group.cell for group in self.block.groups.values()]
         return run_magic(self.kit, self.tcl(), path, NAME, new_cells=cells)
-
-    def write(self, folder):
-        """NAME.tcl, .spice, .placement and .gds, all or none."""
-        folder = Path(folder)
-        texts = {".tcl": self.tcl(), ".spice": self.netlist(), ".placement": self.report()}
-        folder.mkdir(parents=True, exist_ok=True)
-        with tempfile.TemporaryDirectory(prefix=".kadri-", dir=folder) as staging:
-            staging = Path(staging)
-            for suffix, text in texts.items():
-                (staging / f"{NAME}{suffix}").write_text(text)
-            self.gds(staging / f"{NAME}.gds")
-            written = []
-            for suffix in (".tcl", ".spice", ".placement", ".gds"):
-                os.replace(staging / f"{NAME}{suffix}", folder / f"{NAME}{suffix}")
-                written.append(folder / f"{NAME}{suffix}")
-        return written
-

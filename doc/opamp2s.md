@@ -64,44 +64,44 @@ voltage injection misses by about another 10 deg.
 
 ## sky130
 
-`kadri size opamp2s --kit sky130 --vdd 1.8 --cl 2p` met every target at every corner in
-its first round (163 s on this machine).
+The sky130 design point was sized twice. `kadri size opamp2s --kit sky130 --vdd 1.8 --cl
+2p` met every target on the schematic in its first round, with M6 of 230 fingers at 1 um.
+Its layout failed the phase margin after extraction, so the driver was shortened and the
+design refined with the wiring of its own layout (see "After extraction" below). The
+committed design is
 
 | Device | Role | Fingers of 0.5 um | L (um) |
 |---|---|---|---|
 | M1, M2 | input pair | 96 each | 2 |
 | M3, M4 | mirror load | 48 each | 1 |
-| M5 | tail | 35 | 1 |
-| M6 | second-stage driver | 230 | 1 |
-| M7 | second-stage sink | 84 | 1 |
-| M8 | bias diode | 7 | 1 |
+| M5 | tail | 40 | 1 |
+| M6 | second-stage driver | 115 | 0.5 |
+| M7 | second-stage sink | 96 | 1 |
+| M8 | bias diode | 8 | 1 |
 | Cc | one MIM plate | 29.71 x 29.71 um | |
-| Rz | res_high_po, 0.35 um wide | 3.33 um long | |
+| Rz | res_high_po, 0.35 um wide | 3.97 um long | |
 
-The bench common mode is 1.065 V. Predicted figures come from the sizing run above, and
-simulated ones from `signoff run signoff/opamp2s_sky130.toml` on the schematic (the run of
-2026-12-25, after the design file was written). Both ran at the five locked corners.
+The bench common mode is 1.075 V. The schematic gives every unit its drawn source and
+drain (0.145 um2 and 1.58 um each), so the junctions that the layout has are simulated on
+the schematic too. The figures below are the sizing's predictions with the layout's wiring,
+from the refining run of 2026-12-25 (`kadri size ... --wiring ... --start ...`, 32 s).
 
 | Figure | tt | ss_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|
-| DC gain, predicted / simulated (dB) | 76.6 / 76.6 | 71.3 / 71.2 | 80.6 / 80.5 | 75.8 / 75.8 | 77.0 / 77.0 |
-| loop unity-gain frequency (MHz) | 23.9 / 23.5 | 16.2 / 16.0 | 32.4 / 31.7 | 24.3 / 23.8 | 23.4 / 23.0 |
-| phase margin (deg) | 75.4 / 74.7 | 81.4 / 80.8 | 67.5 / 67.1 | 74.9 / 74.4 | 75.5 / 74.8 |
-| CMRR (dB) | 80.0 / 80.0 | 81.5 / 81.6 | 81.3 / 81.2 | 87.1 / 87.1 | 77.9 / 77.9 |
-| supply current (uA) | 91.4 / 91.4 | 91.6 / 91.6 | 91.4 / 91.4 | 92.1 / 92.1 | 90.8 / 90.8 |
-| slew rate (V/us) | 13.4 / 12.4 | 12.0 / 11.3 | 15.1 / 13.6 | 13.6 / 13.1 | 13.2 / 12.1 |
-| offset sigma, predicted (mV) | 1.27 | 1.30 | 1.27 | 1.27 | 1.27 |
-| window (V), predicted | 0.80 to 1.44 | 0.81 to 1.32 | 0.79 to 1.57 | 0.76 to 1.34 | 0.83 to 1.53 |
+| DC gain (dB) | 73.1 | 68.3 | 76.4 | 72.3 | 73.5 |
+| loop unity-gain frequency (MHz) | 21.7 | 15.2 | 28.6 | 22.1 | 21.3 |
+| phase margin (deg) | 71.2 | 77.0 | 65.0 | 71.0 | 71.2 |
+| CMRR (dB) | 70.1 | 63.8 | 75.4 | 70.0 | 70.4 |
+| systematic offset (mV) | 0.30 | 0.41 | 0.26 | 0.15 | 0.44 |
+| offset sigma (mV) | 1.27 | 1.30 | 1.27 | 1.27 | 1.27 |
+| supply current (uA) | 91.7 | 91.9 | 91.7 | 92.4 | 91.1 |
+| window (V) | 0.79 to 1.44 | 0.80 to 1.32 | 0.79 to 1.57 | 0.76 to 1.34 | 0.83 to 1.53 |
 
-The offset row of the same sign-off run holds -3.24 mV at worst (ss_hot, mean minus three
-sigma of 40 samples) against the 6 mV limit. The stretch rows give PSRR 70.0 dB, slew
-11.3 V/us and noise 33.7 uVrms, each at ss_hot. The slew bench reads 7 to 10% under the
-I5/Cc prediction because its 80% point falls in the linear settling at the end of the step.
-
-The thin margins on sky130 are the phase margin at ff_cold (67 deg against 60) and the
-offset (3.2 mV of the 6 mV, most of it the load's mismatch times gm3/gm1). The mirror
-errors of M5 and M7 (-3 to -6% and +4 to +5%) come from their drain voltages, 0.3 V and
-1.07 V, against the diode's 0.69 V. They move the supply current by about 1 uA.
+The CMRR at ss_hot misses the sizing's 66 dB target, inside the 60 dB limit. M6 at 0.5 um
+does not quite keep VSG6 equal to VSG3, so out1 sits a little off n1, which costs the
+mirror's balance about 17 dB at ss_hot against the 1 um driver. The mirror errors of M5
+and M7 (-3 to -5% and +4 to +5%) come from their drain voltages, about 0.3 V and 1.08 V,
+against the diode's own, and move the supply current by about 1 uA.
 
 ## Layout on sky130
 
@@ -164,9 +164,9 @@ of the netlist that `signoff extract signoff/opamp2s_sky130.toml` writes, net by
 | cz | 97 | 78 fF to out1 |
 
 out1 and OUT share 20 fF. The figures come from the extraction made with the final design
-(the run of 2026-12-25 that wrote the design file). tests/test_wiring.py checks the sum by
-hand on a small netlist and the bottom plate's 18.1 fF to VSS against its area and
-perimeter times the kit's third-metal coefficients (16.8 fF).
+(the run of 2026-12-25 that wrote the design file). tests/test_wiring.py checks the sums
+on a small netlist against a hand calculation, and the bottom plate's 18.1 fF to VSS
+against its area and perimeter times the kit's third-metal coefficients (16.8 fF).
 
 ### After extraction
 
@@ -290,13 +290,18 @@ reference diode, as the architecture allows, is the next step for this row and f
 ## Offset over mismatch and the window
 
 `kadri sim opamp2s --kit KIT --corners tt,ss,ff,sf,fs --mc 40 --seed 11` gives the offset
-sigma of 40 samples per corner. On sky130 it is 1.346 to 1.371 mV against the predicted
-1.27 to 1.30 mV, and on ihp-sg13g2 0.736 to 0.770 mV against 0.72 to 0.74 mV. The
-predictions sit 3 to 6% low, well inside the 30% the design review asks for.
+sigma of 40 samples per corner. These runs were made on the first design points of both
+kits (before the bias unit went to an even count, and on sky130 before M6 was shortened),
+which have the same pair and load as the committed ones. On sky130 it was 1.346 to
+1.371 mV against the predicted 1.27 to 1.30 mV, and on ihp-sg13g2 0.736 to 0.770 mV
+against 0.72 to 0.74 mV. The predictions sit 3 to 6% low, well inside the 30% the design
+review asks for. On the extracted sky130 layout, the offset row's 40 samples per corner
+give the sigmas listed under "After extraction".
 
 The icmr bench measures the range where the follower output stays within 10 mV of its
-input (after the offset at the bench common mode is taken off). On sky130 that range is
-0.10 to 1.42 V at ss_hot, much wider than the predicted window of 0.81 to 1.32 V,
+input (after the offset at the bench common mode is taken off). On the first sky130
+design point that range was 0.10 to 1.42 V at ss_hot, much wider than the predicted
+window of 0.81 to 1.32 V,
 because the weak-inversion pair keeps its gain when the tail leaves saturation, and the
 follower keeps tracking a little past the point where M1 enters triode. On ihp-sg13g2 the
 follower tracks all the way down to 0 V, so the bench finds no bottom edge and fails at
@@ -309,4 +314,6 @@ listed misses.
 The predicted tables are copied from the output of `kadri size` (also kept in the notes of
 each design file), and the simulated figures from `build/signoff/NAME/spec/values.csv` of
 the sign-off runs named above. tests/test_design_review.py repeats the comparisons of the
-design review (R1 to R6) on both kits on every CI run.
+design review (R1 to R6) on both kits on the schematic, with the predictions made without
+wiring, on every CI run. tests/test_post_layout.py makes the loop comparison on the
+extracted sky130 netlist with the design's wiring.
