@@ -116,5 +116,7 @@ committed design point, its predictions from `kadri size` and the project's own 
      - high
      - Budget in CPU-minutes, configurations run one after another on all cores, and
        every stage timed on 8 and 2 cores in doc/ci_time.md.
-     - The build, the prims_sky130 run and both op-amp configurations on their schematics
-       are timed in doc/ci_time.md. The op-amp layouts are not drawn yet.
+     - doc/ci_time.md, from clean-clone CI runs of 2026-12-25: 30.1 min on 8 cores and
+       56.6 min on 2 cores (taskset), 91 to 92 CPU-minutes, with the sky130 op-amp signed
+       off on its extracted layout with its five faults. On 2 cores the run ends 3.4 min
+       inside the limit; opamp2s_sky130 takes 43 min of it.

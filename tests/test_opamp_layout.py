@@ -148,7 +148,10 @@ def test_route_lengths_against_the_drawn_wires(drawn):
         box = db.DBox(x[net] - WIRE / 2, y0, x[net] + WIRE / 2, y1).to_itype(dbu)
         return met4 & db.Region(box)
 
-    n1 = next(polygon.bbox() for polygon in met4.each() if polygon.bbox().contains(db.DPoint(x["n1"], 40).to_itype(dbu)))
+    middle = next(shape.rect.cy for shape in layout.block.shapes
+                  if shape.route == "n1:pair-load" and shape.layer == "met4")
+    n1 = next(polygon.bbox() for polygon in met4.each()
+              if polygon.bbox().contains(db.DPoint(x["n1"], middle).to_itype(dbu)))
     assert n1.width() * dbu == pytest.approx(WIRE)
     length = n1.height() * dbu - WIRE
     assert length == pytest.approx(routes["n1:pair-load"]["length"], abs=0.001)

@@ -19,17 +19,17 @@ command (`kadri gen pair --kit sky130 --dev nfet_01v8 --w 4 --l 1 --fingers 8 --
 | kp_pair_n_lmin, kp_pair_p_lmin_cc | 0.3 s, 0.4 s |
 | kp_pnp_1_8 | 0.4 s |
 
+The sky130 op-amp (four groups of 547 units and their dummies, Cc, Rz and the routing) is drawn
+by `python -m kadri.blocks.opamp2s.build --kit sky130`, which also writes its netlist and
+the ten benches. Two runs took 1.07 and 1.08 s of wall time (0.99 s of CPU time).
+
 ## Layout checks
 
 `make check-layout` runs the centroid, dummies and ring checks on the seven reference
-cells, one `kadri check` process per cell, each on one core. With the cells already
-drawn, two runs took 1.8 to 1.9 s of wall time and 1.9 s of CPU time, on 8 cores and with
-`taskset -c 0,1` alike.
-
-| Command | Cores | Wall time | CPU time (user + sys) |
-|---|---|---|---|
-| `make -s check-layout` | 8 | 1.8 to 1.9 s | 1.8 to 1.9 s |
-| `taskset -c 0,1 make -s check-layout` | 2 | 1.8 to 1.9 s | 1.8 to 1.9 s |
+cells and on the three matched groups of the sky130 op-amp, one `kadri check` process per
+cell, each on one core. It took 3 s in both clean CI runs below (8 and 2 cores). Before
+the op-amp groups were added, two runs on the reference cells alone took 1.8 to 1.9 s of
+wall time, on 8 cores and with `taskset -c 0,1` alike.
 
 ## prims_sky130 sign-off
 
@@ -59,11 +59,13 @@ in CI, because its output is the committed design file.
 
 | Command | Wall time | Note |
 |---|---|---|
-| `kadri size opamp2s --kit sky130 --vdd 1.8 --cl 2p` | 163 s | met every target in its first round |
-| `kadri size opamp2s --kit ihp-sg13g2 --vdd 1.2 --cl 2p` | 377 s | three rounds, the most it takes |
+| `kadri size opamp2s --kit sky130 --vdd 1.8 --cl 2p` | 126 s | the schematic sizing, met every target in its first round |
+| `kadri size opamp2s --kit sky130 --vdd 1.8 --cl 2p --wiring build/extracted/opamp2s.spice --start designs/opamp2s_sky130.toml` | 32 s | one round from the drawn design, no search |
+| `kadri size opamp2s --kit ihp-sg13g2 --vdd 1.2 --cl 2p` | 113 s | three rounds, the most it takes |
 
 Most of the time goes to the search over the tables and to the Rz sweep, both of which
-solve the small-signal loop model many times in Python.
+solve the small-signal loop model many times in Python. The figures are of 2026-12-25,
+with other jobs on the machine.
 
 ## Corner and mismatch simulation
 
@@ -79,24 +81,29 @@ thread, on a pool as wide as the free cores. It stays out of CI.
 Both were taken alone on the machine. One sky130 dc run of the op-amp takes about 6 s
 on its own, and 5 to 10 s each with eight running at once.
 
-## Op-amp sign-off on the schematic
+## Op-amp sign-off
 
-Each op-amp configuration runs ten benches at five corners (the settling, swing and icmr
-benches are skipped by signoff because no row uses them) and 40 mismatch samples of the
-dc bench at every corner, 235 ngspice runs in all. There is no layout yet, so DRC, LVS and
-extraction are not run.
+opamp2s_sky130 now runs on the extracted layout: DRC (KLayout deck and Magic), LVS,
+extraction with wire resistance (about 20,000 resistors and 12,000 capacitors), ten benches
+at five corners (the settling, swing and icmr benches are skipped by signoff because no
+row uses them), 40 mismatch samples of the dc bench at every corner, and the five faults.
+Each fault rebuilds the op-amp in a copy of the project. opamp2s_sg13g2 still runs on the
+schematic, 235 ngspice runs in all.
 
 | Command | Cores | Wall time | CPU time (user + sys) |
 |---|---|---|---|
-| `signoff run signoff/opamp2s_sky130.toml` | 8 | 57.1 s | 6.7 min |
-| `taskset -c 6,7 signoff run signoff/opamp2s_sky130.toml` | 2 | 234 s | 7.5 min |
-| `signoff run signoff/opamp2s_sg13g2.toml` | 8 | 113.7 s | 13.8 min |
-| `taskset -c 0,1 signoff run signoff/opamp2s_sg13g2.toml -j 2` | 2 | 373 s | 12.3 min |
+| `signoff run signoff/opamp2s_sky130.toml`, inside the 8-core CI run | 8 | 1376 s | not taken apart |
+| `taskset -c 2,3 signoff run signoff/opamp2s_sky130.toml` | 2 | 2593 s | 69.9 min |
+| `signoff run signoff/opamp2s_sg13g2.toml`, inside the 8-core CI run | 8 | 105 s | not taken apart |
 
-The sky130 8-core run was alone on the machine. So was the ihp-sg13g2 8-core run. Its 40 samples of the dc bench at five corners dominate, at about 3 s each, because the netlist holds about 950 PSP transistors. The sky130 2-core run shared the machine with
-one `kadri size` process, which may have taken some of its two cores; the ihp-sg13g2 2-core
-run was alone. The plan budgets
-45 CPU-minutes for opamp2s_sky130 with its layout and faults, and 25 for opamp2s_sg13g2.
+Of the 8-core run, the benches took 351 s and the faults 1025 s. The faults run side by
+side, one core each, so m4_half, whose offset row needs 200 runs of the dc bench on the
+extracted netlist at about 5 s each, runs on one core for 1023 s and sets the time of the
+whole stage on any number of cores. cc_open_phase took 319 s and m6_quarter 221 s (five
+loop runs each), cc_open 3 s and well_spacing 8 s. Of the 2-core run, the benches took
+1308 s and the faults 1284 s. The dc and slew benches use ngspice's KLU solver, which
+takes about a third off each extracted dc run (4.4 s against 6.5 s at tt).
+The 2-core run shared the machine with the 2-core CI run below, on other cores.
 
 ## Whole CI
 
@@ -105,12 +112,23 @@ pip installs, the build, the layout checks, the three sign-off runs and the test
 
 | Command | Cores | Wall time | CPU time (user + sys) |
 |---|---|---|---|
-| `CI=true HOME=$(mktemp -d) bash .ci/run` | 8 | 468.7 s | 34.0 min |
-| `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` | 2 | 990.0 s | 29.1 min |
+| `CI=true HOME=$(mktemp -d) bash .ci/run` (commit 89d90fd) | 8 | 1808 s (30.1 min) | 92.1 min |
+| `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (commit 132221f) | 2 | 3394 s (56.6 min) | 91.4 min |
 
-Of the 8-core run, the build took 15 s, the layout checks 2 s, prims_sky130 20 s,
-opamp2s_sky130 63 s, opamp2s_sg13g2 113 s and the 417 tests 256 s. The design-review tests
-take most of the test time, since they run the benches and 40 mismatch samples of both kits
-again. The plan's 100 CPU-minutes hold with room for the layouts, extraction and faults
-still to come, at 29 to 34 CPU-minutes now. On 2 cores the sign-off runs took 43, 206
-and 388 s and the tests 337 s, so the run ends well within the 60-minute limit.
+The two commits differ in the op-amp layout's writer and the documents only. Both runs
+were green.
+
+| Stage | 8 cores | 2 cores |
+|---|---|---|
+| build (both kits, the reference cells, the op-amp layout, netlists and benches) | 13 s | 14 s |
+| layout checks | 3 s | 3 s |
+| prims_sky130 | 20 s | 45 s |
+| opamp2s_sky130 | 1376 s | 2587 s |
+| opamp2s_sg13g2 | 105 s | 339 s |
+| tests (448 and 7 listed misses) | 290 s | 406 s |
+
+On 2 cores the run ends 3.4 minutes inside the 60-minute limit. opamp2s_sky130 takes three
+quarters of it: its benches on the extracted netlist (1308 s) and its faults (1278 s), of
+which the m4_half fault's 200 dc runs on one core are most. The plan's budget was 100
+CPU-minutes, and the runs took 91 to 92. The 2-core run shared the machine with the
+standalone 2-core sign-off run above (cores 2 and 3) for its first 44 minutes.

@@ -114,8 +114,8 @@ that the layout is drawn from.
 
 ![Floorplan of the sky130 op-amp](opamp2s_sky130_floorplan.png)
 
-The plot is made by `doc/floorplan.py` from the GDS of the final design (see the commands
-below). From the bottom up:
+The plot is made by `build/venv/bin/python doc/floorplan.py build/opamp2s/sky130/opamp2s.gds
+doc/opamp2s_sky130_floorplan.png` from the GDS of the committed design. From the bottom up:
 
 | Group | Cell | Devices | Placement |
 |---|---|---|---|
@@ -140,12 +140,13 @@ groups:
 | INP, INN | the gate stubs of the two middle pair rows, carried straight out to the left edge on met3 (0.5 um each, no via) |
 | out1 on | from the load up into Cc's top plate, and along a channel above the load's n-well to the M6 gates |
 | tail | one vertical over the pair and the M5 drains |
-| OUT | one vertical from the M7 drains, past the pair, through the driver's drains, to the foot of Rz, away from the out1 wires |
+| OUT | one vertical from the M7 drains, across the pair, through the driver's drains, to the foot of Rz, some 60 um from the out1 wires and crossing the pair's tracks only at right angles |
 | cz | third metal from Cc's bottom plate to the head of Rz |
 | VDD, VSS | source tracks to their rings, rings bridged, and a met4 pin |
 
 The ports are labelled in the top cell: INP and INN on met3 at the left edge, IBIAS and
-VSS on met4 at the bottom, OUT on met4 at the right and VDD on met4 at the top. The block
+VSS on met4 at the bottom, OUT on met4 at the right and VDD on met4 at the top of the
+driver. The block
 measures 155.1 x 108.2 um, 16,784 um2 by the placement report (signoff's bounding box gives
 16,831 um2), against the 20,000 um2 stretch row.
 
@@ -182,10 +183,11 @@ read 51.8 deg at ff_cold against 50.1 deg from the bench.
 |---|---|---|---|
 | 1 | schematic sizing, M6 230 x 1 um, Rz 3.33 um | 50.1 / 56.2 | 12.5 |
 | 2 | M6 at half the length and half the fingers (115 x 0.5 um, same W/L), Rz 3.97 um | 63.2 / 69.0 | 13.9 |
-| 3 | `kadri size ... --wiring --start` on attempt 2 with its own wiring: bench common mode 1.075 V | see below | see below |
+| 3 | `kadri size ... --wiring --start` on attempt 2 with its own wiring: bench common mode 1.075 V | 63.2 / 69.0 | 13.9 |
 
 Attempt 1 is the full sign-off run of the first layout, attempt 2 `signoff sim
-signoff/opamp2s_sky130.toml loop openloop` on the second (2026-12-25). Other moves were
+signoff/opamp2s_sky130.toml loop openloop` on the second, and attempt 3 the sign-off run
+of the CI run named below (all 2026-12-25). Other moves were
 tried in the model with the wiring of attempt 1 first: the best Rz gave 52 deg at
 ff_cold, a pair of 64 fingers 56 deg, and a third more M6 current (112 uA in all) 55 deg.
 Shortening M6 cuts its gate charge to a quarter and the wiring of out1 and OUT by about a
@@ -202,6 +204,40 @@ on the extraction of attempt 2, which kept every size, moved the bench common mo
 1.075 V and left the CMRR target of 66 dB at ss_hot UNMET in the model (63.8 dB), inside the
 60 dB limit. The design file carries the wiring it was refined with, and
 tests/test_post_layout.py checks that it is still the wiring of the built layout.
+
+### Figures after extraction
+
+The binding rows all hold on the extracted netlist. The schematic figures are from
+`signoff sim signoff/opamp2s_sky130.toml openloop loop cmrr dc psrr slew noise --schematic`,
+the extracted ones from the sign-off run in the 8-core CI run of 2026-12-25 (commit
+89d90fd), both of the committed design at the five locked corners.
+
+| Figure, schematic / extracted | tt | ss_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|
+| DC gain (dB) | 73.1 / 73.0 | 68.3 / 68.2 | 76.4 / 76.4 | 72.3 / 72.3 | 73.4 / 73.4 |
+| loop unity-gain frequency (MHz) | 25.60 / 19.69 | 17.19 / 13.92 | 34.90 / 25.88 | 26.09 / 19.98 | 24.98 / 19.31 |
+| phase margin (deg) | 87.9 / 69.0 | 91.9 / 74.1 | 82.5 / 63.2 | 87.9 / 69.0 | 87.7 / 68.8 |
+| CMRR (dB) | 70.1 / 70.0 | 63.9 / 63.8 | 75.2 / 75.1 | 70.0 / 69.8 | 70.4 / 70.4 |
+| offset, mean minus and plus 3 sigma of 40 samples (mV) | -2.70, 3.52 / -3.53, 4.13 | -2.67, 3.71 / -3.50, 4.31 | -2.71, 3.48 / -3.55, 4.10 | -2.86, 3.37 / -3.69, 3.98 | -2.55, 3.66 / -3.39, 4.27 |
+| supply current (uA) | 91.7 / 91.7 | 91.9 / 91.9 | 91.7 / 91.6 | 92.4 / 92.3 | 91.1 / 91.0 |
+| PSRR (dB), stretch | 81.9 / 81.6 | 71.7 / 71.4 | 98.0 / 97.3 | 83.5 / 82.8 | 82.8 / 82.6 |
+| slew rate (V/us), stretch | 12.41 / 9.05 | 11.14 / 8.63 | 13.90 / 9.72 | 12.98 / 9.67 | 11.98 / 8.81 |
+| input noise (uVrms), stretch | 27.1 / 27.1 | 33.6 / 33.6 | 22.8 / 22.8 | 26.9 / 26.9 | 27.2 / 27.2 |
+
+The worst corners after extraction are gain 68.2 dB (ss_hot, limit 60), unity-gain
+frequency 13.92 MHz (ss_hot, 10), phase margin 63.2 deg (ff_cold, 60), CMRR 63.8 dB (ss_hot,
+60), offset 4.31 mV (ss_hot, 6) and supply current 92.3 uA (sf, 120). The wiring costs
+about 19 deg of phase margin and a quarter of the unity-gain frequency. The extracted
+offset sigma of 40 samples is 1.28 to 1.30 mV at the five corners, against 1.27 to 1.30 mV
+predicted. On the schematic the same 40 seeds give 1.03 to 1.06 mV; the extracted netlist
+numbers its devices (dummies included) in another order, so each seed draws another
+sample, and with 40 samples a sigma is known to about 11%.
+
+The slew rate misses its 10 V/us stretch row at every corner after extraction (8.63 V/us
+at ss_hot, against 11.14 V/us on the schematic). Where the 23% goes between the wiring of
+out1 and OUT and the slower linear part of the step was not analysed here. signoff only
+prints a stretch row, so the miss is kept as a failing test case
+(test_slew_stretch_row_after_extraction, listed as kadri:miss:sky130_slew).
 
 ### Faults
 
@@ -249,7 +285,7 @@ is held to those lengths (pair 4 or 8 um, load 0.5 or 1 um, bias 8 um).
 |---|---|---|
 | 1 | first cut from the tables, Cc 1.62 pF | phase margin at ff_cold, gain at ss_hot, supply current at ff_cold |
 | 2 | Cc 30% larger (2.10 pF) | loop unity-gain frequency at ss_hot, gain, supply current |
-| 3 | Cc 10% smaller (1.91 pF) | phase margin at ff_cold (63.6 deg), gain at ss_hot (62.4 dB), supply current at ff_cold (104.4 uA) |
+| 3 | Cc 10% smaller (1.91 pF) | phase margin at ff_cold (63.4 deg), gain at ss_hot (62.4 dB), supply current at ff_cold (104.7 uA) |
 
 Before the search was narrowed, five hand-picked points were run through the same
 operating-point check. Their gain at ss_hot was 56.1 to 59.3 dB: a pair of 16 fingers at
@@ -257,23 +293,23 @@ operating-point check. Their gain at ss_hot was 56.1 to 59.3 dB: a pair of 16 fi
 a 1.2 pF Cc left the phase margin at 10 to 42 deg because of the pair's gate charge.
 
 Predicted figures are from the sizing run above, simulated ones from
-`signoff run signoff/opamp2s_sg13g2.toml` on the schematic (the run of 2026-12-25 after the
-design file was written), at the five locked corners.
+`signoff run signoff/opamp2s_sg13g2.toml` on the schematic in the 8-core CI run of
+2026-12-25 (commit 89d90fd), at the five locked corners.
 
 | Figure | tt | ss_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|
-| DC gain, predicted / simulated (dB) | 66.2 / 66.1 | 62.4 / 62.4 | 68.9 / 68.9 | 66.2 / 66.2 | 66.1 / 66.0 |
-| loop unity-gain frequency (MHz) | 18.3 / 18.2 | 12.0 / 12.0 | 26.4 / 26.3 | 17.9 / 17.8 | 18.7 / 18.7 |
-| phase margin (deg) | 70.1 / 70.0 | 73.5 / 73.5 | 63.6 / 63.3 | 70.4 / 70.2 | 69.9 / 69.7 |
-| CMRR (dB) | 70.1 / 70.1 | 67.4 / 67.4 | 71.9 / 71.9 | 69.8 / 69.8 | 70.2 / 70.2 |
-| supply current (uA) | 103.2 / 103.2 | 102.7 / 102.7 | 104.4 / 104.4 | 102.4 / 102.4 | 104.0 / 104.0 |
-| slew rate (V/us) | 14.0 / 10.4 | 12.8 / 9.7 | 15.7 / 11.3 | 13.8 / 10.3 | 14.2 / 10.6 |
+| DC gain, predicted / simulated (dB) | 66.1 / 66.1 | 62.4 / 62.3 | 68.9 / 68.9 | 66.2 / 66.1 | 66.0 / 66.0 |
+| loop unity-gain frequency (MHz) | 18.3 / 18.3 | 12.0 / 12.0 | 26.4 / 26.4 | 17.9 / 17.9 | 18.7 / 18.7 |
+| phase margin (deg) | 70.0 / 69.9 | 73.5 / 73.4 | 63.4 / 63.2 | 70.3 / 70.2 | 69.8 / 69.6 |
+| CMRR (dB) | 70.0 / 70.0 | 67.3 / 67.3 | 71.8 / 71.8 | 69.7 / 69.7 | 70.2 / 70.2 |
+| supply current (uA) | 103.4 / 103.4 | 103.0 / 103.0 | 104.7 / 104.6 | 102.6 / 102.6 | 104.2 / 104.2 |
+| slew rate (V/us) | 14.0 / 10.4 | 12.8 / 9.7 | 15.7 / 11.3 | 13.8 / 10.2 | 14.2 / 10.6 |
 | offset sigma, predicted (mV) | 0.73 | 0.74 | 0.72 | 0.73 | 0.72 |
 | window (V), predicted | 0.45 to 1.12 | 0.48 to 1.00 | 0.41 to 1.25 | 0.46 to 1.16 | 0.43 to 1.08 |
 
 Every binding row holds on the schematic. The offset row holds -2.27 mV at worst (ss_hot).
-The stretch rows give PSRR 67.6 dB and noise 38.2 uVrms at ss_hot, but the slew rate
-misses its 10 V/us stretch row at ss_hot (9.71 V/us) and meets it at the other corners.
+The stretch rows give PSRR 67.5 dB and noise 38.2 uVrms at ss_hot, but the slew rate
+misses its 10 V/us stretch row at ss_hot (9.70 V/us) and meets it at the other corners.
 signoff only prints a stretch row, so the miss is kept as a failing test case
 (test_slew_stretch_row_at_ss_hot, listed as kadri:miss:sg13g2_slew).
 The bench reads about 25% under I5/Cc here, more than on sky130, because the larger Cc
