@@ -1,7 +1,8 @@
 * {{ cell }}: common-mode rejection at 1 Hz, open loop
 * The servo is that of the openloop bench. cservo returns to acm, so setting
 * acm's AC magnitude moves INN with INP for the common-mode run.
-* 1 Tohm from every node to ground gives a cut Cc plate a DC path and moves no figure
+* 1 Tohm from every node to ground gives a cut Cc plate a DC path, and moves no figure
+* by 0.1%
 .options rshunt=1e12
 .param vcm = {{ vcm }}
 vdd vdd 0 {vdd}

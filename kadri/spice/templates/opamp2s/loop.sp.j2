@@ -2,7 +2,8 @@
 * vprobe and iprobe break the feedback wire from OUT to INN. One AC run injects
 * a voltage and one a current, and the two are combined as in Tian's method, so
 * the loop gain holds for any impedance on either side of the probe.
-* 1 Tohm from every node to ground gives a cut Cc plate a DC path and moves no figure
+* 1 Tohm from every node to ground gives a cut Cc plate a DC path, and moves no figure
+* by 0.1%
 .options rshunt=1e12
 .param vcm = {{ vcm }}
 vdd vdd 0 {vdd}

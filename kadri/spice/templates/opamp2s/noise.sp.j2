@@ -1,5 +1,6 @@
 * {{ cell }}: input-referred noise of the follower, integrated from 1 Hz to 1 MHz
-* 1 Tohm from every node to ground gives a cut Cc plate a DC path and moves no figure
+* 1 Tohm from every node to ground gives a cut Cc plate a DC path, and moves no figure
+* by 0.1%
 .options rshunt=1e12
 .param vcm = {{ vcm }}
 vdd vdd 0 {vdd}

@@ -1,7 +1,8 @@
 * {{ cell }}: open-loop gain, unity-gain frequency and phase margin
 * The servo closes the loop at DC only, through lservo and cservo, so the AC
 * response on INP is the open loop with {{ cl }} on OUT.
-* 1 Tohm from every node to ground gives a cut Cc plate a DC path and moves no figure
+* 1 Tohm from every node to ground gives a cut Cc plate a DC path, and moves no figure
+* by 0.1%
 .options rshunt=1e12
 .param vcm = {{ vcm }}
 vdd vdd 0 {vdd}

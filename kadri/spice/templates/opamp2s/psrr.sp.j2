@@ -1,7 +1,8 @@
 * {{ cell }}: supply rejection at 1 Hz, open loop, the lower of VDD and VSS
 * The servo is that of the openloop bench, so each rejection is the open-loop
 * differential gain over the open-loop gain from that supply to OUT.
-* 1 Tohm from every node to ground gives a cut Cc plate a DC path and moves no figure
+* 1 Tohm from every node to ground gives a cut Cc plate a DC path, and moves no figure
+* by 0.1%
 .options rshunt=1e12
 .param vcm = {{ vcm }}
 vdd vdd 0 dc {vdd} ac 0

@@ -1,7 +1,8 @@
 * {{ cell }}: settling of the follower to 0.1% of a 10 mV step
 * settle_ns runs from the middle of the input step to the last time OUT leaves
 * a band of 0.1% of the step around its value at the end of the run.
-* 1 Tohm from every node to ground gives a cut Cc plate a DC path and moves no figure
+* 1 Tohm from every node to ground gives a cut Cc plate a DC path, and moves no figure
+* by 0.1%
 .options rshunt=1e12
 .param vcm = {{ vcm }}
 vdd vdd 0 {vdd}

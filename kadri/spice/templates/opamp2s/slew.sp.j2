@@ -2,8 +2,8 @@
 * The step runs 0.3 V either side of the common mode, kept 0.1 V inside the
 * supply, and each rate is taken between 20% and 80% of it.
 * KLU cuts the run time on the extracted netlist by a third, and 1 Tohm from every node
-* to ground gives a cut Cc plate a DC path; neither moves a figure. The ac benches keep
-* the default solver, as KLU's gmin stepping fails on the sky130 schematic there.
+* to ground gives a cut Cc plate a DC path; neither moves a figure by 0.1%. The ac
+* benches keep the default solver, as KLU's gmin stepping fails on the sky130 schematic.
 .options klu rshunt=1e12
 .param vcm = {{ vcm }}
 .param vstep_lo = {max(vcm - 0.3, 0.1)}

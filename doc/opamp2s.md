@@ -158,11 +158,11 @@ of the netlist that `signoff extract signoff/opamp2s_sky130.toml` writes, net by
 
 | Net | Wiring capacitance (fF) | The largest part |
 |---|---|---|
-| out1 | 409 | 78 fF to cz (Cc's top plate over its bottom plate), 101 fF to tail in the pair's tracks |
-| OUT | 344 | the driver's drain straps and the M7 drains beside their gate lines |
-| n1 | 323 | 98 fF to tail in the pair's tracks |
-| tail | 390 | the pair's tracks, next to n1 and out1 |
-| cz | 97 | 78 fF to out1 |
+| out1 | 409 | 110 fF to VDD, 101 fF to tail, 78 fF to cz (Cc's top plate over its bottom plate) |
+| OUT | 344 | 132 fF to VSS, 98 fF to VDD, 56 fF to IBIAS |
+| n1 | 323 | 130 fF to VDD, 98 fF to tail |
+| tail | 390 | 101 fF to out1, 98 fF to n1, 86 fF to VSS |
+| cz | 97 | 78 fF to out1, 18 fF to VSS |
 
 out1 and OUT share 20 fF. The figures come from the extraction made with the final design
 (the run of 2026-12-25 that wrote the design file). tests/test_wiring.py checks the sums
@@ -173,8 +173,7 @@ against its area and perimeter times the kit's third-metal coefficients (16.8 fF
 
 The first layout, drawn from the schematic sizing, failed the phase margin on its
 extracted netlist. The unit fingers of 0.5 um bring a strap, two vias and a share of the
-tracks each, so out1 carried 526 fF of wiring (200 fF of it to VDD in the driver's gate
-lines over its n-well) and OUT 465 fF. The loop model of the sizing now takes the wiring
+tracks each, so out1 carried 526 fF of wiring (200 fF of it to VDD) and OUT 465 fF. The loop model of the sizing now takes the wiring
 of the extracted netlist: each node's capacitance to ground, and each coupling between
 two of its nodes (tail, n1, out1, cz, OUT) as a capacitor between them. With it, the model
 read 51.8 deg at ff_cold against 50.1 deg from the bench.
@@ -244,20 +243,20 @@ prints a stretch row, so the miss is kept as a failing test case
 Each fault is a patch under `tests/faults/`, planted by signoff in a copy of the project,
 which `make opamp2s` rebuilds. The named check must fail there.
 
-| Fault | Patch | Must fail | Caught in the CI run of 2026-12-25 by |
+| Fault | Patch | Must fail | Caught in the 8-core CI run of 2026-12-25 (89d90fd) with |
 |---|---|---|---|
-| m6_quarter | M6 at 29 of its 115 fingers in the design file, so netlist and layout alike | spec:phase_margin | FAULT_M6 |
+| m6_quarter | M6 at 29 of its 115 fingers in the design file, so netlist and layout alike | spec:phase_margin | 52.5 deg at ff_cold |
 | cc_open | the out1 wire stops at the channel under Cc, so Cc's top plate floats in the layout only | lvs | LVS: the layout has a net of Cc's top plate alone, which the schematic lacks |
-| cc_open_phase | the same patch | spec:phase_margin | FAULT_CC |
-| m4_half | M4 at 24 of its 48 fingers in the design file, every second M4 unit drawn as a dummy | spec:offset | FAULT_M4 |
+| cc_open_phase | the same patch | spec:phase_margin | -30.3 deg at ff_cold, -28.4 to -30.3 deg at every corner |
+| m4_half | M4 at 24 of its 48 fingers in the design file, every second M4 unit drawn as a dummy | spec:offset | 25.4 to 50.2 mV (mean minus and plus 3 sigma) at every corner |
 | well_spacing | the n-well between the load and the driver left out, so the two wells stand 0.64 um apart | drc | nwell.2a (1.27 um), in the KLayout deck and in Magic |
 
-A floating Cc plate has no DC path, and ngspice then found the operating point only by a
-transient run, which gave a follower that was still oscillating: the first cc_open_phase
-runs read 92 deg at 3 MHz at tt, a pass. Every bench now sets `rshunt=1e12`, 1 Tohm from
-each node to ground, so the operating point is the circuit's own (44.5 MHz and -29.5 deg
-at tt under the fault). On the clean layout the option moves no printed digit of the loop,
-openloop, cmrr and dc benches at tt.
+A floating Cc plate has no DC path. ngspice then failed its gmin and source stepping and
+took the operating point from a transient run, which was not the circuit's own: the
+first cc_open_phase runs read 92 deg at 3 MHz at tt, a pass. Every bench now sets
+`rshunt=1e12`, 1 Tohm from each node to ground, so the operating point is found directly
+(44.5 MHz and -29.5 deg at tt under the fault). On the clean layout the option moves the
+figures of the loop, openloop, cmrr and dc benches at tt by less than 0.1%.
 
 ## ihp-sg13g2
 
