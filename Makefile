@@ -47,9 +47,12 @@ $(BUILD)/opamp2s/%/.done: designs/opamp2s_%.toml $(SOURCES) | setup
 opdata: setup
 	$(PYTHON) -m kadri.kits.data.opdata --kit sky130 --kit ihp-sg13g2
 
-# rewrites the committed design files from the tables and the design equations
-size: setup
-	$(KADRI) size opamp2s --kit sky130 --vdd 1.8 --cl 2p
+# rewrites the committed design files: the drawn sky130 design is refined with the
+# wiring of its own extracted layout, the ihp-sg13g2 one sized from the tables
+size: opamp2s
+	signoff extract signoff/opamp2s_sky130.toml
+	$(KADRI) size opamp2s --kit sky130 --vdd 1.8 --cl 2p --wiring $(BUILD)/extracted/opamp2s.spice \
+		--start designs/opamp2s_sky130.toml
 	$(KADRI) size opamp2s --kit ihp-sg13g2 --vdd 1.2 --cl 2p
 
 setup: $(BUILD)/.setup
