@@ -184,7 +184,7 @@ def _signoff(args):
         raise KadriError("signoff is not on PATH")
     if args.jobs is not None and args.jobs < 1:
         raise KadriError(f"--jobs must be 1 or more, not {args.jobs}")
-    if not kit.layout_built:
+    if not kit.draws(args.block):
         print(f"kadri: the {kit.name} layout of {args.block} is not drawn yet, so {config} "
               "judges the schematic only", file=sys.stderr)
     for path in build(kit.name, "build"):

@@ -14,11 +14,26 @@ def test_unknown_kit_lists_the_installed_ones():
     assert "sky130" in installed_kits()
 
 
-def test_sg13g2_layout_is_not_built_yet():
+def test_sg13g2_draws_primitives_but_not_the_opamp_yet():
     if "ihp-sg13g2" not in installed_kits():
         pytest.fail("ihp-sg13g2 is expected under PDK_ROOT on this machine")
-    with pytest.raises(KadriError, match="not built yet"):
-        get_kit("ihp-sg13g2").require_layout()
+    kit = get_kit("ihp-sg13g2")
+    kit.require_layout()
+    assert not kit.draws("opamp2s")
+    assert get_kit("sky130").draws("opamp2s")
+
+
+def test_sg13g2_widths_are_whole_2um_fingers():
+    kit = get_kit("ihp-sg13g2")
+    assert kit.fingers_for(8) == 4
+    assert kit.fingers_for(2) == 1
+    for width in (1, 3, 0.5, 8.1, 0):
+        with pytest.raises(KadriError, match="unit finger width"):
+            kit.fingers_for(width)
+    kit.check_length(0.13)
+    for length in (0.125, 0.1301):
+        with pytest.raises(KadriError):
+            kit.check_length(length)
 
 
 def test_missing_pdk_root_fails(monkeypatch):

@@ -161,9 +161,16 @@ def extract(kit, path, cell=None):
 
     # Plain regions are copied out first, because a region read lazily from
     # the layout comes back empty while the extractor holds it.
-    plain_taps = _copied(target.begin_shapes_rec(flat.layer(*gds.tap)))
-    plain_markers = _copied(target.begin_shapes_rec(flat.layer(*gds.bipolar)))
-    plain_diffusions = _copied(target.begin_shapes_rec(flat.layer(*gds.diff)))
+    def plain(pair):
+        return _copied(target.begin_shapes_rec(flat.layer(*pair)))
+
+    plain_markers = plain(gds.bipolar)
+    if gds.tap is None:
+        plain_taps = _taps(plain(gds.diff), plain(gds.pplus), plain(gds.nwell))
+        plain_diffusions = plain(gds.diff) - plain_taps
+    else:
+        plain_taps = plain(gds.tap)
+        plain_diffusions = plain(gds.diff)
     stray = _stray_labels(flat, target, gds)
 
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, target, []))
@@ -175,12 +182,16 @@ def extract(kit, path, cell=None):
         l2n.register(region, name)
         return region
 
-    diff = drawn(gds.diff, "diff")
-    tap = drawn(gds.tap, "tap")
     poly = drawn(gds.poly, "poly")
     nwell = drawn(gds.nwell, "nwell")
-    nplus = drawn(gds.nplus, "nplus")
     pplus = drawn(gds.pplus, "pplus")
+    if gds.tap is None:
+        active = drawn(gds.diff, "active")
+        tap = derived(_taps(active, pplus, nwell), "tap")
+        diff = derived(active - tap, "diff")
+    else:
+        diff = drawn(gds.diff, "diff")
+        tap = drawn(gds.tap, "tap")
     marker = drawn(gds.bipolar, "bipolar")
     contact = drawn(gds.contact, "contact")
     conductors = [drawn(pair, f"conductor{index}") for index, pair in enumerate(gds.conductors)]
@@ -198,8 +209,13 @@ def extract(kit, path, cell=None):
     psd = derived(source_drain & nwell, "psd")
     emitter = derived(((diff & pplus & nwell) & marker) - poly, "emitter")
     base = derived(nwell.interacting(marker), "base")
-    ptap = derived((tap & pplus) - nwell, "ptap")
-    ntap = derived((tap & nplus) & nwell, "ntap")
+    if gds.nplus is None:
+        ptap = derived(tap - nwell, "ptap")
+        ntap = derived(tap & nwell, "ntap")
+    else:
+        nplus = drawn(gds.nplus, "nplus")
+        ptap = derived((tap & pplus) - nwell, "ptap")
+        ntap = derived((tap & nplus) & nwell, "ntap")
 
     l2n.extract_devices(db.DeviceExtractorMOS4Transistor("nmos"), {"SD": nsd, "G": ngate, "P": poly, "W": substrate})
     l2n.extract_devices(db.DeviceExtractorMOS4Transistor("pmos"), {"SD": psd, "G": pgate, "P": poly, "W": nwell})
@@ -280,6 +296,11 @@ def extract(kit, path, cell=None):
     result.device_taps = plain_taps & units
     result.diffusions = plain_diffusions
     return result
+
+
+def _taps(active, pplus, nwell):
+    """Taps of a kit with one active layer: p+ outside a well and n+ inside one."""
+    return ((active & pplus) - nwell) + ((active - pplus) & nwell)
 
 
 def _stray_labels(flat, target, gds):

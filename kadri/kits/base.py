@@ -170,11 +170,17 @@ class Kit:
     passive_shapes: PassiveShapes = None
     spice: object = None            # model set-up and instance lines for ngspice
     grid: float = 0.005             # manufacturing grid, um, where no layout rules are given yet
+    unit_options: dict = field(default_factory=dict)    # more generator parameters of every unit
+    block_layouts: tuple = ("opamp2s",)                 # blocks whose layout is drawn on this kit
 
     def require_layout(self):
         from kadri.errors import KadriError
         if not self.layout_built:
             raise KadriError(f"the layout half of kit '{self.name}' is not built yet")
+
+    def draws(self, block):
+        """True where the block's layout is drawn on this kit, not only its schematic."""
+        return self.layout_built and block in self.block_layouts
 
     def passive_box(self, name, size):
         """One box of the passive shapes for a plate side or resistor length, in um."""

@@ -1,5 +1,18 @@
-from kadri.kits.base import Corner, Device, Kit, Passives
+from kadri.kits.base import Corner, Device, GdsLayers, Kit, Layers, Passives, Rules, UnitShape
 from kadri.kits.spice import Sg13g2Spice
+
+# Read from the generators' GDS of 2 um fingers at L = 0.13 and 1 um, drawn
+# without their own vias (viasrc, viadrn and viagate 0).
+NMOS_SHAPE = UnitShape(
+    bbox_dx=0.0, bbox_dy=0.18, top_above_diff=0.37, right_of_diff=0.0,
+    sd_width=0.26, sd_inset=0.02, gate_inset=0.36, gate_min_width=0.26, gate_y0=0.14, gate_y1=0.30,
+    sd_extension=0.34)
+
+# The pmos cell carries its own n-well, 0.31 um round the diffusion.
+PMOS_SHAPE = UnitShape(
+    bbox_dx=0.31, bbox_dy=0.31, top_above_diff=0.37, right_of_diff=0.31,
+    sd_width=0.26, sd_inset=0.02, gate_inset=0.36, gate_min_width=0.26, gate_y0=0.14, gate_y1=0.30,
+    sd_extension=0.34)
 
 # the locked sign-off corners, compared with the specification's file by a test
 CORNERS = (
@@ -21,13 +34,50 @@ KIT = Kit(
     lmin=0.13,
     unit_width=2.0,
     devices={
-        "sg13_lv_nmos": Device("sg13_lv_nmos", "sg13_lv_nmos", "sg13g2::sg13_lv_nmos", "n", "VSS", None),
-        "sg13_lv_pmos": Device("sg13_lv_pmos", "sg13_lv_pmos", "sg13g2::sg13_lv_pmos", "p", "VDD", None),
+        "sg13_lv_nmos": Device("sg13_lv_nmos", "sg13_lv_nmos", "sg13g2::sg13_lv_nmos", "n", "VSS", NMOS_SHAPE),
+        "sg13_lv_pmos": Device("sg13_lv_pmos", "sg13_lv_pmos", "sg13g2::sg13_lv_pmos", "p", "VDD", PMOS_SHAPE),
     },
-    layout_built=False,
+    # the generators' own via stacks are left out, so our straps land on bare Metal1
+    unit_options={"viasrc": 0, "viadrn": 0, "viagate": 0},
     vdd_range=(1.08, 1.32),
     corners=CORNERS,
     passives=Passives(cap="cap_cmim", cap_density=1.5, cap_max_side=30.0,
                       res="rppd", res_width=0.5, res_sheet=260.0, cap_high=1.10),
     spice=Sg13g2Spice(),
+    # Magic draws a via of 0.21 um as one 0.19 um cut with 0.01 um of metal round it;
+    # the pads and straps add the 0.05 um end enclosure of V1.c1 and Vn.c1.
+    rules=Rules(
+        grid=0.005,
+        diff_space=0.21,
+        met1_space=0.18,
+        met2_space=0.21,
+        met3_space=0.30,
+        via1_size=0.21,
+        via1_pad=0.29,
+        via2_size=0.21,
+        strap_width=0.30,
+        track_width=0.50,
+        gate_line_width=0.40,
+        gate_line_gap=0.25,
+        ring_width=0.50,
+        ring_cut_width=0.30,
+        ring_mcon_width=0.30,
+        well_enclosure=0.24,
+    ),
+    # IHP has one Activ layer: taps are told from source and drain by their
+    # implant against the well, so the tap layer is left empty here.
+    gds=GdsLayers(
+        diff=(1, 0), tap=None, poly=(5, 0), nwell=(31, 0), nplus=None, pplus=(14, 0),
+        bipolar=(32, 0), contact=(6, 0),
+        conductors=((8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)),
+        vias=((19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)),
+        texts=(((8, 25), (8, 2)), ((10, 25), (10, 2)), ((30, 25), (30, 2)), ((50, 25), (50, 2)),
+               ((67, 25), (67, 2)), ((126, 25), (126, 2)), ((134, 25), (134, 2)))),
+    layers=Layers(
+        ptap="psubdiff", ptap_contact="psubdiffcont",
+        ntap="nsubdiff", ntap_contact="nsubdiffcont",
+        nwell="nwell", li=None, mcon=None,
+        met1="metal1", via1="via1", met2="metal2", via2="via2", met3="metal3",
+        via3="via3", met4="metal4"),
+    block_layouts=(),
 )

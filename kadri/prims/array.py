@@ -365,7 +365,8 @@ class UnitArray:
     def script(self):
         kit, layers = self.kit, self.kit.layers
         script = MagicScript(self.name)
-        script.unit(self.device.generator, w=kit.unit_width, l=self.length, nf=1, guard=0, topc=1, botc=0)
+        script.unit(self.device.generator, w=kit.unit_width, l=self.length, nf=1, guard=0, topc=1, botc=0,
+                    **kit.unit_options)
         for index, unit in enumerate(self.layout.units):
             x, y = self._cell_origin(unit)
             name = f"X{unit.device}_{index}" if unit.device else f"XDUMMY_{index}"
@@ -412,8 +413,11 @@ def paint_ring(script, kit, inner, outer, in_well):
         script.paint(tap, side.snapped())
     for side in cuts:
         script.paint(contact, side.snapped())
+    # a kit without local interconnect contacts its taps straight to the first metal
     for side in sides:
-        script.paint(layers.li, side.snapped())
+        if layers.li:
+            script.paint(layers.li, side.snapped())
         script.paint(layers.met1, side.snapped())
-    for side in mcons:
-        script.paint(layers.mcon, side.snapped())
+    if layers.mcon:
+        for side in mcons:
+            script.paint(layers.mcon, side.snapped())

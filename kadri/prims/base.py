@@ -108,14 +108,14 @@ class Primitive(Drawn):
 
     def netlist(self):
         units = []
+        spice = self.kit.spice
         for letter, count in self.counts.items():
             nets = self.nets[letter]
             for index in range(1, count + 1):
-                units.append({"device": letter, "index": index, "drain": nets["d"],
-                              "gate": nets["g"], "source": nets["s"]})
+                units.append(spice.mos(f"{letter}_{index}", self.device.polarity, nets["d"], nets["g"], nets["s"],
+                                       self.device.rail, self.kit.unit_width, self.length))
         return render("primitive.spice.j2", name=self.name, summary=self.summary(), ports=self.ports,
-                      units=units, body=self.device.rail, model=self.device.model,
-                      width=number(self.kit.unit_width), length=number(self.length))
+                      units=units)
 
     def summary(self):
         counts = ":".join(str(count) for count in self.counts.values())

@@ -12,12 +12,12 @@ from kadri.kits import get_kit
 
 def build(kit_name, out, design_file=None):
     """Schematic netlist and benches of the op-amp from its design file, and
-    its layout where the kit's layout half is built; the layout and the
+    its layout where the block is drawn on the kit; the layout and the
     netlist come from the same design object."""
     kit = get_kit(kit_name)
     design = load_design(kit, design_file)
     folder = Path(out) / "opamp2s" / kit.short
-    if kit.layout_built:
+    if kit.draws("opamp2s"):
         written = OpampLayout(design, kit).write(folder)
     else:
         folder.mkdir(parents=True, exist_ok=True)

@@ -3,9 +3,9 @@ from kadri.spice.render import render
 
 
 def diffusion(kit, polarity):
-    """Area and perimeter of the source or drain of one drawn unit, where the kit's layout is built."""
+    """Area and perimeter of the source or drain of one drawn unit, where the op-amp is drawn on the kit."""
     device = next(device for device in kit.devices.values() if device.polarity == polarity)
-    if not kit.layout_built or device.shape is None:
+    if not kit.draws("opamp2s") or device.shape is None:
         return None
     extension = device.shape.sd_extension
     return kit.unit_width * extension, 2 * (kit.unit_width + extension)
