@@ -4,6 +4,7 @@ BUILD := build
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 PRIMS_SKY130 := $(BUILD)/prims/sky130
+PRIMS_SG13G2 := $(BUILD)/prims/sg13g2
 KADRI := $(PYTHON) -m kadri.cli
 # a change of a drawing command below redraws the cells too
 SOURCES := Makefile pyproject.toml $(shell find kadri -name '*.py' -o -name '*.j2' -o -name '*.csv')
@@ -20,6 +21,17 @@ DUMMIES_kp_pair_n_lmin := 1
 DUMMIES_kp_pair_p_lmin_cc := 2
 DUMMIES_kp_pnp_1_8 := 1
 
+# the ihp-sg13g2 counterparts, of the same names and dummy counts, in 2 um fingers
+REFERENCE_SG13G2 := $(REFERENCE_SKY130)
+REFERENCE_SG13G2_GDS := $(REFERENCE_SG13G2:%=$(PRIMS_SG13G2)/%.gds)
+GEN_SG13G2_kp_pair_n := pair --dev sg13_lv_nmos --w 8 --l 1 --fingers 4 --pattern ABBA --guard
+GEN_SG13G2_kp_pair_p := pair --dev sg13_lv_pmos --w 8 --l 1 --fingers 4 --pattern ABBA --guard
+GEN_SG13G2_kp_mirror_n := mirror --dev sg13_lv_nmos --ratio 1:1:4 --centroid
+GEN_SG13G2_kp_mirror_p := mirror --dev sg13_lv_pmos --ratio 1:1:4 --centroid
+GEN_SG13G2_kp_pair_n_lmin := pair --dev sg13_lv_nmos --w 4 --l 0.13 --pattern ABBA
+GEN_SG13G2_kp_pair_p_lmin_cc := pair --dev sg13_lv_pmos --w 4 --l 0.13 --centroid
+GEN_SG13G2_kp_pnp_1_8 := bjt-array --dev pnpMPA --ratio 1:8
+
 OPAMP_KITS := sky130 sg13g2
 # matched groups of the sky130 op-amp layout, judged by check-layout
 OPAMP_GROUPS := pair load bias
@@ -27,11 +39,12 @@ KIT_sky130 := sky130
 KIT_sg13g2 := ihp-sg13g2
 OPAMP_BUILT := $(OPAMP_KITS:%=$(BUILD)/opamp2s/%/.done)
 
-.PHONY: all setup prims-sky130 opamp2s check-layout opdata size test signoff clean
+.PHONY: all setup prims-sky130 prims-sg13g2 opamp2s check-layout check-layout-sky130 check-layout-sg13g2 \
+	opdata size test signoff clean
 
-all: prims-sky130 opamp2s
+all: prims-sky130 prims-sg13g2 opamp2s
 	@echo "reference cells (GDS):"
-	@for gds in $(REFERENCE_GDS); do echo "  $$gds"; done
+	@for gds in $(REFERENCE_GDS) $(REFERENCE_SG13G2_GDS); do echo "  $$gds"; done
 	@echo "op-amp schematics and benches:"
 	@for kit in $(OPAMP_KITS); do echo "  $(BUILD)/opamp2s/$$kit/opamp2s.spice, $(BUILD)/benches/opamp2s_$$kit/"; done
 
@@ -68,6 +81,15 @@ $(BUILD)/benches/prims_sky130/.done: $(SOURCES) | setup
 	$(PYTHON) -m kadri.spice.benches $(dir $@)
 	@touch $@
 
+prims-sg13g2: $(REFERENCE_SG13G2_GDS) $(BUILD)/benches/prims_sg13g2/.done
+
+$(BUILD)/benches/prims_sg13g2/.done: $(SOURCES) | setup
+	$(PYTHON) -m kadri.spice.benches $(dir $@) --kit ihp-sg13g2
+	@touch $@
+
+$(REFERENCE_SG13G2_GDS): $(PRIMS_SG13G2)/%.gds: $(SOURCES) | setup
+	$(KADRI) gen $(GEN_SG13G2_$*) --kit ihp-sg13g2 --dummies $(DUMMIES_$*) --name $* --out $(PRIMS_SG13G2)
+
 # each rule writes NAME.tcl, NAME.spice, NAME.placement and NAME.gds together
 $(PRIMS_SKY130)/kp_pair_n.gds: $(SOURCES) | setup
 	$(KADRI) gen pair --kit sky130 --dev nfet_01v8 --w 4 --l 1 --fingers 8 --pattern ABBA \
@@ -99,7 +121,9 @@ $(PRIMS_SKY130)/kp_pnp_1_8.gds: $(SOURCES) | setup
 
 # centroid, dummies and guard ring of every reference cell; every cell is
 # checked and the target fails if any one fails
-check-layout: prims-sky130 opamp2s
+check-layout: check-layout-sky130 check-layout-sg13g2
+
+check-layout-sky130: prims-sky130 opamp2s
 	@status=0; \
 	$(foreach cell,$(REFERENCE_SKY130),$(KADRI) check --kit sky130 --dummies $(DUMMIES_$(cell)) \
 		$(PRIMS_SKY130)/$(cell).gds || status=1;) \
@@ -107,11 +131,18 @@ check-layout: prims-sky130 opamp2s
 		$(BUILD)/opamp2s/sky130/opamp2s.gds || status=1;) \
 	exit $$status
 
+check-layout-sg13g2: prims-sg13g2
+	@status=0; \
+	$(foreach cell,$(REFERENCE_SG13G2),$(KADRI) check --kit ihp-sg13g2 --dummies $(DUMMIES_$(cell)) \
+		$(PRIMS_SG13G2)/$(cell).gds || status=1;) \
+	exit $$status
+
 test: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	signoff run signoff/prims_sky130.toml
+	signoff run signoff/prims_sg13g2.toml
 	signoff run signoff/opamp2s_sky130.toml
 	signoff run signoff/opamp2s_sg13g2.toml
 

@@ -12,7 +12,7 @@ def decks(tmp_path_factory):
 
 
 def test_every_reference_bench_is_written(decks):
-    assert set(decks) == set(PRIM_BENCHES)
+    assert set(decks) == set(PRIM_BENCHES["sky130"])
     for text in decks.values():
         assert text.startswith("* ")
         assert ".lib" not in text and ".include" not in text
@@ -23,7 +23,7 @@ def test_every_reference_bench_is_written(decks):
 def test_pair_current_sense_follows_the_polarity(decks, name, sense):
     # an nfet drain takes current out of its voltage source, a pfet drain pushes it in
     assert f"let ida_ua = {sense}i(vda) * 1e6" in decks[name]
-    assert "bservo gb 0 v = {vcm} + 1e7 * (i(vdb) - i(vda))" in decks[name]
+    assert "bservo gb 0 v = {vcm} + 0.2 * tanh(5e7 * (i(vdb) - i(vda)))" in decks[name]
 
 
 @pytest.mark.parametrize("name, rail", [("mirror_n", "0"), ("mirror_p", "vdd")])

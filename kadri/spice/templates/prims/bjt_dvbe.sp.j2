@@ -8,6 +8,7 @@ ia vdd ea {ie}
 ib vdd eb {ie}
 xdut ea eb 0 0 {{ cell }}
 btemp t 0 v = temper
+.options klu
 .control
 op
 let vt = 8.617333262e-5 * (v(t) + 273.15)

@@ -25,6 +25,7 @@ vi{{ letter|lower }} d{{ letter|lower }} n{{ letter|lower }} 0
 vm{{ letter|lower }} d{{ letter|lower }}2 nm 0
 {%- endif %}
 {% endfor -%}
+.options klu
 .control
 op
 {% for letter, step in steps -%}
