@@ -131,10 +131,12 @@ check-layout-sky130: prims-sky130 opamp2s
 		$(BUILD)/opamp2s/sky130/opamp2s.gds || status=1;) \
 	exit $$status
 
+# on ihp-sg13g2 also the kit rules that we measure ourselves: LU.b and the wide-line spacings
 check-layout-sg13g2: prims-sg13g2
 	@status=0; \
 	$(foreach cell,$(REFERENCE_SG13G2),$(KADRI) check --kit ihp-sg13g2 --dummies $(DUMMIES_$(cell)) \
 		$(PRIMS_SG13G2)/$(cell).gds || status=1;) \
+	$(foreach cell,$(REFERENCE_SG13G2),$(PYTHON) -m kadri.checks.ihp_rules $(PRIMS_SG13G2)/$(cell).gds || status=1;) \
 	exit $$status
 
 test: setup

@@ -6,15 +6,36 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# kit name and its folder under PDK_ROOT
+FOLDERS = {"sky130": "sky130A", "ihp-sg13g2": "ihp-sg13g2"}
 
-def _kit_ready():
+
+def _ready(name):
     root = os.environ.get("PDK_ROOT")
-    return bool(root) and (Path(root) / "sky130A").is_dir() and shutil.which("magic") is not None
+    folder = FOLDERS[name]
+    if not (root and (Path(root) / folder).is_dir() and shutil.which("magic")):
+        pytest.fail(f"the tests need PDK_ROOT with {folder} and magic on PATH")
+    from kadri.kits import get_kit
+    return get_kit(name)
 
 
 @pytest.fixture
 def sky130():
-    if not _kit_ready():
-        pytest.fail("the tests need PDK_ROOT with sky130A and magic on PATH")
-    from kadri.kits import get_kit
-    return get_kit("sky130")
+    return _ready("sky130")
+
+
+@pytest.fixture
+def sg13g2():
+    return _ready("ihp-sg13g2")
+
+
+# The sky130 case keeps the bare test id it had before the second kit came in,
+# so ids in notes and scripts still name it.
+@pytest.fixture(params=[pytest.param("sky130", id=pytest.HIDDEN_PARAM), "ihp-sg13g2"])
+def kit_name(request):
+    return request.param
+
+
+@pytest.fixture
+def kit(kit_name):
+    return _ready(kit_name)

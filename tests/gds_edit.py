@@ -9,6 +9,9 @@ MET1 = (68, 20)
 MET3 = (70, 20)
 MET3_LABEL = (70, 5)
 
+# ihp-sg13g2 GDS numbers
+ACTIV = (1, 0)
+
 
 class Gds:
     def __init__(self, path):
@@ -22,11 +25,11 @@ class Gds:
     def region(self, pair):
         return db.Region(self.top.begin_shapes_rec(self.layout.layer(*pair)))
 
-    def instances_at(self, centres):
+    def instances_at(self, centres, diff=DIFF):
         """Top-level unit instances whose diffusion is centred on one of the given points (um)."""
         wanted = {(self.nm(x), self.nm(y)) for x, y in centres}
         found = []
-        diff = self.layout.layer(*DIFF)
+        diff = self.layout.layer(*diff)
         for instance in self.top.each_inst():
             box = instance.bbox_per_layer(diff)
             if not box.empty() and (box.center().x, box.center().y) in wanted:

@@ -1,8 +1,23 @@
+import re
 from collections import defaultdict
 
 import pytest
 
 from kadri import KadriError, mirror, pair
+
+NMOS = {"sky130": "nfet_01v8", "ihp-sg13g2": "sg13_lv_nmos"}
+PMOS = {"sky130": "pfet_01v8", "ihp-sg13g2": "sg13_lv_pmos"}
+UNIT = {"sky130": 0.5, "ihp-sg13g2": 2.0}
+
+# default names of a 1:2 mirror and of a two-row pair of five units a side, drawn as ten
+NAMES = {
+    "sky130": ("mirror_nfet_01v8_1_2_l1", "pair_nfet_01v8_w5_l1_cc", 5.0),
+    "ihp-sg13g2": ("mirror_sg13_lv_nmos_1_2_l1", "pair_sg13_lv_nmos_w20_l1_cc", 20.0),
+}
+
+
+def _width(kit_name, units):
+    return units * UNIT[kit_name]
 
 
 def _wiring(cell):
@@ -22,6 +37,12 @@ def _centroid(cell, letter):
     lambda: pair(kit="sky130", dev="nfet_01v8", w=4, l=1, pattern="ABBA", name="a"),
     lambda: pair(kit="sky130", dev="pfet_01v8", w=2, l=0.5, pattern="ABAB", name="b"),
     lambda: mirror(kit="sky130", dev="nfet_01v8", ratio="1:1:4", centroid=True, name="c"),
+    pytest.param(lambda: pair(kit="ihp-sg13g2", dev="sg13_lv_nmos", w=16, l=1, pattern="ABBA", name="a"),
+                 id="ihp-sg13g2-pair-abba"),
+    pytest.param(lambda: pair(kit="ihp-sg13g2", dev="sg13_lv_pmos", w=8, l=0.5, pattern="ABAB", name="b"),
+                 id="ihp-sg13g2-pair-abab"),
+    pytest.param(lambda: mirror(kit="ihp-sg13g2", dev="sg13_lv_nmos", ratio="1:1:4", centroid=True, name="c"),
+                 id="ihp-sg13g2-mirror"),
 ])
 def test_a_and_b_get_the_same_wiring(make):
     cell = make()
@@ -32,8 +53,8 @@ def test_a_and_b_get_the_same_wiring(make):
     assert totals[("DA", "met3")] > 0
 
 
-def test_unequal_wiring_would_be_seen():
-    cell = pair(kit="sky130", dev="nfet_01v8", w=4, l=1, name="e")
+def test_unequal_wiring_would_be_seen(kit_name):
+    cell = pair(kit=kit_name, dev=NMOS[kit_name], w=_width(kit_name, 8), l=1, name="e")
     layout = cell.array.layout
     layer, rect, net = next(shape for shape in layout.shapes if shape[2] == "DA" and shape[0] == "met2")
     layout.shapes.append((layer, rect, net))
@@ -45,6 +66,12 @@ def test_unequal_wiring_would_be_seen():
     (lambda: pair(kit="sky130", dev="nfet_01v8", w=4, l=1, pattern="ABBA", name="a"), "AB"),
     (lambda: mirror(kit="sky130", dev="pfet_01v8", ratio="1:1:4", centroid=True, name="c"), "ABC"),
     (lambda: pair(kit="sky130", dev="nfet_01v8", w=1, l=1, centroid=True, name="d"), "AB"),
+    pytest.param(lambda: pair(kit="ihp-sg13g2", dev="sg13_lv_nmos", w=16, l=1, pattern="ABBA", name="a"), "AB",
+                 id="ihp-sg13g2-pair"),
+    pytest.param(lambda: mirror(kit="ihp-sg13g2", dev="sg13_lv_pmos", ratio="1:1:4", centroid=True, name="c"),
+                 "ABC", id="ihp-sg13g2-mirror"),
+    pytest.param(lambda: pair(kit="ihp-sg13g2", dev="sg13_lv_nmos", w=4, l=1, centroid=True, name="d"), "AB",
+                 id="ihp-sg13g2-pair-cc"),
 ])
 def test_device_centroids_coincide_within_a_grid_step(make, letters):
     cell = make()
@@ -54,57 +81,71 @@ def test_device_centroids_coincide_within_a_grid_step(make, letters):
         assert abs(other[0] - first[0]) <= 0.005 and abs(other[1] - first[1]) <= 0.005
 
 
-def test_aabb_centroids_do_not_coincide():
-    cell = pair(kit="sky130", dev="nfet_01v8", w=2, l=1, pattern="AABB", name="f")
+def test_aabb_centroids_do_not_coincide(kit_name):
+    cell = pair(kit=kit_name, dev=NMOS[kit_name], w=_width(kit_name, 4), l=1, pattern="AABB", name="f")
     assert abs(_centroid(cell, "A")[0] - _centroid(cell, "B")[0]) > 1
 
 
-def test_every_device_has_as_many_mirrored_units_as_plain_ones():
-    cell = pair(kit="sky130", dev="nfet_01v8", w=4, l=1, pattern="ABBA", name="a")
+def test_every_device_has_as_many_mirrored_units_as_plain_ones(kit_name):
+    cell = pair(kit=kit_name, dev=NMOS[kit_name], w=_width(kit_name, 8), l=1, pattern="ABBA", name="a")
     for letter in "AB":
         units = [unit for unit in cell.array.layout.units if unit.device == letter]
         assert sum(unit.mirrored for unit in units) * 2 == len(units)
 
 
-def test_shapes_sit_on_the_grid():
-    cell = mirror(kit="sky130", dev="nfet_01v8", ratio="1:2", centroid=True, name="g")
+def test_shapes_sit_on_the_grid(kit_name):
+    cell = mirror(kit=kit_name, dev=NMOS[kit_name], ratio="1:2", centroid=True, name="g")
     for _, rect, _ in cell.array.layout.shapes:
         for value in (rect.x0, rect.y0, rect.x1, rect.y1):
             assert abs(round(value / 0.005) * 0.005 - value) < 1e-9
 
 
-def test_no_guard_is_refused():
+def test_no_guard_is_refused(kit_name):
     with pytest.raises(KadriError, match="guard"):
-        pair(kit="sky130", dev="nfet_01v8", w=1, l=1, guard=False, name="h")
+        pair(kit=kit_name, dev=NMOS[kit_name], w=_width(kit_name, 2), l=1, guard=False, name="h")
 
 
-def test_fingers_must_match_the_width():
+def test_fingers_must_match_the_width(kit_name):
     with pytest.raises(KadriError, match="fingers"):
-        pair(kit="sky130", dev="nfet_01v8", w=4, l=1, fingers=4, name="i")
+        pair(kit=kit_name, dev=NMOS[kit_name], w=_width(kit_name, 8), l=1, fingers=4, name="i")
 
 
 @pytest.mark.parametrize("dummies", [1.5, -1, "2", True])
-def test_dummy_count_must_be_a_whole_number(dummies):
+def test_dummy_count_must_be_a_whole_number(kit_name, dummies):
     with pytest.raises(KadriError, match="dummy count"):
-        pair(kit="sky130", dev="nfet_01v8", w=2, l=1, dummies=dummies, name="j")
+        pair(kit=kit_name, dev=NMOS[kit_name], w=_width(kit_name, 4), l=1, dummies=dummies, name="j")
 
 
 @pytest.mark.parametrize("width", [float("inf"), float("nan"), 1e-7, "2"])
-def test_odd_widths_fail_cleanly(width):
+def test_odd_widths_fail_cleanly(kit_name, width):
     with pytest.raises(KadriError, match="width"):
-        pair(kit="sky130", dev="nfet_01v8", w=width, l=1, name="k")
+        pair(kit=kit_name, dev=NMOS[kit_name], w=width, l=1, name="k")
 
 
-def test_pattern_with_centroid_is_refused():
+@pytest.mark.parametrize("kit_name, width", [
+    ("ihp-sg13g2", 1), ("ihp-sg13g2", 3), ("ihp-sg13g2", 0.5), ("sky130", 0.75), ("sky130", 1.2)])
+def test_width_off_the_unit_finger_fails(kit_name, width):
+    message = (f"width {width} um is not a whole multiple of the {kit_name} unit finger width "
+               f"of {UNIT[kit_name]} um")
+    with pytest.raises(KadriError, match=re.escape(message)):
+        pair(kit=kit_name, dev=NMOS[kit_name], w=width, l=1, name="o")
+    with pytest.raises(KadriError, match=re.escape(message)):
+        mirror(kit=kit_name, dev=PMOS[kit_name], ratio="1:2", w=width, name="p")
+
+
+def test_pattern_with_centroid_is_refused(kit_name):
+    dev = NMOS[kit_name]
     with pytest.raises(KadriError, match="pattern"):
-        pair(kit="sky130", dev="nfet_01v8", w=2, l=1, pattern="AABB", centroid=True, name="m")
+        pair(kit=kit_name, dev=dev, w=_width(kit_name, 4), l=1, pattern="AABB", centroid=True, name="m")
     with pytest.raises(KadriError, match="pattern"):
-        mirror(kit="sky130", dev="nfet_01v8", ratio="1:2", pattern="BAB", centroid=True, name="n")
+        mirror(kit=kit_name, dev=dev, ratio="1:2", pattern="BAB", centroid=True, name="n")
 
 
-def test_default_names_follow_what_is_drawn():
-    assert mirror(kit="sky130", dev="nfet_01v8", ratio="1 : 2").name == "mirror_nfet_01v8_1_2_l1"
-    doubled = pair(kit="sky130", dev="nfet_01v8", w=2.5, l=1, centroid=True)
-    assert doubled.name == "pair_nfet_01v8_w5_l1_cc"
-    assert doubled.widths() == {"A": 5.0, "B": 5.0}
+def test_default_names_follow_what_is_drawn(kit_name):
+    dev = NMOS[kit_name]
+    mirror_name, pair_name, drawn = NAMES[kit_name]
+    assert mirror(kit=kit_name, dev=dev, ratio="1 : 2").name == mirror_name
+    doubled = pair(kit=kit_name, dev=dev, w=_width(kit_name, 5), l=1, centroid=True)
+    assert doubled.name == pair_name
+    assert doubled.widths() == {"A": drawn, "B": drawn}
     assert any("doubled" in note for note in doubled.notes)

@@ -11,6 +11,12 @@ from kadri_cli import run_kadri
 ROOT = Path(__file__).resolve().parent.parent
 
 GOOD_PAIR = ["gen", "pair", "--kit", "sky130", "--dev", "nfet_01v8", "--w", "1", "--l", "1", "--name", "cli_pair"]
+GOOD_PAIRS = {
+    "sky130": GOOD_PAIR,
+    "ihp-sg13g2": ["gen", "pair", "--kit", "ihp-sg13g2", "--dev", "sg13_lv_nmos", "--w", "4", "--l", "1",
+                   "--name", "cli_pair"],
+}
+PMOS = {"sky130": "pfet_01v8", "ihp-sg13g2": "sg13_lv_pmos"}
 
 
 def _files(folder):
@@ -27,8 +33,8 @@ def _files(folder):
     ["--no-guard"],
     ["--name", "9bad"],
 ])
-def test_bad_input_exits_non_zero_and_writes_nothing(tmp_path, change):
-    arguments = list(GOOD_PAIR)
+def test_bad_input_exits_non_zero_and_writes_nothing(tmp_path, kit_name, change):
+    arguments = list(GOOD_PAIRS[kit_name])
     for index in range(0, len(change), 2):
         option = change[index]
         if option in arguments and index + 1 < len(change):
@@ -42,24 +48,25 @@ def test_bad_input_exits_non_zero_and_writes_nothing(tmp_path, change):
     assert _files(out) == []
 
 
-def test_bad_mirror_ratio_fails(tmp_path):
+def test_bad_mirror_ratio_fails(tmp_path, kit_name):
     out = tmp_path / "out"
-    result = run_kadri("gen", "mirror", "--kit", "sky130", "--dev", "pfet_01v8", "--ratio", "1:0:4", "--out", str(out))
+    result = run_kadri("gen", "mirror", "--kit", kit_name, "--dev", PMOS[kit_name], "--ratio", "1:0:4",
+                       "--out", str(out))
     assert result.returncode != 0
     assert "zero" in result.stderr
     assert _files(out) == []
 
 
-def test_missing_pdk_root_fails(tmp_path):
+def test_missing_pdk_root_fails(tmp_path, kit_name):
     env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
     out = tmp_path / "out"
-    result = run_kadri(*GOOD_PAIR + ["--out", str(out)], env=env)
+    result = run_kadri(*GOOD_PAIRS[kit_name] + ["--out", str(out)], env=env)
     assert result.returncode != 0
     assert "PDK_ROOT" in result.stderr
     assert _files(out) == []
 
 
-def test_magic_failure_leaves_the_old_cell_in_place(tmp_path):
+def test_magic_failure_leaves_the_old_cell_in_place(tmp_path, kit_name):
     fake = tmp_path / "bin"
     fake.mkdir()
     (fake / "magic").write_text("#!/bin/sh\necho 'magic: simulated crash' >&2\nexit 1\n")
@@ -68,7 +75,7 @@ def test_magic_failure_leaves_the_old_cell_in_place(tmp_path):
     out = tmp_path / "out"
     out.mkdir()
     (out / "cli_pair.gds").write_bytes(b"previous good cell")
-    result = run_kadri(*GOOD_PAIR + ["--out", str(out)], env=env)
+    result = run_kadri(*GOOD_PAIRS[kit_name] + ["--out", str(out)], env=env)
     assert result.returncode != 0
     assert "magic failed" in result.stderr
     assert _files(out) == ["cli_pair.gds"]
@@ -87,12 +94,34 @@ def test_sim_of_a_kit_not_installed_fails():
     assert "not installed" in result.stderr
 
 
-def test_good_pair_writes_four_files(tmp_path, sky130):
+def test_good_pair_writes_four_files(tmp_path, kit):
     out = tmp_path / "out"
-    result = run_kadri(*GOOD_PAIR + ["--out", str(out)])
+    result = run_kadri(*GOOD_PAIRS[kit.name] + ["--out", str(out)])
     assert result.returncode == 0, result.stderr
     assert _files(out) == ["cli_pair.gds", "cli_pair.placement", "cli_pair.spice", "cli_pair.tcl"]
     assert f"wrote {out / 'cli_pair.gds'}" in result.stdout
+
+
+def test_gen_on_a_kit_not_installed_lists_the_installed_kits(tmp_path):
+    out = tmp_path / "out"
+    result = run_kadri("gen", "pair", "--kit", "nokit", "--dev", "sg13_lv_nmos", "--w", "4", "--l", "1",
+                       "--out", str(out))
+    assert result.returncode == 1
+    assert result.stderr.startswith("kadri: kit 'nokit' is not installed")
+    assert "(installed kits: sky130, ihp-sg13g2)" in result.stderr
+    assert _files(out) == []
+
+
+def test_width_off_the_sg13g2_unit_finger_fails(tmp_path, sg13g2):
+    for width in (1.0, 3.0, 0.5):
+        out = tmp_path / "out"
+        arguments = list(GOOD_PAIRS["ihp-sg13g2"])
+        arguments[arguments.index("--w") + 1] = f"{width:g}"
+        result = run_kadri(*arguments + ["--out", str(out)])
+        assert result.returncode == 1
+        assert (f"kadri: width {width} um is not a whole multiple of the ihp-sg13g2 unit finger width of 2.0 um"
+                in result.stderr)
+        assert _files(out) == []
 
 
 def test_bad_names_and_folders_fail_with_a_message(tmp_path):

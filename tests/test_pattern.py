@@ -1,7 +1,10 @@
 import pytest
 
-from kadri import KadriError
+from kadri import KadriError, mirror, pair
 from kadri.prims.pattern import centroid_rows, centroids, parse_ratio, row_pattern, spread_row
+
+NMOS = {"sky130": "nfet_01v8", "ihp-sg13g2": "sg13_lv_nmos"}
+UNIT = {"sky130": 0.5, "ihp-sg13g2": 2.0}
 
 
 def test_abba_repeats_in_order():
@@ -37,6 +40,18 @@ def test_centroids_of_an_unbalanced_placement_differ():
     rows = [list("BBAA"), list("BBAA")]
     middle = centroids(rows)
     assert middle["A"][0] > middle["B"][0]
+
+
+def test_primitives_place_the_rows_the_patterns_give(kit_name):
+    dev = NMOS[kit_name]
+    unit = UNIT[kit_name]
+    cell = pair(kit=kit_name, dev=dev, w=4 * unit, l=1, pattern="ABBA", name="p")
+    assert cell.array.rows == [row_pattern("ABBA", {"A": 4, "B": 4})]
+    cell = mirror(kit=kit_name, dev=dev, ratio="1:2", w=2 * unit, name="s")
+    assert cell.array.rows == [spread_row({"A": 2, "B": 4})]
+    cell = mirror(kit=kit_name, dev=dev, ratio="1:1:4", centroid=True, name="c")
+    assert cell.array.rows == centroid_rows({"A": 1, "B": 1, "C": 4})[0]
+    assert cell.counts == {"A": 2, "B": 2, "C": 8}
 
 
 def test_spread_row_keeps_small_devices_in_the_middle():

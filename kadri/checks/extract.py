@@ -27,6 +27,9 @@ class Unit:
 
     @property
     def is_dummy(self):
+        # a pnp with its emitter on its base net carries no current, whatever that net is
+        if self.kind == "pnp":
+            return self.nets["E"] == self.nets["B"]
         return all(net == self.body for net in self.nets.values())
 
     @property
@@ -289,9 +292,8 @@ def extract(kit, path, cell=None):
         centre, area = _centroid(defining)
         result.units.append(Unit(kind, nets, centre, area, defining.bbox()))
 
-    # The kit's pnp collector ring reaches 5 nm past its marker, so a unit's
-    # own taps are those within two grid steps of the marker.
-    units = plain_markers.sized(int(round(2 * kit.rules.grid / flat.dbu)))
+    # a unit's own taps are those within the kit's reach of its marker
+    units = plain_markers.sized(int(round(gds.bipolar_reach / flat.dbu)))
     result.taps = plain_taps - units
     result.device_taps = plain_taps & units
     result.diffusions = plain_diffusions

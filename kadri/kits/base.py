@@ -20,6 +20,7 @@ class UnitShape:
     gate_y0: float          # gate met1 strip, above the diffusion top
     gate_y1: float
     sd_extension: float     # diffusion beyond the gate on each side
+    sd_end: float = 0.0     # source and drain strips stop this far inside the diffusion ends
 
 
 @dataclass(frozen=True)
@@ -76,22 +77,28 @@ class Layers:
 class Bipolar:
     """A bipolar unit that the kit generator draws as one fixed cell.
 
-    Offsets are in um from the lower-left corner of the cell box, which the
-    generator places at the current box.
+    Offsets are in um from the lower-left corner of the unit box, the outer
+    edge of the unit's collector ring or of the generator's own cell box.
+    The tie layer is local interconnect, or the first metal on a kit without it.
     """
     name: str
     model: str
     generator: str
     polarity: str           # "pnp" or "npn"
     rail: str               # collector, the substrate for a vertical pnp
-    pitch: float            # units abut at this step, sharing their collector rings
-    box: float              # cell box side
+    pitch: tuple            # x and y step at which units abut, sharing their collector rings
+    box: tuple              # x and y size of the unit box
     emitter_area: float     # um2 of one unit
     emitter_metal: tuple    # met1 pad over the emitter (x0, y0, x1, y1)
-    base_band: tuple        # bottom side of the base li ring
-    base_ring: tuple        # base li ring, outer edge
-    collector_ring: tuple   # collector li ring, outer edge
-    collector_width: float  # width of the collector li ring
+    base_band: tuple        # bottom side of the base ring, which we cover in met1
+    base_ring: tuple        # base ring on the tie layer, outer edge
+    collector_ring: tuple   # collector ring on the tie layer, outer edge
+    collector_width: float  # width of the collector ring on the tie layer
+    emitter_tracks: tuple   # met3 track centres above the unit origin, one per device
+    anchor: tuple = (0.0, 0.0)      # where Magic places the lower-left corner of the generator's cell box
+    options: dict = field(default_factory=dict)     # generator parameters
+    emitter_perimeter: float = None # um; given where the model takes the emitter's a and p
+    dummies_on_base: bool = False   # dummies short emitter to base on the base net, not all to the collector
 
 
 @dataclass(frozen=True)
@@ -108,6 +115,7 @@ class GdsLayers:
     conductors: tuple       # from the first conductor up
     vias: tuple             # vias[i] joins conductors[i] and conductors[i + 1]
     texts: tuple            # label datatypes of each conductor, in the same order
+    bipolar_reach: float    # um; taps this close to a bipolar marker belong to its unit
 
 
 @dataclass(frozen=True)

@@ -1,4 +1,4 @@
-from kadri.kits.base import Corner, Device, GdsLayers, Kit, Layers, Passives, Rules, UnitShape
+from kadri.kits.base import Bipolar, Corner, Device, GdsLayers, Kit, Layers, Passives, Rules, UnitShape
 from kadri.kits.spice import Sg13g2Spice
 
 # Read from the generators' GDS of 2 um fingers at L = 0.13 and 1 um, drawn
@@ -6,13 +6,35 @@ from kadri.kits.spice import Sg13g2Spice
 NMOS_SHAPE = UnitShape(
     bbox_dx=0.0, bbox_dy=0.18, top_above_diff=0.37, right_of_diff=0.0,
     sd_width=0.26, sd_inset=0.02, gate_inset=0.36, gate_min_width=0.26, gate_y0=0.14, gate_y1=0.30,
-    sd_extension=0.34)
+    sd_extension=0.34, sd_end=0.07)
 
 # The pmos cell carries its own n-well, 0.31 um round the diffusion.
 PMOS_SHAPE = UnitShape(
     bbox_dx=0.31, bbox_dy=0.31, top_above_diff=0.37, right_of_diff=0.31,
     sd_width=0.26, sd_inset=0.02, gate_inset=0.36, gate_min_width=0.26, gate_y0=0.14, gate_y1=0.30,
-    sd_extension=0.34)
+    sd_extension=0.34, sd_end=0.07)
+
+# Read from the generator's GDS at its default emitter of 2.0 x 0.7 um, drawn
+# without its emitter via (vias 0). The unit box is the outer edge of the
+# Activ collector ring, which is 0.35 um wide, so abutting units step 5.39 um
+# in x and 4.09 um in y. The emitter is kept at 0.7 um because Magic reads a
+# pnp from GDS only where its nBuLay is at most 2.28 um wide, and that layer is
+# 1.12 um wider than the emitter, so no square emitter is recognised.
+# Abutted wells must be one net (NW.b1 and NBL.c ask 1.8 and 3.2 um between
+# wells of different nets), so the dummies keep their base on B. The base band
+# reaches below the generator's 0.16 um metal ring to hold a via1.
+PNP_MPA = Bipolar(
+    name="pnpMPA", model="pnpMPA", generator="sg13g2::pnpMPA", polarity="pnp", rail="C",
+    pitch=(5.39, 4.09), box=(5.74, 4.44), emitter_area=1.4, emitter_perimeter=5.4,
+    emitter_metal=(1.89, 1.94, 3.85, 2.50),
+    base_band=(1.43, 1.29, 4.31, 1.59),
+    base_ring=(1.43, 1.43, 4.31, 3.01),
+    collector_ring=(0.07, 0.07, 5.67, 4.37),
+    collector_width=0.21,
+    emitter_tracks=(2.22, 2.92, 3.62, 4.32),
+    anchor=(1.51, 1.51),
+    options={"w": 2.0, "l": 0.7, "vias": 0},
+    dummies_on_base=True)
 
 # the locked sign-off corners, compared with the specification's file by a test
 CORNERS = (
@@ -72,12 +94,16 @@ KIT = Kit(
         conductors=((8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)),
         vias=((19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)),
         texts=(((8, 25), (8, 2)), ((10, 25), (10, 2)), ((30, 25), (30, 2)), ((50, 25), (50, 2)),
-               ((67, 25), (67, 2)), ((126, 25), (126, 2)), ((134, 25), (134, 2)))),
+               ((67, 25), (67, 2)), ((126, 25), (126, 2)), ((134, 25), (134, 2))),
+        # nBuLay covers only the emitter and base of a pnpMPA, and the outer edge
+        # of the collector ring lies 1.31 um beyond it
+        bipolar_reach=1.32),
     layers=Layers(
         ptap="psubdiff", ptap_contact="psubdiffcont",
         ntap="nsubdiff", ntap_contact="nsubdiffcont",
         nwell="nwell", li=None, mcon=None,
         met1="metal1", via1="via1", met2="metal2", via2="via2", met3="metal3",
         via3="via3", met4="metal4"),
+    bipolars={"pnpMPA": PNP_MPA},
     block_layouts=(),
 )

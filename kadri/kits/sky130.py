@@ -17,12 +17,13 @@ PFET_SHAPE = UnitShape(
 PNP_3P40 = Bipolar(
     name="pnp_05v5", model="sky130_fd_pr__pnp_05v5_W3p40L3p40",
     generator="sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40", polarity="pnp", rail="C",
-    pitch=6.44, box=6.70, emitter_area=11.56,
+    pitch=(6.44, 6.44), box=(6.70, 6.70), emitter_area=11.56,
     emitter_metal=(1.825, 1.825, 4.875, 4.875),
     base_band=(0.945, 0.945, 5.755, 1.305),
     base_ring=(0.945, 0.945, 5.755, 5.755),
     collector_ring=(0.13, 0.13, 6.57, 6.57),
-    collector_width=0.495)
+    collector_width=0.495,
+    emitter_tracks=(2.35, 3.05, 3.75, 4.45))
 
 # Measured on the generators' GDS for plates of 10, 20 and 29.71 um and a
 # 0.35 um resistor of 3.33 um; the tests read them back from a drawn block.
@@ -89,7 +90,9 @@ KIT = Kit(
         conductors=((67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20)),
         vias=((67, 44), (68, 44), (69, 44), (70, 44), (71, 44)),
         texts=(((67, 5), (67, 16)), ((68, 5), (68, 16)), ((69, 5), (69, 16)), ((70, 5), (70, 16)),
-               ((71, 5), (71, 16)), ((72, 5), (72, 16)))),
+               ((71, 5), (71, 16)), ((72, 5), (72, 16))),
+        # the pnp collector ring reaches 5 nm past the marker
+        bipolar_reach=0.01),
     layers=Layers(
         ptap="psubdiff", ptap_contact="psubdiffcont",
         ntap="nsubdiff", ntap_contact="nsubdiffcont",

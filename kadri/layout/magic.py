@@ -88,6 +88,10 @@ COMPLAINTS = [
     re.compile(r"\berror\b", re.IGNORECASE),
 ]
 UNREAD_CELL = re.compile(r"^Cell (\S+) couldn't be read")
+# The pnpMPA generator labels E, B and C before it paints the layers under them,
+# and Magic moves each label to the layer it ends on. That is expected in the
+# generator's own cell only.
+GENERATOR_MOVES = re.compile(r'^Moving label "[EBC]" from \S+ to \S+ in cell (pnpMPA_\w+)\.$')
 
 
 def complaints(log, top, new_cells=()):
@@ -98,9 +102,16 @@ def complaints(log, top, new_cells=()):
         unread = UNREAD_CELL.match(line.strip())
         if unread and unread.group(1) != top and unread.group(1) not in new_cells:
             found.append(line.strip())
+        elif _generator_move(line, top, new_cells):
+            continue
         elif any(pattern.search(line) for pattern in COMPLAINTS):
             found.append(line.strip())
     return found
+
+
+def _generator_move(line, top, new_cells):
+    moved = GENERATOR_MOVES.match(line.strip())
+    return bool(moved) and moved.group(1) != top and moved.group(1) not in new_cells
 
 
 def magic_command(kit, script_path):

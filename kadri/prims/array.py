@@ -106,8 +106,9 @@ class UnitArray:
         """Left and right source/drain met1 strips of a unit."""
         shape = self.device.shape
         d = unit.diff
-        left = Rect(d.x0 + shape.sd_inset, d.y0, d.x0 + shape.sd_inset + shape.sd_width, d.y1)
-        right = Rect(d.x1 - shape.sd_inset - shape.sd_width, d.y0, d.x1 - shape.sd_inset, d.y1)
+        y0, y1 = d.y0 + shape.sd_end, d.y1 - shape.sd_end
+        left = Rect(d.x0 + shape.sd_inset, y0, d.x0 + shape.sd_inset + shape.sd_width, y1)
+        right = Rect(d.x1 - shape.sd_inset - shape.sd_width, y0, d.x1 - shape.sd_inset, y1)
         return left, right
 
     def _gate_strip(self, unit):

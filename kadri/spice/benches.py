@@ -49,7 +49,10 @@ SG13G2_BENCHES = {
                                                        vdrain=0.2, itail="20u", klu=True)),
     "mirror_n": ("prims/mirror_ratio.sp.j2", dict(cell="kp_mirror_n", polarity="n", ratio="1:1:4", iref="10u")),
     "mirror_p": ("prims/mirror_ratio.sp.j2", dict(cell="kp_mirror_p", polarity="p", ratio="1:1:4", iref="10u")),
-    "pnp": ("prims/bjt_dvbe.sp.j2", dict(cell="kp_pnp_1_8", ratio="1:8", ie="1u")),
+    # The pnpMPA emitter is 1.4 um2 against 11.56 um2 on sky130, and its model sits 1.5% over
+    # kT/q ln 8 at low current (nf 1.015) and more as the current grows: 2.04% at ff_cold with
+    # 1 uA, 1.57 to 1.61% over the corners with 0.2 uA.
+    "pnp": ("prims/bjt_dvbe.sp.j2", dict(cell="kp_pnp_1_8", ratio="1:8", ie="0.2u")),
 }
 
 PRIM_BENCHES = {"sky130": SKY130_BENCHES, "ihp-sg13g2": SG13G2_BENCHES}

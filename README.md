@@ -9,11 +9,10 @@ the description, never from the layout), a placement report and the GDS. Three l
 checks judge the drawn result: the devices' common centroid, the dummies at every row end
 and the closed guard ring.
 
-The primitives are drawn on SKY130. The op-amp is sized, netlisted and simulated on both
-SKY130 and IHP SG13G2. On SKY130 it is also drawn from the primitives and signed off on its
-extracted netlist. The ihp-sg13g2 layout half is not built yet, so `kadri gen --kit
-ihp-sg13g2` stops with a clear message and the ihp-sg13g2 op-amp is judged on its
-schematic.
+The primitives are drawn and signed off on both SKY130 and IHP SG13G2. The op-amp is sized,
+netlisted and simulated on both kits. On SKY130 it is also drawn from the primitives and
+signed off on its extracted netlist. Its ihp-sg13g2 layout is not drawn yet, so the
+ihp-sg13g2 op-amp is judged on its schematic.
 
 ## Commands
 
@@ -22,13 +21,14 @@ Run both from the repository root. Each sets up its own Python environment in
 
 | Command | What it does |
 |---|---|
-| `make` | draws the sky130 reference pairs, mirrors and bipolar array into `build/prims/sky130/`, writes the op-amp netlist of each kit and the sky130 op-amp layout into `build/opamp2s/`, renders every testbench into `build/benches/`, and prints where everything went |
+| `make` | draws the reference pairs, mirrors and bipolar array of each kit into `build/prims/sky130/` and `build/prims/sg13g2/`, writes the op-amp netlist of each kit and the sky130 op-amp layout into `build/opamp2s/`, renders every testbench into `build/benches/`, and prints where everything went |
 | `make test` | runs the test suite (pytest) |
 
-`make check-layout` runs the layout checks on every reference cell and on the matched
-groups of the sky130 op-amp (pair, load and bias mirror), and `make signoff`
-runs `signoff run` on the three configurations (prims_sky130, opamp2s_sky130 and
-opamp2s_sg13g2). `make opdata` regenerates the operating-point tables and `make size`
+`make check-layout` runs the layout checks on every reference cell of both kits and on the
+matched groups of the sky130 op-amp (pair, load and bias mirror), and on every ihp-sg13g2
+cell also our own measurement of the kit rules LU.b and the wide-line spacings
+(`python -m kadri.checks.ihp_rules GDS`). `make signoff` runs `signoff run` on the four
+configurations (prims_sky130, prims_sg13g2, opamp2s_sky130 and opamp2s_sg13g2). `make opdata` regenerates the operating-point tables and `make size`
 the two design files, both committed. CI runs `.ci/run`,
 which builds everything from source, signs off every configuration one after another,
 prints `signoff/pending` and runs the tests.
@@ -39,6 +39,8 @@ prints `signoff/pending` and runs the tests.
 kadri gen pair --kit sky130 --dev nfet_01v8 --w 4 --l 1 --fingers 8 --pattern ABBA --dummies 2 --guard --out cells
 kadri gen mirror --kit sky130 --dev pfet_01v8 --ratio 1:1:4 --centroid --out cells
 kadri gen bjt-array --kit sky130 --dev pnp_05v5 --ratio 1:8 --out cells
+kadri gen mirror --kit ihp-sg13g2 --dev sg13_lv_pmos --ratio 1:1:4 --centroid --out cells
+kadri gen bjt-array --kit ihp-sg13g2 --dev pnpMPA --ratio 1:8 --out cells
 ```
 
 After `make`, the command is `build/venv/bin/kadri` (or install the package into any
@@ -54,7 +56,7 @@ cell.gds("p.gds")   # runs Magic
 ```
 
 `w` is the total width of each device and must be a whole number of unit fingers
-(0.5 um on sky130). For a mirror, `w` is the width of one ratio step. A bipolar array
+(0.5 um on sky130, 2 um on ihp-sg13g2). For a mirror, `w` is the width of one ratio step. A bipolar array
 takes a ratio and the number of dummy rings (`--dummies`, default 1), and
 `bjt_array(kit=..., dev=..., ratio=...)` is its Python form. The design is described in
 doc/prims.md.
