@@ -2,6 +2,9 @@
 
 import klayout.db as db
 
+from kadri import KadriError
+from kadri.checks.layout import run
+
 # sky130 GDS numbers
 DIFF = (65, 20)
 TAP = (65, 44)
@@ -9,8 +12,6 @@ MET1 = (68, 20)
 MET3 = (70, 20)
 MET3_LABEL = (70, 5)
 
-# ihp-sg13g2 GDS numbers
-ACTIV = (1, 0)
 
 
 class Gds:
@@ -80,3 +81,13 @@ def flat_taps(gds):
         if cell.cell_index() != gds.top.cell_index():
             cell.shapes(gds.layout.layer(*TAP)).clear()
     return region.merged()
+
+
+def run_checks(kit, path, **options):
+    """Run the layout checks; returns whether they passed, their lines and the error."""
+    lines = []
+    try:
+        run(kit, path, out=lines.append, **options)
+    except KadriError as error:
+        return False, lines, str(error)
+    return True, lines, ""

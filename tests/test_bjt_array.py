@@ -4,9 +4,9 @@ from fractions import Fraction
 import klayout.db as db
 import pytest
 
-from gds_edit import ACTIV, Gds
-from kadri import KadriError, bjt_array
-from kadri.checks.layout import run
+from gds_edit import Gds, run_checks
+from gds_layers_sg13g2 import ACTIV
+from kadri import bjt_array
 from kadri.kits import get_kit
 from kadri.layout.magic import complaints
 from kadri.prims.pattern import square_centroid
@@ -180,18 +180,9 @@ def sg13g2_array(tmp_path_factory):
     return get_kit("ihp-sg13g2"), cell, folder / "t_pnp.gds"
 
 
-def _check(kit, path, **options):
-    lines = []
-    try:
-        run(kit, path, out=lines.append, **options)
-    except KadriError as error:
-        return False, lines, str(error)
-    return True, lines, ""
-
-
-def test_sg13g2_array_passes_every_check(sg13g2_array):
+def test_sg13g2_array_passes_everycheck(sg13g2_array):
     kit, _, path = sg13g2_array
-    ok, lines, message = _check(kit, path)
+    ok, lines, message = run_checks(kit, path)
     assert ok, (lines, message)
     assert lines == [
         "t_pnp centroid: pnp devices EA 1, EB 8 units, worst distance 0.0 nm (EA to EB), limit 5 nm",
@@ -209,7 +200,7 @@ def test_sg13g2_array_with_one_device_moved(sg13g2_array, tmp_path, letter, axis
     gds = Gds(path)
     units = gds.instances_at(cell.placement()[letter], diff=ACTIV)
     gds.move(units, **{f"d{axis}_nm": shift})
-    ok, lines, message = _check(kit, gds.save(tmp_path / "moved.gds"), only=("centroid",))
+    ok, lines, message = run_checks(kit, gds.save(tmp_path / "moved.gds"), only=("centroid",))
     assert ok == passes, (lines, message)
     distance = float(re.search(r"([\d.]+) nm (?:from|\()", lines[0]).group(1))
     assert distance == pytest.approx(shift, abs=0.05)
@@ -226,6 +217,6 @@ def test_sg13g2_array_without_one_ring_side_fails(sg13g2_array, tmp_path, side):
     activ = db.Region(gds.top.shapes(gds.layout.layer(*ACTIV)))
     assert not activ.is_empty()
     gds.replace(ACTIV, activ - db.Region(db.DBox(*cut).to_itype(gds.layout.dbu)))
-    ok, lines, _ = _check(kit, gds.save(tmp_path / f"{side}.gds"), only=("ring",))
+    ok, lines, _ = run_checks(kit, gds.save(tmp_path / f"{side}.gds"), only=("ring",))
     assert not ok
     assert "not closed" in lines[0]

@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 import gds_layers_sg13g2 as sg13g2_layers
-from gds_edit import DIFF, MET1, MET3, MET3_LABEL, TAP, Gds, flat_taps
+from gds_edit import DIFF, MET1, MET3, MET3_LABEL, TAP, Gds, flat_taps, run_checks
 from kadri import KadriError, bjt_array, mirror, pair
 from kadri.checks.layout import run
 from kadri_cli import run_kadri
@@ -52,33 +52,15 @@ def _units(cell, letter):
     return [(unit.diff.cx, unit.diff.cy) for unit in cell.array.layout.units if unit.device == letter]
 
 
-def _check(kit, path, **options):
-    lines = []
-    try:
-        run(kit, path, out=lines.append, **options)
-    except KadriError as error:
-        return False, lines, str(error)
-    return True, lines, ""
-
-
 def _fails(kit, path, check, text):
-    ok, lines, _ = _check(kit, path, only=(check,))
+    ok, lines, _ = run_checks(kit, path, only=(check,))
     assert not ok
     assert text in lines[0], lines[0]
     return lines
 
 
 def _instances_at(gds, kit, centres):
-    """Top-level unit instances whose diffusion is centred on one of the given points (um)."""
-    wanted = {(gds.nm(x), gds.nm(y)) for x, y in centres}
-    diff = gds.layout.layer(*LAYERS[kit.name]["diff"])
-    found = []
-    for instance in gds.top.each_inst():
-        box = instance.bbox_per_layer(diff)
-        if not box.empty() and (box.center().x, box.center().y) in wanted:
-            found.append(instance)
-    assert len(found) == len(wanted), f"found {len(found)} of {len(wanted)} units"
-    return found
+    return gds.instances_at(centres, diff=LAYERS[kit.name]["diff"])
 
 
 def _taps(gds, kit):
@@ -119,7 +101,7 @@ def test_reference_like_cells_pass(kit, cells):
     keys = ("pair", "mirror", "bjt") if kit.name == "sky130" else ("pair", "mirror")
     for key in keys:
         _, path = cells(kit, key)
-        ok, lines, message = _check(kit, path, required_dummies=1 if key == "bjt" else 2)
+        ok, lines, message = run_checks(kit, path, required_dummies=1 if key == "bjt" else 2)
         assert ok, (lines, message)
         assert len(lines) == 3
         assert _distance(lines) == 0.0
@@ -127,7 +109,7 @@ def test_reference_like_cells_pass(kit, cells):
 
 def test_pmos_pair_passes_and_a_gap_in_its_well_ring_fails(kit, cells, tmp_path):
     _, path = cells(kit, "pmos")
-    ok, lines, message = _check(kit, path, required_dummies=2)
+    ok, lines, message = run_checks(kit, path, required_dummies=2)
     assert ok, (lines, message)
     assert "pmos devices DA 4, DB 4 units" in lines[0]
 
@@ -154,7 +136,7 @@ def test_every_unit_lands_where_the_placer_meant(kit, cells):
 def test_a_cell_checked_as_the_other_kit_fails(kit, cells, sky130, sg13g2):
     _, path = cells(kit, "pair")
     other = sg13g2 if kit.name == "sky130" else sky130
-    ok, lines, _ = _check(other, path, required_dummies=2)
+    ok, lines, _ = run_checks(other, path, required_dummies=2)
     assert not ok
     assert "no unit found" in lines[0]
     assert "no tap ring found" in lines[2]
@@ -169,7 +151,7 @@ def test_pair_with_one_device_moved(kit, cells, tmp_path, letter, shift, passes)
     units = _instances_at(gds, kit, _units(cell, letter))
     assert len(units) == 4
     gds.move(units, dx_nm=shift)
-    ok, lines, message = _check(kit, gds.save(tmp_path / "moved.gds"), only=("centroid",))
+    ok, lines, message = run_checks(kit, gds.save(tmp_path / "moved.gds"), only=("centroid",))
     assert ok == passes, (lines, message)
     assert _distance(lines) == pytest.approx(shift, abs=0.05)
     if not passes:
@@ -180,7 +162,7 @@ def test_pair_moved_in_y_fails(kit, cells, tmp_path):
     cell, path = cells(kit, "pair")
     gds = Gds(path)
     gds.move(_instances_at(gds, kit, _units(cell, "B")), dy_nm=6)
-    ok, lines, _ = _check(kit, gds.save(tmp_path / "moved.gds"), only=("centroid",))
+    ok, lines, _ = run_checks(kit, gds.save(tmp_path / "moved.gds"), only=("centroid",))
     assert not ok
     assert _distance(lines) == pytest.approx(6, abs=0.05)
 
@@ -193,7 +175,7 @@ def test_mirror_reports_the_worst_device(kit, cells, tmp_path, shift_b, shift_c,
     # C has four times the units of B, so it takes four times the move for the same shift
     gds.move(_instances_at(gds, kit, _units(cell, "B")), dx_nm=shift_b)
     gds.move(_instances_at(gds, kit, _units(cell, "C")), dx_nm=shift_c)
-    ok, lines, message = _check(kit, gds.save(tmp_path / "moved.gds"), only=("centroid",))
+    ok, lines, message = run_checks(kit, gds.save(tmp_path / "moved.gds"), only=("centroid",))
     assert ok == passes, (lines, message)
     assert _distance(lines) == pytest.approx(max(shift_b, shift_c), abs=0.05)
     assert worst in lines[0]
@@ -219,7 +201,7 @@ def test_bipolar_array_with_the_one_unit_off_centre(sky130, cells, tmp_path, shi
                  if (instance.bbox().center().x, instance.bbox().center().y) == tuple(gds.nm(v) for v in centre[0])]
     assert len(instances) == 1
     gds.move(instances, dx_nm=shift)
-    ok, lines, message = _check(sky130, gds.save(tmp_path / "moved.gds"), only=("centroid",))
+    ok, lines, message = run_checks(sky130, gds.save(tmp_path / "moved.gds"), only=("centroid",))
     assert ok == passes, (lines, message)
     assert _distance(lines) == pytest.approx(shift, abs=0.05)
     assert "pnp" in lines[0]
@@ -285,7 +267,7 @@ def test_cell_choice(kit, cells, tmp_path):
     second = gds.save(tmp_path / "two_tops.gds")
     with pytest.raises(KadriError, match="2 top cells"):
         run(kit, second)
-    ok, lines, message = _check(kit, second, cell="t_pair", required_dummies=2)
+    ok, lines, message = run_checks(kit, second, cell="t_pair", required_dummies=2)
     assert ok, (lines, message)
 
 
@@ -298,7 +280,7 @@ def test_aabb_distance_matches_the_hand_figure(kit, cells):
     gate and the spacing is 0.21 um, so the pitch is 1.89 um and B sits 3.780 um from A.
     """
     _, path = cells(kit, "aabb")
-    ok, lines, _ = _check(kit, path, only=("centroid",))
+    ok, lines, _ = run_checks(kit, path, only=("centroid",))
     assert not ok
     assert _distance(lines) == pytest.approx(2 * PITCH[kit.name][0] * 1000, abs=1)
 
@@ -310,7 +292,7 @@ def test_abab_distance_matches_the_hand_figure(kit, cells):
     on ihp-sg13g2.
     """
     _, path = cells(kit, "abab")
-    ok, lines, _ = _check(kit, path, only=("centroid",))
+    ok, lines, _ = run_checks(kit, path, only=("centroid",))
     assert not ok
     assert _distance(lines) == pytest.approx(PITCH[kit.name][1] * 1000, abs=1)
 
@@ -330,7 +312,7 @@ def test_one_dummy_short_fails(kit, cells, tmp_path, end):
     unit = left if end == "left" else right
     gds = Gds(path)
     gds.delete(_instances_at(gds, kit, [(unit.diff.cx, unit.diff.cy)]))
-    ok, lines, _ = _check(kit, gds.save(tmp_path / "short.gds"), required_dummies=2, only=("dummies",))
+    ok, lines, _ = run_checks(kit, gds.save(tmp_path / "short.gds"), required_dummies=2, only=("dummies",))
     assert not ok
     assert f"ends in 1 of the 2 required dummies at its {end} end" in lines[0]
 
@@ -338,7 +320,7 @@ def test_one_dummy_short_fails(kit, cells, tmp_path, end):
 @pytest.mark.parametrize("required, passes", [(2, True), (3, False)])
 def test_dummy_count_against_the_request(kit, cells, required, passes):
     _, path = cells(kit, "pair")
-    ok, lines, _ = _check(kit, path, required_dummies=required, only=("dummies",))
+    ok, lines, _ = run_checks(kit, path, required_dummies=required, only=("dummies",))
     assert ok == passes
     assert "nmos rows 2/2" in lines[0] or "ends in 2 of the 3 required" in lines[0]
 
@@ -363,20 +345,20 @@ def test_dummy_with_its_gate_on_a_signal_net_is_no_dummy(kit, cells, tmp_path):
     gds.replace(met1_layer, met1)
     path = gds.save(tmp_path / "gate.gds")
 
-    ok, lines, _ = _check(kit, path, required_dummies=2, only=("dummies",))
+    ok, lines, _ = run_checks(kit, path, required_dummies=2, only=("dummies",))
     assert not ok
     assert "ends in 1 of the 2 required dummies at its left end" in lines[0]
-    ok, lines, _ = _check(kit, path, required_dummies=1, only=("dummies",))
+    ok, lines, _ = run_checks(kit, path, required_dummies=1, only=("dummies",))
     assert ok, lines
 
 
 def test_bipolar_array_judges_rows_and_columns(sky130, cells):
     _, path = cells(sky130, "bjt")
-    ok, lines, _ = _check(sky130, path, required_dummies=1, only=("dummies",))
+    ok, lines, _ = run_checks(sky130, path, required_dummies=1, only=("dummies",))
     assert ok
     assert "pnp rows 5/5 1/1 1/1 1/1 5/5" in lines[0]
     assert "pnp columns 5/5 1/1 1/1 1/1 5/5" in lines[0]
-    ok, lines, _ = _check(sky130, path, required_dummies=2, only=("dummies",))
+    ok, lines, _ = run_checks(sky130, path, required_dummies=2, only=("dummies",))
     assert not ok
 
 
@@ -407,7 +389,7 @@ def test_ring_with_a_one_step_gap_fails(kit, cells, tmp_path, key, side):
     slot = db.Region(_slot(taps.bbox(), side, gds))
     assert (taps & slot).area() == gds.nm(0.005) * gds.nm(0.5)
     _replace_taps(gds, kit, taps - slot)
-    ok, lines, _ = _check(kit, gds.save(tmp_path / f"{key}_{side}.gds"), only=("ring",))
+    ok, lines, _ = run_checks(kit, gds.save(tmp_path / f"{key}_{side}.gds"), only=("ring",))
     assert not ok
     assert "not closed" in lines[0]
 
@@ -416,7 +398,7 @@ def test_ring_untouched_after_a_rewrite_passes(kit, cells, tmp_path):
     _, path = cells(kit, "pair")
     gds = Gds(path)
     _replace_taps(gds, kit, _taps(gds, kit))
-    ok, lines, _ = _check(kit, gds.save(tmp_path / "same.gds"), only=("ring",))
+    ok, lines, _ = run_checks(kit, gds.save(tmp_path / "same.gds"), only=("ring",))
     assert ok, lines
 
 
@@ -542,7 +524,7 @@ def test_a_turned_cell_is_judged_as_drawn(kit, cells, tmp_path, key, rotation):
     _, path = cells(kit, key)
     gds = Gds(path)
     gds.top.transform(db.Trans(rotation))
-    ok, lines, message = _check(kit, gds.save(tmp_path / "turned.gds"), required_dummies=2)
+    ok, lines, message = run_checks(kit, gds.save(tmp_path / "turned.gds"), required_dummies=2)
     assert ok == (key != "aabb"), (lines, message)
     assert " rows 2/2" in lines[1]
     assert "FAIL" not in lines[1] and "FAIL" not in lines[2]
@@ -554,8 +536,8 @@ def test_a_cell_wrapped_in_another_says_where_its_labels_are(kit, cells, tmp_pat
     wrapper = gds.layout.create_cell("wrap")
     wrapper.insert(db.CellInstArray(gds.top.cell_index(), db.Trans()))
     wrapped = gds.save(tmp_path / "wrapped.gds")
-    ok, lines, _ = _check(kit, wrapped, only=("centroid",))
+    ok, lines, _ = run_checks(kit, wrapped, only=("centroid",))
     assert not ok
     assert "labels inside subcells are not read" in lines[0]
-    ok, lines, message = _check(kit, wrapped, cell="t_pair", required_dummies=2)
+    ok, lines, message = run_checks(kit, wrapped, cell="t_pair", required_dummies=2)
     assert ok, (lines, message)

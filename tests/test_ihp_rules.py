@@ -7,17 +7,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from gds_layers_sg13g2 import ACTIV, METAL1, METAL2, METAL4, NWELL, PSD, TOPMETAL2
 from kadri.checks import ihp_rules
 from kadri.checks.extract import CheckFailure
 from kadri.errors import KadriError
-
-ACTIV = (1, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-METAL4 = (50, 0)
-TOPMETAL2 = (134, 0)
 
 
 def _gds(tmp_path, shapes, name="T"):

@@ -19,6 +19,9 @@ command (`kadri gen pair --kit sky130 --dev nfet_01v8 --w 4 --l 1 --fingers 8 --
 | kp_pair_n_lmin, kp_pair_p_lmin_cc | 0.3 s, 0.4 s |
 | kp_pnp_1_8 | 0.4 s |
 
+The ihp-sg13g2 reference cells took 0.3 to 0.5 s each in a `make prims-sg13g2` on 8 cores
+(kp_pair_n 0.5 s, kp_mirror_n 0.4 s, the other five 0.3 s).
+
 The sky130 op-amp (four groups of 547 units and their dummies, Cc, Rz and the routing) is drawn
 by `python -m kadri.blocks.opamp2s.build --kit sky130`, which also writes its netlist and
 the ten benches. Two runs took 1.07 and 1.08 s of wall time (0.99 s of CPU time).
@@ -30,6 +33,12 @@ cells and on the three matched groups of the sky130 op-amp, one `kadri check` pr
 cell, each on one core. It took 3 s in both clean CI runs below (8 and 2 cores). Before
 the op-amp groups were added, two runs on the reference cells alone took 1.8 to 1.9 s of
 wall time, on 8 cores and with `taskset -c 0,1` alike.
+
+`make check-layout` now also judges the seven ihp-sg13g2 reference cells, with our own
+measurement of LU.b and the wide-line spacings on each (`python -m kadri.checks.ihp_rules`,
+one process per cell). With every cell already built, the whole target took 5.4 s of wall
+time on 8 cores and 5.4 s with `taskset -c 0,1`, and `make check-layout-sg13g2` alone
+2.8 s on either. The rule script takes about 0.2 s of a cell.
 
 ## prims_sky130 sign-off
 
@@ -44,6 +53,20 @@ each of which rebuilds the cells in a copy of the project and runs `make check-l
 | `taskset -c 0,1 signoff run signoff/prims_sky130.toml -j 2` | 2 | 45.3 s | 78.9 s |
 
 Both ended in SIGNOFF PASS. The faults took 10 to 11 s of either run.
+
+## prims_sg13g2 sign-off
+
+The same checks on the seven ihp-sg13g2 reference cells (DRC with the kit's KLayout deck,
+LVS, extraction, 5 mismatch rows of 30 samples at tt, 7 benches at 5 corners) and the two
+faults, each of which rebuilds the cells in a copy of the project and runs `make
+check-layout-sg13g2`. Both runs were taken at commit 07fa882 with nothing else running.
+
+| Command | Cores | Wall time | CPU time (user + sys) |
+|---|---|---|---|
+| `signoff run signoff/prims_sg13g2.toml -j 8` | 8 | 25.0 s | 91.4 s |
+| `taskset -c 0,1 signoff run signoff/prims_sg13g2.toml -j 2` | 2 | 46.4 s | 84.1 s |
+
+Both ended in SIGNOFF PASS. The faults took 15 to 16 s of either run.
 
 ## Operating-point tables
 
