@@ -100,8 +100,10 @@ committed design point, its predictions from `kadri size` and the project's own 
        units moved 100 nm in a mirror whose gates are one net),
        test_bipolar_array_with_the_one_unit_off_centre (5 nm passes, 6 nm fails),
        test_one_device_only_fails, test_mirror_reports_the_worst_device and
-       test_pair_with_one_device_moved. The pair_aabb fault of prims_sky130 is caught
-       by it. The ihp-sg13g2 cells are not built yet.
+       test_pair_with_one_device_moved, which run on both kits where they are not about
+       the sky130 pnp alone. tests/test_bjt_array.py moves either device of the ihp-sg13g2
+       1:8 pnpMPA array by 5 nm (passes) and 6 nm (fails). The pair_aabb faults of
+       prims_sky130 and prims_sg13g2 are caught by it.
    * - R8
      - On ihp-sg13g2 one finger's current does not scale with its width, so a wide M6
        finger carries a few uA instead of 50 uA.
@@ -110,7 +112,9 @@ committed design point, its predictions from `kadri size` and the project's own 
      - The sky130 kit module fixes the unit finger at 0.5 um and the ihp-sg13g2 module at
        2 um, and both reject any other width (tests/test_kits.py). tests/test_opdata.py
        checks on ihp-sg13g2 that two fingers carry twice the current of one within 2%,
-       and that one 16 um pmos finger carries less than 7.6 unit fingers.
+       and that one 16 um pmos finger carries less than 7.6 unit fingers. The ihp-sg13g2
+       primitives are drawn from 2 um fingers only, and a pair or mirror of any other
+       width is refused (tests/test_array.py and tests/test_cli.py).
    * - R9
      - The plan's own stages add up to 70 minutes of CI on 2 cores.
      - high
