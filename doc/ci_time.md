@@ -131,26 +131,37 @@ The 2-core run shared the machine with the 2-core CI run below, on other cores.
 ## Whole CI
 
 `.ci/run` on a clean clone with an empty HOME, including the virtual environment and its
-pip installs, the build, the layout checks, the three sign-off runs and the tests.
+pip installs, the build, the layout checks, the sign-off runs and the tests. The first two
+runs below are from before the ihp-sg13g2 primitives, with three sign-off runs; the last
+one adds prims_sg13g2, its layout checks and their tests.
 
 | Command | Cores | Wall time | CPU time (user + sys) |
 |---|---|---|---|
 | `CI=true HOME=$(mktemp -d) bash .ci/run` (commit 89d90fd) | 8 | 1808 s (30.1 min) | 92.1 min |
 | `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (commit 132221f) | 2 | 3394 s (56.6 min) | 91.4 min |
+| `CI=true HOME=$(mktemp -d) bash .ci/run` (commit b45cd2f) | 8 | 1964 s (32.7 min) | 99.4 min |
+| `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (commit b45cd2f) | 2 | 3461 s (57.7 min) | 93.2 min |
 
 The two commits differ in the op-amp layout's writer and the documents only. Both runs
 were green.
 
-| Stage | 8 cores | 2 cores |
-|---|---|---|
-| build (both kits, the reference cells, the op-amp layout, netlists and benches) | 13 s | 14 s |
-| layout checks | 3 s | 3 s |
-| prims_sky130 | 20 s | 45 s |
-| opamp2s_sky130 | 1376 s | 2587 s |
-| opamp2s_sg13g2 | 105 s | 339 s |
-| tests (448 and 7 listed misses) | 290 s | 406 s |
+| Stage | 8 cores | 2 cores | 8 cores, b45cd2f | 2 cores, b45cd2f |
+|---|---|---|---|---|
+| build (both kits, the reference cells, the op-amp layout, netlists and benches) | 13 s | 14 s | 17 s | 15 s |
+| layout checks | 3 s | 3 s | 5 s | 5 s |
+| prims_sky130 | 20 s | 45 s | 26 s | 49 s |
+| prims_sg13g2 | | | 24 s | 47 s |
+| opamp2s_sky130 | 1376 s | 2587 s | 1480 s | 2551 s |
+| opamp2s_sg13g2 | 105 s | 339 s | 101 s | 389 s |
+| tests (448 and 7 listed misses, then 617 and 7) | 290 s | 406 s | 310 s | 404 s |
 
-On 2 cores the run ends 3.4 minutes inside the 60-minute limit. opamp2s_sky130 takes three
+The ihp-sg13g2 primitives added about 2 minutes to the 2-core run (their sign-off 47 s,
+their layout checks and rule measurements, and the tests that now run on both kits), and
+at b45cd2f the 2-core run ended 2.3 minutes inside the 60-minute limit. The 2-core run of
+the tests alone took 399 s with `taskset -c 2,3` while that CI ran on cores 0 and 1, and
+371 s when pytest-xdist split it over the two cores, so the tests were left serial.
+
+At 132221f the 2-core run ended 3.4 minutes inside the 60-minute limit. opamp2s_sky130 takes three
 quarters of it: its benches on the extracted netlist (1308 s) and its faults (1278 s), of
 which the m4_half fault's 200 dc runs on one core are most. The plan's budget was 100
 CPU-minutes, and the runs took 91 to 92. The 2-core run shared the machine with the
