@@ -149,3 +149,21 @@ def test_default_names_follow_what_is_drawn(kit_name):
     assert doubled.name == pair_name
     assert doubled.widths() == {"A": drawn, "B": drawn}
     assert any("doubled" in note for note in doubled.notes)
+
+
+@pytest.mark.parametrize("span", [0.9, 1.2, 10.4, 14.6, 20.5, 151.3])
+@pytest.mark.parametrize("pitch", [4.0, 10.0])
+def test_ring_contact_pieces_cover_both_ends_at_most_a_pitch_apart(span, pitch):
+    from kadri.layout.geometry import Rect
+    from kadri.prims.array import CONTACT_PIECE, _pieces
+
+    for side, along in ((Rect(2.0, 0.0, 2.0 + span, 0.17), "x"), (Rect(0.0, 3.0, 0.17, 3.0 + span), "y")):
+        pieces = _pieces(side, CONTACT_PIECE, pitch)
+        starts = [piece.x0 if along == "x" else piece.y0 for piece in pieces]
+        ends = [piece.x1 if along == "x" else piece.y1 for piece in pieces]
+        assert starts[0] == pytest.approx(side.x0 if along == "x" else side.y0)
+        assert ends[-1] == pytest.approx(side.x1 if along == "x" else side.y1, abs=0.005)
+        assert all(b - a <= pitch + 1e-9 for a, b in zip(starts, starts[1:]))
+        assert all(piece.width > 0 and piece.height > 0 for piece in pieces)
+        if span <= 2 * CONTACT_PIECE:
+            assert pieces == [side]

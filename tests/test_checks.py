@@ -541,3 +541,26 @@ def test_a_cell_wrapped_in_another_says_where_its_labels_are(kit, cells, tmp_pat
     assert "labels inside subcells are not read" in lines[0]
     ok, lines, message = run_checks(kit, wrapped, cell="t_pair", required_dummies=2)
     assert ok, (lines, message)
+
+
+@pytest.mark.parametrize("key", ["pair", "pmos"])
+def test_ring_contacts_stand_at_most_a_pitch_apart_on_every_side(kit, cells, key):
+    cell, path = cells(kit, key)
+    gds = Gds(path)
+    pitch = kit.rules.ntap_contact_pitch if key == "pmos" else kit.rules.ptap_contact_pitch
+    outer, inner = cell.array.layout.ring, cell.array.layout.inner
+    cuts = [polygon.bbox() for polygon in gds.region(kit.gds.contact).each()]
+    centres = [(gds.layout.dbu * box.center().x, gds.layout.dbu * box.center().y) for box in cuts]
+    sides = {
+        "bottom": sorted(x for x, y in centres if outer.y0 < y < inner.y0),
+        "top": sorted(x for x, y in centres if inner.y1 < y < outer.y1),
+        "left": sorted(y for x, y in centres if outer.x0 < x < inner.x0),
+        "right": sorted(y for x, y in centres if inner.x1 < x < outer.x1),
+    }
+    for side, along in sides.items():
+        span = outer.width if side in ("bottom", "top") else outer.height
+        assert len(along) >= 2, side
+        gaps = [b - a for a, b in zip(along, along[1:])]
+        assert max(gaps) <= pitch + 1e-6, (side, max(gaps))
+        # far fewer cuts than a fully contacted side
+        assert len(along) <= 2 * (span / pitch + 2), (side, len(along))

@@ -52,6 +52,8 @@ class Rules:
     ring_cut_width: float   # licon band inside the ring
     ring_mcon_width: float
     well_enclosure: float   # n-well around n-taps
+    ptap_contact_pitch: float   # contact pieces along a substrate ring
+    ntap_contact_pitch: float   # contact pieces along an n-well ring
 
 
 @dataclass(frozen=True)

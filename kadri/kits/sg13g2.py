@@ -85,6 +85,9 @@ KIT = Kit(
         ring_cut_width=0.30,
         ring_mcon_width=0.30,
         well_enclosure=0.24,
+        # as on sky130; the kit's Magic rules give the substrate 3000 ohm/sq
+        ptap_contact_pitch=10.0,
+        ntap_contact_pitch=4.0,
     ),
     # IHP has one Activ layer: taps are told from source and drain by their
     # implant against the well, so the tap layer is left empty here.

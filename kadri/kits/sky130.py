@@ -82,6 +82,12 @@ KIT = Kit(
         ring_cut_width=0.17,
         ring_mcon_width=0.30,
         well_enclosure=0.18,
+        # Between two contact pieces the ring's own diffusion stays under one square
+        # of the well it ties (p+ 197 against substrate 4400 ohm/sq, n+ 120 against
+        # n-well 950 ohm/sq, from the kit's Magic extraction rules), and every piece
+        # is a node of the extracted netlist.
+        ptap_contact_pitch=10.0,
+        ntap_contact_pitch=4.0,
     ),
     bipolars={"pnp_05v5": PNP_3P40},
     gds=GdsLayers(

@@ -7,6 +7,7 @@ same wiring mirrored. Units in the right half of a row are mirrored left to
 right, which gives every device as many source-left as source-right fingers.
 """
 
+import math
 from dataclasses import dataclass, field
 
 from kadri.errors import KadriError
@@ -19,6 +20,7 @@ STACK_OFFSET = 0.50   # gate via stack, left of the first dummy
 VIA2_STEP = 0.60      # via1 to via2 in the gate stack
 SPINE_CLEAR = 0.30
 RING_CLEAR = 0.50
+CONTACT_PIECE = 0.50   # length of one contact piece along a ring side
 
 
 @dataclass
@@ -405,15 +407,16 @@ def paint_ring(script, kit, inner, outer, in_well):
              Rect(outer.x0, outer.y0, inner.x0, outer.y1), Rect(inner.x1, outer.y0, outer.x1, outer.y1)]
     if in_well:
         script.paint(layers.nwell, outer.grown(rules.well_enclosure).snapped())
-        tap, contact = layers.ntap, layers.ntap_contact
+        tap, contact, pitch = layers.ntap, layers.ntap_contact, rules.ntap_contact_pitch
     else:
-        tap, contact = layers.ptap, layers.ptap_contact
+        tap, contact, pitch = layers.ptap, layers.ptap_contact, rules.ptap_contact_pitch
     cuts = _band_centres(outer, band, (band - rules.ring_cut_width) / 2)
     mcons = _band_centres(outer, band, (band - rules.ring_mcon_width) / 2)
     for side in sides:
         script.paint(tap, side.snapped())
     for side in cuts:
-        script.paint(contact, side.snapped())
+        for piece in _pieces(side, CONTACT_PIECE, pitch):
+            script.paint(contact, piece.snapped())
     # a kit without local interconnect contacts its taps straight to the first metal
     for side in sides:
         if layers.li:
@@ -421,4 +424,23 @@ def paint_ring(script, kit, inner, outer, in_well):
         script.paint(layers.met1, side.snapped())
     if layers.mcon:
         for side in mcons:
-            script.paint(layers.mcon, side.snapped())
+            for piece in _pieces(side, CONTACT_PIECE, pitch):
+                script.paint(layers.mcon, piece.snapped())
+
+
+def _pieces(side, length, pitch):
+    """Pieces of a ring side, length long along it and at most pitch apart,
+    the first and last at its ends."""
+    along_x = side.width >= side.height
+    start, end = (side.x0, side.x1) if along_x else (side.y0, side.y1)
+    span = end - start
+    if span <= 2 * length:
+        return [side]
+    count = max(1, math.ceil((span - length) / pitch - 1e-9))
+    step = (span - length) / count
+    pieces = []
+    for index in range(count + 1):
+        a = snap(start + index * step)
+        b = a + length
+        pieces.append(Rect(a, side.y0, b, side.y1) if along_x else Rect(side.x0, a, side.x1, b))
+    return pieces
