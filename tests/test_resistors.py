@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from kadri.errors import KadriError
-from kadri.spice.resistors import count, main
+from kadri.spice.resistors import count, main, split_without_large
 
 SMALL = Path(__file__).parent / "cases/resistors_small.spice"
 
@@ -48,3 +48,32 @@ def test_the_table_sums_every_net(capsys):
     assert main([str(SMALL)]) == 0
     last = capsys.readouterr().out.splitlines()[-1].split()
     assert last == ["all", "8", "3"]
+
+
+def test_the_small_case_falls_apart_where_only_a_large_resistor_joins(capsys):
+    # OUT reaches its pieces only through R8 (1 Gohm), and VDD__label1xt4 only through r6 and R8
+    assert split_without_large(SMALL) == {"OUT": 2, "VDD": 2}
+    assert main(["--split", str(SMALL)]) == 1
+    assert "OUT falls into 2 pieces" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("value, pieces", [("1meg", {}), ("1.000001meg", {"A": 2})])
+def test_a_lone_path_just_past_1_mohm_splits_its_net(tmp_path, value, pieces):
+    netlist = tmp_path / "lone.spice"
+    netlist.write_text(f".subckt lone A\nX1 A__t1 A A A sky130_fd_pr__nfet_01v8 w=0.5 l=1\nR1 A A__t1 {value}\n.ends\n")
+    assert split_without_large(netlist) == pieces
+
+
+def test_a_large_resistor_beside_a_small_one_is_a_parallel_path(tmp_path, capsys):
+    netlist = tmp_path / "parallel.spice"
+    netlist.write_text(".subckt p A\nX1 A__t1 A A A sky130_fd_pr__nfet_01v8 w=0.5 l=1\n"
+                       "R1 A A__t1 5e9\nR2 A__t1 A__n1 10\nR3 A__n1 A 20\n.ends\n")
+    assert split_without_large(netlist) == {}
+    assert main(["--split", str(netlist)]) == 0
+    assert "every net hangs together" in capsys.readouterr().out
+
+
+def test_a_device_line_without_nodes_fails(tmp_path):
+    netlist = tmp_path / "device.spice"
+    netlist.write_text(".subckt d A\nX1 w=0.5 l=1\n.ends\n")
+    assert main(["--split", str(netlist)]) == 2

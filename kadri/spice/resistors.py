@@ -27,6 +27,18 @@ def value_of(text, where):
 def count(path):
     """Per net: (resistors, resistors above LARGE). A resistor between two nets
     is counted under 'NET1-NET2'."""
+    resistors, _ = _parse(path)
+    total, large = Counter(), Counter()
+    for a, b, value in resistors:
+        key = "-".join(sorted({net_of(a), net_of(b)}))
+        total[key] += 1
+        if value > LARGE:
+            large[key] += 1
+    return {net: (total[net], large[net]) for net in sorted(total, key=lambda net: (-total[net], net))}
+
+
+def _parse(path):
+    """Resistors (node, node, ohm) and every node a device or resistor touches."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -34,21 +46,46 @@ def count(path):
         raise KadriError(f"{path}: cannot be read ({error.strerror})")
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise KadriError(f"{path}: no .subckt, so it is not an extracted netlist")
-    total, large = Counter(), Counter()
+    resistors, nodes = [], set()
     for number, line in enumerate(lines, 1):
-        if not line or line[0] not in "Rr":
+        if not line or line[0] not in "RrXx":
             continue
         where = f"{path}:{number}"
         fields = line.split()
-        if len(fields) < 4:
-            raise KadriError(f"{where}: a resistor needs two nodes and a value: {line!r}")
-        value = value_of(fields[3], where)
-        nets = sorted({net_of(fields[1]), net_of(fields[2])})
-        key = "-".join(nets)
-        total[key] += 1
-        if value > LARGE:
-            large[key] += 1
-    return {net: (total[net], large[net]) for net in sorted(total, key=lambda net: (-total[net], net))}
+        if line[0] in "Rr":
+            if len(fields) < 4:
+                raise KadriError(f"{where}: a resistor needs two nodes and a value: {line!r}")
+            resistors.append((fields[1], fields[2], value_of(fields[3], where)))
+            nodes.update(fields[1:3])
+        else:
+            # nodes run up to the model name, the last field without '='
+            plain = [field for field in fields[1:] if "=" not in field]
+            if len(plain) < 2:
+                raise KadriError(f"{where}: a device needs nodes and a model: {line!r}")
+            nodes.update(plain[:-1])
+    return resistors, nodes
+
+
+def split_without_large(path, above=LARGE):
+    """Nets whose pieces no longer hang together once every resistor above
+    the given value is dropped, with their piece count; empty when the large
+    resistors are parallel paths only."""
+    resistors, nodes = _parse(path)
+    parent = {node: node for node in nodes}
+
+    def root(node):
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for a, b, value in resistors:
+        if value <= above:
+            parent[root(a)] = root(b)
+    pieces = {}
+    for node in nodes:
+        pieces.setdefault(net_of(node), set()).add(root(node))
+    return {net: len(roots) for net, roots in sorted(pieces.items()) if len(roots) > 1}
 
 
 def table(counts):
@@ -63,9 +100,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kadri.spice.resistors",
                                      description="resistor count per net of an extracted netlist")
     parser.add_argument("netlist")
+    parser.add_argument("--split", action="store_true",
+                        help="also list the nets that fall apart without the resistors above 1 Mohm")
     args = parser.parse_args(argv)
     try:
         print(table(count(args.netlist)))
+        if args.split:
+            split = split_without_large(args.netlist)
+            if split:
+                for net, pieces in split.items():
+                    print(f"{net} falls into {pieces} pieces without the resistors above 1 Mohm")
+                return 1
+            print("every net hangs together without the resistors above 1 Mohm")
     except KadriError as error:
         print(f"kadri: {error}", file=sys.stderr)
         return 2
