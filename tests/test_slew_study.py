@@ -8,8 +8,8 @@ import pytest
 
 from kadri.errors import KadriError
 from kadri.study.slew import (VARIANTS, add_capacitors, add_probes, couplings, crossing, drop_capacitors,
-                              edge_report, probe_commands, read_wave, short_wires, slewing_share, study_deck,
-                              wave_commands, window_rate)
+                              edge_report, passive_deck, passives, probe_commands, read_wave, short_wires,
+                              slewing_share, study_deck, wave_commands, window_rate)
 
 CASES = Path(__file__).parent / "cases" / "slew"
 EXTRACTED = (CASES / "small_extracted.spice").read_text()
@@ -183,6 +183,33 @@ def test_every_variant_has_a_known_base():
         assert variant.base in ("extracted", "schematic")
         assert not (variant.base == "extracted" and variant.add)
         assert not (variant.base == "schematic" and (variant.drop or variant.short))
+
+
+# Cc and Rz alone
+
+def test_the_passives_are_taken_from_the_schematic():
+    lines = passive_deck(SCHEMATIC).splitlines()
+    assert "Xcc plate 0 sky130_fd_pr__cap_mim_m3_1 w=29.71 l=29.71" in lines
+    assert "Xrz rz 0 0 sky130_fd_pr__res_high_po w=0.35 l=3.97" in lines
+
+
+@pytest.mark.parametrize("text", [
+    SCHEMATIC.replace("Xcc out1 cz sky130_fd_pr__cap_mim_m3_1 w=29.71 l=29.71\n", ""),
+    SCHEMATIC.replace("Xrz cz OUT VSS", "Xrz cz OUT VSS sky130_fd_pr__res_high_po w=0.35 l=3.97\nXrz2 cz OUT VSS"),
+    (CASES / "bare.spice").read_text(),
+])
+def test_a_schematic_without_one_cc_and_one_rz_fails(text):
+    with pytest.raises(KadriError):
+        passive_deck(text)
+
+
+def test_cc_at_tt_against_its_area(tmp_path, sky130):
+    """29.71 um square at 2 fF/um2 is 1.765 pF; the kit widens the plate a little."""
+    path = tmp_path / "schematic.spice"
+    path.write_text(SCHEMATIC)
+    figures = passives(path, ["tt"], tmp_path)["tt"]
+    assert figures["cc_pf"] == pytest.approx(29.71 ** 2 * 2e-3, rel=0.02)
+    assert 3 < figures["rz_kohm"] < 8
 
 
 # waveforms

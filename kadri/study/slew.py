@@ -383,6 +383,43 @@ def edge_report(columns):
     return report
 
 
+# Cc and Rz as drawn, alone at each corner
+
+def passive_deck(schematic_text):
+    """Cc from the current of a 1 MHz ac source across its plates, and Rz from the
+    current of 0.1 V across it, both as the schematic instantiates them."""
+    _check_subckt(schematic_text, "schematic")
+    cc, rz = [], []
+    for line in schematic_text.splitlines():
+        fields = line.split()
+        if line[:1] not in "Xx" or len(fields) < 3:
+            continue
+        model = next((index for index, field in enumerate(fields) if index and not _is_node(field)), None)
+        if model is None:
+            continue
+        if CAPACITOR in fields[model]:
+            cc.append(" ".join([fields[0], "plate", "0", *fields[model:]]))
+        elif "res_" in fields[model]:
+            rz.append(" ".join([fields[0], "rz", "0", "0", *fields[model:]]))
+    if not cc or len(rz) != 1:
+        raise KadriError("the schematic must hold Cc's plates and one Rz")
+    return "\n".join(["* Cc and Rz alone", *cc, *rz, "vplate plate 0 dc 0 ac 1", "vrz rz 0 dc 0.1", ".control", "op",
+                      "let rz_kohm = -0.1 / i(vrz) / 1e3", "print rz_kohm", "ac lin 1 1meg 1meg",
+                      "let cc_pf = -imag(i(vplate)) / (2 * pi * 1e6) * 1e12", "print cc_pf", ".endc", ".end", ""])
+
+
+def passives(schematic, corners, folder):
+    kit = get_kit("sky130")
+    deck = passive_deck(Path(schematic).read_text())
+    runs = [Run(name=f"{corner}/passives", folder=Path(folder) / corner / "passives", deck=deck, kit=kit,
+                corner=kit.corner(corner), expect=("cc_pf", "rz_kohm")) for corner in corners]
+    results = run_many(runs, jobs=1)
+    failed = [result for result in results if not result.ok]
+    if failed:
+        raise KadriError(f"{failed[0].name}: {failed[0].error}")
+    return {corner: result.figures for corner, result in zip(corners, results)}
+
+
 # runs
 
 def runs_of(variants, corners, folder, extracted, schematic, jobs):
@@ -460,7 +497,10 @@ def main(argv=None):
             if not Path(path).is_file():
                 raise KadriError(f"{path} is not there; run make all and signoff extract first")
         variants = [variant for variant in VARIANTS if variant.name in names]
-        outcomes = runs_of(variants, args.corner or CORNERS, args.out, args.extracted, args.schematic, args.jobs)
+        corners = args.corner or CORNERS
+        for corner, figures in passives(args.schematic, corners, args.out).items():
+            print(f"{corner}: Cc {figures['cc_pf']:.3f} pF, Rz {figures['rz_kohm']:.3f} kohm")
+        outcomes = runs_of(variants, corners, args.out, args.extracted, args.schematic, args.jobs)
         print_table(outcomes)
         print_edges(outcomes)
     except KadriError as error:
