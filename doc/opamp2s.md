@@ -233,10 +233,132 @@ numbers its devices (dummies included) in another order, so each seed draws anot
 sample, and with 40 samples a sigma is known to about 11%.
 
 The slew rate misses its 10 V/us stretch row at every corner after extraction (8.63 V/us
-at ss_hot, against 11.14 V/us on the schematic). Where the 23% goes between the wiring of
-out1 and OUT and the slower linear part of the step was not analysed here. signoff only
-prints a stretch row, so the miss is kept as a failing test case
+at ss_hot, against 11.14 V/us on the schematic). The next section shows where it goes.
+signoff only prints a stretch row, so the miss is kept as a failing test case
 (test_slew_stretch_row_after_extraction, listed as kadri:miss:sky130_slew).
+
+### Slew rate after extraction
+
+In the follower the edge is set by the first stage. At ss_hot the tail carries I5 = 25.0 uA
+and Cc is 2.00 pF (its high corner, 1.78 pF at tt), so I5/Cc is 12.5 V/us (14.0 V/us at
+tt), and the schematic reads 11.14 V/us on the rise and 11.92 V/us on the fall. The second
+stage has current to spare. On the rise M6 sources 108 to 178 uA. On the fall M7 sinks
+64 uA, more than the I5 (1 + CL/Cc) = 54 uA that keeps the first stage in control with the
+344 fF of OUT added to CL, and M6 still carries 7 to 19 uA at 20, 50 and 80% of the fall,
+so it never turns off. After extraction the rise gets faster and the fall slower, and the fall
+sets the row.
+
+We found the cause with `build/venv/bin/python -m kadri.study.slew` (kadri/study/slew.py).
+It runs the unchanged slew bench at ss_hot and tt on edited copies of the extracted netlist
+and of the schematic, one ngspice process each (`taskset -c 3,4`, two at a time, about 45 s
+a run). The extracted netlist is edited by removing or scaling the wire capacitors of
+chosen nets, or by joining the pieces of a net so that its wire resistance is shorted. The
+schematic gets the extracted capacitance of chosen nets, lumped per pair of nets. In the
+runs marked probed, a zero-volt source sits in series with Cc and with every unit of M1,
+M2, M4, M5, M6 and M7, and the waveforms give the rate over narrower windows, the currents
+at 20, 50 and 80% of the edge, and the share of the window over which the pair is steered
+(the off side carrying at most 10% of the pair's current). All runs below were made on
+2026-12-26 with commit 06b865f, on the netlist that `signoff extract
+signoff/opamp2s_sky130.toml` writes from the layout of 4553900 (06b865f does not touch it)
+and on the schematic `build/opamp2s/sky130/opamp2s.spice`, each in its own folder
+`build/study/slew/CORNER/RUN`. The values of Cc and Rz come
+from the study's own run of the two devices alone at each corner (commit acbe3e5, same
+day).
+
+| Run | Change | ss_hot rise / fall / lower (V/us) | tt rise / fall / lower (V/us) |
+|---|---|---|---|
+| schematic | none (probed) | 11.14 / 11.92 / 11.14 | 12.41 / 12.79 / 12.41 |
+| extracted | none (probed) | 11.66 / 8.63 / 8.63 | 14.30 / 9.04 / 9.04 |
+| short | every wire R shorted | 11.67 / 8.63 / 8.63 | 14.30 / 9.04 / 9.04 |
+| short_out1_OUT | wire R of out1, OUT and cz shorted | 11.63 / 8.63 / 8.63 | 14.25 / 9.04 / 9.04 |
+| short_no_c | every wire R shorted, every wire C removed | 11.14 / 11.92 / 11.14 | 12.41 / 12.79 / 12.41 |
+| no_c | every wire C removed | 11.15 / 11.91 / 11.15 | 12.41 / 12.80 / 12.41 |
+| sch_c | schematic with every wire C | 11.67 / 8.63 / 8.63 | 14.30 / 9.04 / 9.04 |
+| no_c_out1 | wire C of out1 removed (409 fF) | 12.67 / 9.63 / 9.63 | 16.21 / 10.18 / 10.18 |
+| no_c_OUT | wire C of OUT removed (344 fF) | 10.78 / 9.83 / 9.83 | 12.79 / 10.34 / 10.34 |
+| no_c_out1_OUT | both removed | 11.49 / 11.14 / 11.14 | 14.02 / 11.88 / 11.88 |
+| sch_c_out1 | schematic with the wire C of out1 | 10.68 / 10.27 / 10.27 | 12.01 / 10.86 / 10.86 |
+| sch_c_OUT | schematic with the wire C of OUT | 12.21 / 10.05 / 10.05 | 13.91 / 10.66 / 10.66 |
+| sch_c_out1_OUT | schematic with both | 11.75 / 9.01 / 9.01 | 13.48 / 9.49 / 9.49 |
+| no_c_OUT_IBIAS | OUT to IBIAS removed (56 fF) | 10.51 / 9.67 / 9.67 | 12.46 / 10.18 / 10.18 |
+| sch_c_OUT_IBIAS | schematic with OUT to IBIAS | 12.69 / 10.29 / 10.29 | 14.57 / 10.95 / 10.95 |
+| no_c_IBIAS | wire C of IBIAS removed | 9.90 / 10.04 / 9.90 | 11.57 / 10.61 / 10.61 |
+| ibias_10p | 10 pF from IBIAS to VSS (probed) | 9.80 / 9.95 / 9.80 | 11.52 / 10.47 / 10.47 |
+| sch_ibias_10p | schematic, 10 pF from IBIAS to VSS (probed) | 10.74 / 12.39 / 10.74 | 11.87 / 13.35 / 11.87 |
+| no_c_tail | wire C of tail removed (390 fF) | 11.70 / 9.47 / 9.47 | 13.64 / 10.04 / 10.04 |
+| sch_c_tail | schematic with the wire C of tail | 11.74 / 10.23 / 10.23 | 14.24 / 10.78 / 10.78 |
+| no_c_cz_out1 | out1 to cz beside the Cc plate removed (78 fF) | 12.13 / 8.87 / 8.87 | 15.03 / 9.31 / 9.31 |
+| no_c_cz | wire C of cz removed (97 fF) | 12.08 / 8.87 / 8.87 | 14.96 / 9.31 / 9.31 |
+| half_c_out1_OUT | wire C of out1 and OUT halved | 11.59 / 9.70 / 9.70 | 14.18 / 10.24 / 10.24 |
+| beside_half | out1 and OUT to VDD, VSS, tail and IBIAS halved | 11.12 / 9.51 / 9.51 | 13.39 / 10.02 / 10.02 |
+| beside | out1 and OUT to VDD, VSS, tail and IBIAS removed (probed) | 10.56 / 10.63 / 10.56 | 12.53 / 11.30 / 11.30 |
+| shield | out1 and OUT to tail and IBIAS moved to VSS (probed) | 10.62 / 10.07 / 10.07 | 12.46 / 10.68 / 10.68 |
+
+The wire resistance costs nothing, and the whole loss is wire capacitance. With every wire
+shorted and every wire capacitor removed the extracted netlist gives the schematic's
+figures to the last digit, and the schematic with every extracted capacitance lumped per
+pair of nets gives the extracted figures. Nor is it the window. The pair is steered over
+the whole 20 to 80% window of the fall and at least 95% of the rise's. The extracted fall
+runs at 7.9, 8.8 and 8.6 V/us at its 20, 50 and 80% points (8.72 V/us from 30 to 70%, 8.41
+and 8.86 V/us on its two halves), so it is a true slew with no small-signal tail in the
+window, and a narrower window would move the figure by 1%.
+
+The fall is slow because less current reaches Cc. Halfway down the fall at ss_hot Cc gets
+17.4 uA on the extracted netlist against 22.3 uA on the schematic, and the probed currents
+show three places where it goes. Each wire's share overlaps the others through the
+couplings they share, so the runs do not add up.
+
+- The bias line. OUT runs over the bias gate track, with 56 fF to IBIAS, and the node is
+  held only by the 5 uA diode M8. Falling at 8.6 V/us, OUT draws 56 fF x 8.6 V/us = 0.48 uA
+  out of IBIAS, about a tenth of M8's current, so M5 and M7 drop by a tenth as well. Halfway
+  down M5 carries 20.4 uA against 22.9 uA on the schematic (2.4 uA by this estimate) and M7
+  53 uA against 60 uA. On the rise the same coupling kicks IBIAS up (M5 reaches 32.5 uA),
+  which is why the extracted rise is faster than the schematic's. The coupling alone costs
+  about 1 V/us of the fall (9.67 V/us without it, 10.29 V/us on the schematic with it).
+  Holding IBIAS with 10 pF gives 9.95 V/us on the fall, but the rise loses its kick and
+  falls to 9.80 V/us.
+- The tail. During the fall the tail follows INN down at the slew rate, so its wiring to
+  nodes that do not follow it (86 fF to VSS, 101 fF to out1, 23 fF to INP) is discharged
+  out of the tail current. Halfway down M1 carries 3.5 uA less than M5 (2.0 uA on the schematic).
+  Without the tail's wiring the fall reads 9.47 V/us.
+- out1. out1 rises during the fall to turn M6 down from 64 uA to about 12 uA, and its
+  409 fF (110 fF to VDD, 101 fF to the falling tail, 78 fF to cz) takes current on the way.
+  Cc gets 17.4 uA with M4 at 18.1 uA, against 22.3 uA with M4 at 21.1 uA on the schematic,
+  so out1's wiring takes about 1.9 uA. Without it the fall reads 9.63 V/us.
+
+The rest of OUT's wiring, 288 fF mostly to the rails, costs only 0.16 V/us (no_c_OUT
+against no_c_OUT_IBIAS), as the second stage has current to spare. Cc and Rz are drawn as
+on the schematic (the same 29.71 um plate and 3.97 um res_high_po, 2.00 pF and 5.69 kohm
+at ss_hot, 1.78 pF and 4.91 kohm at tt), so they differ only by their parasitics. The
+78 fF from out1 to cz beside the plate adds 4% to Cc and costs 0.24 V/us, and shorting the
+wire resistance around Rz changes nothing. The bench's lower level, 0.775 V, lies below
+the window's bottom edge at ss_hot (0.80 V), so on both netlists M5 carries 22.4 uA before
+the rise against 25.0 uA before the fall, and sags at the end of the fall (22.2 uA at the
+20% point on the schematic). That part of the gap to I5/Cc is the same before and after
+extraction.
+
+A layout change can bring the row to 10 V/us. With out1 and OUT routed beside rather than
+over the supply, tail and bias tracks, so that their couplings to VDD, VSS, tail and IBIAS
+vanish, the study gives 10.56 V/us at ss_hot (the rise now binds), 11.30 V/us at tt and
+10.91 to 12.28 V/us at ff_cold, sf and fs. The coupling to tail and IBIAS matters most. With
+those couplings turned into the same capacitance to VSS, as a grounded shield would make
+them, the row reads 10.07 V/us at ss_hot and 10.39 V/us at fs, its worst two corners, which
+leaves nothing to spare. Halving the couplings is not enough (9.51 V/us), and neither is
+halving every capacitance of both wires (9.70 V/us). So the rework has to keep OUT off the
+IBIAS track and out1 and OUT off the tail entirely, and should keep them off the rails as
+well. These figures come from edited netlists. A redrawn layout gets its figure from its own
+extraction. The other corners of beside and shield (and the extracted netlist there, 9.72,
+9.67 and 8.80 V/us at ff_cold, sf and fs) come from a second run on the same day with
+commit acbe3e5, whose study differs only by printing Cc and Rz, with `--run extracted --run
+beside --run shield --corner ff_cold --corner sf --corner fs --out
+build/study/slew_corners`.
+
+tests/test_slew_study.py checks the netlist edits on a small netlist, the rates against a
+ramp, an exponential and an RC step from ngspice (tau ln 4 from 20 to 80%), a case just
+past each limit and a missing or garbled waveform, and Cc at tt against its area at
+2 fF/um2 (1.765 pF, within 2%). On the built netlists it checks that
+the extracted netlist, shorted and with its wire capacitors removed, holds exactly the
+schematic's devices, and that every unit gets its probe.
 
 ### Faults
 
