@@ -91,6 +91,17 @@ built, the layout) and hands over to `signoff run signoff/opamp2s_KIT.toml`, who
 and exit status it passes through untouched. `--jobs N` gives signoff N cores. On
 ihp-sg13g2 it first says that the layout is not drawn, so signoff judges the schematic.
 
+## Counting the resistors of an extracted netlist
+
+```
+signoff extract signoff/opamp2s_sky130.toml
+build/venv/bin/python -m kadri.spice.resistors build/extracted/opamp2s.spice --split
+```
+
+This prints the resistor count per net and those above 1 Mohm. With `--split` it also
+lists every net whose pieces fall apart once the resistors above 1 Mohm are dropped, and
+exits with 1 if there is one. An unreadable netlist or resistor line exits with 2.
+
 ## Checking a layout
 
 ```

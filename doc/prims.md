@@ -61,10 +61,19 @@ signoff/prims_sky130.toml pair_n --samples 0`, with `parasitics = "rc"`, on 2026
 ## Guard ring
 
 A ring of substrate taps (p+ to VSS) round nfet groups, or of n-well taps (n+ to VDD)
-inside one n-well round pfet groups, with licon, local interconnect, mcon and first metal
-all the way round. The ring encloses the tracks and spines as well as the units.
-ihp-sg13g2 has no local interconnect, so its ring is Activ with a row of contacts
-straight to Metal1, and the n-well reaches 0.24 um past an n-tap ring (NW.e).
+inside one n-well round pfet groups, with local interconnect and first metal all the way
+round. The ring encloses the tracks and spines as well as the units.
+ihp-sg13g2 has no local interconnect, so its ring is Activ with contacts straight to
+Metal1, and the n-well reaches 0.24 um past an n-tap ring (NW.e).
+
+The contacts of the ring (licon and mcon on sky130, Cont on ihp-sg13g2) are drawn as
+pieces 0.5 um long, one at each end of every side and the rest evenly between, at most
+10 um apart on a substrate ring and 4 um apart on an n-well ring. Between two pieces the
+ring's own diffusion then adds less resistance than one square of the well it ties
+(p+ 197 ohm/sq against 4.4 kohm/sq of substrate, n+ 120 ohm/sq against 950 ohm/sq of
+n-well, in the sky130 extraction rules). A ring carries no current, but Magic's extraction
+makes every contact cut a node, and a ring contacted all the way round gave most of the
+resistors of the extracted op-amp (CI time, "The extracted supply mesh").
 
 ## Reference cells
 
