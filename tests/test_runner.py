@@ -82,6 +82,32 @@ def test_ordinary_lines_are_not_errors(line):
     assert error_lines(line) == []
 
 
+DYNAMIC_FAILED = "Warning: Dynamic gmin stepping failed"
+TRUE_STARTED = "Note: Starting true gmin stepping"
+TRUE_DONE = "Note: True gmin stepping completed"
+
+
+def test_klu_falling_back_to_true_gmin_stepping_is_no_error():
+    # as the sky130 schematic logs it under KLU, once for each operating point
+    once = ["Note: Starting dynamic gmin stepping", DYNAMIC_FAILED, TRUE_STARTED, TRUE_DONE]
+    assert error_lines("\n".join(once + once + ["cmrr_db = 7.0115061212e+01"])) == []
+
+
+@pytest.mark.parametrize("lines", [
+    [DYNAMIC_FAILED],
+    [DYNAMIC_FAILED, TRUE_STARTED],
+    [DYNAMIC_FAILED, TRUE_STARTED, TRUE_DONE, DYNAMIC_FAILED, TRUE_STARTED],
+    [DYNAMIC_FAILED, TRUE_STARTED, "Warning: True gmin stepping failed", "Note: Starting source stepping"],
+])
+def test_a_dynamic_gmin_failure_without_a_completed_fallback_is_an_error(lines):
+    assert DYNAMIC_FAILED in error_lines("\n".join(lines))
+
+
+def test_a_fallback_does_not_hide_another_error():
+    text = "\n".join([DYNAMIC_FAILED, "Error: no such vector zz", TRUE_STARTED, TRUE_DONE])
+    assert error_lines(text) == [DYNAMIC_FAILED, "Error: no such vector zz"]
+
+
 # real runs on ihp-sg13g2, which loads its models in about 0.1 s
 
 def test_a_good_run_gives_its_figures(ihp, tmp_path):

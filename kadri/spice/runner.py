@@ -25,6 +25,12 @@ COMPLAINTS = (
     re.compile(r"could not find|timestep too small|no such vector|failed|is not available", re.I),
 )
 
+# Under KLU the dynamic gmin stepping can fail where ngspice's true gmin stepping,
+# which it tries next, still finds the operating point. Such a failure is passed
+# over once a completed true gmin stepping follows it, and is an error otherwise.
+DYNAMIC_GMIN_FAILED = re.compile(r"^\s*Warning: Dynamic gmin stepping failed\s*$")
+TRUE_GMIN_DONE = re.compile(r"^\s*Note: True gmin stepping completed\s*$")
+
 
 @dataclass
 class Run:
@@ -76,9 +82,17 @@ def error_lines(text):
     Figure lines and the echoed title are passed over, because a figure or a
     bench may well be named after an error or a failure.
     """
-    return [line.strip() for line in text.splitlines()
-            if not FIGURE.match(line) and not line.startswith("Circuit:")
-            and any(pattern.search(line) for pattern in COMPLAINTS)]
+    found, waiting = [], []
+    for line in text.splitlines():
+        if DYNAMIC_GMIN_FAILED.match(line):
+            waiting.append(line.strip())
+        elif TRUE_GMIN_DONE.match(line):
+            waiting.clear()
+        elif (not FIGURE.match(line) and not line.startswith("Circuit:")
+              and any(pattern.search(line) for pattern in COMPLAINTS)):
+            found += waiting + [line.strip()]
+            waiting.clear()
+    return found + waiting
 
 
 def compose(run):

@@ -1,9 +1,10 @@
 * {{ cell }}: common-mode rejection at 1 Hz, open loop
 * The servo is that of the openloop bench. cservo returns to acm, so setting
 * acm's AC magnitude moves INN with INP for the common-mode run.
-* 1 Tohm from every node to ground gives a cut Cc plate a DC path, and moves no figure
-* by 0.1%
-.options rshunt=1e12
+* KLU cuts the time of each operating point on the extracted netlist, and moves no
+* figure by 0.1 dB, 0.1 deg or 1%. 1 Tohm from every node to ground gives a cut Cc
+* plate a DC path, and moves no figure by 0.1%.
+.options klu rshunt=1e12
 .param vcm = {{ vcm }}
 vdd vdd 0 {vdd}
 ibias vdd ibias {{ ibias }}

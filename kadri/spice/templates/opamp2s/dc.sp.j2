@@ -1,8 +1,8 @@
 * {{ cell }}: supply current and offset of the follower at the common mode
 * idd_ua is the current out of the supply, the {{ ibias }} reference included.
-* KLU cuts the run time on the extracted netlist by a third, and 1 Tohm from every node
-* to ground gives a cut Cc plate a DC path; neither moves a figure by 0.1%. The ac
-* benches keep the default solver, as KLU's gmin stepping fails on the sky130 schematic.
+* KLU cuts the time of each operating point on the extracted netlist, and moves no
+* figure by 0.1 dB, 0.1 deg or 1%. 1 Tohm from every node to ground gives a cut Cc
+* plate a DC path, and moves no figure by 0.1%.
 .options klu rshunt=1e12
 .param vcm = {{ vcm }}
 vdd vdd 0 {vdd}

@@ -1,9 +1,10 @@
 * {{ cell }}: input common-mode range, where the follower tracks INP within 10 mV
 * The tracking error is taken against its value at the common mode, where
 * both sweeps start, so the offset drops out.
-* 1 Tohm from every node to ground gives a cut Cc plate a DC path, and moves no figure
-* by 0.1%
-.options rshunt=1e12
+* KLU cuts the time of each operating point on the extracted netlist, and moves no
+* figure by 0.1 dB, 0.1 deg or 1%. 1 Tohm from every node to ground gives a cut Cc
+* plate a DC path, and moves no figure by 0.1%.
+.options klu rshunt=1e12
 .param vcm = {{ vcm }}
 vdd vdd 0 {vdd}
 ibias vdd ibias {{ ibias }}

@@ -2,9 +2,10 @@
 * vprobe and iprobe break the feedback wire from OUT to INN. One AC run injects
 * a voltage and one a current, and the two are combined as in Tian's method, so
 * the loop gain holds for any impedance on either side of the probe.
-* 1 Tohm from every node to ground gives a cut Cc plate a DC path, and moves no figure
-* by 0.1%
-.options rshunt=1e12
+* KLU cuts the time of each operating point on the extracted netlist, and moves no
+* figure by 0.1 dB, 0.1 deg or 1%. 1 Tohm from every node to ground gives a cut Cc
+* plate a DC path, and moves no figure by 0.1%.
+.options klu rshunt=1e12
 .param vcm = {{ vcm }}
 vdd vdd 0 {vdd}
 ibias vdd ibias {{ ibias }}
@@ -14,15 +15,15 @@ iprobe 0 inn dc 0 ac 0
 cl out 0 {{ cl }}
 xdut inp inn out ibias vdd 0 {{ cell }}
 .control
-* voltage injection
-ac dec 40 1 10g
+* voltage injection, 20 points a decade as in the openloop bench
+ac dec 20 1 1g
 let inn_v = v(inn)
 set voltage_run = $curplot
 
 * current injection
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
-ac dec 40 1 10g
+ac dec 20 1 1g
 let probe_i = i(vprobe)
 
 * Tian's loop gain, written so that it stays finite when no current enters INN

@@ -1,9 +1,10 @@
 * {{ cell }}: supply rejection at 1 Hz, open loop, the lower of VDD and VSS
 * The servo is that of the openloop bench, so each rejection is the open-loop
 * differential gain over the open-loop gain from that supply to OUT.
-* 1 Tohm from every node to ground gives a cut Cc plate a DC path, and moves no figure
-* by 0.1%
-.options rshunt=1e12
+* KLU cuts the time of each operating point on the extracted netlist, and moves no
+* figure by 0.1 dB, 0.1 deg or 1%. 1 Tohm from every node to ground gives a cut Cc
+* plate a DC path, and moves no figure by 0.1%.
+.options klu rshunt=1e12
 .param vcm = {{ vcm }}
 vdd vdd 0 dc {vdd} ac 0
 vss vss 0 dc 0 ac 0

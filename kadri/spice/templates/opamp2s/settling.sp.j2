@@ -1,9 +1,10 @@
 * {{ cell }}: settling of the follower to 0.1% of a 10 mV step
 * settle_ns runs from the middle of the input step to the last time OUT leaves
 * a band of 0.1% of the step around its value at the end of the run.
-* 1 Tohm from every node to ground gives a cut Cc plate a DC path, and moves no figure
-* by 0.1%
-.options rshunt=1e12
+* KLU cuts the time of each operating point on the extracted netlist, and moves no
+* figure by 0.1 dB, 0.1 deg or 1%. 1 Tohm from every node to ground gives a cut Cc
+* plate a DC path, and moves no figure by 0.1%.
+.options klu rshunt=1e12
 .param vcm = {{ vcm }}
 vdd vdd 0 {vdd}
 ibias vdd ibias {{ ibias }}
@@ -11,8 +12,8 @@ vinp inp 0 pulse({vcm - 0.005} {vcm + 0.005} 100n 0.1n 0.1n 10u 20u)
 cl out 0 {{ cl }}
 xdut inp out out ibias vdd 0 {{ cell }}
 .control
-* the maximum step keeps the integration error well under the 10 uV band
-tran 0.2n 2.1u 0 0.2n
+* a 2 ns step reads within 0.4% of a 0.2 ns one, and 3 ns 1.3% high on ihp-sg13g2
+tran 2n 2.1u 0 2n
 let tolerance = 1e-3 * (vecmax(v(inp)) - v(inp)[0])
 meas tran step_at when v(inp)={{ vcm }} rise=1
 * meas keeps only the 7 digits it prints, too few for a 10 uV band on 1 V

@@ -1,9 +1,9 @@
 * {{ cell }}: slew rate of the follower, the lower of rise and fall
 * The step runs 0.3 V either side of the common mode, kept 0.1 V inside the
 * supply, and each rate is taken between 20% and 80% of it.
-* KLU cuts the run time on the extracted netlist by a third, and 1 Tohm from every node
-* to ground gives a cut Cc plate a DC path; neither moves a figure by 0.1%. The ac
-* benches keep the default solver, as KLU's gmin stepping fails on the sky130 schematic.
+* KLU cuts the time of each operating point on the extracted netlist, and moves no
+* figure by 0.1 dB, 0.1 deg or 1%. 1 Tohm from every node to ground gives a cut Cc
+* plate a DC path, and moves no figure by 0.1%.
 .options klu rshunt=1e12
 .param vcm = {{ vcm }}
 .param vstep_lo = {max(vcm - 0.3, 0.1)}
@@ -14,7 +14,8 @@ vinp inp 0 pulse({vstep_lo} {vstep_hi} 100n 1n 1n 500n 1.2u)
 cl out 0 {{ cl }}
 xdut inp out out ibias vdd 0 {{ cell }}
 .control
-tran 0.5n 1.2u 0 0.5n
+* a 5 ns step reads both rates within 0.4% of a 0.5 ns one, and 10 ns 1.8% low
+tran 5n 1.2u 0 5n
 let v20 = v(inp)[0] + 0.2 * (vecmax(v(inp)) - v(inp)[0])
 let v80 = v(inp)[0] + 0.8 * (vecmax(v(inp)) - v(inp)[0])
 

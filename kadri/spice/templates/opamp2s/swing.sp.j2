@@ -1,9 +1,10 @@
 * {{ cell }}: output swing, the range where the gain of the inverting stage holds within 1%
 * rin and rfb set a gain of -1 about the common mode. Each sweep starts with OUT
 * at the common mode, where the gain is taken as the reference.
-* 1 Tohm from every node to ground gives a cut Cc plate a DC path, and moves no figure
-* by 0.1%
-.options rshunt=1e12
+* KLU cuts the time of each operating point on the extracted netlist, and moves no
+* figure by 0.1 dB, 0.1 deg or 1%. 1 Tohm from every node to ground gives a cut Cc
+* plate a DC path, and moves no figure by 0.1%.
+.options klu rshunt=1e12
 .param vcm = {{ vcm }}
 vdd vdd 0 {vdd}
 ibias vdd ibias {{ ibias }}

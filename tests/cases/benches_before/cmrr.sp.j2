@@ -1,0 +1,30 @@
+{# The opamp2s bench deck before every bench but noise selected KLU and the sweeps and steps were cut (commit 4553900) -#}
+* {{ cell }}: common-mode rejection at 1 Hz, open loop
+* The servo is that of the openloop bench. cservo returns to acm, so setting
+* acm's AC magnitude moves INN with INP for the common-mode run.
+* 1 Tohm from every node to ground gives a cut Cc plate a DC path, and moves no figure
+* by 0.1%
+.options rshunt=1e12
+.param vcm = {{ vcm }}
+vdd vdd 0 {vdd}
+ibias vdd ibias {{ ibias }}
+vinp inp 0 dc {vcm} ac 1
+vacm acm 0 dc 0 ac 0
+lservo out inn 1g
+cservo inn acm 1
+cl out 0 {{ cl }}
+xdut inp inn out ibias vdd 0 {{ cell }}
+.control
+* differential
+ac lin 1 1 1
+let adm = v(out)
+set differential_run = $curplot
+
+* common mode
+alter @vacm[acmag] = 1
+ac lin 1 1 1
+let adm = {$differential_run}.adm
+let cmrr_db = db(adm) - db(v(out))
+print cmrr_db
+.endc
+.end

@@ -1,0 +1,31 @@
+{# The opamp2s bench deck before every bench but noise selected KLU and the sweeps and steps were cut (commit 4553900) -#}
+* {{ cell }}: settling of the follower to 0.1% of a 10 mV step
+* settle_ns runs from the middle of the input step to the last time OUT leaves
+* a band of 0.1% of the step around its value at the end of the run.
+* 1 Tohm from every node to ground gives a cut Cc plate a DC path, and moves no figure
+* by 0.1%
+.options rshunt=1e12
+.param vcm = {{ vcm }}
+vdd vdd 0 {vdd}
+ibias vdd ibias {{ ibias }}
+vinp inp 0 pulse({vcm - 0.005} {vcm + 0.005} 100n 0.1n 0.1n 10u 20u)
+cl out 0 {{ cl }}
+xdut inp out out ibias vdd 0 {{ cell }}
+.control
+* the maximum step keeps the integration error well under the 10 uV band
+tran 0.2n 2.1u 0 0.2n
+let tolerance = 1e-3 * (vecmax(v(inp)) - v(inp)[0])
+meas tran step_at when v(inp)={{ vcm }} rise=1
+* meas keeps only the 7 digits it prints, too few for a 10 uV band on 1 V
+let distance = abs(v(out) - v(out)[length(v(out)) - 1])
+meas tran settled_at when distance=$&tolerance cross=last
+
+* OUT that still leaves the band in the second half of the run has not settled
+if settled_at > 1.1u
+  echo Error: settling: OUT still leaves the 0.1% band after 1.1 us
+  quit 1
+end
+let settle_ns = (settled_at - step_at) * 1e9
+print settle_ns
+.endc
+.end

@@ -1,0 +1,104 @@
+import re
+from pathlib import Path
+
+import pytest
+from jinja2 import Environment, FileSystemLoader, StrictUndefined
+
+from kadri.blocks.opamp2s.benches import BENCHES, FIGURES, _positive_value, render_bench, write_benches
+from kadri.blocks.opamp2s.design import load_design
+from kadri.blocks.opamp2s.netlist import render_netlist
+from kadri.blocks.opamp2s.settings import moved_text, within
+from kadri.kits import get_kit
+from kadri.sim import free_cores
+from kadri.spice.runner import Run, run_many
+
+BEFORE = Path(__file__).parent / "cases" / "benches_before"
+KITS = ("sky130", "ihp-sg13g2")
+OPTIONS = re.compile(r"(?im)^\s*\.options?\b(.*)$")
+
+
+def spice_lines(deck):
+    """The lines ngspice acts on: no title, comments or blank lines."""
+    return [line.strip() for line in deck.splitlines()[1:] if line.strip() and not line.lstrip().startswith("*")]
+
+
+def deck_before(bench, design):
+    environment = Environment(loader=FileSystemLoader(BEFORE), undefined=StrictUndefined, keep_trailing_newline=True)
+    return environment.get_template(f"{bench}.sp.j2").render(
+        vcm=design.vcm, cell="opamp2s", cl=_positive_value("load cl", design.cl, "F"),
+        ibias=_positive_value("bias reference ibias", design.ibias, "A"))
+
+
+# solver
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_every_bench_but_noise_selects_klu(kit_name, tmp_path):
+    kit = get_kit(kit_name)
+    design = load_design(kit)
+    paths = write_benches(tmp_path, vcm=design.vcm, cl=design.cl, ibias=design.ibias)
+    assert sorted(path.stem for path in paths) == sorted(BENCHES)
+    for path in paths:
+        text = path.read_text()
+        options = OPTIONS.findall(text)
+        assert options, f"{path.name} has no .options line"
+        words = [word.lower() for line in options for word in line.split()]
+        # ngspice refuses a noise analysis under KLU
+        assert ("klu" in words) is (path.stem != "noise"), path.name
+        assert "sparse" not in words, path.name
+        assert not re.search(r"(?im)^\s*option\s", text), f"{path.name} switches the solver in its control section"
+
+
+def test_the_decks_before_are_kept_whole():
+    for bench in BENCHES:
+        text = (BEFORE / f"{bench}.sp.j2").read_text()
+        assert text.startswith("{# The opamp2s bench deck before "), bench
+        assert text.rstrip().endswith(".end"), bench
+
+
+# figures against the decks before
+
+@pytest.fixture(scope="module", params=KITS)
+def both_decks(request, tmp_path_factory):
+    """Every bench of a kit at tt on the schematic, as it was and as it is."""
+    kit = get_kit(request.param)
+    design = load_design(kit)
+    folder = tmp_path_factory.mktemp(kit.short)
+    netlist = folder / "opamp2s.spice"
+    netlist.write_text(render_netlist(design, kit))
+    decks = {}
+    for bench in BENCHES:
+        decks["before", bench] = deck_before(bench, design)
+        decks["now", bench] = render_bench(bench, vcm=design.vcm, cl=design.cl, ibias=design.ibias)
+
+    # the dc deck has not changed, so it is compared line by line instead of run twice
+    unchanged = {bench for bench in BENCHES
+                 if spice_lines(decks["before", bench]) == spice_lines(decks["now", bench])}
+    runs, keys = [], []
+    for (age, bench), deck in decks.items():
+        if bench in unchanged and age == "now":
+            continue
+        runs.append(Run(f"{age}/{bench}", folder / age / bench, deck, kit, kit.corner("tt"), netlist=netlist,
+                        expect=FIGURES[bench]))
+        keys.append((age, bench))
+    results = dict(zip(keys, run_many(runs, min(2, free_cores()))))
+    for bench in unchanged:
+        results["now", bench] = results["before", bench]
+    return kit.name, unchanged, results
+
+
+def test_only_the_dc_deck_is_unchanged(both_decks):
+    _, unchanged, _ = both_decks
+    assert unchanged == {"dc"}
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_figures_read_as_before(both_decks, bench, request):
+    kit_name, _, results = both_decks
+    if kit_name == "ihp-sg13g2" and bench == "icmr":
+        # the follower tracks to 0 V there, so the bench finds no lower edge with either deck
+        request.node.add_marker(pytest.mark.xfail(strict=True, reason="kadri:miss:icmr_low_edge"))
+    before, now = results["before", bench], results["now", bench]
+    assert before.ok, f"{bench} before: {before.error}"
+    assert now.ok, f"{bench} now: {now.error}"
+    moved = {name: moved_text(name, before.figures[name], now.figures[name]) for name in FIGURES[bench]}
+    assert all(within(name, before.figures[name], now.figures[name]) for name in FIGURES[bench]), moved
