@@ -12,8 +12,9 @@ vinp inp 0 pulse({vcm - 0.005} {vcm + 0.005} 100n 0.1n 0.1n 10u 20u)
 cl out 0 {{ cl }}
 xdut inp out out ibias vdd 0 {{ cell }}
 .control
-* a 2 ns step reads within 0.4% of a 0.2 ns one, and 3 ns 1.3% high on ihp-sg13g2
-tran 2n 2.1u 0 2n
+* a 1 ns step reads within 1% of a 0.2 ns one, though only just on the extracted sky130
+* netlist (1.0% there, 0.1% on the schematics); 1.5 ns reads 1.2% high there
+tran 1n 2.1u 0 1n
 let tolerance = 1e-3 * (vecmax(v(inp)) - v(inp)[0])
 meas tran step_at when v(inp)={{ vcm }} rise=1
 * meas keeps only the 7 digits it prints, too few for a 10 uV band on 1 V
