@@ -166,3 +166,150 @@ quarters of it: its benches on the extracted netlist (1308 s) and its faults (12
 which the m4_half fault's 200 dc runs on one core are most. The plan's budget was 100
 CPU-minutes, and the runs took 91 to 92. The 2-core run shared the machine with the
 standalone 2-core sign-off run above (cores 2 and 3) for its first 44 minutes.
+
+## Bench settings
+
+Every op-amp bench deck now selects ngspice's KLU solver, except noise, because ngspice
+refuses a noise analysis under KLU. Each AC sweep and transient uses the fewest points that
+move none of its figures by more than 0.1 dB, 0.1 deg or 1% against the deck before the change,
+of the settings tried below.
+The noise bench also reads the follower's gain from its own noise run, so it solves one
+operating point instead of two, and it integrates the input-referred density itself (see
+below).
+
+| Bench | Before (commit 4553900) | Now (commits 50cf624 and 2f3c23b) |
+|---|---|---|
+| openloop, loop | default solver, `ac dec 40 1 10g` | KLU, `ac dec 20 1 1g` |
+| cmrr, psrr | default solver | KLU |
+| dc | KLU | unchanged |
+| noise | default solver, an AC run for the gain check, then `noise ... dec 100 1 1meg` and ngspice's `inoise_total` | default solver, `noise ... dec 2 1 1meg` only, our own integral |
+| slew | KLU, `tran 0.5n 1.2u 0 0.5n` | KLU, `tran 5n 1.2u 0 5n` |
+| settling | default solver, `tran 0.2n 2.1u 0 0.2n` | KLU, `tran 1n 2.1u 0 1n` |
+| swing, icmr | default solver, 2 mV sweep steps | KLU, 2 mV sweep steps |
+
+ngspice's `inoise_total` takes the gain of each frequency interval at one end, so it reads
+about 100/N percent high where the follower's gain bends inside the band (N points a
+decade). With the behavioural model of `tests/cases/behavioural_opamp.spice` and a 100 kHz
+follower it read 1.0% high at 100 points a decade and 10% high at 10. The bench now
+integrates the input-referred density as a power law between points, which gives the hand
+value at any spacing there.
+
+### How the figures were taken
+
+Every figure below is from 2026-12-26 at tt. `signoff sim signoff/opamp2s_KIT.toml BENCHES
+--corner tt` (with `--schematic` for the schematics) left a run folder for the loop bench
+with signoff's model header, the netlist as `cells.spice` and its `.spiceinit`, which sets
+`ngbehavior=hsa` on sky130. The command
+
+    python -m kadri.blocks.opamp2s.settings RUN_FOLDER --bench BENCH --reference BEFORE.sp \
+        --try SETTING --deck NOW.sp --core N --out DIR
+
+puts each bench deck into a copy of that run deck, applies each setting to the deck before,
+runs every deck with one ngspice process pinned to one core, and prints a table of the
+figures and their moves. The decks before are those of
+commit 4553900, kept in `tests/cases/benches_before`, and the decks now those of commit
+2f3c23b. The netlists are the schematics that `make all` wrote at commit 4553900 from
+`designs/opamp2s_sky130.toml` and `designs/opamp2s_sg13g2.toml` (neither file has changed
+since), and the extracted sky130 netlist that `signoff extract signoff/opamp2s_sky130.toml`
+wrote at that commit (19,656 resistors).
+
+The swing and icmr figures on the extracted netlist were taken without the compatibility
+mode (the same run folder with `ngbehavior` taken out of its `.spiceinit`). Under
+`ngbehavior=hsa` both benches step gmin at nearly every sweep point (613 of about 1,000
+points of the swing bench on the sky130 schematic). On the extracted netlist neither deck
+before finished within signoff's 30 minutes, each sharing its core with another run, and the
+swing deck now took 1764 s alone (0.0837533 and 1.68356 V, 0.26% and 0.02% from its figures
+without the mode). Without the mode the swing deck before took 9.5 s on the sky130
+schematic, against 289 s with it. signoff runs neither bench, as no row uses them.
+
+### Figures before and after
+
+| Bench | Figure | sky130 schematic | sky130 extracted | ihp-sg13g2 schematic |
+|---|---|---|---|---|
+| openloop | gain_db | 73.0699, 73.0704 (+0.001 dB) | 73.0499, 73.0527 (+0.003 dB) | 66.0752, 66.0815 (+0.006 dB) |
+| | ugb_mhz | 26.6546, 26.7108 (+0.21%) | 20.6360, 20.6611 (+0.12%) | 18.4535, 18.4843 (+0.17%) |
+| | pm_deg | 90.9855, 90.9158 (-0.070 deg) | 72.8673, 72.8433 (-0.024 deg) | 74.1611, 74.1408 (-0.020 deg) |
+| loop | ugb_mhz | 25.5963, 25.6134 (+0.07%) | 19.6884, 19.6956 (+0.04%) | 18.2668, 18.2842 (+0.10%) |
+| | pm_deg | 87.9218, 87.8986 (-0.023 deg) | 68.9616, 68.9478 (-0.014 deg) | 69.8832, 69.8462 (-0.037 deg) |
+| dc | idd_ua, vos_mv | 91.7038, 0.301556 (deck unchanged) | 91.6685, 0.304829 (deck unchanged) | 103.434, -0.112266 (deck unchanged) |
+| cmrr | cmrr_db | 70.1146, 70.1151 (+0.001 dB) | 70.0140, 70.0234 (+0.009 dB) | 69.9782, 70.0290 (+0.051 dB) |
+| psrr | psrr_db | 81.8639, 81.8619 (-0.002 dB) | 81.5740, 81.5956 (+0.022 dB) | 72.0694, 72.0374 (-0.032 dB) |
+| | psrr_vss_db | 100.633, 100.634 (+0.001 dB) | 100.417, 100.319 (-0.099 dB) | 83.2763, 83.2489 (-0.027 dB) |
+| noise | vn_uvrms | 27.0660, 27.2385 (+0.64%) | 27.0819, 27.2563 (+0.64%) | 29.3091, 29.4763 (+0.57%) |
+| slew | slew_rise_vus | 12.4056, 12.3703 (-0.28%) | 14.3088, 14.2647 (-0.31%) | 12.8221, 12.8444 (+0.17%) |
+| | slew_fall_vus | 12.7945, 12.7843 (-0.08%) | 9.04782, 9.05121 (+0.04%) | 10.4348, 10.4700 (+0.34%) |
+| settling | settle_ns | 69.4212, 69.4365 (+0.02%) | 51.5523, 52.0597 (+0.98%) | 59.9069, 59.9431 (+0.06%) |
+| swing | swing_lo_v | 0.0831266, 0.0831266 (0.000%) | 0.0835344, 0.0835344 (0.000%), without hsa | 0.0767781, 0.0767128 (-0.085%) |
+| | swing_hi_v | 1.68508, 1.68515 (+0.004%) | 1.68394, 1.68394 (0.000%), without hsa | 1.12911, 1.12906 (-0.005%) |
+| icmr | icmr_lo_v | 0.215568, 0.215568 (0.000%) | 0.236225, 0.236225 (0.000%), without hsa | no lower edge with either deck |
+| | icmr_hi_v | 1.50725, 1.50725 (0.000%) | 1.50578, 1.50578 (0.000%), without hsa | no lower edge with either deck |
+
+Each cell gives the figure before, the figure now and the move. On the sky130 schematic
+KLU's dynamic gmin stepping failed in the openloop, cmrr and psrr decks, and ngspice went on
+with true gmin stepping to the figures above. The settling figure on the extracted netlist
+is within the 1% only just; a 0.5 ns step read 51.5602 ns there (+0.02%).
+
+### Settings tried
+
+The moves are against the deck before, at tt. The worst figure of the three netlists is
+given where more than one was run.
+
+| Bench | Setting | Worst move |
+|---|---|---|
+| openloop, loop | KLU alone | +0.026 deg, +0.025% (openloop, ihp-sg13g2) |
+| | 20 a decade to 10 GHz, or to 1 GHz | -0.070 deg, +0.21% (openloop, sky130 schematic); no digit differs between the two stops |
+| | 15 a decade to 1 GHz | -0.121 deg (openloop, sky130 schematic) |
+| | 10 a decade | -0.264 deg (loop, ihp-sg13g2) |
+| | 5 a decade | -1.13 deg (loop, ihp-sg13g2) |
+| noise | ngspice's integral at 50, 20, 10 and 5 a decade (schematics) | +0.013% at 5 |
+| | our integral at 10, 5, 3 and 2 a decade | +0.03%, +0.10%, +0.29%, +0.64% |
+| | our integral at 1 a decade (extracted) | +2.6% |
+| slew | 1 and 2 ns (schematics), 5 ns (all three) | -0.10%, +0.20%, +0.34% (ihp-sg13g2) |
+| | 10 ns | -1.8% (sky130 schematic) |
+| | 20 ns | -7.7% (sky130 schematic) |
+| settling | KLU alone (schematics) | -0.002% |
+| | 0.5 ns | -0.07% (sky130 schematic), +0.02% on the extracted netlist |
+| | 1 ns | +0.98% (extracted) |
+| | 1.5 ns | +1.20% (extracted) |
+| | 2 ns | +1.62% (extracted), -0.33% and +0.32% on the schematics |
+| | 3 and 5 ns (schematics) | +1.3% and +23% on ihp-sg13g2, -0.55% and -0.70% on sky130 |
+| cmrr, psrr, swing, icmr | KLU | -0.099 dB (psrr_vss_db, extracted) |
+
+### Run times
+
+One run of each bench at tt on the extracted sky130 netlist, alone on one core (no other
+run of this session on that core), with signoff's run header as above. Wall and CPU time
+agreed within 0.5 s in every run.
+
+| Bench | Before | Now |
+|---|---|---|
+| dc | 5.3 s | 5.3 s (deck unchanged) |
+| psrr | 69.9 s | 11.6 s |
+| noise | 71.7 s (66.4 s in a second run) | 16.3 s |
+| slew | 57.0 s | 9.7 s |
+| loop | 51.6 s | 10.9 s |
+| cmrr | 42.4 s | 9.2 s |
+| openloop | 31.0 s | 8.8 s |
+| settling | 1089 s | 36.7 s |
+| swing, without hsa | 108.9 s | 24.5 s |
+| icmr, without hsa | 65.2 s | 21.9 s |
+
+The seven benches that signoff runs at every corner took 329 s before and 72 s now. With
+the default solver one extracted operating point took about 20 s here (the cmrr deck, which
+solves two, 42 s), and with KLU about 4 s. The dc bench is unchanged, and its 205 runs of
+about 5 s each are now most of the op-amp's bench time.
+
+### Tests
+
+`tests/test_bench_settings.py` renders every deck of both kits and checks that each one but
+noise selects KLU, and runs the decks before and now at tt on both schematics with the
+kadri runner (no compatibility mode), two at a time, comparing each figure with the
+tolerances above. The dc deck has not changed, so it is compared line by line and run once.
+On the ihp-sg13g2 schematic the icmr bench finds no lower edge with either deck, which is the
+listed miss icmr_low_edge. With `taskset -c 0,1` this file and `tests/test_settings.py`
+took 201 s of wall time and 361 s of user time on 2026-12-26 at commit 2f3c23b, most of it
+in the decks before: their
+settling runs took 91 s (ihp-sg13g2) and 25 s (sky130) and the ihp-sg13g2 slew run 23 s.
+The whole suite (`make test`, 687 passed and 9 expected failures, among them the new
+slew_exponential_edge, which signoff/pending does not list yet) then took 525 s of wall
+time and 775 s of user time, over the 10 CPU-minute budget.
