@@ -70,7 +70,7 @@ def both_decks(request, tmp_path_factory):
         decks["before", bench] = deck_before(bench, design)
         decks["now", bench] = render_bench(bench, vcm=design.vcm, cl=design.cl, ibias=design.ibias)
 
-    # the dc deck has not changed, so it is compared line by line instead of run twice
+    # a deck that has not changed is compared line by line instead of run twice
     unchanged = {bench for bench in BENCHES
                  if spice_lines(decks["before", bench]) == spice_lines(decks["now", bench])}
     runs, keys = [], []
@@ -86,9 +86,9 @@ def both_decks(request, tmp_path_factory):
     return kit.name, unchanged, results
 
 
-def test_only_the_dc_deck_is_unchanged(both_decks):
+def test_every_deck_has_changed(both_decks):
     _, unchanged, _ = both_decks
-    assert unchanged == {"dc"}
+    assert unchanged == set()
 
 
 @pytest.mark.parametrize("bench", BENCHES)

@@ -52,7 +52,9 @@ print mid_v idd_ua
     ("gain_db", 73.0, 73.1, True), ("gain_db", 73.0, 72.89, False), ("gain_db", 73.0, 73.11, False),
     ("pm_deg", 60.0, 59.9, True), ("pm_deg", 60.0, 60.11, False), ("pm_deg", 60.0, 59.89, False),
     ("ugb_mhz", 20.0, 20.2, True), ("ugb_mhz", 20.0, 19.79, False), ("ugb_mhz", 20.0, 20.21, False),
-    ("vos_mv", -2.0, -2.02, True), ("vos_mv", -2.0, -1.97, False),
+    ("vos_mv", -0.112, -0.1216, True), ("vos_mv", -0.112, -0.1021, True),
+    ("vos_mv", -0.112, -0.1221, False), ("vos_mv", -0.112, -0.1019, False),
+    ("idd_ua", 92.0, 92.92, True), ("idd_ua", 92.0, 92.93, False), ("idd_ua", 92.0, 91.07, False),
 ])
 def test_figures_move_by_their_unit(name, reference, value, inside):
     assert within(name, reference, value) is inside
@@ -60,10 +62,16 @@ def test_figures_move_by_their_unit(name, reference, value, inside):
                                                                       rel=0.03)
 
 
-def test_a_zero_reference_allows_no_move():
-    assert within("vos_mv", 0.0, 0.0)
-    assert not within("vos_mv", 0.0, 1e-9)
-    assert math.isinf(share_of_tolerance("vos_mv", 0.0, 1e-9))
+def test_a_zero_reference_allows_no_relative_move():
+    assert within("idd_ua", 0.0, 0.0)
+    assert not within("idd_ua", 0.0, 1e-9)
+    assert math.isinf(share_of_tolerance("idd_ua", 0.0, 1e-9))
+
+
+def test_an_offset_moves_by_hundredths_of_a_millivolt_about_zero():
+    # 1% of the systematic_offset row's 1 mV, whatever the offset itself
+    assert within("vos_mv", 0.0, 0.0099)
+    assert not within("vos_mv", 0.0, 0.0101)
 
 
 # rewriting

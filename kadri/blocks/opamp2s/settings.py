@@ -20,6 +20,9 @@ TIMEOUT = 1800
 DB_STEP = 0.1
 DEGREE_STEP = 0.1
 RELATIVE_STEP = 0.01
+# An offset sits near zero, where 1% is finer than ngspice's own convergence, so it is
+# held to 1% of the systematic_offset row's 1 mV instead.
+OFFSET_STEP = 0.01
 
 AC_DECADE = re.compile(r"(?im)^(\s*ac\s+dec\s+)(\S+)(\s+\S+\s+)(\S+)")
 NOISE_DECADE = re.compile(r"(?im)^(\s*noise\s+\S+\s+\S+\s+dec\s+)(\S+)")
@@ -35,6 +38,8 @@ def tolerance(name):
         return "dB", DB_STEP
     if name.endswith("_deg"):
         return "deg", DEGREE_STEP
+    if name.endswith("_mv"):
+        return "mV", OFFSET_STEP
     return "relative", RELATIVE_STEP
 
 

@@ -10,6 +10,9 @@ ibias vdd ibias {{ ibias }}
 vinp inp 0 {vcm}
 cl out 0 {{ cl }}
 xdut inp out out ibias vdd 0 {{ cell }}
+* Newton from all nodes at zero does not reach the operating point, and ngspice then
+* steps gmin; OUT started at the common mode reaches it directly, to the same figures.
+.nodeset v(out)={vcm}
 .control
 op
 let vos_mv = (v(out) - v(inp)) * 1e3

@@ -14,6 +14,9 @@ vprobe inn out dc 0 ac 1
 iprobe 0 inn dc 0 ac 0
 cl out 0 {{ cl }}
 xdut inp inn out ibias vdd 0 {{ cell }}
+* Newton from all nodes at zero does not reach the operating point, and ngspice then
+* steps gmin; OUT started at the common mode reaches it directly, to the same figures.
+.nodeset v(out)={vcm}
 .control
 * voltage injection, 20 points a decade as in the openloop bench
 ac dec 20 1 1g

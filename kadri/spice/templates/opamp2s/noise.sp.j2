@@ -9,6 +9,9 @@ ibias vdd ibias {{ ibias }}
 vinp inp 0 dc {vcm} ac 1
 cl out 0 {{ cl }}
 xdut inp out out ibias vdd 0 {{ cell }}
+* Newton from all nodes at zero does not reach the operating point, and ngspice then
+* steps gmin; OUT started at the common mode reaches it directly, to the same figures.
+.nodeset v(out)={vcm}
 .control
 noise v(out) vinp dec 2 1 1meg
 setplot noise1

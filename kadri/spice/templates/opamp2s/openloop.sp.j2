@@ -13,6 +13,9 @@ lservo out inn 1g
 cservo inn 0 1
 cl out 0 {{ cl }}
 xdut inp inn out ibias vdd 0 {{ cell }}
+* Newton from all nodes at zero does not reach the operating point, and ngspice then
+* steps gmin; OUT started at the common mode reaches it directly, to the same figures.
+.nodeset v(out)={vcm}
 .control
 * 20 points a decade read within 0.1 deg and 0.3% of 40 up to 10 GHz, and 15 do not
 ac dec 20 1 1g

@@ -14,6 +14,9 @@ lservo out inn 1g
 cservo inn 0 1
 cl out 0 {{ cl }}
 xdut inp inn out ibias vdd vss {{ cell }}
+* Newton from all nodes at zero does not reach the operating point, and ngspice then
+* steps gmin; OUT started at the common mode reaches it directly, to the same figures.
+.nodeset v(out)={vcm}
 .control
 * differential
 ac lin 1 1 1

@@ -11,6 +11,9 @@ ibias vdd ibias {{ ibias }}
 vinp inp 0 pulse({vcm - 0.005} {vcm + 0.005} 100n 0.1n 0.1n 10u 20u)
 cl out 0 {{ cl }}
 xdut inp out out ibias vdd 0 {{ cell }}
+* Newton from all nodes at zero does not reach the operating point, and ngspice then
+* steps gmin; OUT started at the common mode reaches it directly, to the same figures.
+.nodeset v(out)={vcm}
 .control
 * a 1 ns step reads within 1% of a 0.2 ns one, though only just on the extracted sky130
 * netlist (1.0% there, 0.1% on the schematics); 1.5 ns reads 1.2% high there

@@ -13,6 +13,9 @@ ibias vdd ibias {{ ibias }}
 vinp inp 0 pulse({vstep_lo} {vstep_hi} 100n 1n 1n 500n 1.2u)
 cl out 0 {{ cl }}
 xdut inp out out ibias vdd 0 {{ cell }}
+* Newton from all nodes at zero does not reach the operating point, and ngspice then
+* steps gmin; OUT started at the low level of the step reaches it directly, to the same figures.
+.nodeset v(out)={vstep_lo}
 .control
 * a 5 ns step reads both rates within 0.4% of a 0.5 ns one, and 10 ns 1.8% low
 tran 5n 1.2u 0 5n
