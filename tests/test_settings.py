@@ -96,6 +96,8 @@ def test_solver_is_switched_on_the_options_line():
     ("* bare\n.end\n", {"klu": True}, "no .options line"),
     (AC_DECK, {"points": "twenty"}, "SPICE number"),
     (AC_DECK, {"points": "20; .include x"}, "SPICE number"),
+    (AC_DECK, {"points": "."}, "SPICE number"),
+    (TRAN_DECK, {"step": "1n 1u"}, "SPICE number"),
 ])
 def test_a_setting_without_its_line_fails(deck, setting, message):
     with pytest.raises(KadriError, match=message):

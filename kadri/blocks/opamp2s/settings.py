@@ -25,7 +25,7 @@ AC_DECADE = re.compile(r"(?im)^(\s*ac\s+dec\s+)(\S+)(\s+\S+\s+)(\S+)")
 NOISE_DECADE = re.compile(r"(?im)^(\s*noise\s+\S+\s+\S+\s+dec\s+)(\S+)")
 TRAN = re.compile(r"(?im)^(\s*tran\s+)(\S+)(\s+\S+\s+\S+\s+)(\S+)")
 OPTIONS = re.compile(r"(?im)^(\s*\.options?\b)(.*)$")
-SPICE_NUMBER = re.compile(r"[0-9.]+(?:e[-+]?\d+)?(?:t|g|meg|k|m|u|n|p|f)?", re.I)
+SPICE_NUMBER = re.compile(r"(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?(?:t|g|meg|k|m|u|n|p|f)?", re.I)
 SETTINGS = ("klu", "points", "stop", "step")
 
 

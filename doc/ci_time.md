@@ -219,7 +219,8 @@ mode (the same run folder with `ngbehavior` taken out of its `.spiceinit`). Unde
 points of the swing bench on the sky130 schematic). On the extracted netlist neither deck
 before finished within signoff's 30 minutes, each sharing its core with another run, and the
 swing deck now took 1764 s alone (0.0837533 and 1.68356 V, 0.26% and 0.02% from its figures
-without the mode). Without the mode the swing deck before took 9.5 s on the sky130
+without the mode) and the icmr deck now 1224 s (0.236279 and 1.50574 V, 0.02% and 0.003%
+from them). Without the mode the swing deck before took 9.5 s on the sky130
 schematic, against 289 s with it. signoff runs neither bench, as no row uses them.
 
 ### Figures before and after
