@@ -300,6 +300,19 @@ the default solver one extracted operating point took about 20 s here (the cmrr 
 solves two, 42 s), and with KLU about 4 s. The dc bench is unchanged, and its 205 runs of
 about 5 s each are now most of the op-amp's bench time.
 
+### Sign-off with the decks now
+
+With the decks of commit 2f3c23b, on 2026-12-26,
+`taskset -c 0,1 signoff run signoff/opamp2s_sky130.toml --only spec -j 2` passed all 7 spec
+items at the five corners on the extracted netlist in 661 s of wall time (1210 s user), with
+the stretch rows as before (slew rate 8.63 to 9.73 V/us, the listed miss sky130_slew).
+`taskset -c 0-2 signoff run signoff/opamp2s_sky130.toml --only faults -j 3` caught all five
+faults in 1323 s (2239 s user), and
+`taskset -c 0,1 signoff run signoff/opamp2s_sg13g2.toml --only spec -j 2` left only its six
+pending rows open, in 341 s (658 s user). There the slew stretch row now reads 9.75 V/us at
+ss_hot, where signoff/pending gives 9.70 V/us from the 0.5 ns step. These runs shared the
+machine with other jobs on cores 3 to 7.
+
 ### Tests
 
 `tests/test_bench_settings.py` renders every deck of both kits and checks that each one but
