@@ -25,7 +25,8 @@ end
 * about 100/N percent high where the follower's gain bends inside the band. We
 * integrate the input-referred density instead, as a power law between points,
 * which is exact for white and 1/f noise at any spacing. Between the two the
-* density bends, and 2 points a decade read 0.6% above 100, 1 point 2.6%.
+* density bends, and 2 points a decade read 0.6% above 100, 1 point 2.6%. A slope of
+* exactly -1 between two points would divide by zero, which voids the run.
 let count = length(frequency)
 let ratio = frequency[1,count-1] / frequency[0,count-2]
 let low = inoise_spectrum[0,count-2] * inoise_spectrum[0,count-2]
