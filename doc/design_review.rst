@@ -124,3 +124,74 @@ committed design point, its predictions from `kadri size` and the project's own 
        56.6 min on 2 cores (taskset), 91 to 92 CPU-minutes, with the sky130 op-amp signed
        off on its extracted layout with its five faults. On 2 cores the run ends 3.4 min
        inside the limit; opamp2s_sky130 takes 43 min of it.
+
+Design review of the change for the second kit
+----------------------------------------------
+
+These are the findings C1 to C5 of "Design review of the change for the second kit", held
+on the architecture's change before the ihp-sg13g2 op-amp layout (KLU in the benches, an own
+systematic-offset row, a lean supply mesh, the CPU-minute budget, wiring planned before the
+second layout, a new icmr criterion and the datasheet plots). Its reviewer worked cases with
+short ngspice decks on both schematics and on the extracted sky130 netlist. C1 to C4 belong
+to later work and have not been run here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The ihp-sg13g2 schematic with only the sky130 wiring added (409 fF on out1, 344 fF
+       on OUT) reads 58.0 deg at ff_cold in the loop bench, under the 60 deg row, with no
+       length of Rz from 3.5 to 10 um doing better, and a larger Cc takes ss_hot under
+       12 MHz.
+     - high
+     - The ihp-sg13g2 design is sized again before it is drawn, with a wiring estimate from
+       its own floorplan, and must show one point that meets 65 deg at ff_cold, 12 MHz and
+       63 dB at ss_hot and 100 uA at every corner together, or say which target gave way.
+     - Not yet run. The ihp-sg13g2 layout issue asks for this design point first.
+   * - C2
+     - On the sky130 schematic at tt the open-loop gain is still 69.0 dB at 0.3 V, where
+       the tail is crushed, so a gain-drop criterion puts the lower edge of the input range
+       near 0.26 V against a predicted 0.8 to 0.9 V.
+     - medium
+     - The edge is where the open-loop unity-gain frequency falls 10% below its value at
+       the bench common mode (about 0.82 V on sky130 at tt).
+     - Not yet run. The views issue builds the icmr bench on this criterion and runs the R6
+       comparisons on it. Until then the misses kadri:miss:icmr_low_edge and
+       kadri:miss:icmr_top_edge stay listed.
+   * - C3
+     - With IBIAS 20% high (6 uA) the ihp-sg13g2 schematic draws 122.8 uA at tt and
+       124.3 uA at ff_cold in the dc bench, over the 120 uA row.
+     - medium
+     - The bias budget is stated per kit, and the ihp-sg13g2 resize of C1 brings the total
+       under 100 uA at every corner.
+     - Not yet run. The ihp-sg13g2 resize of C1 covers it, and the crossings study moves
+       the reference at its kept corners.
+   * - C4
+     - signoff keeps only each corner's statistics, so the datasheet's offset histogram had
+       no source.
+     - low
+     - The histogram comes from a named `kadri sim --extracted --mc 40 --seed S` run on the
+       signed-off netlist, with that run's mean and 3 sigma in its caption beside the
+       signed-off figure.
+     - Not yet run. The views issue draws the histogram from such a run.
+   * - C5
+     - With 40 samples the judged offset spreads by about 0.5 mV, so a design with 1.5 mV of
+       systematic offset fails a corner about 28% of the time, against the plan's claim
+       that it keeps the 6 mV row. The m4_half patch said that only spec:offset can catch
+       it.
+     - low
+     - An own binding row, systematic_offset, holds the dc bench without mismatch between
+       -1 and 1 mV at every corner, twice the sizing budget of 0.5 mV. It guards the
+       systematic part only, and the 40-sample offset row still judges the whole offset.
+       The m4_half fault is judged on the new row and its patch header says so.
+     - The systematic_offset row of opamp2s_sky130 reads 0.15 to 0.44 mV on the extracted
+       netlist (sign-off run of 2026-12-26, commit 78a9d10), and that of opamp2s_sg13g2
+       -0.06 to -0.18 mV on the schematic (commit 1797f16). The m4_half fault of opamp2s_sky130 is
+       judged on it and was caught at 29.5 to 45.8 mV in five dc runs. The fault is not yet
+       planted on ihp-sg13g2, whose layout is not drawn (kadri:fault:m4_half-sg13g2).

@@ -128,6 +128,21 @@ loop runs each), cc_open 3 s and well_spacing 8 s. Of the 2-core run, the benche
 takes about a third off each extracted dc run (4.4 s against 6.5 s at tt).
 The 2-core run shared the machine with the 2-core CI run below, on other cores.
 
+With the lean ring contacts and the new bench decks ("The extracted supply mesh" and
+"Bench settings" below), the same sign-off takes a sixth of the CPU time. Both runs below were
+taken on 2026-12-26 at commit 78a9d10 with nothing else running, and both ended in SIGNOFF
+PASS with all five faults caught.
+
+| Command | Cores | Wall time | CPU time (user + sys) | Spec | Faults |
+|---|---|---|---|---|---|
+| `signoff run signoff/opamp2s_sky130.toml` | 8 | 124.8 s | 11.3 min | 96 s | 28 s |
+| `taskset -c 0,1 signoff run signoff/opamp2s_sky130.toml -j 2` | 2 | 430.1 s | 10.9 min | 386 s | 43 s |
+
+That is within the architecture's 25 CPU-minutes for an op-amp at its five corners, with no
+row, corner or sample dropped. The m4_half fault now runs five dc runs on its own row instead
+of 200 samples. The 205 dc runs are still the largest part of the bench time, at about 2 s
+each alone on a core.
+
 ## Whole CI
 
 `.ci/run` on a clean clone with an empty HOME, including the virtual environment and its
@@ -167,6 +182,67 @@ which the m4_half fault's 200 dc runs on one core are most. The plan's budget wa
 CPU-minutes, and the runs took 91 to 92. The 2-core run shared the machine with the
 standalone 2-core sign-off run above (cores 2 and 3) for its first 44 minutes.
 
+## The extracted supply mesh
+
+signoff extracts the op-amp with Magic's resistance extraction and merges what it can, and
+the netlist it simulates held 19,656 resistors, 11,511 of them on VSS and 3,944 on VDD. We
+placed the resistors of Magic's own netlist (29,873, before signoff reduces it) by the
+coordinates of their nodes. The guard rings made 14,630 of the 15,705 on VSS and 6,640 of
+the 7,323 on VDD. Each ring had licon and mcon all the way round, and every contact cut is
+a node on the tap, on the local interconnect and on the first metal, so a ring gave about
+20 resistors for every micrometre of its length. The rest come from the wells themselves.
+Magic extracts the substrate (4.4 kohm/sq) and the n-well (950 ohm/sq) under the units as
+resistors from every unit's body terminal to the ring, and the dummies, whose four terminals
+are tied to the rail, add their own.
+
+The rings now carry their contacts in pieces 0.5 um long, at most 10 um apart on a
+substrate ring and 4 um apart on an n-well ring, which keeps the ring's own diffusion
+between two pieces under one square of the well it ties (Matched primitives, "Guard ring").
+No ring, tap or dummy was removed, and DRC, LVS and the layout checks pass on every cell of
+both kits. Counted by `python -m kadri.spice.resistors` on the netlist that `signoff
+extract signoff/opamp2s_sky130.toml` writes, before (commit 4553900) and after (commit
+e341821):
+
+| Net | Resistors before | Above 1 Mohm | Resistors after | Above 1 Mohm |
+|---|---|---|---|---|
+| VSS | 11,511 | 3,686 | 2,478 | 771 |
+| VDD | 3,944 | 893 | 2,581 | 667 |
+| out1 | 831 | 37 | 831 | 37 |
+| n1 | 813 | 98 | 813 | 98 |
+| tail | 749 | 17 | 749 | 17 |
+| OUT | 648 | 94 | 648 | 94 |
+| IBIAS | 427 | 3 | 427 | 3 |
+| INP, INN | 370, 362 | 0, 3 | 370, 362 | 0, 3 |
+| all | 19,656 | 4,831 | 9,260 | 1,690 |
+
+In Magic's own netlist the rings now make 563 resistors on VSS and 634 on VDD. The
+resistors above 1 Mohm are parallel paths only. With all of them dropped every net of both
+netlists still hangs together (`--split`), so every device terminal still reaches its port.
+What is left on the supplies is mostly the well under the units. A trial with contacts only
+at the ring corners still left 892 on VSS and 1,329 on VDD, and ran the noise bench no
+faster, so the pitch of the pieces was set by the diffusion rule above and not pushed
+further. With the old noise deck and without signoff's start-up file, shorting every VSS
+resistor of the new netlist took a run from 26 s to 16 s, and every VDD resistor only to
+25 s, so the substrate under the NMOS units is the largest part of what is left.
+
+### The operating point
+
+Every bench needed gmin stepping, on the schematic as on the extracted netlist (356 Newton
+iterations for the dc bench on the sky130 schematic, 253 on the extracted netlist, under
+ngspice's default and KLU solvers alike). The cause is not the layout. No node lacks a DC
+path (every bench has 1 Tohm from each node to ground), and the largest resistor, 1.2e14 ohm
+after the change, is one of the parallel paths above. Newton started with every node at
+zero simply does not reach the follower's operating point. The benches that signoff runs
+(dc, loop, openloop, psrr, noise, slew) and the settling bench therefore set `.nodeset
+v(out)` at the common mode (the slew bench at the low level of its step), and ngspice then
+finds the operating point directly, in 13 iterations on the extracted netlist. The figures
+at tt on the sky130 schematic and the extracted netlist (commit d75a871) moved by at most
+0.024 dB (psrr), 0.004 deg, 0.02% and 0.2 uV of offset. On the ihp-sg13g2 schematic the
+offset moved by 4 uV, which is within ngspice's own convergence there (with reltol 1e-6 both
+start points give -0.11227 mV). The cmrr bench on ihp-sg13g2 moved by 0.106 dB with the
+start point, past the 0.1 dB of the bench settings, so cmrr keeps the plain start, as do the
+swing and icmr sweeps, where it moved swing_lo_v by 1.35%.
+
 ## Bench settings
 
 Every op-amp bench deck now selects ngspice's KLU solver, except noise, because ngspice
@@ -177,15 +253,20 @@ The noise bench also reads the follower's gain from its own noise run, so it sol
 operating point instead of two, and it integrates the input-referred density itself (see
 below).
 
-| Bench | Before (commit 4553900) | Now (commits 50cf624 and 2f3c23b) |
+| Bench | Before (commit 4553900) | Now (commits 50cf624, 2f3c23b and d75a871) |
 |---|---|---|
-| openloop, loop | default solver, `ac dec 40 1 10g` | KLU, `ac dec 20 1 1g` |
-| cmrr, psrr | default solver | KLU |
-| dc | KLU | unchanged |
-| noise | default solver, an AC run for the gain check, then `noise ... dec 100 1 1meg` and ngspice's `inoise_total` | default solver, `noise ... dec 2 1 1meg` only, our own integral |
-| slew | KLU, `tran 0.5n 1.2u 0 0.5n` | KLU, `tran 5n 1.2u 0 5n` |
-| settling | default solver, `tran 0.2n 2.1u 0 0.2n` | KLU, `tran 1n 2.1u 0 1n` |
+| openloop, loop | default solver, `ac dec 40 1 10g` | KLU, `ac dec 20 1 1g`, OUT started at the common mode |
+| psrr | default solver | KLU, OUT started at the common mode |
+| cmrr | default solver | KLU |
+| dc | KLU | KLU, OUT started at the common mode |
+| noise | default solver, an AC run for the gain check, then `noise ... dec 100 1 1meg` and ngspice's `inoise_total` | default solver, `noise ... dec 2 1 1meg` only, our own integral, OUT started at the common mode |
+| slew | KLU, `tran 0.5n 1.2u 0 0.5n` | KLU, `tran 5n 1.2u 0 5n`, OUT started at the low level |
+| settling | default solver, `tran 0.2n 2.1u 0 0.2n` | KLU, `tran 1n 2.1u 0 1n`, OUT started at the common mode |
 | swing, icmr | default solver, 2 mV sweep steps | KLU, 2 mV sweep steps |
+
+The start points are those of "The operating point" above. The figures and settings below
+were taken before they were added (commit 2f3c23b), and test_bench_settings.py compares the
+decks with them against the decks before as well.
 
 ngspice's `inoise_total` takes the gain of each frequency interval at one end, so it reads
 about 100/N percent high where the follower's gain bends inside the band (N points a
@@ -278,52 +359,42 @@ given where more than one was run.
 
 ### Run times
 
-One run of each bench at tt on the extracted sky130 netlist, alone on one core (no other
-run of this session on that core), with signoff's run header as above. Wall and CPU time
-agreed within 0.5 s in every run.
+One run of each bench at tt on the extracted sky130 netlist, alone on core 7 with the same
+start-up file as signoff (`set ngbehavior=hsa`, `set ng_nomodcheck` and one thread), the
+faster of two runs in wall time, taken on 2026-12-26. Before is the netlist and the decks of
+commit 4553900 (19,656 resistors), after those of commit 78a9d10 (9,260 resistors, the
+decks above with the start point of "The operating point"). The two middle columns give
+the new decks on the old netlist and the old decks on the new netlist.
 
-| Bench | Before | Now |
-|---|---|---|
-| dc | 5.3 s | 5.3 s (deck unchanged) |
-| psrr | 69.9 s | 11.6 s |
-| noise | 71.7 s (66.4 s in a second run) | 16.3 s |
-| slew | 57.0 s | 9.7 s |
-| loop | 51.6 s | 10.9 s |
-| cmrr | 42.4 s | 9.2 s |
-| openloop | 31.0 s | 8.8 s |
-| settling | 1089 s | 36.7 s |
-| swing, without hsa | 108.9 s | 24.5 s |
-| icmr, without hsa | 65.2 s | 21.9 s |
+| Bench | Runs in a sign-off | Before | New decks, old netlist | Old decks, new netlist | After | Solver now |
+|---|---|---|---|---|---|---|
+| dc | 205, and 5 for m4_half | 7.9 s | 2.6 s | 2.6 s | 1.9 s | KLU |
+| psrr | 5 | 9.1 s | 3.7 s | 21.3 s | 2.4 s | KLU |
+| noise | 5 | 55.6 s | 4.5 s | 30.9 s | 2.7 s | default |
+| slew | 5 | 41.9 s | 6.3 s | 23.0 s | 4.4 s | KLU |
+| loop | 5, and 10 for m6_quarter and cc_open_phase | 56.4 s | 5.1 s | 34.0 s | 4.3 s | KLU |
+| cmrr | 5 | 29.1 s | 3.0 s | 17.3 s | 2.3 s | KLU |
+| openloop | 5 | 20.3 s | 3.6 s | 17.1 s | 2.8 s | KLU |
 
-The seven benches that signoff runs at every corner took 329 s before and 72 s now. With
-the default solver one extracted operating point took about 20 s here (the cmrr deck, which
-solves two, 42 s), and with KLU about 4 s. The dc bench is unchanged, and its 205 runs of
-about 5 s each are now most of the op-amp's bench time.
+Every run of the old decks stepped gmin, except psrr and openloop on the old netlist, and
+psrr took longer on the new netlist because it stepped gmin there. No run of the new decks
+stepped gmin. The figures of each bench agreed within 0.1 dB, 0.1 deg or 1% across the four
+columns, the noise bench read 0.64% higher with its new integral, and the dc bench read
+0.305 mV of offset and 91.67 uA in all four. Times taken with another start-up file differ
+by seconds a run, so every time in this table comes from the one set-up above.
 
-### Sign-off with the decks now
-
-With the decks of commit 2f3c23b, on 2026-12-26,
-`taskset -c 0,1 signoff run signoff/opamp2s_sky130.toml --only spec -j 2` passed all 7 spec
-items at the five corners on the extracted netlist in 661 s of wall time (1210 s user), with
-the stretch rows as before (slew rate 8.63 to 9.73 V/us, the listed miss sky130_slew).
-`taskset -c 0-2 signoff run signoff/opamp2s_sky130.toml --only faults -j 3` caught all five
-faults in 1323 s (2239 s user), and
-`taskset -c 0,1 signoff run signoff/opamp2s_sg13g2.toml --only spec -j 2` left only its six
-pending rows open, in 341 s (658 s user). There the slew stretch row now reads 9.75 V/us at
-ss_hot, where signoff/pending gives 9.70 V/us from the 0.5 ns step. These runs shared the
-machine with other jobs on cores 3 to 7.
+The times in the table of the issue (dc 11 s, psrr 204 s, noise 174 s a run) were read from
+the run folders of a CI run on 8 cores, where eight runs share the machine's memory.
 
 ### Tests
 
 `tests/test_bench_settings.py` renders every deck of both kits and checks that each one but
 noise selects KLU, and runs the decks before and now at tt on both schematics with the
 kadri runner (no compatibility mode), two at a time, comparing each figure with the
-tolerances above. The dc deck has not changed, so it is compared line by line and run once.
-On the ihp-sg13g2 schematic the icmr bench finds no lower edge with either deck, which is the
-listed miss icmr_low_edge. With `taskset -c 0,1` this file and `tests/test_settings.py`
-took 201 s of wall time and 361 s of user time on 2026-12-26 at commit 2f3c23b, most of it
-in the decks before: their
-settling runs took 91 s (ihp-sg13g2) and 25 s (sky130) and the ihp-sg13g2 slew run 23 s.
-The whole suite (`make test`, 687 passed and 9 expected failures, among them the new
-slew_exponential_edge, which signoff/pending does not list yet) then took 525 s of wall
-time and 775 s of user time, over the 10 CPU-minute budget.
+tolerances above, and an offset to 0.01 mV. On the ihp-sg13g2 schematic the icmr bench finds
+no lower edge with either deck, which is the listed miss icmr_low_edge. With `taskset -c
+0,1` this file and `tests/test_settings.py` took 201 s of wall time and 361 s of user time
+on 2026-12-26 at commit 2f3c23b, most of it in the decks before: their settling runs took
+91 s (ihp-sg13g2) and 25 s (sky130) and the ihp-sg13g2 slew run 23 s. The whole suite at
+commit d75a871 (779 passed and 9 expected failures) took 448 s of wall time and 707 s of
+user time with `taskset -c 5-7`, over the 10 CPU-minute budget of the tests.

@@ -207,30 +207,43 @@ tests/test_post_layout.py checks that it is still the wiring of the built layout
 ### Figures after extraction
 
 The binding rows all hold on the extracted netlist. The schematic figures are from
-`signoff sim signoff/opamp2s_sky130.toml openloop loop cmrr dc psrr slew noise --schematic`,
-the extracted ones from the sign-off run in the 8-core CI run of 2026-12-25 (commit
-89d90fd), both of the committed design at the five locked corners.
+`signoff sim signoff/opamp2s_sky130.toml openloop loop cmrr dc psrr slew noise --schematic`
+(commit 1797f16), the extracted ones from the 8-core sign-off run of 2026-12-26 (commit
+78a9d10), both of the committed design at the five locked corners, with the lean ring
+contacts and the bench decks of CI time ("The extracted supply mesh", "Bench settings").
 
 | Figure, schematic / extracted | tt | ss_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|
-| DC gain (dB) | 73.1 / 73.0 | 68.3 / 68.2 | 76.4 / 76.4 | 72.3 / 72.3 | 73.4 / 73.4 |
-| loop unity-gain frequency (MHz) | 25.60 / 19.69 | 17.19 / 13.92 | 34.90 / 25.88 | 26.09 / 19.98 | 24.98 / 19.31 |
-| phase margin (deg) | 87.9 / 69.0 | 91.9 / 74.1 | 82.5 / 63.2 | 87.9 / 69.0 | 87.7 / 68.8 |
-| CMRR (dB) | 70.1 / 70.0 | 63.9 / 63.8 | 75.2 / 75.1 | 70.0 / 69.8 | 70.4 / 70.4 |
-| offset, mean minus and plus 3 sigma of 40 samples (mV) | -2.70, 3.52 / -3.53, 4.13 | -2.67, 3.71 / -3.50, 4.31 | -2.71, 3.48 / -3.55, 4.10 | -2.86, 3.37 / -3.69, 3.98 | -2.55, 3.66 / -3.39, 4.27 |
+| DC gain (dB) | 73.1 / 73.1 | 68.3 / 68.2 | 76.4 / 76.4 | 72.3 / 72.3 | 73.4 / 73.4 |
+| loop unity-gain frequency (MHz) | 25.62 / 19.69 | 17.22 / 13.92 | 34.94 / 25.89 | 26.19 / 20.03 | 25.00 / 19.33 |
+| phase margin (deg) | 87.9 / 68.9 | 91.9 / 74.1 | 82.4 / 63.2 | 88.0 / 69.1 | 87.7 / 68.8 |
+| CMRR (dB) | 70.1 / 70.0 | 63.9 / 63.8 | 75.2 / 75.1 | 70.1 / 70.0 | 70.4 / 70.4 |
+| offset, mean minus and plus 3 sigma of 40 samples (mV) | -2.70, 3.52 / -3.53, 4.13 | -2.67, 3.71 / -3.50, 4.31 | -2.71, 3.47 / -3.55, 4.10 | -2.86, 3.37 / -3.69, 3.98 | -2.55, 3.65 / -3.39, 4.27 |
+| offset without mismatch (mV) | 0.30 / 0.30 | 0.41 / 0.41 | 0.28 / 0.28 | 0.14 / 0.15 | 0.44 / 0.44 |
 | supply current (uA) | 91.7 / 91.7 | 91.9 / 91.9 | 91.7 / 91.6 | 92.4 / 92.3 | 91.1 / 91.0 |
-| PSRR (dB), stretch | 81.9 / 81.6 | 71.7 / 71.4 | 98.0 / 97.3 | 83.5 / 82.8 | 82.8 / 82.6 |
-| slew rate (V/us), stretch | 12.41 / 9.05 | 11.14 / 8.63 | 13.90 / 9.72 | 12.98 / 9.67 | 11.98 / 8.81 |
-| input noise (uVrms), stretch | 27.1 / 27.1 | 33.6 / 33.6 | 22.8 / 22.8 | 26.9 / 26.9 | 27.2 / 27.2 |
+| PSRR (dB), stretch | 81.9 / 81.6 | 71.7 / 71.4 | 97.9 / 97.2 | 84.6 / 83.8 | 82.8 / 82.6 |
+| slew rate (V/us), stretch | 12.37 / 9.05 | 11.12 / 8.63 | 13.80 / 9.72 | 12.96 / 9.68 | 11.99 / 8.81 |
+| input noise (uVrms), stretch | 27.2 / 27.3 | 33.8 / 33.9 | 23.0 / 23.0 | 27.1 / 27.1 | 27.4 / 27.4 |
 
 The worst corners after extraction are gain 68.2 dB (ss_hot, limit 60), unity-gain
 frequency 13.92 MHz (ss_hot, 10), phase margin 63.2 deg (ff_cold, 60), CMRR 63.8 dB (ss_hot,
-60), offset 4.31 mV (ss_hot, 6) and supply current 92.3 uA (sf, 120). The wiring costs
-about 19 deg of phase margin and a quarter of the unity-gain frequency. The extracted
-offset sigma of 40 samples is 1.28 to 1.30 mV at the five corners, against 1.27 to 1.30 mV
-predicted. On the schematic the same 40 seeds give 1.03 to 1.06 mV; the extracted netlist
-numbers its devices (dummies included) in another order, so each seed draws another
-sample, and with 40 samples a sigma is known to about 11%.
+60), offset 4.31 mV (ss_hot, 6), offset without mismatch 0.44 mV (fs, within 1) and supply
+current 92.3 uA (sf, 120). The wiring costs about 19 deg of phase margin and a quarter of
+the unity-gain frequency. The extracted offset sigma of 40 samples is 1.28 to 1.30 mV at
+the five corners, against 1.27 to 1.30 mV predicted. On the schematic the same 40 seeds give
+1.03 to 1.06 mV; the extracted netlist numbers its devices (dummies included) in another
+order, so each seed draws another sample, and with 40 samples a sigma is known to about 11%.
+
+Against the sign-off of commit 89d90fd, with every ring contacted all the way round and the
+earlier decks, the extracted figures moved most at sf, where the CMRR rose by 0.2 dB, the
+unity-gain frequency by 0.25% and the PSRR from 82.8 to 83.8 dB with the leaner supply mesh.
+The noise reads 0.6% higher with the new integral of its bench, and the extracted slew rate
+moved by 0.1% at most.
+
+The offset without mismatch is the systematic_offset row of both op-amp configurations, held
+within 1 mV at every corner, twice the 0.5 mV that the sizing allows. It guards the
+systematic part of the offset only, and the 40-sample row judges the whole offset. A
+half-width M4 moves it by 30 to 46 mV, so the m4_half fault below fails it in five dc runs.
 
 The slew rate misses its 10 V/us stretch row at every corner after extraction (8.63 V/us
 at ss_hot, against 11.14 V/us on the schematic). The next section shows where it goes.
@@ -365,12 +378,12 @@ schematic's devices, and that every unit gets its probe.
 Each fault is a patch under `tests/faults/`, planted by signoff in a copy of the project,
 which `make opamp2s` rebuilds. The named check must fail there.
 
-| Fault | Patch | Must fail | Caught in the 8-core CI run of 2026-12-25 (89d90fd) with |
+| Fault | Patch | Must fail | Caught in the 8-core sign-off run of 2026-12-26 (78a9d10) with |
 |---|---|---|---|
-| m6_quarter | M6 at 29 of its 115 fingers in the design file, so netlist and layout alike | spec:phase_margin | 52.5 deg at ff_cold |
+| m6_quarter | M6 at 29 of its 115 fingers in the design file, so netlist and layout alike | spec:phase_margin | 52.5 deg at ff_cold, 52.5 to 61.6 deg at the five corners |
 | cc_open | the out1 wire stops at the channel under Cc, so Cc's top plate floats in the layout only | lvs | LVS: the layout has a net of Cc's top plate alone, which the schematic lacks |
-| cc_open_phase | the same patch | spec:phase_margin | -30.3 deg at ff_cold, -28.4 to -30.3 deg at every corner |
-| m4_half | M4 at 24 of its 48 fingers in the design file, every second M4 unit drawn as a dummy | spec:offset | 25.4 to 50.2 mV (mean minus and plus 3 sigma) at every corner |
+| cc_open_phase | the same patch | spec:phase_margin | -30.4 deg at ff_cold, -28.5 to -30.4 deg at every corner |
+| m4_half | M4 at 24 of its 48 fingers in the design file, every second M4 unit drawn as a dummy | spec:systematic_offset | 29.5 to 45.8 mV without mismatch at every corner, in five dc runs |
 | well_spacing | the n-well between the load and the driver left out, so the two wells stand 0.64 um apart | drc | nwell.2a (1.27 um), in the KLayout deck and in Magic |
 
 A floating Cc plate has no DC path. ngspice then failed its gmin and source stepping and
@@ -430,7 +443,8 @@ Predicted figures are from the sizing run above, simulated ones from
 
 Every binding row holds on the schematic. The offset row holds -2.27 mV at worst (ss_hot).
 The stretch rows give PSRR 67.5 dB and noise 38.2 uVrms at ss_hot, but the slew rate
-misses its 10 V/us stretch row at ss_hot (9.70 V/us) and meets it at the other corners.
+misses its 10 V/us stretch row at ss_hot (9.70 V/us, 9.75 V/us with the 5 ns step of the
+bench settings in CI time) and meets it at the other corners.
 signoff only prints a stretch row, so the miss is kept as a failing test case
 (test_slew_stretch_row_at_ss_hot, listed as kadri:miss:sg13g2_slew).
 The bench reads about 25% under I5/Cc here, more than on sky130, because the larger Cc
