@@ -1,5 +1,6 @@
 import os
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -39,3 +40,16 @@ def kit_name(request):
 @pytest.fixture
 def kit(kit_name):
     return _ready(kit_name)
+
+
+@pytest.fixture(scope="session")
+def sky130_extracted():
+    """The netlist that signoff extracts from the built sky130 op-amp layout, extracted once."""
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    if not (ROOT / "build" / "opamp2s" / "sky130" / "opamp2s.gds").is_file():
+        pytest.fail("the sky130 op-amp layout is not built; run make all first")
+    result = subprocess.run(["signoff", "extract", "signoff/opamp2s_sky130.toml"], cwd=ROOT,
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return ROOT / "build" / "extracted" / "opamp2s.spice"

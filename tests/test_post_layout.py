@@ -1,5 +1,3 @@
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -16,16 +14,9 @@ EXTRACTED = ROOT / "build" / "extracted" / "opamp2s.spice"
 
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
+def drawn(tmp_path_factory, sky130_extracted):
     """The committed sky130 design, its predictions with the wiring it carries,
     and the netlist that signoff extracts from its built layout."""
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    if not (ROOT / "build" / "opamp2s" / "sky130" / "opamp2s.gds").is_file():
-        pytest.fail("the sky130 op-amp layout is not built; run make all first")
-    result = subprocess.run(["signoff", "extract", "signoff/opamp2s_sky130.toml"], cwd=ROOT,
-                            capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
     sky130 = get_kit("sky130")
     design = load_design(sky130)
     folder = tmp_path_factory.mktemp("post_layout")

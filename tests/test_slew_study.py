@@ -1,6 +1,5 @@
 import math
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -360,17 +359,9 @@ def test_wrdata_of_an_rc_step_against_the_hand_calculation(tmp_path):
 # the built netlists
 
 @pytest.fixture(scope="module")
-def built():
+def built(sky130_extracted):
     root = Path(__file__).resolve().parent.parent
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    if not (root / "build" / "opamp2s" / "sky130" / "opamp2s.gds").is_file():
-        pytest.fail("the sky130 op-amp layout is not built; run make all first")
-    result = subprocess.run(["signoff", "extract", "signoff/opamp2s_sky130.toml"], cwd=root,
-                            capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return ((root / "build" / "extracted" / "opamp2s.spice").read_text(),
-            (root / "build" / "opamp2s" / "sky130" / "opamp2s.spice").read_text())
+    return (sky130_extracted.read_text(), (root / "build" / "opamp2s" / "sky130" / "opamp2s.spice").read_text())
 
 
 def devices(text):
