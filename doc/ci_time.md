@@ -147,8 +147,9 @@ each alone on a core.
 
 `.ci/run` on a clean clone with an empty HOME, including the virtual environment and its
 pip installs, the build, the layout checks, the sign-off runs and the tests. The first two
-runs below are from before the ihp-sg13g2 primitives, with three sign-off runs; the last
-one adds prims_sg13g2, its layout checks and their tests.
+runs below are from before the ihp-sg13g2 primitives, with three sign-off runs. The next two
+add prims_sg13g2, its layout checks and their tests, and the last two the lean ring contacts,
+the new bench decks and the systematic_offset rows.
 
 | Command | Cores | Wall time | CPU time (user + sys) |
 |---|---|---|---|
@@ -156,19 +157,29 @@ one adds prims_sg13g2, its layout checks and their tests.
 | `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (commit 132221f) | 2 | 3394 s (56.6 min) | 91.4 min |
 | `CI=true HOME=$(mktemp -d) bash .ci/run` (commit b45cd2f) | 8 | 1964 s (32.7 min) | 99.4 min |
 | `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (commit b45cd2f) | 2 | 3461 s (57.7 min) | 93.2 min |
+| `CI=true HOME=$(mktemp -d) bash .ci/run` (commit 547dc3f) | 8 | 708 s (11.8 min) | 38.9 min |
+| `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (commit 547dc3f) | 2 | 1197 s (19.9 min) | 35.2 min |
 
 The two commits differ in the op-amp layout's writer and the documents only. Both runs
 were green.
 
-| Stage | 8 cores | 2 cores | 8 cores, b45cd2f | 2 cores, b45cd2f |
-|---|---|---|---|---|
-| build (both kits, the reference cells, the op-amp layout, netlists and benches) | 13 s | 14 s | 17 s | 15 s |
-| layout checks | 3 s | 3 s | 5 s | 5 s |
-| prims_sky130 | 20 s | 45 s | 26 s | 49 s |
-| prims_sg13g2 | | | 24 s | 47 s |
-| opamp2s_sky130 | 1376 s | 2587 s | 1480 s | 2551 s |
-| opamp2s_sg13g2 | 105 s | 339 s | 101 s | 389 s |
-| tests (448 and 7 listed misses, then 617 and 7) | 290 s | 406 s | 310 s | 404 s |
+| Stage | 8 cores | 2 cores | 8 cores, b45cd2f | 2 cores, b45cd2f | 8 cores, 547dc3f | 2 cores, 547dc3f |
+|---|---|---|---|---|---|---|
+| build (both kits, the reference cells, the op-amp layout, netlists and benches) | 13 s | 14 s | 17 s | 15 s | 18 s | 21 s |
+| layout checks | 3 s | 3 s | 5 s | 5 s | 6 s | 6 s |
+| prims_sky130 | 20 s | 45 s | 26 s | 49 s | 30 s | 50 s |
+| prims_sg13g2 | | | 24 s | 47 s | 27 s | 48 s |
+| opamp2s_sky130 | 1376 s | 2587 s | 1480 s | 2551 s | 127 s | 350 s |
+| opamp2s_sg13g2 | 105 s | 339 s | 101 s | 389 s | 69 s | 247 s |
+| tests (448 and 7 listed misses, then 617 and 7, then 781 and 9) | 290 s | 406 s | 310 s | 404 s | 432 s | 474 s |
+
+At 547dc3f, with the lean ring contacts and the new bench decks, the whole CI took 35 to 39
+CPU-minutes against the architecture's 82, and the 2-core run ended 40 minutes inside the
+60-minute limit. Both runs were green and the machine ran nothing else. opamp2s_sky130
+took 11 CPU-minutes in its standalone runs ("Op-amp sign-off" above), within its 25. The
+tests are now the longest stage: they run serially on one core, about 7.5 CPU-minutes by
+their wall time on 8 cores, and the suite measured 707 s of user time on three cores (see
+"Bench settings", "Tests"), over their budget of 10 CPU-minutes.
 
 The ihp-sg13g2 primitives added about 2 minutes to the 2-core run (their sign-off 47 s,
 their layout checks and rule measurements, and the tests that now run on both kits), and
