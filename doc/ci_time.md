@@ -160,7 +160,7 @@ the new bench decks and the systematic_offset rows.
 | `CI=true HOME=$(mktemp -d) bash .ci/run` (commit 547dc3f) | 8 | 708 s (11.8 min) | 38.9 min |
 | `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (commit 547dc3f) | 2 | 1197 s (19.9 min) | 35.2 min |
 
-The two commits differ in the op-amp layout's writer and the documents only. Both runs
+89d90fd and 132221f differ in the op-amp layout's writer and the documents only. Both runs
 were green.
 
 | Stage | 8 cores | 2 cores | 8 cores, b45cd2f | 2 cores, b45cd2f | 8 cores, 547dc3f | 2 cores, 547dc3f |
