@@ -128,6 +128,7 @@ class Corner:
     temp: float
     res: str = None         # passive corner in the kit's own words, None for typical
     cap: str = None
+    params: tuple = ()      # (name, value) pairs written as .param lines after the bench, as signoff does
 
 
 @dataclass(frozen=True)

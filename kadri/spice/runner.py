@@ -103,8 +103,24 @@ def compose(run):
     parts = [f"* {run.name}: {title}" if title else f"* {run.name}", header.rstrip("\n")]
     if run.netlist is not None:
         parts.append(f".include {Path(run.netlist).resolve()}")
-    parts += lines[1:]
+    body = lines[1:]
+    # A corner's params come after the bench, so they win over its defaults
+    # (ngspice keeps the last .param of a name), as under signoff.
+    params = [corner_param(run.corner, name, value) for name, value in getattr(run.corner, "params", ())]
+    if params:
+        ends = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]
+        at = ends[-1] if ends else len(body)
+        body = body[:at] + params + body[at:]
+    parts += body
     return "\n".join(parts) + "\n"
+
+
+def corner_param(corner, name, value):
+    if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z_]\w*", name):
+        raise KadriError(f"corner {corner.name}: parameter name {name!r} is not a SPICE name")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise KadriError(f"corner {corner.name}: parameter {name} = {value!r} is not a finite number")
+    return f".param {name} = {value:g}"
 
 
 def run_one(run):

@@ -25,7 +25,8 @@ def op_deck(design, kit, corner):
         "* opamp2s operating point",
         render_netlist(design, kit),
         "vdd vdd 0 {vdd}",
-        f"ibias vdd ibias {design.ibias}",
+        f".param ibias = {spice_number(design.ibias, 'A', 'bias'):g}",
+        "ibias vdd ibias {ibias}",
         f"vinp inp 0 {design.vcm}",
         "xdut inp out out ibias vdd 0 opamp2s",
         f"cl out 0 {design.cl}",
@@ -234,7 +235,7 @@ def predict(op, sigma_unit):
     unit-finger threshold spread (sigma_unit[name], V)."""
     design, corner, d = op.design, op.corner, op.device
     cl = spice_number(design.cl, "F", "load")
-    ibias = spice_number(design.ibias, "A", "bias")
+    ibias = dict(corner.params).get("ibias", spice_number(design.ibias, "A", "bias"))
     loop = loop_response(op, cl)
     adm = first_stage(op, 0.5, -0.5)
     acm = first_stage(op, 1.0, 1.0)

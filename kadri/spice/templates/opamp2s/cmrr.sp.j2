@@ -7,7 +7,9 @@
 .options klu rshunt=1e12
 .param vcm = {{ vcm }}
 vdd vdd 0 {vdd}
-ibias vdd ibias {{ ibias }}
+* The reference is a parameter, so that a corner's params can move it.
+.param ibias = {{ ibias }}
+ibias vdd ibias {ibias}
 vinp inp 0 dc {vcm} ac 1
 vacm acm 0 dc 0 ac 0
 lservo out inn 1g

@@ -1,12 +1,14 @@
 * {{ cell }}: supply current and offset of the follower at the common mode
-* idd_ua is the current out of the supply, the {{ ibias }} reference included.
+* idd_ua is the current out of the supply, the reference included.
 * KLU cuts the time of each operating point on the extracted netlist, and moves no
 * figure by 0.1 dB, 0.1 deg or 1%. 1 Tohm from every node to ground gives a cut Cc
 * plate a DC path, and moves no figure by 0.1%.
 .options klu rshunt=1e12
 .param vcm = {{ vcm }}
 vdd vdd 0 {vdd}
-ibias vdd ibias {{ ibias }}
+* The reference is a parameter, so that a corner's params can move it.
+.param ibias = {{ ibias }}
+ibias vdd ibias {ibias}
 vinp inp 0 {vcm}
 cl out 0 {{ cl }}
 xdut inp out out ibias vdd 0 {{ cell }}

@@ -8,7 +8,9 @@
 .options klu rshunt=1e12
 .param vcm = {{ vcm }}
 vdd vdd 0 {vdd}
-ibias vdd ibias {{ ibias }}
+* The reference is a parameter, so that a corner's params can move it.
+.param ibias = {{ ibias }}
+ibias vdd ibias {ibias}
 vinp inp 0 {vcm}
 vprobe inn out dc 0 ac 1
 iprobe 0 inn dc 0 ac 0

@@ -8,7 +8,9 @@
 .param vcm = {{ vcm }}
 vdd vdd 0 dc {vdd} ac 0
 vss vss 0 dc 0 ac 0
-ibias vdd ibias {{ ibias }}
+* The reference is a parameter, so that a corner's params can move it.
+.param ibias = {{ ibias }}
+ibias vdd ibias {ibias}
 vinp inp 0 dc {vcm} ac 1
 lservo out inn 1g
 cservo inn 0 1

@@ -7,7 +7,9 @@
 .options klu rshunt=1e12
 .param vcm = {{ vcm }}
 vdd vdd 0 {vdd}
-ibias vdd ibias {{ ibias }}
+* The reference is a parameter, so that a corner's params can move it.
+.param ibias = {{ ibias }}
+ibias vdd ibias {ibias}
 vinp inp 0 pulse({vcm - 0.005} {vcm + 0.005} 100n 0.1n 0.1n 10u 20u)
 cl out 0 {{ cl }}
 xdut inp out out ibias vdd 0 {{ cell }}

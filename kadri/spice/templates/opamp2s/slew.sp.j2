@@ -9,7 +9,9 @@
 .param vstep_lo = {max(vcm - 0.3, 0.1)}
 .param vstep_hi = {min(vcm + 0.3, vdd - 0.1)}
 vdd vdd 0 {vdd}
-ibias vdd ibias {{ ibias }}
+* The reference is a parameter, so that a corner's params can move it.
+.param ibias = {{ ibias }}
+ibias vdd ibias {ibias}
 vinp inp 0 pulse({vstep_lo} {vstep_hi} 100n 1n 1n 500n 1.2u)
 cl out 0 {{ cl }}
 xdut inp out out ibias vdd 0 {{ cell }}
