@@ -56,15 +56,82 @@ def test_a_tail_margin_just_under_50_mv_is_unmet_and_the_diode_is_exempt():
 
 
 @pytest.mark.parametrize("first, second", [(0.70, 0.85), (0.85, 0.70)])
-def test_common_mode_takes_the_highest_bottom_and_the_lowest_top(first, second):
+def test_the_window_takes_the_highest_bottom_and_the_lowest_top(first, second):
     sizer = object.__new__(sizing.Sizer)
     predictions = _predictions()
     predictions["tt"]["icmr_lo_v"], predictions["sf"]["icmr_lo_v"] = first, second
     predictions["tt"]["icmr_hi_v"], predictions["fs"]["icmr_hi_v"] = first + 0.6, second + 0.6
-    vcm, low, high = sizing.Sizer.choose_vcm(sizer, predictions)
+    low, high = sizing.Sizer.window(sizer, predictions)
     assert low == pytest.approx(0.85 + sizing.TAIL_MARGIN)
     assert high == pytest.approx(1.30 - sizing.TAIL_MARGIN)
-    assert vcm == pytest.approx(1.075)
+
+
+@pytest.mark.parametrize("best", [0.92, 1.02])
+def test_the_common_mode_is_chosen_from_the_least_cmrr_not_the_middle(best, monkeypatch):
+    """A stand-in operating point whose CMRR peaks at one common mode, at one
+    crossing only; the choice must follow it, and skip a step that crushes the tail."""
+    from types import SimpleNamespace
+    from kadri.kits.base import Corner
+
+    sizer = object.__new__(sizing.Sizer)
+    sizer.targets = dict(sizing.TARGETS)
+    sizer.corners = [Corner("tt", "tt", 1.8, 27), Corner("sf_cold_low", "sf", 1.62, -40),
+                     Corner("sf_cold_low_rclow", "sf", 1.62, -40, res="low", cap="low")]
+    runs = []
+
+    def operating_points(design, corners, tag):
+        runs.append([corner.name for corner in corners])
+        return [SimpleNamespace(corner=corner, vcm=design.vcm) for corner in corners]
+
+    def predict(op, sigma):
+        figures = _figures(cmrr_db=75.0)
+        if op.corner.name == "sf_cold_low":
+            figures["cmrr_db"] = 70.0 - 200 * abs(op.vcm - best)
+        if op.vcm < 0.905:
+            figures["margins"] = dict(figures["margins"], m5=0.04)
+        return figures
+
+    sizer.operating_points = operating_points
+    monkeypatch.setattr(sizing.analysis, "predict", predict)
+    design = SimpleNamespace(vcm=1.075)
+    predictions = {"tt": _figures(icmr_lo_v=0.85, icmr_hi_v=1.20)}
+    vcm, low, high, scores = sizing.Sizer.choose_vcm(sizer, design, predictions, "t")
+    assert vcm == pytest.approx(best)
+    assert (low, high) == (pytest.approx(0.90), pytest.approx(1.15))
+    assert scores[0.9] < -900                       # the tail below its margin
+    assert design.vcm == 1.075                      # left as it was
+    # the passive corners share their operating point
+    assert all(names == ["tt", "sf_cold_low"] for names in runs)
+
+
+def test_targets_are_judged_at_their_worst_crossing():
+    predictions = _predictions()
+    predictions["ss_hot_low_rclow"] = _figures(pm_deg=64.0)
+    predictions["sf_cold_low"] = _figures(cmrr_db=65.0, pm_deg=64.5)
+    assert sizing.unmet(predictions, sizing.TARGETS) == ["pm_deg@ss_hot_low_rclow", "cmrr_db@sf_cold_low"]
+
+
+@pytest.mark.parametrize("first, second", [(64.0, 64.5), (64.5, 64.0)])
+def test_the_worst_of_two_crossings_is_named_in_either_order(first, second):
+    predictions = _predictions()
+    predictions["tt_hot_low_rclow"] = _figures(pm_deg=first)
+    predictions["ss_hot_low_rclow"] = _figures(pm_deg=second)
+    worst = "tt_hot_low_rclow" if first < second else "ss_hot_low_rclow"
+    assert sizing.unmet(predictions, sizing.TARGETS) == [f"pm_deg@{worst}"]
+
+
+def test_the_current_target_scales_with_the_reference_of_a_crossing():
+    predictions = _predictions()
+    predictions["ff_cold_ref_high"] = _figures(idd_ua=119.9, ibias=6e-6)
+    assert sizing.unmet(predictions, sizing.TARGETS) == []
+    predictions["ff_cold_ref_high"]["idd_ua"] = 120.1
+    assert sizing.unmet(predictions, sizing.TARGETS) == ["idd_ua@ff_cold_ref_high"]
+
+
+def test_the_offset_sigma_is_judged_at_the_locked_corners_only():
+    predictions = _predictions()
+    predictions["sf_cold_low"] = _figures(vos_sigma_mv=1.6)
+    assert sizing.unmet(predictions, sizing.TARGETS) == []
 
 
 @pytest.mark.parametrize("text, unit, value", [("2p", "F", 2e-12), ("2pF", "F", 2e-12), ("1.8", "V", 1.8),

@@ -246,7 +246,9 @@ def predict(op, sigma_unit):
     ratio = d["m3"]["gm"] / d["m1"]["gm"]
     vgs1 = op.node["inp"] - op.node["xdut.tail"]
     vsg3 = corner.vdd - n1
-    window = (vgs1 + d["m5"]["vdsat"], corner.vdd - vsg3 + d["m1"]["vth"])
+    # In weak inversion VTN sits above VGS1 - VDSAT1, so the top edge is taken
+    # where M1 keeps its VDSAT, not where it would reach VTN.
+    window = (vgs1 + d["m5"]["vdsat"], corner.vdd - vsg3 + vgs1 - d["m1"]["vdsat"])
     margins = {}
     for name in TOPOLOGY:
         margins[name] = op.vds(name) - d[name]["vdsat"]

@@ -1,27 +1,33 @@
 import math
+import os
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from kadri.blocks.opamp2s import analysis
 from kadri.blocks.opamp2s.design import TOPOLOGY, Design, Device, design_path, spice_number
 from kadri.errors import KadriError
+from kadri.study.corners import crossings
 
 IREF = 5e-6
 TAIL_UNITS = 5
 SINK_UNITS = 12
 
-# targets of the sizing, each at the corner where it binds
+# targets of the sizing, each at the worst of the locked corners and the crossings
 TARGETS = {
-    "ugb_mhz": 12.0,        # ss_hot, Cc high, at least
-    "pm_deg": 65.0,         # ff_cold, Cc low, at least
-    "gain_db": 63.0,        # ss_hot, at least
-    "cmrr_db": 66.0,        # ss_hot and fs, at least
-    "vos_sys_mv": 0.5,      # every corner, at most
-    "vos_sigma_mv": 1.4,    # every corner, at most
-    "idd_ua": 100.0,        # ff_cold, at most
+    "ugb_mhz": 12.0,        # at least
+    "pm_deg": 65.0,         # at least
+    "gain_db": 63.0,        # at least
+    "cmrr_db": 66.0,        # at least
+    "vos_sys_mv": 0.5,      # at most
+    "vos_sigma_mv": 1.4,    # at most, at the locked corners, where the offset row samples
+    "idd_ua": 100.0,        # at most, scaled with the reference where a crossing moves it
 }
 TAIL_MARGIN = 0.05
 PM_FLOOR = 60.0
+# common modes tried for the bench: coarse steps, then the neighbours of the best, V
+VCM_COARSE = 0.025
+VCM_STEP = 0.01
 
 FINGERS = (8, 12, 16, 24, 32, 48, 64, 96, 128)
 SEARCH = {
@@ -44,6 +50,22 @@ def corners_for(kit, vdd):
     """The locked corners, their supplies scaled to the nominal asked for."""
     nominal = kit.corner("tt").vdd
     return [replace(corner, vdd=round(corner.vdd * vdd / nominal, 4)) for corner in kit.corners]
+
+
+def reference_scale(corner):
+    """The reference of a corner against the design's own 5 uA."""
+    return dict(corner.params).get("ibias", IREF) / IREF
+
+
+def dc_key(corner):
+    """Corners that differ only in their passives share one operating point."""
+    return (corner.process, corner.vdd, corner.temp, corner.params)
+
+
+def pool_map(function, items, jobs=None):
+    jobs = jobs or len(os.sched_getaffinity(0))
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(function, items))
 
 
 def check_inputs(kit, vdd, cl):
@@ -129,7 +151,7 @@ class TablePoint:
 
 
 class Sizer:
-    def __init__(self, kit, vdd, cl, folder, log=print, targets=None, wiring=None):
+    def __init__(self, kit, vdd, cl, folder, log=print, targets=None, wiring=None, with_crossings=True):
         check_inputs(kit, vdd, cl)
         self.wiring = dict(wiring or {})
         self.targets = dict(TARGETS, **(targets or {}))
@@ -137,7 +159,8 @@ class Sizer:
         self.kit, self.vdd, self.cl = kit, vdd, cl
         self.folder = Path(folder)
         self.log = log
-        self.corners = corners_for(kit, vdd)
+        self.locked = corners_for(kit, vdd)
+        self.corners = self.locked + (crossings(kit, IREF, vdd) if with_crossings else [])
         self._tables = {}
         self._table_class = Table
         self._spread = {}
@@ -241,6 +264,9 @@ class Sizer:
     def sigma_units(self, design, corner_name="tt", exact=True):
         """Measured unit-finger spreads of the pair and the load; the search
         takes them at one current density per length to save runs."""
+        if not any(corner.name == corner_name for corner in self.locked):
+            # the offset row samples the locked corners only
+            corner_name = "tt"
         i1 = TAIL_UNITS * IREF / 2
         d = design.devices
         pair = i1 / d["m1"].fingers if exact else 1e-6 * self.kit.unit_width
@@ -260,7 +286,7 @@ class Sizer:
     def table_predictions(self, design):
         sigma = self.sigma_units(design, exact=False)
         result, fits = {}, True
-        for corner in self.corners:
+        for corner in self.locked:
             point = TablePoint(self, design, corner)
             fits = fits and point.fits
             result[corner.name] = analysis.predict(point, sigma)
@@ -302,18 +328,73 @@ class Sizer:
 
 
     # the sized schematic
+    def operating_points(self, design, corners, tag):
+        return pool_map(lambda corner: analysis.operating_point(design, self.kit, corner,
+                                                                self.folder / tag / corner.name), corners)
+
     def verify(self, design, tag):
-        ops, predictions = {}, {}
-        for corner in self.corners:
-            op = analysis.operating_point(design, self.kit, corner, self.folder / tag / corner.name)
-            ops[corner.name] = op
-            predictions[corner.name] = analysis.predict(op, self.sigma_units(design, corner.name))
+        # spreads first, one run each, so the pool below only runs operating points
+        sigmas = {corner.name: self.sigma_units(design, corner.name) for corner in self.corners}
+        ops = dict(zip((corner.name for corner in self.corners),
+                       self.operating_points(design, self.corners, tag)))
+        predictions = {name: analysis.predict(op, sigmas[name]) for name, op in ops.items()}
         return ops, predictions
 
-    def choose_vcm(self, predictions):
+    def window(self, predictions):
+        """The common window over every corner and crossing, less the tail margin each side."""
         low = max(figures["icmr_lo_v"] for figures in predictions.values()) + TAIL_MARGIN
         high = min(figures["icmr_hi_v"] for figures in predictions.values()) - TAIL_MARGIN
-        return round(0.5 * (low + high) / 0.005) * 0.005, low, high
+        return low, high
+
+    def vcm_score(self, predictions):
+        """The least CMRR and gain margin over the corners, in dB, when every
+        device keeps the tail margin; otherwise the least margin, far below."""
+        least_margin = min(margin for figures in predictions.values()
+                           for device, margin in figures["margins"].items() if device != "m8")
+        if least_margin < TAIL_MARGIN:
+            return -1000 + 1000 * least_margin
+        return min(min(figures["cmrr_db"] - self.targets["cmrr_db"], figures["gain_db"] - self.targets["gain_db"])
+                   for figures in predictions.values())
+
+    def choose_vcm(self, design, predictions, tag):
+        """The bench common mode with the best least CMRR and gain over every
+        corner and crossing, among the steps of the common window.
+
+        Only the operating point moves with the common mode, so one corner of
+        each process, supply, temperature and reference stands for its
+        passive corners."""
+        low, high = self.window(predictions)
+        if high < low:
+            return design.vcm, low, high, {}
+        unique = {}
+        for corner in self.corners:
+            unique.setdefault(dc_key(corner), corner)
+        unique = list(unique.values())
+        scores = {}
+        saved = design.vcm
+
+        def score(vcm):
+            vcm = round(vcm / 0.005) * 0.005
+            if vcm not in scores and low - 1e-9 <= vcm <= high + 1e-9:
+                design.vcm = vcm
+                ops = self.operating_points(design, unique, f"{tag}/vcm_{vcm:.3f}")
+                scores[vcm] = self.vcm_score({op.corner.name: analysis.predict(op, {"m1": 0.0, "m3": 0.0})
+                                             for op in ops})
+
+        # coarse steps over the window, then the neighbours of the best
+        try:
+            steps = int((high - low) / VCM_COARSE)
+            for index in range(steps + 1):
+                score(low + index * VCM_COARSE)
+            score(high)
+            for step in (VCM_STEP, VCM_STEP / 2):
+                middle = max(scores, key=scores.get)
+                for offset in (-step, step):
+                    score(middle + offset)
+        finally:
+            design.vcm = saved
+        best = max(scores, key=lambda vcm: (scores[vcm], -abs(vcm - 0.5 * (low + high))))
+        return best, low, high, scores
 
     def tune_rz(self, design, ops):
         """Rz that gives the best least phase margin over the corners; the
@@ -332,7 +413,7 @@ class Sizer:
                     margins[name] = analysis.loop_response(op, self.cl)["pm_deg"]
                 finally:
                     op.rz = saved
-            score = min(min(margins.values()) - PM_FLOOR, margins["ff_cold"] - self.targets["pm_deg"])
+            score = min(margins.values()) - self.targets["pm_deg"]
             if best is None or score > best[0]:
                 best = (score, length, scale)
         design.rz_length = best[1]
@@ -347,7 +428,10 @@ class Sizer:
         for _ in range(REFINE_ROUNDS):
             tag = f"round{len(attempts) + 1}"
             ops, predictions = self.verify(design, tag)
-            vcm, low, high = self.choose_vcm(predictions)
+            vcm, low, high, scores = self.choose_vcm(design, predictions, tag)
+            if scores:
+                self.log(f"size: common window {low:.3f} to {high:.3f} V over {len(self.corners)} corners and "
+                         f"crossings; least CMRR or gain margin {scores[vcm]:+.1f} dB at {vcm:.3f} V")
             if abs(vcm - design.vcm) > 0.004:
                 design.vcm = vcm
                 ops, predictions = self.verify(design, tag)
@@ -365,7 +449,9 @@ class Sizer:
     def adjust(self, design, missed):
         """One step toward the first unmet target that a size can move."""
         d = design.devices
-        if any(item.startswith(("margin_m1", "margin_m2", "vos_sigma")) for item in missed):
+        # A wider load lowers its VSG, which gives the pair more room at cold and
+        # low supply, where the CMRR is lost first.
+        if any(item.startswith(("margin_m1", "margin_m2", "vos_sigma", "cmrr_db")) for item in missed):
             # whole ABBA rows of the layout: a multiple of eight
             fingers = 8 * round(d["m3"].fingers * 1.25 / 8)
             d["m3"].fingers = d["m4"].fingers = fingers
@@ -384,36 +470,57 @@ class Sizer:
                 return True
             design.cc_plates, design.cc_side = self.plates(self.cc_at(design, self.corner("tt")) * 1.3)
             return True
-        if "ugb_mhz@ss_hot" in missed:
+        if any(item.startswith("ugb_mhz") for item in missed):
             design.cc_plates, design.cc_side = self.plates(self.cc_at(design, self.corner("tt")) / 1.1)
             return True
         return False
 
 
+LOCKED_NAMES = ("tt", "ss_hot", "ff_cold", "sf", "fs")
+
+
+def _scale(figures):
+    """The reference of a corner against 5 uA; a crossing may move it."""
+    return figures.get("ibias", IREF) / IREF
+
+
+def worst_items(predictions, T):
+    """(item, corner, figure, margin) for every target at the corner where it is worst.
+
+    The margin is normalised so that zero is just met; the offset sigma is
+    judged at the locked corners only, where the offset row samples."""
+    checks = [
+        ("vos_sigma_mv", lambda f: (T["vos_sigma_mv"] - f["vos_sigma_mv"]) / T["vos_sigma_mv"], True),
+        ("vos_sys_mv", lambda f: (T["vos_sys_mv"] - abs(f["vos_sys_mv"])) / T["vos_sys_mv"], False),
+        ("ugb_mhz", lambda f: f["ugb_mhz"] / T["ugb_mhz"] - 1, False),
+        ("pm_deg", lambda f: (f["pm_deg"] - T["pm_deg"]) / T["pm_deg"], False),
+        ("gain_db", lambda f: (f["gain_db"] - T["gain_db"]) / 20, False),
+        ("cmrr_db", lambda f: (f["cmrr_db"] - T["cmrr_db"]) / 20, False),
+        ("idd_ua", lambda f: 1 - f["idd_ua"] / (T["idd_ua"] * _scale(f)), False),
+    ]
+    items = []
+    for key, margin, locked_only in checks:
+        names = [name for name in predictions if name in LOCKED_NAMES or not locked_only]
+        if not names:
+            continue
+        name = min(names, key=lambda corner: margin(predictions[corner]))
+        items.append((key, name, predictions[name][key], margin(predictions[name])))
+    devices = sorted({device for figures in predictions.values() for device in figures["margins"]} - {"m8"})
+    for device in devices:
+        name = min(predictions, key=lambda corner: predictions[corner]["margins"][device])
+        value = predictions[name]["margins"][device]
+        items.append((f"margin_{device}", name, value, (value - TAIL_MARGIN) / 0.2))
+    return items
+
+
 def unmet(predictions, T):
-    missed = []
-    for name, figures in predictions.items():
-        if figures["vos_sigma_mv"] > T["vos_sigma_mv"]:
-            missed.append(f"vos_sigma_mv@{name}")
-        if abs(figures["vos_sys_mv"]) > T["vos_sys_mv"]:
-            missed.append(f"vos_sys_mv@{name}")
-        if figures["pm_deg"] < PM_FLOOR:
-            missed.append(f"pm_deg@{name}")
-        for device, margin in figures["margins"].items():
-            if margin < TAIL_MARGIN and device != "m8":
-                missed.append(f"margin_{device}@{name}")
-    if predictions["ss_hot"]["ugb_mhz"] < T["ugb_mhz"]:
-        missed.append("ugb_mhz@ss_hot")
-    if predictions["ff_cold"]["pm_deg"] < T["pm_deg"] and "pm_deg@ff_cold" not in missed:
-        missed.append("pm_deg@ff_cold")
-    if predictions["ss_hot"]["gain_db"] < T["gain_db"]:
-        missed.append("gain_db@ss_hot")
-    for name in ("ss_hot", "fs"):
-        if predictions[name]["cmrr_db"] < T["cmrr_db"]:
-            missed.append(f"cmrr_db@{name}")
-    if predictions["ff_cold"]["idd_ua"] > T["idd_ua"]:
-        missed.append("idd_ua@ff_cold")
-    return missed
+    """Every target missed at its worst corner, as target@corner."""
+    return [f"{key}@{name}" for key, name, _, margin in worst_items(predictions, T) if margin < 0]
+
+
+def slack(predictions, T):
+    """The least normalised margin over every target; at or above zero when all are met."""
+    return min(margin for _, _, _, margin in worst_items(predictions, T))
 
 
 def summary(design):
@@ -490,6 +597,21 @@ def report(predictions):
     return "\n".join(lines)
 
 
+CROSSING_COLUMNS = (("gain_db", 1), ("ugb_mhz", 2), ("pm_deg", 1), ("cmrr_db", 1), ("vos_sys_mv", 3),
+                    ("idd_ua", 1), ("icmr_lo_v", 3), ("icmr_hi_v", 3))
+
+
+def crossing_report(predictions):
+    """One row per corner or crossing, with the figures the targets judge and the least VDS margin."""
+    header = ["corner", *(key for key, _ in CROSSING_COLUMNS), "least VDS - VDSAT"]
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    for name, figures in predictions.items():
+        device = min((item for item in figures["margins"] if item != "m8"), key=figures["margins"].get)
+        cells = [f"{figures[key]:.{digits}f}" for key, digits in CROSSING_COLUMNS]
+        lines.append(f"| {name} | " + " | ".join(cells) + f" | {figures['margins'][device]:.3f} ({device}) |")
+    return "\n".join(lines)
+
+
 def size(kit, vdd, cl, *, command, out=None, folder=None, targets=None, wiring=None, start=None, log=print):
     """Sizes the op-amp, prints its predicted figures and writes the design file.
     Returns the design, its predictions per corner and the targets it misses."""
@@ -516,14 +638,18 @@ def size(kit, vdd, cl, *, command, out=None, folder=None, targets=None, wiring=N
 
     log("")
     log(f"opamp2s on {kit.name}, {vdd:g} V, {cl * 1e12:g} pF, bench common mode {design.vcm:.3f} V")
-    log(report(predictions))
+    log(report({name: figures for name, figures in predictions.items() if name in LOCKED_NAMES}))
     log("")
+    log(crossing_report(predictions))
+    log("")
+    for key, name, value, margin in worst_items(predictions, sizer.targets):
+        log(f"size: worst {key} {value:.3f} at {name}" + (" (unmet)" if margin < 0 else ""))
     for item in missed:
         key, corner = item.split("@")
         figure = predictions[corner].get(key, predictions[corner]["margins"].get(key.replace("margin_", "")))
         log(f"size: UNMET {key} at {corner}: best figure {figure:.3f}")
     if not missed:
-        log("size: every target met at every corner")
+        log("size: every target met at every corner and crossing")
 
     path.parent.mkdir(parents=True, exist_ok=True)
     staging = path.with_suffix(".toml.new")
