@@ -69,7 +69,7 @@ class UnitArray:
     nets: letter -> {"d": drain net, "g": gate net, "s": source net}.
     """
 
-    def __init__(self, kit, device, length, rows, nets, dummies=2, guard=True, name="array"):
+    def __init__(self, kit, device, length, rows, nets, dummies=2, guard=True, name="array", track_space=None):
         self.kit = kit
         self.device = device
         self.length = length
@@ -78,7 +78,11 @@ class UnitArray:
         self.dummies = dummies
         self.guard = guard
         self.name = name
+        self.track_space = kit.rules.met3_space if track_space is None else track_space
         kit.check_length(length)
+        if self.track_space < kit.rules.met3_space:
+            raise KadriError(f"tracks {self.track_space:g} um apart break the third-metal spacing of "
+                             f"{kit.rules.met3_space:g} um")
         if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:
             raise KadriError(f"the dummy count must be a whole number of 0 or more, not {dummies!r}")
         if not guard:
@@ -179,13 +183,13 @@ class UnitArray:
                 slots[net] = next_slot
                 next_slot += 1
         slot_count = next_slot
-        track_pitch = rules.track_width + rules.met3_space
+        track_pitch = rules.track_width + self.track_space
 
         # vertical budget of one row, with its diffusion at y = 0 .. width
         gate_top = width + shape.gate_y1 + rules.gate_line_gap
         gate_bottom = -shape.gate_y1 - rules.gate_line_gap
         first_track = gate_top + rules.gate_line_width + TRACK_GAP
-        reach = first_track + slot_count * track_pitch - rules.met3_space
+        reach = first_track + slot_count * track_pitch - self.track_space
         below = reach - width    # symmetric about the diffusion centre
 
         columns = len(self.rows[0]) + 2 * self.dummies

@@ -31,6 +31,7 @@ VIA2 = 0.30
 VIA1 = 0.26
 STACK_PAD = {"met1": (0.26, 0.32), "met2": (0.32, 0.40), "met3": (0.50, 0.50)}
 EDGE_PIN = 1.0       # length of a port pin at the block edge
+TRACK_SPACE = 0.80     # between the third-metal tracks of the groups, for less coupling between nets
 
 # clearances of the floorplan
 RING_GAP = 1.0       # between two guard rings of one kind, bridged in met1
@@ -196,7 +197,7 @@ class OpampLayout(Drawn):
             device = next(dev for dev in self.kit.devices.values() if dev.polarity == plan.polarity)
             nets = {letter: dict(zip("dgs", plan.nets[name])) for letter, name in zip(LETTERS, plan.devices)}
             array = UnitArray(self.kit, device, lengths.pop(), self._rows(plan), nets, dummies=DUMMIES,
-                              guard=True, name=f"{NAME}_{plan.key}")
+                              guard=True, name=f"{NAME}_{plan.key}", track_space=TRACK_SPACE)
             self.block.groups[plan.key] = Group(plan, array)
 
     # floorplan
