@@ -167,3 +167,41 @@ def test_ring_contact_pieces_cover_both_ends_at_most_a_pitch_apart(span, pitch):
         assert all(piece.width > 0 and piece.height > 0 for piece in pieces)
         if span <= 2 * CONTACT_PIECE:
             assert pieces == [side]
+
+
+# track plan
+
+BIAS_NETS = {"A": {"d": "IBIAS", "g": "IBIAS", "s": "VSS"}, "B": {"d": "tail", "g": "IBIAS", "s": "VSS"},
+             "C": {"d": "OUT", "g": "IBIAS", "s": "VSS"}}
+
+
+def _bias_array(sky130, **options):
+    from kadri.prims.array import UnitArray
+    device = next(dev for dev in sky130.devices.values() if dev.polarity == "n")
+    return UnitArray(sky130, device, 1, [list("ACBC")], BIAS_NETS, **options)
+
+
+def _up_tracks(array):
+    """The tracks above the row, nearest the diffusion first, as (net, y0, y1)."""
+    top = max(unit.diff.y1 for unit in array.layout.units)
+    tracks = [(net, rect.y0, rect.y1) for layer, rect, net in array.layout.shapes
+              if layer == "met3" and rect.x1 > 0 and rect.y0 > top]
+    return sorted(tracks, key=lambda track: track[1])
+
+
+def test_tracks_follow_the_drains_by_default(sky130):
+    tracks = _up_tracks(_bias_array(sky130))
+    assert [net for net, _, _ in tracks] == ["IBIAS", "OUT", "VSS"]
+    assert tracks[1][1] - tracks[0][2] == pytest.approx(sky130.rules.met3_space)
+
+
+def test_sources_inside_stand_between_the_drains(sky130):
+    tracks = _up_tracks(_bias_array(sky130, sources_inside=True, track_space=0.8))
+    assert [net for net, _, _ in tracks] == ["IBIAS", "VSS", "OUT"]
+    for lower, upper in zip(tracks, tracks[1:]):
+        assert upper[1] - lower[2] == pytest.approx(0.8)
+
+
+def test_tracks_closer_than_the_kit_allows_are_refused(sky130):
+    with pytest.raises(KadriError, match="third-metal spacing"):
+        _bias_array(sky130, track_space=sky130.rules.met3_space - 0.01)

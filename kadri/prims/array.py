@@ -67,9 +67,15 @@ class UnitArray:
     rows: list of rows, each a list of device letters, left to right; None
     is a dummy, for a row that cannot be filled.
     nets: letter -> {"d": drain net, "g": gate net, "s": source net}.
+    track_space: space between neighbouring third-metal tracks, the kit's
+    minimum unless given.
+    sources_inside: the source tracks take the slots next to the first
+    drain track, so they stand between the drains of the first two devices
+    and those of further devices.
     """
 
-    def __init__(self, kit, device, length, rows, nets, dummies=2, guard=True, name="array", track_space=None):
+    def __init__(self, kit, device, length, rows, nets, dummies=2, guard=True, name="array", track_space=None,
+                 sources_inside=False):
         self.kit = kit
         self.device = device
         self.length = length
@@ -78,6 +84,7 @@ class UnitArray:
         self.dummies = dummies
         self.guard = guard
         self.name = name
+        self.sources_inside = sources_inside
         self.track_space = kit.rules.met3_space if track_space is None else track_space
         kit.check_length(length)
         if self.track_space < kit.rules.met3_space:
@@ -172,17 +179,24 @@ class UnitArray:
 
         # track slots, shared by both sides of every row
         drains = [self.nets[letter]["d"] for letter in self.order]
+        sources = [self.nets[letter]["s"] for letter in self.order]
         slots = {}
-        for index, net in enumerate(drains):
-            if net not in slots:
-                slots[net] = 0 if index < 2 else index - 1
-        next_slot = max(slots.values()) + 1
-        for letter in self.order:
-            net = self.nets[letter]["s"]
-            if net not in slots:
-                slots[net] = next_slot
-                next_slot += 1
-        slot_count = next_slot
+        if self.sources_inside:
+            for net in drains[:2]:
+                slots[net] = 0
+            for net in sources + drains[2:]:
+                if net not in slots:
+                    slots[net] = max(slots.values()) + 1
+        else:
+            for index, net in enumerate(drains):
+                if net not in slots:
+                    slots[net] = 0 if index < 2 else index - 1
+            next_slot = max(slots.values()) + 1
+            for net in sources:
+                if net not in slots:
+                    slots[net] = next_slot
+                    next_slot += 1
+        slot_count = max(slots.values()) + 1
         track_pitch = rules.track_width + self.track_space
 
         # vertical budget of one row, with its diffusion at y = 0 .. width

@@ -31,6 +31,7 @@ VIA2 = 0.30
 VIA1 = 0.26
 STACK_PAD = {"met1": (0.26, 0.32), "met2": (0.32, 0.40), "met3": (0.50, 0.50)}
 EDGE_PIN = 1.0       # length of a port pin at the block edge
+END_INSET = 0.40      # a first-stage wire over the end dummies, in from the last diffusion edge
 TRACK_SPACE = 0.80     # between the third-metal tracks of the groups, for less coupling between nets
 
 # clearances of the floorplan
@@ -196,8 +197,11 @@ class OpampLayout(Drawn):
                 raise KadriError("m3 and m4 must have the same finger count")
             device = next(dev for dev in self.kit.devices.values() if dev.polarity == plan.polarity)
             nets = {letter: dict(zip("dgs", plan.nets[name])) for letter, name in zip(LETTERS, plan.devices)}
+            # The source tracks go between the drain tracks, so in the bias mirror VSS
+            # stands between OUT and the IBIAS and tail tracks.
             array = UnitArray(self.kit, device, lengths.pop(), self._rows(plan), nets, dummies=DUMMIES,
-                              guard=True, name=f"{NAME}_{plan.key}", track_space=TRACK_SPACE)
+                              guard=True, name=f"{NAME}_{plan.key}", track_space=TRACK_SPACE,
+                              sources_inside=True)
             self.block.groups[plan.key] = Group(plan, array)
 
     # floorplan
@@ -313,10 +317,10 @@ class OpampLayout(Drawn):
             self.wire(port, port, "met3", Rect(pair.ring.x0, piece.y0, piece.x0, piece.y1))
             self.pin(port, "met3", Rect(pair.ring.x0, piece.y0, pair.ring.x0 + EDGE_PIN, piece.y1))
 
-        # first-stage outputs: pair drains to the load, one span for both
-        plate = Rect(*self.kit.passive_box("cap_top", self.design.cc_side)).moved(*self.block.cc[0])
-        x_out1 = snap(plate.x0 + 2.0)
-        x_n1 = snap(x_out1 - 2.0)
+        # first-stage outputs: pair drains to the load over the dummies at either end,
+        # so the two wires stand apart, and one span for both
+        x_n1 = snap(max(self.column(pair, 0.0), self.column(load, 0.0)) + END_INSET)
+        x_out1 = snap(min(self.column(pair, 1.0), self.column(load, 1.0)) - END_INSET)
         spans = []
         for net, x in (("n1", x_n1), ("out1", x_out1)):
             ys = self.drop(f"{net}:pair-load", net, x, pair) + self.drop(f"{net}:pair-load", net, x, load)
@@ -326,24 +330,25 @@ class OpampLayout(Drawn):
         for net, x in (("n1", x_n1), ("out1", x_out1)):
             self.vertical(f"{net}:pair-load", net, x, low, high)
 
-        # out1 on to Cc's top plate, and along the channel to the M6 gates
+        # out1 up to the channel, left to Cc's top plate and right to the M6 gates
+        plate = Rect(*self.kit.passive_box("cap_top", self.design.cc_side)).moved(*self.block.cc[0])
         channel = snap(load.outline.y1 + CHANNEL + WIRE / 2)
-        self.wire("out1:cc", "out1", "met4", Rect(x_out1 - WIRE / 2, high + WIRE / 2, x_out1 + WIRE / 2, plate.y0 + WIRE))
+        self.wire("out1:channel", "out1", "met4",
+                  Rect(x_out1 - WIRE / 2, high + WIRE / 2, x_out1 + WIRE / 2, channel + WIRE / 2))
+        x_cc = snap(plate.x1 - 2.0)
+        self.horizontal("out1:cc", "out1", channel, x_out1, x_cc)
+        self.wire("out1:cc", "out1", "met4", Rect(x_cc - WIRE / 2, channel + WIRE / 2, x_cc + WIRE / 2, plate.y0 + WIRE))
         x_gate = snap(driver.x + driver.array.layout.units[0].diff.x0 - 1.1)
         self.horizontal("out1:m6", "out1", channel, x_out1, x_gate)
         ys = self.drop("out1:m6", "out1", x_gate, driver, "stub")
         self.vertical("out1:m6", "out1", x_gate, min(ys), max(max(ys), channel))
 
-        # OUT: the M7 drains up the right side to the M6 drains
-        x_out = self.column(bias, 0.92)
-        if not driver.ring.x0 + 2 < x_out < driver.ring.x1 - 2:
-            x_out = self.column(driver, 0.5)
+        # OUT: the M7 drains straight up to the M6 drains near the driver's left end,
+        # the port on the bottom edge below
+        x_out = self.column(driver, 0.15)
         ys = self.drop("OUT", "OUT", x_out, bias) + self.drop("OUT", "OUT", x_out, driver)
-        self.vertical("OUT", "OUT", x_out, min(ys), max(ys))
-        gap = snap((pair.ring.y1 + load.outline.y0) / 2)
-        right = max(driver.outline.x1, pair.ring.x1, bias.ring.x1)
-        self.horizontal("OUT", "OUT", gap, x_out, right - WIRE / 2)
-        self.pin("OUT", "met4", Rect(right - EDGE_PIN, gap - WIRE / 2, right, gap + WIRE / 2))
+        self.vertical("OUT", "OUT", x_out, bias.ring.y0 + WIRE / 2, max(ys))
+        self.pin("OUT", "met4", Rect(x_out - WIRE / 2, bias.ring.y0, x_out + WIRE / 2, bias.ring.y0 + EDGE_PIN))
 
         # Rz: its head to the Cc bottom plate (cz), its foot to the nearest M6 drain track
         rz_x, rz_y = self.block.rz
@@ -359,7 +364,7 @@ class OpampLayout(Drawn):
         self.vertical("OUT:rz", "OUT", x_out, max(ys), y)
 
         # VDD: the source tracks of each PMOS group to its ring; the rings bridged; the port on top
-        x = self.column(load, 0.05)
+        x = self.column(load, 0.25)
         ys = self.drop("VDD", "VDD", x, load)
         self.stack("VDD", "VDD", x, load.ring.y0 + band / 2)
         self.vertical("VDD", "VDD", x, load.ring.y0 + band / 2, max(ys))
