@@ -131,42 +131,56 @@ more than four rows, because a taller array leaves p-diffusion more than 15 um f
 ring (the kit's LU.3 rule). The bias mirror's two-row centroid needs an even finger count
 for every device, which the sizing gives, so nothing is doubled.
 
+The third-metal tracks of every group stand 0.8 um apart rather than the kit's 0.3 um,
+because most of the wiring capacitance of the first-stage nodes lies between a drain track
+and the source track beside it over the whole width of the array. In the bias mirror the
+VSS tracks sit between the OUT tracks and the IBIAS and tail tracks, which keeps OUT off
+the bias line (`sources_inside` of the unit array).
+
 The routing is straight met4 wires with via3 cuts onto the third-metal tracks of the
 groups:
 
 | Net | Route |
 |---|---|
-| n1, out1 | two verticals at 2 um apart over the pair and the load, both spanning the same rows, so they have the same length (52.1 um) and the same eight vias |
+| n1, out1 | n1 over the left-hand dummies and out1 over the right-hand dummies of the narrower of the pair and the load, both spanning the same rows, so they have the same length (59.1 um) and the same eight vias |
 | INP, INN | the gate stubs of the two middle pair rows, carried straight out to the left edge on met3 (0.5 um each, no via) |
-| out1 on | from the load up into Cc's top plate, and along a channel above the load's n-well to the M6 gates |
+| out1 on | from the top of its vertical up to a channel above the load's n-well, left into Cc's top plate and right to the M6 gates |
 | tail | one vertical over the pair and the M5 drains |
-| OUT | one vertical from the M7 drains, across the pair, through the driver's drains, to the foot of Rz, some 60 um from the out1 wires and crossing the pair's tracks only at right angles |
+| OUT | one vertical from the bottom edge through the M7 drains, across the pair and through the driver's drains near its left end, on to the foot of Rz |
 | cz | third metal from Cc's bottom plate to the head of Rz |
 | VDD, VSS | source tracks to their rings, rings bridged, and a met4 pin |
 
-The ports are labelled in the top cell: INP and INN on met3 at the left edge, IBIAS and
-VSS on met4 at the bottom, OUT on met4 at the right and VDD on met4 at the top of the
-driver. The block
-measures 155.1 x 108.2 um, 16,784 um2 by the placement report (signoff's bounding box gives
-16,831 um2), against the 20,000 um2 stretch row.
+The ports are labelled in the top cell: INP and INN on met3 at the left edge, IBIAS, VSS
+and OUT on met4 at the bottom, and VDD on met4 at the top of the driver. The block
+measures 155.1 x 120.2 um, 18,645 um2 by the placement report (signoff's bounding box gives
+18,695 um2), against the 20,000 um2 stretch row. The same code draws the design with the
+load at 64 or 96 fingers, M6 at 154 or 230 and M5 at 48 clean in DRC and LVS (155.1 x
+120.2 um and 192.2 x 120.2 um).
 
 ### Wiring capacitance
 
 `python -m kadri.blocks.opamp2s.wiring build/extracted/opamp2s.spice` sums the capacitors
 of the netlist that `signoff extract signoff/opamp2s_sky130.toml` writes, net by net
-(every capacitor on both of its nets). For the final layout:
+(every capacitor on both of its nets). The first layout had its tracks at the kit's
+minimum space and its met4 verticals over the middle of the arrays:
 
-| Net | Wiring capacitance (fF) | The largest part |
-|---|---|---|
-| out1 | 409 | 110 fF to VDD, 101 fF to tail, 78 fF to cz (Cc's top plate over its bottom plate) |
-| OUT | 344 | 132 fF to VSS, 98 fF to VDD, 56 fF to IBIAS |
-| n1 | 323 | 130 fF to VDD, 98 fF to tail |
-| tail | 390 | 101 fF to out1, 98 fF to n1, 86 fF to VSS |
-| cz | 97 | 78 fF to out1, 18 fF to VSS |
+| Net | First layout (fF) | Now (fF) | The largest part now |
+|---|---|---|---|
+| out1 | 409 | 375 | 102 fF to VDD, 78 fF to cz, 75 fF to tail |
+| OUT | 344 | 271 | 124 fF to VSS, 91 fF to VDD, 25 fF to IBIAS, 10 fF to tail |
+| n1 | 323 | 290 | 122 fF to VDD, 71 fF to tail |
+| tail | 390 | 335 | 113 fF to VSS, 75 fF to out1, 71 fF to n1 |
+| cz | 97 | 97 | 78 fF to out1, 18 fF to VSS |
 
-out1 and OUT share 20 fF. The figures come from the extraction made with the final design
-(the run of 2026-12-25 that wrote the design file). tests/test_wiring.py checks the sums
-on a small netlist against a hand calculation, and the bottom plate's 18.1 fF to VSS
+Extracting each group on its own shows where the rest sits. Of out1's 375 fF the groups
+hold 281 fF (the pair 143, the load 64, the M6 gate lines 74) and Cc's own cell 78 fF,
+between its top plate and the edge of its bottom plate, so the met4 routing adds only
+about 16 fF. The routing of n1, tail and OUT adds 9, 8 and 14 fF.
+What remains in the groups comes from the strips and straps of the 0.5 um unit fingers.
+
+out1 and OUT share 20 fF. The design file's `[wiring]` table still holds the first
+layout's figures, from the run of 2026-12-25 that wrote it. tests/test_wiring.py checks
+the sums on a small netlist against a hand calculation, and the bottom plate's 18.1 fF to VSS
 against its area and perimeter times the kit's third-metal coefficients (16.8 fF).
 
 ### After extraction
