@@ -83,6 +83,12 @@ def build_parser():
     from kadri.sim import add_arguments as add_sim_arguments
     add_sim_arguments(verbs.add_parser("sim", help="op-amp benches at every corner and over mismatch samples"))
 
+    study = verbs.add_parser("study", help="studies run outside sign-off")
+    studies = study.add_subparsers(dest="study", required=True)
+    from kadri.study.crossings import add_arguments as add_crossings_arguments
+    add_crossings_arguments(studies.add_parser(
+        "crossings", help="binding benches at the locked corners and every crossing, judged against the limits"))
+
     for verb, what in NOT_BUILT.items():
         stub = verbs.add_parser(verb, help=f"{what} (not built yet)")
         stub.add_argument("rest", nargs=argparse.REMAINDER)
@@ -210,6 +216,9 @@ def main(argv=None):
         if args.verb == "sim":
             from kadri.sim import main as simulate
             return simulate(args)
+        if args.verb == "study":
+            from kadri.study.crossings import main as crossings
+            return crossings(args)
         raise KadriError(f"'kadri {args.verb}': {NOT_BUILT[args.verb]} is not built yet")
     except KadriError as error:
         print(f"kadri: {error}", file=sys.stderr)

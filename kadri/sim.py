@@ -9,6 +9,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from kadri.blocks.opamp2s.design import spice_number
 from kadri.errors import KadriError
 from kadri.kits.base import Corner
 from kadri.spice.runner import Run, run_many
@@ -100,22 +101,35 @@ def names(text, option):
     return items
 
 
-def resolve_corners(kit, asked):
-    """Pairs of (name asked for, Corner). ss and ff stand for the locked ss_hot and ff_cold."""
+def resolve_corners(kit, asked, ibias=5e-6):
+    """Pairs of (name asked for, Corner). ss and ff stand for the locked ss_hot and ff_cold.
+
+    A crossing of kadri/study/corners.py is taken by its name too; ibias is the
+    design's reference, which the reference crossings move.
+    """
+    from kadri.study.corners import crossings
+
     if isinstance(asked, str):
         asked = names(asked, "--corners")
     if not asked:
         raise KadriError("no corner is asked for")
     pairs = []
+    crossing = None
     for name in asked:
         if isinstance(name, Corner):
             pairs.append((name.name, name))
             continue
         full = name if any(corner.name == name for corner in kit.corners) else SHORT_CORNERS.get(name, name)
-        if not any(corner.name == full for corner in kit.corners):
+        if any(corner.name == full for corner in kit.corners):
+            pairs.append((name, kit.corner(full)))
+            continue
+        if crossing is None:
+            crossing = {corner.name: corner for corner in crossings(kit, ibias)}
+        if name not in crossing:
             known = ", ".join([*SHORT_CORNERS, *(corner.name for corner in kit.corners)])
-            raise KadriError(f"unknown corner '{name}' for kit {kit.name} (corners: {known})")
-        pairs.append((name, kit.corner(full)))
+            raise KadriError(f"unknown corner '{name}' for kit {kit.name} (corners: {known}; "
+                             f"crossings: {', '.join(crossing)})")
+        pairs.append((name, crossing[name]))
     doubled = sorted({corner.name for _, corner in pairs
                       if sum(other.name == corner.name for _, other in pairs) > 1})
     if doubled:
@@ -176,12 +190,13 @@ def simulate(kit, corners, mc, seed, benches=None, mc_benches=None, jobs=None, o
     jobs = free_cores() if jobs is None else whole_number(jobs, "--jobs", 1)
     if isinstance(kit, str):
         kit = get_kit(kit)
-    pairs = resolve_corners(kit, corners)
+    resolve_corners(kit, corners)
     benches = check_benches(BENCHES if benches is None else benches, BENCHES, "--benches")
     mc_benches = check_benches(DEFAULT_MC_BENCHES if mc_benches is None else mc_benches, BENCHES, "--mc-benches")
     if not mc:
         mc_benches = ()
     design = load_design(kit)
+    pairs = resolve_corners(kit, corners, spice_number(design.ibias, "A", "bias reference ibias"))
     decks = {bench: render_bench(bench, vcm=design.vcm, cell=BLOCK, cl=design.cl, ibias=design.ibias)
              for bench in dict.fromkeys([*benches, *mc_benches])}
     text = netlist_text(kit, design, extracted)
@@ -374,7 +389,7 @@ def add_arguments(parser):
     parser.add_argument("block", help=f"block to simulate ({BLOCK})")
     parser.add_argument("--kit", required=True, help="process kit, such as sky130")
     parser.add_argument("--corners", default=DEFAULT_CORNERS,
-                        help=f"comma-separated corners; ss and ff are ss_hot and ff_cold (default {DEFAULT_CORNERS})")
+                        help=f"comma-separated corners or crossings; ss and ff are ss_hot and ff_cold (default {DEFAULT_CORNERS})")
     parser.add_argument("--mc", default="0", help=f"mismatch samples per corner, 0 to {MAX_SAMPLES} (default 0)")
     parser.add_argument("--seed", default="1", help=f"seed of the samples, 1 to {MAX_SEED} (default 1)")
     parser.add_argument("--benches", help="comma-separated benches run at every corner (default all)")
