@@ -103,6 +103,28 @@ def test_a_dynamic_gmin_failure_without_a_completed_fallback_is_an_error(lines):
     assert DYNAMIC_FAILED in error_lines("\n".join(lines))
 
 
+TRUE_FAILED = "Warning: True gmin stepping failed"
+SOURCE_STARTED = "Note: Starting source stepping"
+SOURCE_DONE = "Note: Source stepping completed"
+
+
+def test_falling_back_to_source_stepping_is_no_error():
+    # as the ihp-sg13g2 cmrr bench logs it at ss, -40 C and 1.08 V
+    once = ["Note: Starting dynamic gmin stepping", DYNAMIC_FAILED, TRUE_STARTED, TRUE_FAILED, SOURCE_STARTED,
+            SOURCE_DONE]
+    assert error_lines("\n".join(once + once + ["cmrr_db = 7.227882e+01"])) == []
+
+
+@pytest.mark.parametrize("lines", [
+    [DYNAMIC_FAILED, TRUE_STARTED, TRUE_FAILED, SOURCE_STARTED, "Warning: source stepping failed"],
+    [DYNAMIC_FAILED, TRUE_STARTED, TRUE_FAILED, SOURCE_STARTED, SOURCE_DONE, DYNAMIC_FAILED, TRUE_STARTED,
+     TRUE_FAILED],
+    [TRUE_FAILED],
+])
+def test_a_gmin_failure_without_a_completed_source_stepping_is_an_error(lines):
+    assert error_lines("\n".join(lines))
+
+
 def test_a_fallback_does_not_hide_another_error():
     text = "\n".join([DYNAMIC_FAILED, "Error: no such vector zz", TRUE_STARTED, TRUE_DONE])
     assert error_lines(text) == [DYNAMIC_FAILED, "Error: no such vector zz"]

@@ -26,10 +26,12 @@ COMPLAINTS = (
 )
 
 # Under KLU the dynamic gmin stepping can fail where ngspice's true gmin stepping,
-# which it tries next, still finds the operating point. Such a failure is passed
-# over once a completed true gmin stepping follows it, and is an error otherwise.
-DYNAMIC_GMIN_FAILED = re.compile(r"^\s*Warning: Dynamic gmin stepping failed\s*$")
-TRUE_GMIN_DONE = re.compile(r"^\s*Note: True gmin stepping completed\s*$")
+# or the source stepping it tries after that, still finds the operating point. Such
+# a failure is passed over once a completed fallback follows it, and is an error
+# otherwise. The ihp-sg13g2 cmrr bench at ss, -40 C and 1.08 V needs the source
+# stepping, and reads within 0.001 dB of the same deck without KLU.
+GMIN_FAILED = re.compile(r"^\s*Warning: (Dynamic|True) gmin stepping failed\s*$")
+FALLBACK_DONE = re.compile(r"^\s*Note: (True gmin|Source) stepping completed\s*$")
 
 
 @dataclass
@@ -84,9 +86,9 @@ def error_lines(text):
     """
     found, waiting = [], []
     for line in text.splitlines():
-        if DYNAMIC_GMIN_FAILED.match(line):
+        if GMIN_FAILED.match(line):
             waiting.append(line.strip())
-        elif TRUE_GMIN_DONE.match(line):
+        elif FALLBACK_DONE.match(line):
             waiting.clear()
         elif (not FIGURE.match(line) and not line.startswith("Circuit:")
               and any(pattern.search(line) for pattern in COMPLAINTS)):
