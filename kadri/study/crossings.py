@@ -120,9 +120,6 @@ class Study:
         bench, name = figure.split(".")
         return self.results[corner, bench].figures[name]
 
-    def run_folder(self, corner, bench):
-        return self.results[corner, bench].folder
-
     @property
     def figures(self):
         from kadri.blocks.opamp2s.benches import FIGURES
