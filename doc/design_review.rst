@@ -195,3 +195,74 @@ to later work and have not been run here yet.
        -0.06 to -0.18 mV on the schematic (commit 1797f16). The m4_half fault of opamp2s_sky130 is
        judged on it and was caught at 29.5 to 45.8 mV in five dc runs. The fault is not yet
        planted on ihp-sg13g2, whose layout is not drawn (kadri:fault:m4_half-sg13g2).
+
+Design review of the crossings change
+-------------------------------------
+
+These are the findings X1 to X5 of "Design review of the crossings change", held after the
+signed-off sky130 op-amp was found to miss rows at cold, low-supply crossings. Its reviewer
+worked cases with short ngspice decks on the sky130 schematic and extracted netlists, the
+ihp-sg13g2 schematic and a throw-away signoff configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - ff at -40 C and 1.62 V on the extracted sky130 netlist read 50.8 dB of CMRR, worse
+       than tt there, and the locked ff_cold corner (1.98 V) hides it.
+     - high
+     - Every process is taken cold at low supply on both kits.
+     - `kadri/study/corners.py` holds every process cold and hot at low supply, and
+       tests/test_design_review.py checks that the sizing predicts every crossing. The study
+       of main 0581800 reads 50.76 dB at ff_cold_low (extracted), and the mended design's
+       figures are in the study document, "After the mend".
+   * - X2
+     - Low R and C at 125 C and 1.62 V gave 58.1 deg (ss), 59.4 deg (tt) and 60.7 deg (ff)
+       on the extracted sky130 netlist, below the listed case at 27 C, and the ihp-sg13g2
+       gain and phase margin bind hot at low supply.
+     - high
+     - Every process is also taken at 125 C and low supply with passives typical, low and
+       high, and every sizing target is set at the worst of the locked corners and the
+       crossings.
+     - The sizing code judges every target at its worst corner or crossing
+       (tests/test_sizing.py, the cases on crossings, both orders of two crossings). Cc and
+       Rz are chosen together for the least phase margin and unity-gain frequency over
+       all of them. ss_hot_low_rclow is a kept corner of opamp2s_sky130.
+   * - X3
+     - At 1.075 V, 1.62 V and -40 C the sky130 pair keeps about 95 mV above VDSAT at tt, ss
+       and ff and still loses CMRR (51 to 55 dB), and the top edge VDD - VSG3 + VTN
+       overstates the window by 35 to 40 mV.
+     - high
+     - The top edge is VDD - VSG3 + VGS1 - VDSAT1, the common mode is chosen from the
+       predicted CMRR and gain at every corner and crossing, the load's VSG comes down, and
+       the CMRR prediction is tested cold.
+     - tests/test_design_review.py compares the predicted top edge at sf_cold_low with the
+       common mode where the open-loop unity-gain frequency has fallen 10% (within 50 mV),
+       and the predicted CMRR with the cmrr bench at ss_hot, tt_cold_low and sf_cold_low
+       (within 6 dB), on the committed design. tests/test_sizing.py checks that the common
+       mode follows the least CMRR and skips a step that crushes the tail.
+   * - X4
+     - With the reference at 4 uA the ihp-sg13g2 schematic reads 9.995 MHz at ss_hot, and a
+       corner with params = {ibias = 6e-6} left a literal 5 uA source in the bench.
+     - high
+     - The reference goes 20% low at ss_hot and 20% high at ff_cold, and every bench takes
+       it as `{ibias}` with a default `.param ibias`.
+     - tests/test_reference_corner.py runs `signoff sim` with a corner at tt and 6 uA on
+       both kits and finds the supply current 18 to 20% above tt. The ihp-sg13g2 misses at
+       the reference crossings (9.999 MHz, 124.3 uA) are listed as
+       kadri:miss:sg13g2_reference_low_ugb and kadri:miss:sg13g2_reference_high_current
+       until its resize with its layout.
+   * - X5
+     - Every kept corner runs every bench there, faults included, about 3.5 CPU-minutes
+       each, and ten kept corners would not fit the CI budget.
+     - medium
+     - At most two kept corners for each op-amp, the worst of each failing family, each
+       timed before it is kept.
+     - opamp2s_sky130 keeps two corners, timed in the CI time document ("Kept corners").
+       opamp2s_sg13g2 keeps none yet, because its rows are still judged on the schematic.

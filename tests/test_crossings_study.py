@@ -440,3 +440,19 @@ def test_kadri_sim_at_a_crossing_reads_as_the_study(sky130_study):
                 assert value == pytest.approx(reference, abs=0.1), (bench, name)
             else:
                 assert value == pytest.approx(reference, rel=0.01, abs=1e-6), (bench, name)
+
+
+def test_kept_corners_are_crossings_as_the_study_runs_them():
+    import tomllib
+
+    from kadri.study.corners import crossing
+
+    root = Path(__file__).resolve().parent.parent
+    for short, kit_name in (("sky130", "sky130"), ("sg13g2", "ihp-sg13g2")):
+        config = tomllib.loads((root / "signoff" / f"opamp2s_{short}.toml").read_text())
+        kit = get_kit(kit_name)
+        for entry in config.get("corner", []):
+            kept = crossing(kit, entry["name"])
+            assert (entry["process"], entry["vdd"], entry["temp"]) == (kept.process, kept.vdd, kept.temp)
+            assert (entry.get("res"), entry.get("cap")) == (kept.res, kept.cap)
+            assert dict(entry.get("params", {})) == dict(kept.params)

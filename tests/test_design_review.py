@@ -11,6 +11,7 @@ from kadri.blocks.opamp2s.sizing import Sizer
 from kadri.kits import get_kit
 from kadri.sim import sample_seed
 from kadri.spice.runner import Run, run_many, run_one
+from kadri.study.corners import crossing, crossings
 
 SAMPLES = 40
 SEED = 11
@@ -30,10 +31,16 @@ class Sized:
         sizer = Sizer(self.kit, self.design.vdd, 2e-12, folder / "size", log=lambda text: None)
         self.ops, self.predicted = sizer.verify(self.design, "verify")
 
-    def run(self, bench, corner, mismatch=False, seed=None, tag=""):
-        deck = render_bench(bench, vcm=self.design.vcm, cl=self.design.cl, ibias=self.design.ibias)
+    def corner(self, name):
+        if any(corner.name == name for corner in self.kit.corners):
+            return self.kit.corner(name)
+        return crossing(self.kit, name)
+
+    def run(self, bench, corner, mismatch=False, seed=None, tag="", vcm=None):
+        deck = render_bench(bench, vcm=self.design.vcm if vcm is None else vcm, cl=self.design.cl,
+                            ibias=self.design.ibias)
         return Run(name=f"{corner}/{bench}{tag}", folder=self.folder / corner / f"{bench}{tag}", deck=deck,
-                   kit=self.kit, corner=self.kit.corner(corner), mismatch=mismatch, seed=seed,
+                   kit=self.kit, corner=self.corner(corner), mismatch=mismatch, seed=seed,
                    netlist=self.netlist, expect=FIGURES[bench])
 
     def bench(self, bench, corner):
@@ -59,9 +66,10 @@ def test_r2_phase_margin_at_ff_cold(sized):
     assert abs(predicted - measured) <= 5, (predicted, measured)
 
 
-def test_r3_cmrr_at_ss_hot(sized):
-    measured = sized.bench("cmrr", "ss_hot")["cmrr_db"]
-    predicted = sized.predicted["ss_hot"]["cmrr_db"]
+@pytest.mark.parametrize("corner", ["ss_hot", "tt_cold_low", "sf_cold_low"])
+def test_r3_cmrr_at_ss_hot_and_the_cold_crossings(sized, corner):
+    measured = sized.bench("cmrr", corner)["cmrr_db"]
+    predicted = sized.predicted[corner]["cmrr_db"]
     assert abs(predicted - measured) <= 6, (predicted, measured)
 
 
@@ -107,7 +115,49 @@ def test_slew_stretch_row_at_ss_hot(sized, request):
     assert sized.bench("slew", "ss_hot")["slew_vus"] >= 10
 
 
-def test_predictions_cover_every_corner(sized):
-    assert set(sized.predicted) == {corner.name for corner in sized.kit.corners}
+def test_window_top_at_sf_cold_low_against_the_open_loop_unity_gain_frequency(sized):
+    """The top edge is where the open-loop unity-gain frequency has fallen 10%
+    from its value at the bench common mode, found in 10 mV steps."""
+    if sized.kit.name != "sky130":
+        pytest.skip("the comparison asked for is at 1.62 V, the low supply of sky130")
+    corner = "sf_cold_low"
+    steps = [round(sized.design.vcm + 0.01 * index, 3) for index in range(36)]
+    runs = [sized.run("openloop", corner, tag=f"_{vcm:.3f}", vcm=vcm) for vcm in steps]
+    results = run_many(runs, jobs=len(os.sched_getaffinity(0)))
+    failed = [result.name for result in results if not result.ok]
+    assert not failed, failed
+    ugb = [result.figures["ugb_mhz"] for result in results]
+    floor = 0.9 * ugb[0]
+    index = next((index for index, value in enumerate(ugb) if value < floor), None)
+    assert index is not None, f"the unity-gain frequency holds {min(ugb):.2f} MHz up to {steps[-1]} V"
+    # linear between the last step above and the first below
+    edge = steps[index - 1] + 0.01 * (ugb[index - 1] - floor) / (ugb[index - 1] - ugb[index])
+    predicted = sized.predicted[corner]["icmr_hi_v"]
+    assert abs(predicted - edge) <= 0.05, (predicted, edge)
+
+
+def test_a_reference_corner_moves_the_supply_current(sized):
+    base = sized.bench("dc", "tt")["idd_ua"]
+    moved = run_one(sized.run("dc", "ff_cold_ref_high"))
+    assert moved.ok, moved.error
+    cold = sized.bench("dc", "ff_cold")["idd_ua"]
+    assert 1.18 <= moved.figures["idd_ua"] / cold <= 1.20, (moved.figures["idd_ua"], cold, base)
+
+
+def test_predictions_cover_every_corner_and_crossing(sized):
+    assert set(sized.predicted) == ({corner.name for corner in sized.kit.corners}
+                                    | {corner.name for corner in crossings(sized.kit)})
     for figures in sized.predicted.values():
         assert math.isfinite(figures["pm_deg"]) and figures["ugb_mhz"] > 0
+
+
+@pytest.mark.parametrize("bench, corner, figure, low, high, miss", [
+    ("loop", "ss_hot_ref_low", "ugb_mhz", 10, None, "kadri:miss:sg13g2_reference_low_ugb"),
+    ("dc", "ff_cold_ref_high", "idd_ua", None, 120, "kadri:miss:sg13g2_reference_high_current"),
+])
+def test_the_reference_crossings_hold_their_rows(sized, request, bench, corner, figure, low, high, miss):
+    # the ihp-sg13g2 design is resized for them with its layout
+    if sized.kit.name == "ihp-sg13g2":
+        request.node.add_marker(pytest.mark.xfail(strict=True, reason=miss))
+    value = sized.bench(bench, corner)[figure]
+    assert (low is None or value >= low) and (high is None or value <= high), value

@@ -25,6 +25,12 @@ TARGETS = {
 }
 TAIL_MARGIN = 0.05
 PM_FLOOR = 60.0
+UGB_FLOOR = 10.0
+# Cc and Rz against their present values, searched together
+CC_RANGE, CC_STEPS = (0.8, 1.4), 13
+# the layout draws Cc as one plate
+MAX_PLATES = 1
+RZ_RANGE, RZ_STEPS = (0.6, 1.6), 21
 # common modes tried for the bench: coarse steps, then the neighbours of the best, V
 VCM_COARSE = 0.025
 VCM_STEP = 0.01
@@ -396,29 +402,63 @@ class Sizer:
         best = max(scores, key=lambda vcm: (scores[vcm], -abs(vcm - 0.5 * (low + high))))
         return best, low, high, scores
 
-    def tune_rz(self, design, ops):
-        """Rz that gives the best least phase margin over the corners; the
-        operating point does not depend on it, so no rerun is needed."""
+    def tune_compensation(self, design, ops):
+        """Cc and Rz that give the best least phase margin and loop unity-gain
+        frequency over every corner and crossing together.
+
+        A larger Cc buys phase margin with unity-gain frequency, so neither
+        target is taken alone: the score is the smaller of the two margins
+        over their floors, each as a share of the target's margin. The
+        operating point does not depend on Cc or Rz, so no rerun is needed."""
         offset, slope = self.resistor()
-        present = offset + slope * design.rz_length
-        best = None
-        for step in range(41):
-            length = max(round(design.rz_length * 0.5 * 4 ** (step / 40), 2), 1.0)
-            scale = (offset + slope * length) / present
-            margins = {}
-            for name, op in ops.items():
-                saved = op.rz
-                op.rz = saved * scale
+        present_rz = offset + slope * design.rz_length
+        present_cc = self.cc_at(design, self.corner("tt"))
+
+        def figures(cc_scale, rz_scale, names):
+            margins, frequencies = [], []
+            for name in names:
+                op = ops[name]
+                saved = op.cc, op.rz
+                op.cc, op.rz = saved[0] * cc_scale, saved[1] * rz_scale
                 try:
-                    margins[name] = analysis.loop_response(op, self.cl)["pm_deg"]
+                    loop = analysis.loop_response(op, self.cl)
                 finally:
-                    op.rz = saved
-            score = min(margins.values()) - self.targets["pm_deg"]
-            if best is None or score > best[0]:
-                best = (score, length, scale)
-        design.rz_length = best[1]
+                    op.cc, op.rz = saved
+                margins.append(loop["pm_deg"])
+                frequencies.append(loop["ugb_hz"] / 1e6)
+            return min(margins), min(frequencies)
+
+        def score(pm, ugb):
+            return min((pm - PM_FLOOR) / (self.targets["pm_deg"] - PM_FLOOR),
+                       (ugb - UGB_FLOOR) / (self.targets["ugb_mhz"] - UGB_FLOOR))
+
+        # The corners within reach of the worst at today's values decide; the
+        # predictions after this take every corner again.
+        loops = {name: analysis.loop_response(op, self.cl) for name, op in ops.items()}
+        least_pm = min(loop["pm_deg"] for loop in loops.values())
+        least_ugb = min(loop["ugb_hz"] for loop in loops.values())
+        names = [name for name, loop in loops.items()
+                 if loop["pm_deg"] < least_pm + 12 or loop["ugb_hz"] < 1.4 * least_ugb]
+
+        best = None
+        for cc_step in range(CC_STEPS):
+            cc_scale = CC_RANGE[0] * (CC_RANGE[1] / CC_RANGE[0]) ** (cc_step / (CC_STEPS - 1))
+            plates, side = self.plates(present_cc * cc_scale)
+            if plates > MAX_PLATES:
+                continue
+            cc_scale = plates * side ** 2 / (design.cc_plates * design.cc_side ** 2)
+            for rz_step in range(RZ_STEPS):
+                length = max(round(design.rz_length * RZ_RANGE[0] * (RZ_RANGE[1] / RZ_RANGE[0])
+                                   ** (rz_step / (RZ_STEPS - 1)), 2), 1.0)
+                rz_scale = (offset + slope * length) / present_rz
+                pm, ugb = figures(cc_scale, rz_scale, names)
+                candidate = (score(pm, ugb), plates, side, length, cc_scale, rz_scale)
+                if best is None or candidate[0] > best[0]:
+                    best = candidate
+        _, design.cc_plates, design.cc_side, design.rz_length, cc_scale, rz_scale = best
         for op in ops.values():
-            op.rz *= best[2]
+            op.cc *= cc_scale
+            op.rz *= rz_scale
 
     def refine(self, design):
         # the first cut is taken from the tables alone; the wiring of a drawn
@@ -435,7 +475,7 @@ class Sizer:
             if abs(vcm - design.vcm) > 0.004:
                 design.vcm = vcm
                 ops, predictions = self.verify(design, tag)
-            self.tune_rz(design, ops)
+            self.tune_compensation(design, ops)
             predictions = {name: analysis.predict(op, self.sigma_units(design, name)) for name, op in ops.items()}
             missed = unmet(predictions, self.targets)
             attempts.append((summary(design), missed, predictions))
@@ -460,19 +500,15 @@ class Sizer:
             return True
         if any(item.startswith("pm_deg") for item in missed):
             # Past layout, most of the charge at out1 is the driver's gate and
-            # wiring, so M6 is shortened before Cc grows. Its fingers shrink
-            # with its length, which keeps W/L and so the systematic offset.
+            # wiring, so M6 is shortened. Its fingers shrink with its length,
+            # which keeps W/L and so the systematic offset. Cc and Rz are
+            # already the best pair for phase margin and unity-gain frequency.
             floor = SHORT_DRIVER[self.kit.short]
             if design.wiring and d["m6"].length > floor:
                 length = max(floor, d["m6"].length / 2)
                 d["m6"].fingers = max(1, round(d["m6"].fingers * length / d["m6"].length))
                 d["m6"].length = length
                 return True
-            design.cc_plates, design.cc_side = self.plates(self.cc_at(design, self.corner("tt")) * 1.3)
-            return True
-        if any(item.startswith("ugb_mhz") for item in missed):
-            design.cc_plates, design.cc_side = self.plates(self.cc_at(design, self.corner("tt")) / 1.1)
-            return True
         return False
 
 
