@@ -398,7 +398,11 @@ def test_the_bare_extracted_netlist_is_the_schematic(built):
 
 
 def test_every_unit_of_the_built_netlists_is_probed(built):
+    from kadri.blocks.opamp2s.design import load_design
+    from kadri.kits import get_kit
+
+    design = load_design(get_kit("sky130"))
+    expected = {name: design.devices[name].fingers for name in ("m1", "m2", "m4", "m5", "m6", "m7")}
     for text in built:
         _, probes, _ = add_probes(text)
-        assert {device: len(sources) for device, sources in probes.items()} == {
-            "m1": 96, "m2": 96, "m4": 48, "m5": 40, "m6": 115, "m7": 96, "cc": 1}
+        assert {device: len(sources) for device, sources in probes.items()} == {**expected, "cc": 1}

@@ -66,19 +66,27 @@ doc/prims.md.
 ```
 kadri size opamp2s --kit sky130 --vdd 1.8 --cl 2p
 kadri sim opamp2s --kit sky130 --corners tt,ss,ff,sf,fs --mc 40 --seed 11
+kadri study crossings opamp2s --kit sky130 --extracted
 ```
 
 `kadri size` applies the design equations with the operating-point tables of
 `kadri/kits/data/`, checks the sized schematic at its operating point at every locked
-corner, prints the predicted figures per corner and writes `designs/opamp2s_KIT.toml`.
+corner and every crossing of the specification's ranges (cold and hot at low supply,
+passives against transistors, the reference 20% either way), picks the bench common mode
+from the predicted CMRR and gain at all of them, prints the predicted figures and writes
+`designs/opamp2s_KIT.toml`.
 A target it cannot reach is printed as UNMET with its best figure. Once a layout is drawn,
 `--wiring build/extracted/opamp2s.spice --start designs/opamp2s_sky130.toml` refines the
 drawn design with the wiring capacitance of its extracted netlist (from `signoff extract
 signoff/opamp2s_sky130.toml`) added to the loop model. `kadri sim` runs the ten
 benches at the named corners (ss and ff stand for ss_hot and ff_cold) and the dc bench over
 mismatch samples, each run one ngspice process in its own folder under `build/sim/`, and
-writes the figures as CSV and Markdown. It judges nothing against the specification. The
-design is described in doc/opamp2s.md.
+writes the figures as CSV and Markdown. It judges nothing against the specification, and
+`--corners` also takes crossing names such as sf_cold_low. `kadri study crossings` runs the
+benches of every binding row at the locked corners and the 34 crossings, on the schematic
+or with `--extracted` on the extracted netlist, and marks every figure outside its row. It
+is not run in CI. The design is described in doc/opamp2s.md and the crossings in
+doc/crossings.md.
 
 ## Signing off the op-amp
 

@@ -88,3 +88,157 @@ cancels it, and with low C the unity-gain frequency rises into it. On the ss_hot
 operating point of the mended design, Rz is 4.1 kohm against 5.5 kohm at the high corner
 and Cc 1.59 pF against 2.02 pF, and the zero moves from 19 MHz (below the output pole at
 32 MHz) to 37 MHz (above it).
+
+## The mend
+
+Three things move the sky130 design away from the crossings' misses. The sizing code does
+each of them from its predictions at all 39 corners and crossings, which the rounds below
+compare with the study.
+
+The common mode comes down from 1.075 V to 0.925 V. The sizing now picks it from the
+predicted CMRR and gain at every corner and crossing, in 25 mV steps over the common window
+and then 10 and 5 mV steps round the best, and takes the step with the best least margin
+among those that keep every device 50 mV above VDSAT. The window's top edge is taken as
+VDD - VSG3 + VGS1 - VDSAT1, where M1 keeps its VDSAT, and no longer as VDD - VSG3 + VTN1,
+which in weak inversion lies 35 to 40 mV higher. On the first design the best common mode
+was 0.900 V and still left 64.9 dB at ss_cold_low, because below about 0.9 V the tail runs
+out of room at ss and fs cold.
+
+The load's VSG comes down with a wider load, 80 fingers against 48 at 1 um, which gives the
+pair about 40 mV more room cold. M6 grows with it to 192 fingers, so (W/L)6/(W/L)4 still
+equals 2 (W/L)7/(W/L)5 and the systematic offset stays within 0.54 mV. A CMRR miss at a
+crossing now grows the load in the sizing's refinement, as a headroom or offset-sigma miss
+already did.
+
+Cc and Rz are chosen together. The unity-gain frequency binds at ss_hot with the reference
+20% low and the phase margin hot at low supply with low passives, and on sky130 the two
+trade one against the other through Cc. The sizing searches Cc (within the one 30 um plate
+that the layout draws) and Rz together for the best of the smaller of the two margins over
+their floors, each as a share of its target's margin (60 to 65 deg, and 10 to 12 MHz).
+
+The pair moved to 48 fingers of 2 um, half its former width. In weak inversion gm1 follows
+the tail current and the absolute temperature, so at 96 fingers the unity-gain frequency
+rose 1.37 times from ss_hot_ref_low to ss_hot_low_rclow, and no Cc held both the phase
+margin and the unity-gain frequency. The narrower pair runs nearer moderate inversion,
+where gm1 follows the reference and the temperature less, and the same search then gives
+65 deg and 11.6 MHz in the model at the two binding crossings.
+
+### Attempts
+
+Each attempt below was drawn, extracted and refined with `kadri size ... --wiring ...
+--start ...` on its own extracted netlist, and the figures are the sizing's predictions with
+that wiring at the worst crossing.
+
+| Attempt | Design | out1 wiring | Phase margin | UGB | CMRR | Outcome |
+|---|---|---|---|---|---|---|
+| 1 | pair 96, load 64, M6 154, 0.905 V | 414 fF | 62.0 deg (ss_hot_low_rclow) | 11.20 MHz | 64.9 dB (ss_cold_low) | CMRR target missed, the load grows |
+| 2 | pair 96, load 80, M6 192, 0.910 V | 453 fF | 59.7 deg (ss_hot_low_rclow) | 11.19 MHz | 66.0 dB | phase margin under 60 deg in the model |
+| 3 | pair 48, load 80 to 96, M6 192 to 230, 0.925 to 0.930 V | 381 fF | | | 64.7 to 65.1 dB | with a CMRR target of 66 dB and an offset-sigma target of 1.4 mV the load grows each round |
+| 4 | pair 48, load 80, M6 192, 0.925 V | 377 fF | 64.8 deg (ss_hot_low_rclow) | 11.64 MHz (ss_hot_ref_low) | 64.7 dB (ss_cold_low) | committed |
+
+Two other moves were tried in the model on attempt 2 and dropped. M6 at 0.35 um (134 fingers,
+the same W/L) gained 1 deg but lost 4 dB of gain and moved the systematic offset to 1.19 mV,
+because its threshold no longer matches the load's. A 1:6:12 current split raised the
+unity-gain frequency and lowered the phase margin by about the same share as a smaller Cc,
+and added 5 uA.
+
+The committed design therefore misses two of the sizing's targets, and keeps the rows with
+margin: the predicted CMRR at the worst crossing is 64.7 dB against the 66 dB target (the
+row is 60 dB) and the predicted offset sigma at ff_cold is 1.48 mV against 1.4 mV (the row
+allows 6 mV at 3 sigma). Growing the load for them costs phase margin, as attempts 2 and 3
+show. The refinement is run with these two targets moved to 64.5 dB and 1.5 mV
+(`make size` does so), and the phase margin (64.8 deg against 65) and unity-gain frequency
+(11.64 MHz against 12) are printed as UNMET in the design file's notes.
+
+## After the mend
+
+The study was run again on the committed design (commit 46435a2), on its schematic and on
+its extracted netlist (sha256 26020778cbad), and no figure misses its row. The tables are in
+`doc/study/crossings_after/`. The worst figure of each family on the extracted netlist,
+before (main 0581800) and after the mend:
+
+| Family | DC gain (dB) | UGB (MHz) | Phase margin (deg) | CMRR (dB) | Supply current (uA) | Offset without mismatch (mV) |
+|---|---|---|---|---|---|---|
+| locked corners | 68.31 / 70.72 | 13.94 / 14.66 | 63.20 / 67.22 | 63.74 / 65.63 | 92.32 / 90.57 | 0.44 / 0.44 |
+| cold | 50.24 / 72.07 | 16.17 / 22.42 | 60.14 / 66.16 | 27.77 / 64.60 | 91.96 / 90.00 | 1.28 / 0.42 |
+| hot | 68.19 / 70.72 | 13.94 / 14.63 | 58.08 / 62.93 | 59.16 / 65.63 | 92.77 / 91.19 | 0.56 / 0.54 |
+| passives | 71.24 / 73.01 | 18.07 / 18.66 | 59.80 / 65.00 | 69.15 / 67.77 | 91.99 / 90.26 | 0.31 / 0.30 |
+| reference | 68.62 / 70.84 | 10.66 / 11.21 | 62.12 / 65.67 | 64.73 / 66.96 | 109.66 / 107.37 | 0.43 / 0.41 |
+
+The worst crossings after the mend are ss_hot_low_rclow for the phase margin (62.93 deg),
+ss_hot_ref_low for the unity-gain frequency (11.21 MHz), ss_cold_low for the CMRR
+(64.60 dB) and ff_cold_ref_high for the supply current (107.37 uA). On the schematic the
+same crossings read 77.05 deg, 13.04 MHz, 64.70 dB and 107.42 uA, so the wiring still costs
+about 14 deg of phase margin and 14% of the unity-gain frequency where they bind.
+
+Cold at low supply the mended design keeps the pair well inside saturation. The operating
+points of the committed schematic at 0.925 V (prediction of `kadri size`), against those of
+the table above at 1.075 V:
+
+| Crossing | VSG3 (V) | mirror node (V) | tail (V) | M1 VDS - VDSAT (V) | M5 VDS - VDSAT (V) | CMRR (dB) |
+|---|---|---|---|---|---|---|
+| tt_cold_low | 1.078 | 0.542 | 0.199 | 0.261 (0.095) | 0.112 | 66.0 (52.4) |
+| ss_cold_low | 1.096 | 0.524 | 0.178 | 0.263 (0.097) | 0.084 | 64.7 (55.1) |
+| sf_cold_low | 1.140 | 0.480 | 0.232 | 0.164 (-0.001) | 0.145 | 64.9 (28.2) |
+| fs_cold_low | 1.016 | 0.604 | 0.166 | 0.358 | 0.079 | 65.7 |
+| ff_cold_low | 1.060 | 0.560 | 0.220 | 0.259 (0.094) | 0.139 | 67.5 (51.0) |
+
+The wider load took 32 to 34 mV off VSG3 and the lower common mode gave the pair the rest.
+The tail is now the tighter side, 79 mV above its VDSAT at fs_cold_low, which is why the
+common mode cannot come down further.
+
+## Kept corners
+
+The worst crossing of each family that missed before the mend is a `[[corner]]` of
+`signoff/opamp2s_sky130.toml`, so every sign-off run holds every row there:
+
+| Kept corner | Family | Before the mend (extracted) | Sign-off after the mend |
+|---|---|---|---|
+| sf_cold_low_rclow | cold at low supply | CMRR 27.8 dB, gain 50.2 dB, offset 1.28 mV | CMRR 64.73 dB, the worst CMRR of the run |
+| ss_hot_low_rclow | hot at low supply, low passives | phase margin 58.1 deg | phase margin 62.88 deg, the worst of the run |
+
+The cold family missed at every passive corner alike, and the low passives make
+sf_cold_low_rclow the weakest of the three in phase margin, so it is the one kept. The
+passives family missed at ss_rclow (59.8 deg) by the same mechanism as the hot one, and
+holds 65.0 deg after the mend. Neither reference crossing missed on sky130, so none is kept
+there. The offset row keeps its 40 samples at the five locked corners. At a kept corner
+signoff runs openloop, loop, dc, cmrr, psrr, noise and slew once each, which took 29 to 32
+CPU-seconds per corner (`signoff sim ... --corner C --samples 0` on four cores), plus the
+rows of the three design faults. The whole configuration's times are in the CI time
+document ("Op-amp sign-off").
+
+In the sign-off run the m6_quarter fault is caught at ss_hot_low_rclow only (57.3 deg),
+because the mended design keeps 60 deg at every locked corner with a quarter of its driver.
+
+## ihp-sg13g2
+
+The ihp-sg13g2 schematic (commit bac39a8, its design unchanged) holds every cold crossing.
+Its gain binds hot at low supply for every process and its phase margin hot at low supply
+with low passives, and it misses both reference crossings:
+
+| Row | Worst crossing | Worst locked corner |
+|---|---|---|
+| DC gain | 61.69 dB (ff_hot_low) | 62.36 dB (ss_hot) |
+| unity-gain frequency | 9.999 MHz (ss_hot_ref_low), a miss | 12.03 MHz (ss_hot) |
+| phase margin | 61.08 deg (ff_cold_ref_high), 61.71 deg (ff_hot_low_rclow) | 63.13 deg (ff_cold) |
+| CMRR | 66.05 dB (ff_hot_low_rchigh) | 67.27 dB (ss_hot) |
+| supply current | 124.32 uA (ff_cold_ref_high), a miss | 104.65 uA (ff_cold) |
+| offset without mismatch | -0.185 mV (ss_hot_low) | -0.185 mV (ss_hot) |
+
+The two misses are listed as kadri:miss:sg13g2_reference_low_ugb and
+kadri:miss:sg13g2_reference_high_current, each with a failing test case. The ihp-sg13g2
+design is resized for the wiring and the crossings together with its layout, and its kept
+corners come then. The full table is `doc/study/crossings_before/opamp2s_sg13g2_schematic.md`.
+
+## Runs
+
+| Run | Netlist | Runs | Wall time | CPU time |
+|---|---|---|---|---|
+| sky130, main 0581800 | schematic | 156 | 2 min 44 s | 10.6 CPU-min |
+| sky130, main 0581800 | extracted | 156 | 4 min 9 s | 16.3 CPU-min |
+| ihp-sg13g2, commit bac39a8 | schematic | 156 | 1 min 53 s | 7.4 CPU-min |
+| sky130, commit 46435a2 | schematic | 156 | 3 min 12 s | 12.5 CPU-min |
+| sky130, commit 46435a2 | extracted | 156 | 4 min 22 s | 17.1 CPU-min |
+
+Every run used four cores (`taskset` to four cores, `--jobs 4`). The two runs of commit
+46435a2 shared the machine's eight cores, four each.

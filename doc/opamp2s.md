@@ -64,44 +64,49 @@ voltage injection misses by about another 10 deg.
 
 ## sky130
 
-The sky130 design point was sized twice. `kadri size opamp2s --kit sky130 --vdd 1.8 --cl
-2p` met every target on the schematic in its first round, with M6 of 230 fingers at 1 um.
-Its layout failed the phase margin after extraction, so the driver was shortened and the
-design refined with the wiring of its own layout (see "After extraction" below). The
-committed design is
+The sky130 design point was sized three times. `kadri size opamp2s --kit sky130 --vdd 1.8
+--cl 2p` met every target on the schematic in its first round, with M6 of 230 fingers at
+1 um. Its layout failed the phase margin after extraction, so the driver was shortened and
+the design refined with the wiring of its own layout (see "After extraction" below). That
+design signed off at the five locked corners and then missed its CMRR, gain and offset
+cold at low supply and its phase margin hot at low supply with low passives. It was mended
+for those crossings as the crossings study describes ("The mend"). The committed design is
 
 | Device | Role | Fingers of 0.5 um | L (um) |
 |---|---|---|---|
-| M1, M2 | input pair | 96 each | 2 |
-| M3, M4 | mirror load | 48 each | 1 |
+| M1, M2 | input pair | 48 each | 2 |
+| M3, M4 | mirror load | 80 each | 1 |
 | M5 | tail | 40 | 1 |
-| M6 | second-stage driver | 115 | 0.5 |
+| M6 | second-stage driver | 192 | 0.5 |
 | M7 | second-stage sink | 96 | 1 |
 | M8 | bias diode | 8 | 1 |
-| Cc | one MIM plate | 29.71 x 29.71 um | |
-| Rz | res_high_po, 0.35 um wide | 3.97 um long | |
+| Cc | one MIM plate | 27.48 x 27.48 um | |
+| Rz | res_high_po, 0.35 um wide | 4.45 um long | |
 
-The bench common mode is 1.075 V. The schematic gives every unit its drawn source and
-drain (0.145 um2 and 1.58 um each), so the junctions that the layout has are simulated on
-the schematic too. The figures below are the sizing's predictions with the layout's wiring,
-from the refining run of 2026-12-25 (`kadri size ... --wiring ... --start ...`, 32 s).
+The bench common mode is 0.925 V, chosen by the sizing from the predicted CMRR and gain at
+every corner and crossing. The schematic gives every unit its drawn source and drain
+(0.145 um2 and 1.58 um each), so the junctions that the layout has are simulated on the
+schematic too. The figures below are the sizing's predictions with the layout's wiring,
+from the refining run of 2026-12-26 (`make size`, 175 s on eight cores).
 
 | Figure | tt | ss_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|
-| DC gain (dB) | 73.1 | 68.3 | 76.4 | 72.3 | 73.5 |
-| loop unity-gain frequency (MHz) | 21.7 | 15.2 | 28.6 | 22.1 | 21.3 |
-| phase margin (deg) | 71.2 | 77.0 | 65.0 | 71.0 | 71.2 |
-| CMRR (dB) | 70.1 | 63.8 | 75.4 | 70.0 | 70.4 |
-| systematic offset (mV) | 0.30 | 0.41 | 0.26 | 0.15 | 0.44 |
-| offset sigma (mV) | 1.27 | 1.30 | 1.27 | 1.27 | 1.27 |
-| supply current (uA) | 91.7 | 91.9 | 91.7 | 92.4 | 91.1 |
-| window (V) | 0.79 to 1.44 | 0.80 to 1.32 | 0.79 to 1.57 | 0.76 to 1.34 | 0.83 to 1.53 |
+| DC gain (dB) | 74.7 | 70.7 | 77.7 | 74.4 | 74.9 |
+| loop unity-gain frequency (MHz) | 21.8 | 15.3 | 28.8 | 22.3 | 21.2 |
+| phase margin (deg) | 74.6 | 80.3 | 68.7 | 74.5 | 74.7 |
+| CMRR (dB) | 70.3 | 65.7 | 74.5 | 71.8 | 68.7 |
+| systematic offset (mV) | 0.31 | 0.40 | 0.27 | 0.16 | 0.44 |
+| offset sigma (mV) | 1.46 | 1.47 | 1.48 | 1.47 | 1.46 |
+| supply current (uA) | 89.9 | 90.1 | 89.7 | 90.6 | 89.1 |
+| window (V) | 0.80 to 1.43 | 0.81 to 1.34 | 0.78 to 1.54 | 0.76 to 1.33 | 0.83 to 1.52 |
 
-The CMRR at ss_hot misses the sizing's 66 dB target, inside the 60 dB limit. M6 at 0.5 um
-does not quite keep VSG6 equal to VSG3, so out1 sits a little off n1, which costs the
-mirror's balance about 17 dB at ss_hot against the 1 um driver. The mirror errors of M5
-and M7 (-3 to -5% and +4 to +5%) come from their drain voltages, about 0.3 V and 1.08 V,
-against the diode's own, and move the supply current by about 1 uA.
+Over the 34 crossings the predictions bind at ss_hot_low_rclow for the phase margin
+(64.8 deg), ss_hot_ref_low for the unity-gain frequency (11.64 MHz), ss_cold_low for the
+CMRR (64.7 dB) and fs_hot_low for the systematic offset (0.54 mV). These four and the
+offset sigma at ff_cold miss the sizing's targets, as the crossings study explains, and
+every row holds at every crossing after extraction. The mirror errors of M5 and M7 (-6 to
+-9% and +2.4 to +3.6%) come from their drain voltages, about 0.2 V and 0.9 V, against the
+diode's own, and move the supply current by about 1 uA.
 
 ## Layout on sky130
 
@@ -120,10 +125,10 @@ doc/opamp2s_sky130_floorplan.png` from the GDS of the committed design. From the
 | Group | Cell | Devices | Placement |
 |---|---|---|---|
 | bias mirror | opamp2s_bias | M8, M5, M7 (8, 40, 96 units) | two rows, common centroid, two dummies each end |
-| input pair | opamp2s_pair | M1, M2 (96 units each) | four rows of ABBA, two dummies each end |
-| mirror load | opamp2s_load | M3, M4 (48 units each) | four rows of ABBA, two dummies each end |
-| driver | opamp2s_driver | M6 (115 units) | four rows of 29, one spare place left as a dummy |
-| Cc, Rz | top cell | one 29.71 um MIM plate, a 0.35 x 3.97 um res_high_po | above the load, Rz between Cc and the driver |
+| input pair | opamp2s_pair | M1, M2 (48 units each) | four rows of ABBA, two dummies each end |
+| mirror load | opamp2s_load | M3, M4 (80 units each) | four rows of ABBA, two dummies each end |
+| driver | opamp2s_driver | M6 (192 units) | four rows of 48 |
+| Cc, Rz | top cell | one 27.48 um MIM plate, a 0.35 x 4.45 um res_high_po | above the load, Rz between Cc and the driver |
 
 The NMOS groups each have their own p-tap ring, bridged in the first metal. The load and
 the driver sit side by side in one n-well, each with its own n-tap ring. No group has
@@ -151,37 +156,40 @@ groups:
 | VDD, VSS | source tracks to their rings, rings bridged, and a met4 pin |
 
 The ports are labelled in the top cell: INP and INN on met3 at the left edge, IBIAS, VSS
-and OUT on met4 at the bottom, and VDD on met4 at the top of the driver. The block
-measures 155.1 x 120.2 um, 18,645 um2 by the placement report (signoff's bounding box gives
-18,695 um2), against the 20,000 um2 stretch row. The same code draws the design with the
-load at 64 or 96 fingers, M6 at 154 or 230 and M5 at 48 clean in DRC and LVS (155.1 x
-120.2 um and 192.2 x 120.2 um).
+and OUT on met4 at the bottom, and VDD on met4 at the top of the driver. The mended design
+measures 163.9 x 118.0 um, 19,343 um2 by the placement report (signoff's bounding box gives
+19,378 um2), against the 20,000 um2 stretch row. n1 and out1 run 59.1 um with eight vias
+each between the pair and the load.
 
 ### Wiring capacitance
 
 `python -m kadri.blocks.opamp2s.wiring build/extracted/opamp2s.spice` sums the capacitors
 of the netlist that `signoff extract signoff/opamp2s_sky130.toml` writes, net by net
 (every capacitor on both of its nets). The first layout had its tracks at the kit's
-minimum space and its met4 verticals over the middle of the arrays:
+minimum space and its met4 verticals over the middle of the arrays. The second kept the
+design and moved the routes and the track space. The third is the mended design:
 
-| Net | First layout (fF) | Now (fF) | The largest part now |
-|---|---|---|---|
-| out1 | 409 | 375 | 102 fF to VDD, 78 fF to cz, 75 fF to tail |
-| OUT | 344 | 271 | 124 fF to VSS, 91 fF to VDD, 25 fF to IBIAS, 10 fF to tail |
-| n1 | 323 | 290 | 122 fF to VDD, 71 fF to tail |
-| tail | 390 | 335 | 113 fF to VSS, 75 fF to out1, 71 fF to n1 |
-| cz | 97 | 97 | 78 fF to out1, 18 fF to VSS |
+| Net | First layout (fF) | Same design, new routes (fF) | Mended design (fF) | The largest part now |
+|---|---|---|---|---|
+| out1 | 409 | 375 | 377 | 158 fF to VDD, 67 fF to cz, 42 fF to n1, 41 fF to tail |
+| OUT | 344 | 271 | 337 | 147 fF to VDD, 128 fF to VSS, 31 fF to out1, 25 fF to IBIAS |
+| n1 | 323 | 290 | 305 | 191 fF to VDD, 42 fF to out1, 37 fF to tail |
+| tail | 390 | 335 | 216 | 85 fF to VSS, 41 fF to out1, 37 fF to n1, 20 fF to IBIAS |
+| cz | 97 | 97 | 84 | 67 fF to out1, 16 fF to VSS |
 
-Extracting each group on its own shows where the rest sits. Of out1's 375 fF the groups
-hold 281 fF (the pair 143, the load 64, the M6 gate lines 74) and Cc's own cell 78 fF,
-between its top plate and the edge of its bottom plate, so the met4 routing adds only
-about 16 fF. The routing of n1, tail and OUT adds 9, 8 and 14 fF.
-What remains in the groups comes from the strips and straps of the 0.5 um unit fingers.
+Extracting each group of the second layout on its own showed where the rest sits. Of
+out1's 375 fF the groups held 281 fF (the pair 143, the load 64, the M6 gate lines 74) and
+Cc's own cell 78 fF, between its top plate and the edge of its bottom plate, so the met4
+routing added only about 16 fF. The routing of n1, tail and OUT added 9, 8 and 14 fF. What
+remains in the groups comes from the strips and straps of the 0.5 um unit fingers. In the
+mended design the pair is half as wide, which takes most of the tail's wiring and out1's
+share in the pair away, and the wider load and driver give some of it back to VDD.
 
-out1 and OUT share 20 fF. The design file's `[wiring]` table still holds the first
-layout's figures, from the run of 2026-12-25 that wrote it. tests/test_wiring.py checks
-the sums on a small netlist against a hand calculation, and the bottom plate's 18.1 fF to VSS
-against its area and perimeter times the kit's third-metal coefficients (16.8 fF).
+The design file's `[wiring]` table holds the mended layout's figures, from the refining
+run that wrote it, and tests/test_post_layout.py checks that it is still the wiring of the
+built layout. tests/test_wiring.py checks the sums on a small netlist against a hand
+calculation, and the bottom plate's 18.1 fF to VSS against its area and perimeter times the
+kit's third-metal coefficients (16.8 fF).
 
 ### After extraction
 
@@ -197,74 +205,77 @@ read 51.8 deg at ff_cold against 50.1 deg from the bench.
 | 1 | schematic sizing, M6 230 x 1 um, Rz 3.33 um | 50.1 / 56.2 | 12.5 |
 | 2 | M6 at half the length and half the fingers (115 x 0.5 um, same W/L), Rz 3.97 um | 63.2 / 69.0 | 13.9 |
 | 3 | `kadri size ... --wiring --start` on attempt 2 with its own wiring: bench common mode 1.075 V | 63.2 / 69.0 | 13.9 |
+| 4 | the crossings mend: pair 48 x 2 um, load 80 x 1 um, M6 192 x 0.5 um, Cc 27.48 um, Rz 4.45 um, 0.925 V | 67.2 / 73.0 | 14.6 |
 
 Attempt 1 is the full sign-off run of the first layout, attempt 2 `signoff sim
-signoff/opamp2s_sky130.toml loop openloop` on the second, and attempt 3 the sign-off run
-of the CI run named below (all 2026-12-25). Other moves were
-tried in the model with the wiring of attempt 1 first: the best Rz gave 52 deg at
-ff_cold, a pair of 64 fingers 56 deg, and a third more M6 current (112 uA in all) 55 deg.
-Shortening M6 cuts its gate charge to a quarter and the wiring of out1 and OUT by about a
-quarter, and keeps W/L, so the systematic offset and gain move little. The sizing now does
-this by itself: after layout, a phase-margin miss first shortens M6 in this way before Cc
-grows. Attempt 3 is the committed design, refined by
+signoff/opamp2s_sky130.toml loop openloop` on the second, attempt 3 the sign-off run of
+the CI run of 2026-12-25, and attempt 4 the sign-off run of 2026-12-26 named below. Other
+moves were tried in the model with the wiring of attempt 1 first: the best Rz gave 52 deg
+at ff_cold, a pair of 64 fingers 56 deg, and a third more M6 current (112 uA in all)
+55 deg. Shortening M6 cuts its gate charge to a quarter and the wiring of out1 and OUT by
+about a quarter, and keeps W/L, so the systematic offset and gain move little. The sizing
+does this by itself: after layout, a phase-margin miss first shortens M6 in this way.
+Attempt 3 signed off at the five locked corners and missed rows at the crossings. Attempt 4
+is the committed design, refined by
 
 ```
-kadri size opamp2s --kit sky130 --vdd 1.8 --cl 2p --wiring build/extracted/opamp2s.spice \
-    --start designs/opamp2s_sky130.toml
+kadri size opamp2s --kit sky130 --vdd 1.8 --cl 2p --target cmrr_db=64.5 --target vos_sigma_mv=1.5 \
+    --wiring build/extracted/opamp2s.spice --start designs/opamp2s_sky130.toml
 ```
 
-on the extraction of attempt 2, which kept every size, moved the bench common mode to
-1.075 V and left the CMRR target of 66 dB at ss_hot UNMET in the model (63.8 dB), inside the
-60 dB limit. The design file carries the wiring it was refined with, and
-tests/test_post_layout.py checks that it is still the wiring of the built layout.
+on its own extraction. The two moved targets and the attempts that led to this design are
+in the crossings study ("The mend").
 
 ### Figures after extraction
 
-The binding rows all hold on the extracted netlist. The schematic figures are from
-`signoff sim signoff/opamp2s_sky130.toml openloop loop cmrr dc psrr slew noise --schematic`
-(commit 1797f16), the extracted ones from the 8-core sign-off run of 2026-12-26 (commit
-78a9d10), both of the committed design at the five locked corners, with the lean ring
-contacts and the bench decks of CI time ("The extracted supply mesh", "Bench settings").
+The binding rows all hold on the extracted netlist, at the five locked corners and at the
+two kept crossings. The extracted figures are from the 2-core sign-off run of 2026-12-26
+(commit b9e0da3, the mended design with its fault patches updated), the schematic ones of
+the binding rows from the crossings study of commit 46435a2 on the schematic.
 
 | Figure, schematic / extracted | tt | ss_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|
-| DC gain (dB) | 73.1 / 73.1 | 68.3 / 68.2 | 76.4 / 76.4 | 72.3 / 72.3 | 73.4 / 73.4 |
-| loop unity-gain frequency (MHz) | 25.62 / 19.69 | 17.22 / 13.92 | 34.94 / 25.89 | 26.19 / 20.03 | 25.00 / 19.33 |
-| phase margin (deg) | 87.9 / 68.9 | 91.9 / 74.1 | 82.4 / 63.2 | 88.0 / 69.1 | 87.7 / 68.8 |
-| CMRR (dB) | 70.1 / 70.0 | 63.9 / 63.8 | 75.2 / 75.1 | 70.1 / 70.0 | 70.4 / 70.4 |
-| offset, mean minus and plus 3 sigma of 40 samples (mV) | -2.70, 3.52 / -3.53, 4.13 | -2.67, 3.71 / -3.50, 4.31 | -2.71, 3.47 / -3.55, 4.10 | -2.86, 3.37 / -3.69, 3.98 | -2.55, 3.65 / -3.39, 4.27 |
-| offset without mismatch (mV) | 0.30 / 0.30 | 0.41 / 0.41 | 0.28 / 0.28 | 0.14 / 0.15 | 0.44 / 0.44 |
-| supply current (uA) | 91.7 / 91.7 | 91.9 / 91.9 | 91.7 / 91.6 | 92.4 / 92.3 | 91.1 / 91.0 |
-| PSRR (dB), stretch | 81.9 / 81.6 | 71.7 / 71.4 | 97.9 / 97.2 | 84.6 / 83.8 | 82.8 / 82.6 |
-| slew rate (V/us), stretch | 12.37 / 9.05 | 11.12 / 8.63 | 13.80 / 9.72 | 12.96 / 9.68 | 11.99 / 8.81 |
-| input noise (uVrms), stretch | 27.2 / 27.3 | 33.8 / 33.9 | 23.0 / 23.0 | 27.1 / 27.1 | 27.4 / 27.4 |
+| DC gain (dB) | 74.7 / 74.7 | 70.7 / 70.6 | 77.7 / 77.7 | 74.4 / 74.4 | 74.9 / 74.9 |
+| loop unity-gain frequency (MHz) | 25.84 / 20.73 | 17.46 / 14.64 | 35.31 / 27.41 | 26.53 / 21.19 | 25.04 / 20.20 |
+| phase margin (deg) | 89.3 / 73.0 | 93.9 / 78.5 | 83.6 / 67.2 | 89.3 / 73.0 | 89.4 / 73.2 |
+| CMRR (dB) | 70.3 / 70.3 | 65.7 / 65.7 | 74.5 / 74.3 | 71.8 / 71.7 | 68.7 / 68.7 |
+| offset, mean minus and plus 3 sigma of 40 samples (mV), extracted | -3.92, 4.48 | -3.87, 4.61 | -3.95, 4.47 | -4.09, 4.36 | -3.78, 4.61 |
+| offset without mismatch (mV) | 0.30 / 0.31 | 0.40 / 0.40 | 0.27 / 0.29 | 0.16 / 0.17 | 0.44 / 0.44 |
+| supply current (uA) | 89.9 / 89.8 | 90.1 / 90.1 | 89.7 / 89.7 | 90.6 / 90.6 | 89.1 / 89.1 |
+| PSRR (dB), stretch, extracted | 79.6 | 75.2 | 83.3 | 82.2 | 75.9 |
+| slew rate (V/us), stretch, extracted | 10.43 | 9.54 | 11.33 | 10.63 | 10.20 |
+| input noise (uVrms), stretch, extracted | 34.1 | 41.6 | 29.3 | 34.0 | 34.3 |
 
-The worst corners after extraction are gain 68.2 dB (ss_hot, limit 60), unity-gain
-frequency 13.92 MHz (ss_hot, 10), phase margin 63.2 deg (ff_cold, 60), CMRR 63.8 dB (ss_hot,
-60), offset 4.31 mV (ss_hot, 6), offset without mismatch 0.44 mV (fs, within 1) and supply
-current 92.3 uA (sf, 120). The wiring costs about 19 deg of phase margin and a quarter of
-the unity-gain frequency. The extracted offset sigma of 40 samples is 1.28 to 1.30 mV at
-the five corners, against 1.27 to 1.30 mV predicted. On the schematic the same 40 seeds give
-1.03 to 1.06 mV; the extracted netlist numbers its devices (dummies included) in another
-order, so each seed draws another sample, and with 40 samples a sigma is known to about 11%.
+At the kept crossings the extracted netlist reads 72.4 and 70.6 dB of gain, 25.13 and
+14.93 MHz, 67.5 and 62.9 deg, 64.7 and 65.7 dB of CMRR, 90.0 and 90.1 uA and 0.14 and
+0.40 mV of offset without mismatch (sf_cold_low_rclow and ss_hot_low_rclow). The worst of
+every row over the seven corners is gain 70.6 dB (ss_hot, limit 60), unity-gain frequency
+14.64 MHz (ss_hot, 10), phase margin 62.9 deg (ss_hot_low_rclow, 60), CMRR 64.7 dB
+(sf_cold_low_rclow, 60), offset 4.61 mV (ss_hot, 6), offset without mismatch 0.44 mV (fs,
+within 1) and supply current 90.6 uA (sf, 120). The block measures 19,378 um2.
 
-Against the sign-off of commit 89d90fd, with every ring contacted all the way round and the
-earlier decks, the extracted figures moved most at sf, where the CMRR rose by 0.2 dB, the
-unity-gain frequency by 0.25% and the PSRR from 82.8 to 83.8 dB with the leaner supply mesh.
-The noise reads 0.6% higher with the new integral of its bench, and the extracted slew rate
-moved by 0.1% at most.
+The extracted offset sigma of 40 samples is 1.40 to 1.41 mV at the five corners, against
+1.46 to 1.48 mV predicted and 1.28 to 1.30 mV before the mend, when the pair had twice the
+gate area. The offset row has 1.4 mV to spare at its worst corner, against 1.7 mV before.
+The noise at ss_hot rose from 33.9 to 41.6 uVrms with the smaller pair, within the
+60 uVrms stretch row.
 
 The offset without mismatch is the systematic_offset row of both op-amp configurations, held
 within 1 mV at every corner, twice the 0.5 mV that the sizing allows. It guards the
 systematic part of the offset only, and the 40-sample row judges the whole offset. A
 half-width M4 moves it by 30 to 46 mV, so the m4_half fault below fails it in five dc runs.
 
-The slew rate misses its 10 V/us stretch row at every corner after extraction (8.63 V/us
-at ss_hot, against 11.14 V/us on the schematic). The next section shows where it goes.
-signoff only prints a stretch row, so the miss is kept as a failing test case
-(test_slew_stretch_row_after_extraction, listed as kadri:miss:sky130_slew).
+The slew rate misses its 10 V/us stretch row at ss_hot after extraction (9.54 V/us; it
+read 8.63 V/us before the mend, when it missed at every corner). The smaller Cc of the
+mended design and the new routes of OUT raised it by about a tenth. The next section shows
+where the rest goes, on the design before the mend. signoff only prints a stretch row, so
+the miss is kept as a failing test case (test_slew_stretch_row_after_extraction, listed as
+kadri:miss:sky130_slew).
 
 ### Slew rate after extraction
+
+This section was worked out on the design before the crossings mend (main 0581800), whose
+slew rate read 8.63 V/us at ss_hot after extraction. The mended design (9.54 V/us) has not been analysed again.
 
 In the follower the edge is set by the first stage. At ss_hot the tail carries I5 = 25.0 uA
 and Cc is 2.00 pF (its high corner, 1.78 pF at tt), so I5/Cc is 12.5 V/us (14.0 V/us at
@@ -392,13 +403,17 @@ schematic's devices, and that every unit gets its probe.
 Each fault is a patch under `tests/faults/`, planted by signoff in a copy of the project,
 which `make opamp2s` rebuilds. The named check must fail there.
 
-| Fault | Patch | Must fail | Caught in the 8-core sign-off run of 2026-12-26 (78a9d10) with |
+| Fault | Patch | Must fail | Caught in the 2-core sign-off run of 2026-12-26 (b9e0da3) with |
 |---|---|---|---|
-| m6_quarter | M6 at 29 of its 115 fingers in the design file, so netlist and layout alike | spec:phase_margin | 52.5 deg at ff_cold, 52.5 to 61.6 deg at the five corners |
+| m6_quarter | M6 at 48 of its 192 fingers in the design file, so netlist and layout alike | spec:phase_margin | 57.3 deg at ss_hot_low_rclow; the other six corners keep 60 deg or more (up to 73.6 deg) |
 | cc_open | the out1 wire stops at the channel under Cc, so Cc's top plate floats in the layout only | lvs | LVS: the layout has a net of Cc's top plate alone, which the schematic lacks |
-| cc_open_phase | the same patch | spec:phase_margin | -30.4 deg at ff_cold, -28.5 to -30.4 deg at every corner |
-| m4_half | M4 at 24 of its 48 fingers in the design file, every second M4 unit drawn as a dummy | spec:systematic_offset | 29.5 to 45.8 mV without mismatch at every corner, in five dc runs |
+| cc_open_phase | the same patch | spec:phase_margin | -25.5 deg at ff_cold, -24.1 to -25.5 deg at every corner |
+| m4_half | M4 at 40 of its 80 fingers in the design file, every second M4 unit drawn as a dummy | spec:systematic_offset | 33.8 to 52.5 mV without mismatch at every corner, in seven dc runs |
 | well_spacing | the n-well between the load and the driver left out, so the two wells stand 0.64 um apart | drc | nwell.2a (1.27 um), in the KLayout deck and in Magic |
+
+The mended design keeps so much phase margin that a quarter of its driver fails the row at
+the kept hot crossing only. Before the mend (78a9d10) the same fault read 52.5 deg at
+ff_cold.
 
 A floating Cc plate has no DC path. ngspice then failed its gmin and source stepping and
 took the operating point from a transient run, which was not the circuit's own: the
@@ -481,7 +496,7 @@ which have the same pair and load as the committed ones. On sky130 it was 1.346 
 1.371 mV against the predicted 1.27 to 1.30 mV, and on ihp-sg13g2 0.736 to 0.770 mV
 against 0.72 to 0.74 mV. The predictions sit 3 to 6% low, well inside the 30% the design
 review asks for. On the extracted sky130 layout, the offset row's 40 samples per corner
-give the sigmas listed under "After extraction".
+give the sigmas listed under "Figures after extraction".
 
 The icmr bench measures the range where the follower output stays within 10 mV of its
 input (after the offset at the bench common mode is taken off). On the first sky130
@@ -500,5 +515,6 @@ The predicted tables are copied from the output of `kadri size` (also kept in th
 each design file), and the simulated figures from `build/signoff/NAME/spec/values.csv` of
 the sign-off runs named above. tests/test_design_review.py repeats the comparisons of the
 design review (R1 to R6) on both kits on the schematic, with the predictions made without
-wiring, on every CI run. tests/test_post_layout.py makes the loop comparison on the
+wiring, on every CI run, and the crossings comparisons of the CMRR and the window's top
+edge. The crossings' own figures are in the crossings study. tests/test_post_layout.py makes the loop comparison on the
 extracted sky130 netlist with the design's wiring.
