@@ -201,7 +201,8 @@ def test_every_deck_is_written_for_signoff(tmp_path):
         options = re.findall(r"(?im)^\s*\.options?\b.*$", text)
         assert options == [".options rshunt=1e12" if path.stem == "noise" else ".options klu rshunt=1e12"]
         assert "\n.param vcm = 0.6\n" in text
-        assert "\nibias vdd ibias 4e-06\n" in text
+        # the reference is a parameter, so that a corner's params can move it
+        assert "\n.param ibias = 4e-06\nibias vdd ibias {ibias}\n" in text
         assert "\ncl out 0 1.5e-12\n" in text
         assert re.search(r"(?m)^xdut inp (inn|out) out ibias vdd (0|vss) opamp2s_x$", text)
 
@@ -427,7 +428,7 @@ def test_bad_values_are_refused(options, message):
 
 def test_values_may_carry_their_unit():
     text = render_bench("dc", vcm=VCM, cl="2pF", ibias="5uA")
-    assert "\ncl out 0 2e-12\n" in text and "\nibias vdd ibias 5e-06\n" in text
+    assert "\ncl out 0 2e-12\n" in text and "\n.param ibias = 5e-06\nibias vdd ibias {ibias}\n" in text
 
 
 def test_unknown_bench_is_refused():

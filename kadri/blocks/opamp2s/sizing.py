@@ -26,11 +26,13 @@ TARGETS = {
 TAIL_MARGIN = 0.05
 PM_FLOOR = 60.0
 UGB_FLOOR = 10.0
-# Cc and Rz against their present values, searched together
-CC_RANGE, CC_STEPS = (0.8, 1.4), 13
+# Cc and Rz against their present values, searched together; each range is
+# symmetric in log about 1 with an odd step count, so the present values are
+# candidates and a refinement of an optimal design leaves it as it is
+CC_RANGE, CC_STEPS = (0.8, 1.25), 13
 # the layout draws Cc as one plate
 MAX_PLATES = 1
-RZ_RANGE, RZ_STEPS = (0.6, 1.6), 21
+RZ_RANGE, RZ_STEPS = (0.625, 1.6), 21
 # common modes tried for the bench: coarse steps, then the neighbours of the best, V
 VCM_COARSE = 0.025
 VCM_STEP = 0.01

@@ -37,7 +37,7 @@ capacitor area that meets every target wins, or the one with the largest least m
 when none does.
 
 The second step runs the operating point of the sized schematic in the dc bench's
-follower at every locked corner and predicts each figure from it:
+follower at every locked corner and crossing and predicts each figure from it:
 
 | Figure | From |
 |---|---|
@@ -45,15 +45,19 @@ follower at every locked corner and predicts each figure from it:
 | loop unity-gain frequency, phase margin | a small-signal model of the whole op-amp (tail, mirror node, first-stage output, the node between Cc and Rz, OUT, INN) with the overlap and junction capacitances, Cgd of M6 and the transcapacitance Cdg of every signal device, broken in the OUT to INN wire by a voltage and a current injection as the loop bench does |
 | systematic offset | the first-stage output against the mirror node, divided by the first-stage gain |
 | offset sigma | the measured spread of 100 unit fingers of the pair and of the load at their own current and corner, scaled by finger count, with the load term times gm3/gm1 |
-| common-mode window | VGS1 (body effect included) + VDSAT5 at the bottom, VDD - VSG3 + VTN1 at the top |
+| common-mode window | VGS1 (body effect included) + VDSAT5 at the bottom, VDD - VSG3 + VGS1 - VDSAT1 at the top |
 | supply current, slew | the operating point, and the lower of I5/Cc and I7/(CL + Cc) |
 
-The bench common mode is put in the middle of the window common to all corners, 50 mV in
-from each edge. Rz is then chosen from a sweep of its length for the best least phase
-margin, which needs no new operating point. If a target is missed, one size is moved
-(the load for headroom and offset, Cc for phase margin, Cc the other way for bandwidth)
-and the check runs again, at most three times. Each round is written into the design
-file's notes, and a target still missed is printed as UNMET with its best figure.
+The operating points are taken at the five locked corners and the 34 crossings of the
+crossings study, and every target is judged at the corner or crossing where it is worst.
+The bench common mode is chosen inside the window common to all of them, 50 mV in from
+each edge, as the step with the best least CMRR and gain margin that keeps every device
+50 mV above its VDSAT. Cc (within one plate) and Rz are then chosen together for the best
+of the smaller of the phase-margin and unity-gain-frequency margins, which needs no new
+operating point. If a target is missed, one size is moved (the load for headroom, CMRR and
+offset, the driver's length for phase margin) and the check runs again, at most three
+times. Each round is written into the design file's notes, and a target still missed is
+printed as UNMET with its best figure.
 
 Two model facts matter for the predictions. The kits report intrinsic charges only, so
 the overlap capacitances and the drain junction are added to every node. The
