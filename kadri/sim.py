@@ -401,7 +401,7 @@ def add_arguments(parser):
     parser.add_argument("--out", default="build/sim", help="output folder (default build/sim)")
 
 
-def _progress(result, done, total):
+def report_progress(result, done, total):
     state = "ok" if result.ok else f"FAILED: {result.error}"
     print(f"[{done}/{total}] {result.name} {state} ({result.seconds:.1f} s)", file=sys.stderr, flush=True)
 
@@ -430,7 +430,7 @@ def _main(args):
     if mc:
         print(f"samples: {mc} per corner, sample i with the ngspice seed {seed} * 1000 + i")
     simulation = simulate(kit, args.corners, mc, seed, args.benches, args.mc_benches, jobs,
-                          args.out, extracted=args.extracted, progress=_progress)
+                          args.out, extracted=args.extracted, progress=report_progress)
     corners = [corner.name for _, corner in pairs]
 
     print()

@@ -14,7 +14,8 @@ from pathlib import Path
 
 from kadri.blocks.opamp2s.design import design_path, spice_number
 from kadri.errors import KadriError
-from kadri.sim import BLOCK, EXTRACTED, free_cores, markdown_table, names, text_table, whole_number
+from kadri.sim import (BLOCK, EXTRACTED, free_cores, markdown_table, names, report_progress, text_table,
+                        whole_number)
 from kadri.spice.runner import Run, run_many
 from kadri.study.corners import crossings as kit_crossings
 from kadri.study.corners import family
@@ -472,11 +473,6 @@ def command_line(args):
     return " ".join(words)
 
 
-def _progress(result, done, total):
-    state = "ok" if result.ok else f"FAILED: {result.error}"
-    print(f"[{done}/{total}] {result.name} {state} ({result.seconds:.1f} s)", file=sys.stderr, flush=True)
-
-
 def main(args):
     try:
         return _main(args)
@@ -489,7 +485,7 @@ def _main(args):
     if args.block != BLOCK:
         raise KadriError(f"unknown block '{args.block}' (blocks: {BLOCK})")
     result = study(args.kit, args.crossings, args.extracted, args.netlist, args.jobs, args.out,
-                   command_line(args), _progress)
+                   command_line(args), report_progress)
 
     header, rows = figure_table(result, marked=True)
     print(text_table(header, rows))

@@ -148,8 +148,9 @@ each alone on a core.
 The crossings mend adds two kept corners to opamp2s_sky130 (sf_cold_low_rclow and
 ss_hot_low_rclow, see the crossings study). Before they were kept, each was timed with
 `taskset -c 0-3 signoff sim signoff/opamp2s_sky130.toml openloop loop dc cmrr psrr noise
-slew --corner C --samples 0` on the extracted netlist of the mended design, the benches
-that signoff runs at a corner without samples. tt was timed the same way for comparison.
+slew --corner C --samples 0` on the extracted netlist of the mended design (commit
+46435a2, whose Cc and Rz the final refinement moved by 0.5% and 2%), the benches that
+signoff runs at a corner without samples. tt was timed the same way for comparison.
 
 | Corner | Wall time on 4 cores | CPU time (user + sys) |
 |---|---|---|
@@ -160,18 +161,19 @@ that signoff runs at a corner without samples. tt was timed the same way for com
 A kept corner also runs the rows of the three design faults (two loop runs and one dc
 run), so each costs a little under one CPU-minute, against the architecture's estimate of
 3.5 CPU-minutes for the old supply mesh. The whole sign-off with both kept corners, taken on
-2026-12-26 at commit b9e0da3 (the mended design with its fault patches updated), both
-ending in SIGNOFF PASS with all five faults caught:
+2026-12-26, ended in SIGNOFF PASS with all five faults caught each time. The opamp2s_sky130
+runs are of commit 325b265, the opamp2s_sg13g2 runs of commit 46435a2 (its configuration
+and design did not change after it).
 
 | Command | Cores | Wall time | CPU time (user + sys) | Spec | Faults |
 |---|---|---|---|---|---|
-| `signoff run signoff/opamp2s_sky130.toml` | 8 | 146.1 s | 13.9 min | 93 s | 52 s |
-| `taskset -c 6,7 signoff run signoff/opamp2s_sky130.toml -j 2` | 2 | 392.4 s | 12.7 min | 329 s | 62 s |
+| `signoff run signoff/opamp2s_sky130.toml` | 8 | 142.5 s | 13.7 min | 92 s | 49 s |
+| `taskset -c 6,7 signoff run signoff/opamp2s_sky130.toml -j 2` | 2 | 419.2 s | 13.6 min | 348 s | 70 s |
 | `signoff run signoff/opamp2s_sg13g2.toml` (schematic, no kept corner) | 8 | 72.2 s | 9.3 min | | |
 | `taskset -c 6,7 signoff run signoff/opamp2s_sg13g2.toml -j 2` | 2 | 241.5 s | 7.9 min | | |
 
-The 8-core run had the machine to itself. The 2-core runs shared it with other work on the remaining cores. The two kept
-corners added about 2.6 CPU-minutes to opamp2s_sky130 against the run of 78a9d10, well
+The 8-core runs had the machine to themselves. The 2-core runs shared it with other work on
+the remaining cores. The two kept corners added about 2.4 CPU-minutes to opamp2s_sky130 against the run of 78a9d10, well
 inside the 14 CPU-minutes the architecture sets aside for kept corners.
 
 ## Crossings study
@@ -185,10 +187,10 @@ It stays out of CI. Every run below used four cores.
 | sky130, schematic | main 0581800 | 2 min 44 s | 10.6 min |
 | sky130, extracted | main 0581800 | 4 min 9 s | 16.3 min |
 | ihp-sg13g2, schematic | commit bac39a8 | 1 min 53 s | 7.4 min |
-| sky130, schematic | commit 46435a2 | 3 min 12 s | 12.5 min |
-| sky130, extracted | commit 46435a2 | 4 min 22 s | 17.1 min |
+| sky130, schematic | commit 325b265 | 3 min 15 s | 12.6 min |
+| sky130, extracted | commit 325b265 | 4 min 21 s | 16.8 min |
 
-The two runs of commit 46435a2 ran side by side on four cores each. The ihp-sg13g2 study
+The two runs of commit 325b265 ran side by side on four cores each. The ihp-sg13g2 study
 was not run on an extracted netlist, because its layout is not drawn yet.
 
 ## Whole CI

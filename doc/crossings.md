@@ -84,10 +84,18 @@ stage loses gain as well, and the mirror's imbalance shows as 1.2 mV of offset.
 
 The nulling resistor and the MIM capacitor both sit at their low corner while gm6 is at
 its hot, slow value. With low R the zero moves above the output pole, so it no longer
-cancels it, and with low C the unity-gain frequency rises into it. On the ss_hot_low_rclow
-operating point of the mended design, Rz is 4.1 kohm against 5.5 kohm at the high corner
-and Cc 1.59 pF against 2.02 pF, and the zero moves from 19 MHz (below the output pole at
-32 MHz) to 37 MHz (above it).
+cancels it, and with low C the unity-gain frequency rises towards it. The loop model of the
+sizing, on the operating point of the design before the mend with its wiring:
+
+| Crossing | Rz (kohm) | Cc (pF) | output pole (MHz) | zero (MHz) | loop UGB (MHz) | phase margin (deg) |
+|---|---|---|---|---|---|---|
+| ss_hot_low_rclow | 4.29 | 1.58 | 30.6 | 37.4 | 15.4 | 60.9 |
+| ss_hot_low_rchigh | 5.69 | 2.00 | 31.8 | 19.4 | 15.2 | 77.0 |
+
+Both zeros are in the left half-plane (Rz is above 1/gm6, 1.59 kohm), but only the high
+corner's lies below the output pole. The mend does not remove this spread, which comes
+from the passives' own tolerance. It gives the loop more margin to lose instead (64.6 deg
+against 60.9 deg in the same model at ss_hot_low_rclow).
 
 ## The mend
 
@@ -121,7 +129,7 @@ the tail current and the absolute temperature, so at 96 fingers the unity-gain f
 rose 1.37 times from ss_hot_ref_low to ss_hot_low_rclow, and no Cc held both the phase
 margin and the unity-gain frequency. The narrower pair runs nearer moderate inversion,
 where gm1 follows the reference and the temperature less, and the same search then gives
-65 deg and 11.6 MHz in the model at the two binding crossings.
+64.6 deg and 11.5 MHz in the model at the two binding crossings.
 
 ### Attempts
 
@@ -134,7 +142,7 @@ that wiring at the worst crossing.
 | 1 | pair 96, load 64, M6 154, 0.905 V | 414 fF | 62.0 deg (ss_hot_low_rclow) | 11.20 MHz | 64.9 dB (ss_cold_low) | CMRR target missed, the load grows |
 | 2 | pair 96, load 80, M6 192, 0.910 V | 453 fF | 59.7 deg (ss_hot_low_rclow) | 11.19 MHz | 66.0 dB | phase margin under 60 deg in the model |
 | 3 | pair 48, load 80 to 96, M6 192 to 230, 0.925 to 0.930 V | 381 fF | | | 64.7 to 65.1 dB | with a CMRR target of 66 dB and an offset-sigma target of 1.4 mV the load grows each round |
-| 4 | pair 48, load 80, M6 192, 0.925 V | 377 fF | 64.8 deg (ss_hot_low_rclow) | 11.64 MHz (ss_hot_ref_low) | 64.7 dB (ss_cold_low) | committed |
+| 4 | pair 48, load 80, M6 192, 0.925 V | 377 fF | 64.6 deg (ss_hot_low_rclow) | 11.50 MHz (ss_hot_ref_low) | 64.7 dB (ss_cold_low) | committed |
 
 Two other moves were tried in the model on attempt 2 and dropped. M6 at 0.35 um (134 fingers,
 the same W/L) gained 1 deg but lost 4 dB of gain and moved the systematic offset to 1.19 mV,
@@ -147,29 +155,30 @@ margin: the predicted CMRR at the worst crossing is 64.7 dB against the 66 dB ta
 row is 60 dB) and the predicted offset sigma at ff_cold is 1.48 mV against 1.4 mV (the row
 allows 6 mV at 3 sigma). Growing the load for them costs phase margin, as attempts 2 and 3
 show. The refinement is run with these two targets moved to 64.5 dB and 1.5 mV
-(`make size` does so), and the phase margin (64.8 deg against 65) and unity-gain frequency
-(11.64 MHz against 12) are printed as UNMET in the design file's notes.
+(`make size` does so), and the phase margin (64.6 deg against 65) and unity-gain frequency
+(11.50 MHz against 12) are printed as UNMET in the design file's notes.
 
 ## After the mend
 
-The study was run again on the committed design (commit 46435a2), on its schematic and on
-its extracted netlist (sha256 26020778cbad), and no figure misses its row. The tables are in
+The study was run again on the committed design (commit 325b265), on its schematic and on
+its extracted netlist (sha256 35a65beb9565), and no figure misses its row. The tables are in
 `doc/study/crossings_after/`. The worst figure of each family on the extracted netlist,
 before (main 0581800) and after the mend:
 
 | Family | DC gain (dB) | UGB (MHz) | Phase margin (deg) | CMRR (dB) | Supply current (uA) | Offset without mismatch (mV) |
 |---|---|---|---|---|---|---|
-| locked corners | 68.31 / 70.72 | 13.94 / 14.66 | 63.20 / 67.22 | 63.74 / 65.63 | 92.32 / 90.57 | 0.44 / 0.44 |
-| cold | 50.24 / 72.07 | 16.17 / 22.42 | 60.14 / 66.16 | 27.77 / 64.60 | 91.96 / 90.00 | 1.28 / 0.42 |
-| hot | 68.19 / 70.72 | 13.94 / 14.63 | 58.08 / 62.93 | 59.16 / 65.63 | 92.77 / 91.19 | 0.56 / 0.54 |
-| passives | 71.24 / 73.01 | 18.07 / 18.66 | 59.80 / 65.00 | 69.15 / 67.77 | 91.99 / 90.26 | 0.31 / 0.30 |
-| reference | 68.62 / 70.84 | 10.66 / 11.21 | 62.12 / 65.67 | 64.73 / 66.96 | 109.66 / 107.37 | 0.43 / 0.41 |
+| locked corners | 68.31 / 70.72 | 13.94 / 14.39 | 63.20 / 67.66 | 63.74 / 65.63 | 92.32 / 90.57 | 0.44 / 0.44 |
+| cold | 50.24 / 72.07 | 16.17 / 22.12 | 60.14 / 67.48 | 27.77 / 64.60 | 91.96 / 90.00 | 1.28 / 0.42 |
+| hot | 68.19 / 70.72 | 13.94 / 14.39 | 58.08 / 63.03 | 59.16 / 65.63 | 92.77 / 91.19 | 0.56 / 0.54 |
+| passives | 71.24 / 73.01 | 18.07 / 18.43 | 59.80 / 65.15 | 69.15 / 67.77 | 91.99 / 90.26 | 0.31 / 0.30 |
+| reference | 68.62 / 70.84 | 10.66 / 11.06 | 62.12 / 66.47 | 64.73 / 66.96 | 109.66 / 107.37 | 0.43 / 0.41 |
 
-The worst crossings after the mend are ss_hot_low_rclow for the phase margin (62.93 deg),
-ss_hot_ref_low for the unity-gain frequency (11.21 MHz), ss_cold_low for the CMRR
+The worst crossings after the mend are ss_hot_low_rclow for the phase margin (63.03 deg),
+ss_hot_ref_low for the unity-gain frequency (11.06 MHz), ss_cold_low for the CMRR
 (64.60 dB) and ff_cold_ref_high for the supply current (107.37 uA). On the schematic the
-same crossings read 77.05 deg, 13.04 MHz, 64.70 dB and 107.42 uA, so the wiring still costs
-about 14 deg of phase margin and 14% of the unity-gain frequency where they bind.
+first two read 76.98 deg and 12.81 MHz, so the wiring still costs about 14 deg of phase
+margin and 14% of the unity-gain frequency where they bind. The CMRR and the current do not
+depend on the wiring (64.66 dB at sf_cold_low_rclow and 107.42 uA on the schematic).
 
 Cold at low supply the mended design keeps the pair well inside saturation. The operating
 points of the committed schematic at 0.925 V (prediction of `kadri size`), against those of
@@ -195,12 +204,12 @@ The worst crossing of each family that missed before the mend is a `[[corner]]` 
 | Kept corner | Family | Before the mend (extracted) | Sign-off after the mend |
 |---|---|---|---|
 | sf_cold_low_rclow | cold at low supply | CMRR 27.8 dB, gain 50.2 dB, offset 1.28 mV | CMRR 64.73 dB, the worst CMRR of the run |
-| ss_hot_low_rclow | hot at low supply, low passives | phase margin 58.1 deg | phase margin 62.88 deg, the worst of the run |
+| ss_hot_low_rclow | hot at low supply, low passives | phase margin 58.1 deg | phase margin 62.98 deg, the worst of the run |
 
 The cold family missed at every passive corner alike, and the low passives make
 sf_cold_low_rclow the weakest of the three in phase margin, so it is the one kept. The
 passives family missed at ss_rclow (59.8 deg) by the same mechanism as the hot one, and
-holds 65.0 deg after the mend. Neither reference crossing missed on sky130, so none is kept
+holds 65.2 deg after the mend. Neither reference crossing missed on sky130, so none is kept
 there. The offset row keeps its 40 samples at the five locked corners. At a kept corner
 signoff runs openloop, loop, dc, cmrr, psrr, noise and slew once each, which took 29 to 32
 CPU-seconds per corner (`signoff sim ... --corner C --samples 0` on four cores), plus the
@@ -237,8 +246,8 @@ corners come then. The full table is `doc/study/crossings_before/opamp2s_sg13g2_
 | sky130, main 0581800 | schematic | 156 | 2 min 44 s | 10.6 CPU-min |
 | sky130, main 0581800 | extracted | 156 | 4 min 9 s | 16.3 CPU-min |
 | ihp-sg13g2, commit bac39a8 | schematic | 156 | 1 min 53 s | 7.4 CPU-min |
-| sky130, commit 46435a2 | schematic | 156 | 3 min 12 s | 12.5 CPU-min |
-| sky130, commit 46435a2 | extracted | 156 | 4 min 22 s | 17.1 CPU-min |
+| sky130, commit 325b265 | schematic | 156 | 3 min 15 s | 12.6 CPU-min |
+| sky130, commit 325b265 | extracted | 156 | 4 min 21 s | 16.8 CPU-min |
 
 Every run used four cores (`taskset` to four cores, `--jobs 4`). The two runs of commit
-46435a2 shared the machine's eight cores, four each.
+325b265 shared the machine's eight cores, four each.

@@ -84,20 +84,20 @@ for those crossings as the crossings study describes ("The mend"). The committed
 | M6 | second-stage driver | 192 | 0.5 |
 | M7 | second-stage sink | 96 | 1 |
 | M8 | bias diode | 8 | 1 |
-| Cc | one MIM plate | 27.48 x 27.48 um | |
-| Rz | res_high_po, 0.35 um wide | 4.45 um long | |
+| Cc | one MIM plate | 27.62 x 27.62 um | |
+| Rz | res_high_po, 0.35 um wide | 4.36 um long | |
 
 The bench common mode is 0.925 V, chosen by the sizing from the predicted CMRR and gain at
 every corner and crossing. The schematic gives every unit its drawn source and drain
 (0.145 um2 and 1.58 um each), so the junctions that the layout has are simulated on the
 schematic too. The figures below are the sizing's predictions with the layout's wiring,
-from the refining run of 2026-12-26 (`make size`, 175 s on eight cores).
+from the refining run of 2026-12-26 that wrote the design file (`kadri size` as in `make size`, 204 s on eight cores).
 
 | Figure | tt | ss_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|
 | DC gain (dB) | 74.7 | 70.7 | 77.7 | 74.4 | 74.9 |
-| loop unity-gain frequency (MHz) | 21.8 | 15.3 | 28.8 | 22.3 | 21.2 |
-| phase margin (deg) | 74.6 | 80.3 | 68.7 | 74.5 | 74.7 |
+| loop unity-gain frequency (MHz) | 21.4 | 15.1 | 28.4 | 21.9 | 20.9 |
+| phase margin (deg) | 74.8 | 80.3 | 69.0 | 74.7 | 74.8 |
 | CMRR (dB) | 70.3 | 65.7 | 74.5 | 71.8 | 68.7 |
 | systematic offset (mV) | 0.31 | 0.40 | 0.27 | 0.16 | 0.44 |
 | offset sigma (mV) | 1.46 | 1.47 | 1.48 | 1.47 | 1.46 |
@@ -105,7 +105,7 @@ from the refining run of 2026-12-26 (`make size`, 175 s on eight cores).
 | window (V) | 0.80 to 1.43 | 0.81 to 1.34 | 0.78 to 1.54 | 0.76 to 1.33 | 0.83 to 1.52 |
 
 Over the 34 crossings the predictions bind at ss_hot_low_rclow for the phase margin
-(64.8 deg), ss_hot_ref_low for the unity-gain frequency (11.64 MHz), ss_cold_low for the
+(64.6 deg), ss_hot_ref_low for the unity-gain frequency (11.50 MHz), ss_cold_low for the
 CMRR (64.7 dB) and fs_hot_low for the systematic offset (0.54 mV). These four and the
 offset sigma at ff_cold miss the sizing's targets, as the crossings study explains, and
 every row holds at every crossing after extraction. The mirror errors of M5 and M7 (-6 to
@@ -132,7 +132,7 @@ doc/opamp2s_sky130_floorplan.png` from the GDS of the committed design. From the
 | input pair | opamp2s_pair | M1, M2 (48 units each) | four rows of ABBA, two dummies each end |
 | mirror load | opamp2s_load | M3, M4 (80 units each) | four rows of ABBA, two dummies each end |
 | driver | opamp2s_driver | M6 (192 units) | four rows of 48 |
-| Cc, Rz | top cell | one 27.48 um MIM plate, a 0.35 x 4.45 um res_high_po | above the load, Rz between Cc and the driver |
+| Cc, Rz | top cell | one 27.62 um MIM plate, a 0.35 x 4.36 um res_high_po | above the load, Rz between Cc and the driver |
 
 The NMOS groups each have their own p-tap ring, bridged in the first metal. The load and
 the driver sit side by side in one n-well, each with its own n-tap ring. No group has
@@ -161,8 +161,8 @@ groups:
 
 The ports are labelled in the top cell: INP and INN on met3 at the left edge, IBIAS, VSS
 and OUT on met4 at the bottom, and VDD on met4 at the top of the driver. The mended design
-measures 163.9 x 118.0 um, 19,343 um2 by the placement report (signoff's bounding box gives
-19,378 um2), against the 20,000 um2 stretch row. n1 and out1 run 59.1 um with eight vias
+measures 163.9 x 118.1 um, 19,366 um2 by the placement report (signoff's bounding box gives
+19,401 um2), against the 20,000 um2 stretch row. n1 and out1 run 59.1 um with eight vias
 each between the pair and the load.
 
 ### Wiring capacitance
@@ -209,7 +209,7 @@ read 51.8 deg at ff_cold against 50.1 deg from the bench.
 | 1 | schematic sizing, M6 230 x 1 um, Rz 3.33 um | 50.1 / 56.2 | 12.5 |
 | 2 | M6 at half the length and half the fingers (115 x 0.5 um, same W/L), Rz 3.97 um | 63.2 / 69.0 | 13.9 |
 | 3 | `kadri size ... --wiring --start` on attempt 2 with its own wiring: bench common mode 1.075 V | 63.2 / 69.0 | 13.9 |
-| 4 | the crossings mend: pair 48 x 2 um, load 80 x 1 um, M6 192 x 0.5 um, Cc 27.48 um, Rz 4.45 um, 0.925 V | 67.2 / 73.0 | 14.6 |
+| 4 | the crossings mend: pair 48 x 2 um, load 80 x 1 um, M6 192 x 0.5 um, Cc 27.62 um, Rz 4.36 um, 0.925 V | 67.7 / 73.4 | 14.4 |
 
 Attempt 1 is the full sign-off run of the first layout, attempt 2 `signoff sim
 signoff/opamp2s_sky130.toml loop openloop` on the second, attempt 3 the sign-off run of
@@ -234,33 +234,33 @@ in the crossings study ("The mend").
 
 The binding rows all hold on the extracted netlist, at the five locked corners and at the
 two kept crossings. The extracted figures are from the 2-core sign-off run of 2026-12-26
-(commit b9e0da3, the mended design with its fault patches updated), the schematic ones of
-the binding rows from the crossings study of commit 46435a2 on the schematic.
+(commit 325b265, the committed design), the schematic ones of the binding rows from the
+crossings study of the same commit on the schematic.
 
 | Figure, schematic / extracted | tt | ss_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|
 | DC gain (dB) | 74.7 / 74.7 | 70.7 / 70.6 | 77.7 / 77.7 | 74.4 / 74.4 | 74.9 / 74.9 |
-| loop unity-gain frequency (MHz) | 25.84 / 20.73 | 17.46 / 14.64 | 35.31 / 27.41 | 26.53 / 21.19 | 25.04 / 20.20 |
-| phase margin (deg) | 89.3 / 73.0 | 93.9 / 78.5 | 83.6 / 67.2 | 89.3 / 73.0 | 89.4 / 73.2 |
+| loop unity-gain frequency (MHz) | 25.16 / 20.35 | 17.07 / 14.37 | 34.48 / 26.96 | 25.84 / 20.80 | 24.47 / 19.84 |
+| phase margin (deg) | 89.6 / 73.4 | 93.8 / 78.7 | 83.9 / 67.7 | 89.5 / 73.3 | 89.5 / 73.5 |
 | CMRR (dB) | 70.3 / 70.3 | 65.7 / 65.7 | 74.5 / 74.3 | 71.8 / 71.7 | 68.7 / 68.7 |
-| offset, mean minus and plus 3 sigma of 40 samples (mV), extracted | -3.92, 4.48 | -3.87, 4.61 | -3.95, 4.47 | -4.09, 4.36 | -3.78, 4.61 |
+| offset, mean minus and plus 3 sigma of 40 samples (mV), extracted | -3.50, 4.53 | -3.44, 4.66 | -3.53, 4.52 | -3.64, 4.39 | -3.36, 4.65 |
 | offset without mismatch (mV) | 0.30 / 0.31 | 0.40 / 0.40 | 0.27 / 0.29 | 0.16 / 0.17 | 0.44 / 0.44 |
 | supply current (uA) | 89.9 / 89.8 | 90.1 / 90.1 | 89.7 / 89.7 | 90.6 / 90.6 | 89.1 / 89.1 |
 | PSRR (dB), stretch, extracted | 79.6 | 75.2 | 83.3 | 82.2 | 75.9 |
-| slew rate (V/us), stretch, extracted | 10.43 | 9.54 | 11.33 | 10.63 | 10.20 |
+| slew rate (V/us), stretch, extracted | 10.35 | 9.47 | 11.26 | 10.56 | 10.12 |
 | input noise (uVrms), stretch, extracted | 34.1 | 41.6 | 29.3 | 34.0 | 34.3 |
 
-At the kept crossings the extracted netlist reads 72.4 and 70.6 dB of gain, 25.13 and
-14.93 MHz, 67.5 and 62.9 deg, 64.7 and 65.7 dB of CMRR, 90.0 and 90.1 uA and 0.14 and
+At the kept crossings the extracted netlist reads 72.4 and 70.6 dB of gain, 24.76 and
+14.77 MHz, 67.8 and 63.0 deg, 64.7 and 65.7 dB of CMRR, 90.0 and 90.1 uA and 0.14 and
 0.40 mV of offset without mismatch (sf_cold_low_rclow and ss_hot_low_rclow). The worst of
 every row over the seven corners is gain 70.6 dB (ss_hot, limit 60), unity-gain frequency
-14.64 MHz (ss_hot, 10), phase margin 62.9 deg (ss_hot_low_rclow, 60), CMRR 64.7 dB
-(sf_cold_low_rclow, 60), offset 4.61 mV (ss_hot, 6), offset without mismatch 0.44 mV (fs,
-within 1) and supply current 90.6 uA (sf, 120). The block measures 19,378 um2.
+14.37 MHz (ss_hot, 10), phase margin 63.0 deg (ss_hot_low_rclow, 60), CMRR 64.7 dB
+(sf_cold_low_rclow, 60), offset 4.66 mV (ss_hot, 6), offset without mismatch 0.44 mV (fs,
+within 1) and supply current 90.6 uA (sf, 120). The block measures 19,401 um2.
 
-The extracted offset sigma of 40 samples is 1.40 to 1.41 mV at the five corners, against
+The extracted offset sigma of 40 samples is 1.34 to 1.35 mV at the five corners, against
 1.46 to 1.48 mV predicted and 1.28 to 1.30 mV before the mend, when the pair had twice the
-gate area. The offset row has 1.4 mV to spare at its worst corner, against 1.7 mV before.
+gate area. The offset row has 1.3 mV to spare at its worst corner, against 1.7 mV before.
 The noise at ss_hot rose from 33.9 to 41.6 uVrms with the smaller pair, within the
 60 uVrms stretch row.
 
@@ -269,7 +269,7 @@ within 1 mV at every corner, twice the 0.5 mV that the sizing allows. It guards 
 systematic part of the offset only, and the 40-sample row judges the whole offset. A
 half-width M4 moves it by 30 to 46 mV, so the m4_half fault below fails it in five dc runs.
 
-The slew rate misses its 10 V/us stretch row at ss_hot after extraction (9.54 V/us; it
+The slew rate misses its 10 V/us stretch row at ss_hot after extraction (9.47 V/us; it
 read 8.63 V/us before the mend, when it missed at every corner). The smaller Cc of the
 mended design and the new routes of OUT raised it by about a tenth. The next section shows
 where the rest goes, on the design before the mend. signoff only prints a stretch row, so
@@ -279,7 +279,7 @@ kadri:miss:sky130_slew).
 ### Slew rate after extraction
 
 This section was worked out on the design before the crossings mend (main 0581800), whose
-slew rate read 8.63 V/us at ss_hot after extraction. The mended design (9.54 V/us) has not been analysed again.
+slew rate read 8.63 V/us at ss_hot after extraction. The mended design (9.47 V/us) has not been analysed again.
 
 In the follower the edge is set by the first stage. At ss_hot the tail carries I5 = 25.0 uA
 and Cc is 2.00 pF (its high corner, 1.78 pF at tt), so I5/Cc is 12.5 V/us (14.0 V/us at
@@ -407,9 +407,9 @@ schematic's devices, and that every unit gets its probe.
 Each fault is a patch under `tests/faults/`, planted by signoff in a copy of the project,
 which `make opamp2s` rebuilds. The named check must fail there.
 
-| Fault | Patch | Must fail | Caught in the 2-core sign-off run of 2026-12-26 (b9e0da3) with |
+| Fault | Patch | Must fail | Caught in the 8-core sign-off run of 2026-12-26 (325b265) with |
 |---|---|---|---|
-| m6_quarter | M6 at 48 of its 192 fingers in the design file, so netlist and layout alike | spec:phase_margin | 57.3 deg at ss_hot_low_rclow; the other six corners keep 60 deg or more (up to 73.6 deg) |
+| m6_quarter | M6 at 48 of its 192 fingers in the design file, so netlist and layout alike | spec:phase_margin | 57.3 deg at ss_hot_low_rclow; the other six corners keep 60 deg or more (up to 73.5 deg) |
 | cc_open | the out1 wire stops at the channel under Cc, so Cc's top plate floats in the layout only | lvs | LVS: the layout has a net of Cc's top plate alone, which the schematic lacks |
 | cc_open_phase | the same patch | spec:phase_margin | -25.5 deg at ff_cold, -24.1 to -25.5 deg at every corner |
 | m4_half | M4 at 40 of its 80 fingers in the design file, every second M4 unit drawn as a dummy | spec:systematic_offset | 33.8 to 52.5 mV without mismatch at every corner, in seven dc runs |
