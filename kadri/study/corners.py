@@ -1,12 +1,4 @@
-"""The crossings of the specification's ranges that the locked corners leave out.
-
-The architecture ("Studies") lists them: every process at -40 C and at 125 C
-with the supply 10% low and the passives typical, low and high; passives
-against transistors at 27 C and nominal supply (ss with low R and C, ff with
-high R and C); and the bias reference 20% low at ss_hot and 20% high at
-ff_cold. Each is a kadri Corner, so the runner, the sizing code and a signoff
-[[corner]] entry all read the same values.
-"""
+"""The crossings of the specification's ranges that the locked corners leave out, as corners."""
 
 from dataclasses import replace
 
@@ -21,13 +13,6 @@ REFERENCE_STEP = 0.2
 # the kit's own words for the low and high passive corners
 PASSIVE_WORDS = {"sky130": {"low": "low", "high": "high"}, "sg13g2": {"low": "bcs", "high": "wcs"}}
 PASSIVE_SUFFIX = {None: "", "low": "_rclow", "high": "_rchigh"}
-
-FAMILIES = {
-    "cold": "every process at -40 C with the supply 10% low",
-    "hot": "every process at 125 C with the supply 10% low",
-    "passives": "passives against transistors at 27 C and nominal supply",
-    "reference": "the bias reference 20% low at ss_hot and 20% high at ff_cold",
-}
 
 
 def family(name):

@@ -60,11 +60,6 @@ def corners_for(kit, vdd):
     return [replace(corner, vdd=round(corner.vdd * vdd / nominal, 4)) for corner in kit.corners]
 
 
-def reference_scale(corner):
-    """The reference of a corner against the design's own 5 uA."""
-    return dict(corner.params).get("ibias", IREF) / IREF
-
-
 def dc_key(corner):
     """Corners that differ only in their passives share one operating point."""
     return (corner.process, corner.vdd, corner.temp, corner.params)
@@ -159,7 +154,7 @@ class TablePoint:
 
 
 class Sizer:
-    def __init__(self, kit, vdd, cl, folder, log=print, targets=None, wiring=None, with_crossings=True):
+    def __init__(self, kit, vdd, cl, folder, log=print, targets=None, wiring=None):
         check_inputs(kit, vdd, cl)
         self.wiring = dict(wiring or {})
         self.targets = dict(TARGETS, **(targets or {}))
@@ -168,7 +163,7 @@ class Sizer:
         self.folder = Path(folder)
         self.log = log
         self.locked = corners_for(kit, vdd)
-        self.corners = self.locked + (crossings(kit, IREF, vdd) if with_crossings else [])
+        self.corners = self.locked + crossings(kit, IREF, vdd)
         self._tables = {}
         self._table_class = Table
         self._spread = {}
