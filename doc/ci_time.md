@@ -198,8 +198,9 @@ was not run on an extracted netlist, because its layout is not drawn yet.
 `.ci/run` on a clean clone with an empty HOME, including the virtual environment and its
 pip installs, the build, the layout checks, the sign-off runs and the tests. The first two
 runs below are from before the ihp-sg13g2 primitives, with three sign-off runs. The next two
-add prims_sg13g2, its layout checks and their tests, and the last two the lean ring contacts,
-the new bench decks and the systematic_offset rows.
+add prims_sg13g2, its layout checks and their tests, the next two the lean ring contacts,
+the new bench decks and the systematic_offset rows, and the last two the crossings mend
+with its two kept corners and tests.
 
 | Command | Cores | Wall time | CPU time (user + sys) |
 |---|---|---|---|
@@ -209,19 +210,30 @@ the new bench decks and the systematic_offset rows.
 | `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (commit b45cd2f) | 2 | 3461 s (57.7 min) | 93.2 min |
 | `CI=true HOME=$(mktemp -d) bash .ci/run` (commit 547dc3f) | 8 | 708 s (11.8 min) | 38.9 min |
 | `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (commit 547dc3f) | 2 | 1197 s (19.9 min) | 35.2 min |
+| `CI=true HOME=$(mktemp -d) bash .ci/run` (commit 73e914b) | 8 | 835 s (13.9 min) | 51.5 min |
+| `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (commit 73e914b) | 2 | 1634 s (27.2 min) | 49.1 min |
 
 89d90fd and 132221f differ in the op-amp layout's writer and the documents only. Both runs
 were green.
 
-| Stage | 8 cores | 2 cores | 8 cores, b45cd2f | 2 cores, b45cd2f | 8 cores, 547dc3f | 2 cores, 547dc3f |
-|---|---|---|---|---|---|---|
-| build (both kits, the reference cells, the op-amp layout, netlists and benches) | 13 s | 14 s | 17 s | 15 s | 18 s | 21 s |
-| layout checks | 3 s | 3 s | 5 s | 5 s | 6 s | 6 s |
-| prims_sky130 | 20 s | 45 s | 26 s | 49 s | 30 s | 50 s |
-| prims_sg13g2 | | | 24 s | 47 s | 27 s | 48 s |
-| opamp2s_sky130 | 1376 s | 2587 s | 1480 s | 2551 s | 127 s | 350 s |
-| opamp2s_sg13g2 | 105 s | 339 s | 101 s | 389 s | 69 s | 247 s |
-| tests (448 and 7 listed misses, then 617 and 7, then 781 and 9) | 290 s | 406 s | 310 s | 404 s | 432 s | 474 s |
+| Stage | 8 cores | 2 cores | 8 cores, b45cd2f | 2 cores, b45cd2f | 8 cores, 547dc3f | 2 cores, 547dc3f | 8 cores, 73e914b | 2 cores, 73e914b |
+|---|---|---|---|---|---|---|---|---|
+| build (both kits, the reference cells, the op-amp layout, netlists and benches) | 13 s | 14 s | 17 s | 15 s | 18 s | 21 s | 18 s | 20 s |
+| layout checks | 3 s | 3 s | 5 s | 5 s | 6 s | 6 s | 7 s | 7 s |
+| prims_sky130 | 20 s | 45 s | 26 s | 49 s | 30 s | 50 s | 29 s | 63 s |
+| prims_sg13g2 | | | 24 s | 47 s | 27 s | 48 s | 23 s | 51 s |
+| opamp2s_sky130 | 1376 s | 2587 s | 1480 s | 2551 s | 127 s | 350 s | 122 s | 359 s |
+| opamp2s_sg13g2 | 105 s | 339 s | 101 s | 389 s | 69 s | 247 s | 61 s | 237 s |
+| tests (448 and 7 listed misses, then 617 and 7, then 781 and 9, then 849 and 11) | 290 s | 406 s | 310 s | 404 s | 432 s | 474 s | 574 s | 897 s |
+
+At 73e914b, with the crossings mend, the two kept corners of opamp2s_sky130 and the tests
+of the crossings, the whole CI took 49 to 52 CPU-minutes against the architecture's 82,
+and the 2-core run ended 33 minutes inside the 60-minute limit. Both runs were green and
+the machine ran nothing else. The tests grew the most. Their 849 cases now include the
+sizing's predictions at the 34 crossings of both kits, the crossings study's own run, the
+window sweep at sf_cold_low and the reference corners through `signoff sim`, and a full
+run on six cores measured 29 CPU-minutes (user and sys), about three times their 10
+CPU-minute share of the budget. The kept corners cost opamp2s_sky130 about 2.4 CPU-minutes.
 
 At 547dc3f, with the lean ring contacts and the new bench decks, the whole CI took 35 to 39
 CPU-minutes against the architecture's 82, and the 2-core run ended 40 minutes inside the
