@@ -73,6 +73,10 @@ class Layers:
     met3: str
     via3: str = None
     met4: str = None
+    via4: str = None
+    met5: str = None
+    via5: str = None
+    met6: str = None
 
 
 @dataclass(frozen=True)
@@ -159,6 +163,36 @@ class PassiveShapes:
     cap_bottom_tap: tuple   # bottom plate brought up to the upper metal
     res_head: tuple         # upper terminal on the first metal; the lower one is its mirror image
     res_extent: tuple       # everything the generator draws, its tap ring included
+    cap_top_layer: str = "met4"     # routing metals (Routing names) of the two plates' terminals
+    cap_bottom_layer: str = "met3"
+    cap_options: dict = field(default_factory=dict)     # more generator parameters
+    res_options: dict = field(default_factory=dict)
+    res_marks: tuple = ()   # ((layer, datatype), box) that Magic leaves out of the resistor cell's GDS
+
+
+@dataclass(frozen=True)
+class WiringCaps:
+    """Wire capacitance per metal, in aF/um2 (area) and aF/um (perimeter) to
+    the substrate, and in aF/um2 from an upper metal to a lower one where it
+    lies over it, in the Routing names."""
+    area: dict
+    perimeter: dict
+    overlap: dict           # (upper, lower) -> aF/um2
+    sidewall: dict = field(default_factory=dict)    # metal -> (aF, um offset): aF/um is aF / (separation + offset)
+
+
+@dataclass(frozen=True)
+class Routing:
+    """Metals and vias of the block routing, from the first metal up.
+
+    vias: Magic's drawn area (a square side, um) of each via; pads: the
+    (width, height) of each metal's pad round a via stack, um; wire: the
+    width of a route on the fourth metal and above.
+    """
+    metals: tuple
+    vias: dict
+    pads: dict
+    wire: float
 
 
 @dataclass(frozen=True)
@@ -179,10 +213,13 @@ class Kit:
     corners: tuple = ()             # the locked sign-off corners
     passives: Passives = None
     passive_shapes: PassiveShapes = None
+    routing: Routing = None
+    wiring_caps: WiringCaps = None  # for a wiring estimate from a floorplan
     spice: object = None            # model set-up and instance lines for ngspice
     grid: float = 0.005             # manufacturing grid, um, where no layout rules are given yet
     unit_options: dict = field(default_factory=dict)    # more generator parameters of every unit
     block_layouts: tuple = ("opamp2s",)                 # blocks whose layout is drawn on this kit
+    bias_rows: int = 2      # rows of the op-amp's bias mirror, 2 or 4, each pair point-symmetric
 
     def require_layout(self):
         from kadri.errors import KadriError

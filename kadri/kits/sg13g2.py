@@ -1,4 +1,5 @@
-from kadri.kits.base import Bipolar, Corner, Device, GdsLayers, Kit, Layers, Passives, Rules, UnitShape
+from kadri.kits.base import (Bipolar, Corner, Device, GdsLayers, Kit, Layers, Passives, PassiveShapes, Routing, Rules,
+                             UnitShape, WiringCaps)
 from kadri.kits.spice import Sg13g2Spice
 
 # Read from the generators' GDS of 2 um fingers at L = 0.13 and 1 um, drawn
@@ -36,6 +37,53 @@ PNP_MPA = Bipolar(
     options={"w": 2.0, "l": 0.7, "vias": 0},
     dummies_on_base=True)
 
+# Read from the generators' GDS for plates of 20 um and rppd of 6 and 10 um.
+# The MIM sits between Metal5 (bottom plate, 0.6 um round the MIM) and
+# TopMetal1 (top plate, 0.2 um inside it). The resistor is drawn without its
+# own via stacks (vias 0) and without the bar of contacts that CntB.h1
+# refuses (bar 0); its heads are Metal1 pads 0.46 x 0.29 um.
+PASSIVE_SHAPES = PassiveShapes(
+    cap_generator="sg13g2::cap_cmim",
+    res_generator="sg13g2::rppd",
+    cap_bottom=((-1, -0.6), (-1, -0.6), (1, 0.6), (1, 0.6)),
+    cap_top=((-1, 0.2), (-1, 0.2), (1, -0.2), (1, -0.2)),
+    cap_bottom_tap=((1, 0.0), (-1, -0.6), (1, 0.6), (1, 0.6)),
+    res_head=((0, -0.23), (1, 0.095), (0, 0.23), (1, 0.385)),
+    res_extent=((0, -0.99), (-1, -1.17), (0, 0.99), (1, 1.17)),
+    cap_top_layer="met6",
+    cap_bottom_layer="met5",
+    res_options={"w": 0.5, "bar": 0, "vias": 0},
+    # Magic writes rppd without its EXTBlock, which the kit's LVS needs to
+    # tell the resistor from a poly wire: it covers the body and both heads
+    res_marks=(((111, 0), ((0, -0.45), (-1, -0.61), (0, 0.45), (1, 0.61))),),
+)
+
+# Metal4 wires stay under the 0.39 um above which the wide-line spacing
+# applies. A via's Magic area is one 0.19 um cut with 0.01 um round it; the
+# pads add the 0.05 um end enclosure and keep Metal2 to Metal5 over their
+# 0.144 um2 minimum area. TopVia1 needs 0.62 um of Metal5 and a 1.64 um
+# TopMetal1 pad.
+ROUTING = Routing(
+    metals=("met1", "met2", "met3", "met4", "met5", "met6"),
+    vias={"via1": 0.21, "via2": 0.21, "via3": 0.21, "via4": 0.21, "via5": 0.62},
+    pads={"met1": (0.31, 0.31), "met2": (0.40, 0.40), "met3": (0.40, 0.40), "met4": (0.40, 0.40),
+          "met5": (0.80, 0.80), "met6": (1.64, 1.64)},
+    wire=0.38,
+)
+
+# The nominal coefficients of the kit's Magic extraction rules (style ngspice).
+WIRING_CAPS = WiringCaps(
+    area={"met1": 35.015, "met2": 18.180, "met3": 11.994, "met4": 8.948, "met5": 7.136, "met6": 5.649},
+    perimeter={"met1": 39.585, "met2": 34.798, "met3": 31.352, "met4": 29.083, "met5": 27.527, "met6": 37.383},
+    overlap={("met2", "met1"): 67.225, ("met3", "met1"): 23.122, ("met3", "met2"): 67.225,
+             ("met4", "met1"): 13.962, ("met4", "met2"): 23.122, ("met4", "met3"): 67.225,
+             ("met5", "met1"): 10.000, ("met5", "met2"): 13.962, ("met5", "met3"): 23.122,
+             ("met5", "met4"): 67.225, ("met6", "met1"): 7.304, ("met6", "met2"): 9.214,
+             ("met6", "met3"): 12.475, ("met6", "met4"): 19.309, ("met6", "met5"): 42.708},
+    sidewall={"met1": (28.735, -0.057), "met2": (40.981, -0.033), "met3": (37.679, -0.045),
+              "met4": (49.526, 0.004), "met5": (53.129, 0.021), "met6": (162.172, 0.343)},
+)
+
 # the locked sign-off corners, compared with the specification's file by a test
 CORNERS = (
     Corner("tt", "tt", 1.2, 27),
@@ -66,6 +114,9 @@ KIT = Kit(
     passives=Passives(cap="cap_cmim", cap_density=1.5, cap_max_side=30.0,
                       res="rppd", res_width=0.5, res_sheet=260.0, cap_high=1.10),
     spice=Sg13g2Spice(),
+    passive_shapes=PASSIVE_SHAPES,
+    routing=ROUTING,
+    wiring_caps=WIRING_CAPS,
     # Magic draws a via of 0.21 um as one 0.19 um cut with 0.01 um of metal round it;
     # the pads and straps add the 0.05 um end enclosure of V1.c1 and Vn.c1.
     rules=Rules(
@@ -106,7 +157,9 @@ KIT = Kit(
         ntap="nsubdiff", ntap_contact="nsubdiffcont",
         nwell="nwell", li=None, mcon=None,
         met1="metal1", via1="via1", met2="metal2", via2="via2", met3="metal3",
-        via3="via3", met4="metal4"),
+        via3="via3", met4="metal4", via4="via4", met5="metal5", via5="via5", met6="metal6"),
     bipolars={"pnpMPA": PNP_MPA},
-    block_layouts=(),
+    block_layouts=("opamp2s",),
+    # the long bias units would make a two-row mirror the widest part of the block
+    bias_rows=4,
 )

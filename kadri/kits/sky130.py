@@ -1,4 +1,5 @@
-from kadri.kits.base import Bipolar, Corner, Device, GdsLayers, Kit, Layers, Passives, PassiveShapes, Rules, UnitShape
+from kadri.kits.base import (Bipolar, Corner, Device, GdsLayers, Kit, Layers, Passives, PassiveShapes, Routing, Rules,
+                             UnitShape)
 from kadri.kits.spice import Sky130Spice
 
 NFET_SHAPE = UnitShape(
@@ -37,6 +38,14 @@ PASSIVE_SHAPES = PassiveShapes(
     res_extent=((0, -0.95), (-1, -2.855), (0, 0.95), (1, 2.855)),
 )
 
+# the op-amp's routes run on met4, which the arrays leave free
+ROUTING = Routing(
+    metals=("met1", "met2", "met3", "met4"),
+    vias={"via1": 0.26, "via2": 0.30, "via3": 0.32},
+    pads={"met1": (0.26, 0.32), "met2": (0.32, 0.40), "met3": (0.50, 0.50)},
+    wire=0.40,
+)
+
 # the locked sign-off corners, compared with the specification's file by a test
 CORNERS = (
     Corner("tt", "tt", 1.8, 27),
@@ -54,6 +63,7 @@ KIT = Kit(
     passives=Passives(cap="sky130_fd_pr__cap_mim_m3_1", cap_density=2.0, cap_max_side=30.0,
                       res="sky130_fd_pr__res_high_po", res_width=0.35, res_sheet=325.0, cap_high=1.115),
     passive_shapes=PASSIVE_SHAPES,
+    routing=ROUTING,
     spice=Sky130Spice(),
     pdk="sky130A",
     magicrc="sky130A/libs.tech/magic/sky130A.magicrc",

@@ -91,7 +91,10 @@ UNREAD_CELL = re.compile(r"^Cell (\S+) couldn't be read")
 # The pnpMPA generator labels E, B and C before it paints the layers under them,
 # and Magic moves each label to the layer it ends on. That is expected in the
 # generator's own cell only.
-GENERATOR_MOVES = re.compile(r'^Moving label "[EBC]" from \S+ to \S+ in cell (pnpMPA_\w+)\.$')
+# The same holds for the ihp-sg13g2 MIM (C1 moves onto its contact) and
+# rppd (B, R1 and R2 onto their contacts).
+GENERATOR_MOVES = re.compile(r'^Moving label "(?:[EBC]|C1|R1|R2)" from \S+ to \S+ in cell '
+                             r'((?:pnpMPA|cap_cmim|rppd)_\w+)\.$')
 
 
 def complaints(log, top, new_cells=()):
@@ -118,8 +121,9 @@ def magic_command(kit, script_path):
     return ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc(kit)), str(script_path)]
 
 
-def run_magic(kit, tcl_text, gds_path, top, timeout=600, new_cells=()):
-    """Run a drawing script and move its GDS into place only when Magic succeeded."""
+def run_magic(kit, tcl_text, gds_path, top, timeout=600, new_cells=(), finish=None):
+    """Run a drawing script and move its GDS into place only when Magic succeeded.
+    finish, when given, edits the written GDS before it is moved into place."""
     if shutil.which("magic") is None:
         raise KadriError("magic is not on PATH")
     pdk_root()
@@ -141,6 +145,8 @@ def run_magic(kit, tcl_text, gds_path, top, timeout=600, new_cells=()):
         found = complaints(log, top, new_cells)
         if found:
             raise KadriError("magic failed: it reported\n" + "\n".join(found[:10]))
+        if finish is not None:
+            finish(out)
         gds_path.parent.mkdir(parents=True, exist_ok=True)
         staged = gds_path.with_name(f".{gds_path.name}.part")
         shutil.copyfile(out, staged)

@@ -24,12 +24,7 @@ DUMMIES = 2
 # latch-up reach of its ring (LU.3).
 ROWS = 4
 
-# routing on the fourth metal
-WIRE = 0.40          # met4 wire width
-VIA3 = 0.32          # Magic's via3 area
-VIA2 = 0.30
-VIA1 = 0.26
-STACK_PAD = {"met1": (0.26, 0.32), "met2": (0.32, 0.40), "met3": (0.50, 0.50)}
+# routing on the fourth metal, in the kit's widths (kit.routing)
 EDGE_PIN = 1.0       # length of a port pin at the block edge
 END_INSET = 0.40      # a first-stage wire over the end dummies, in from the last diffusion edge
 TRACK_SPACE = 0.80     # between the third-metal tracks of the groups, for less coupling between nets
@@ -40,6 +35,7 @@ WELL_GAP = 1.5       # pair ring to the n-well of the PMOS side
 PASSIVE_GAP = 1.5    # n-well to the MIM plate and the resistor's tap ring
 CHANNEL = 1.0        # out1 channel above the load's n-well
 RES_GAP = 1.5        # MIM plate to the resistor, and the resistor to the driver's n-well
+LANDING_GAP = 0.6    # a landing pad below the MIM's bottom plate, on the plate's own metal
 
 
 @dataclass(frozen=True)
@@ -151,7 +147,7 @@ class OpampLayout(Drawn):
 
     def __init__(self, design, kit):
         kit.require_layout()
-        if kit.passive_shapes is None or kit.layers.met4 is None:
+        if kit.passive_shapes is None or kit.routing is None or kit.layers.met4 is None:
             raise KadriError(f"kit {kit.name} has no MIM, resistor or fourth-metal data for the op-amp layout")
         if design.kit != kit.name:
             raise KadriError(f"the design is for {design.kit}, not {kit.name}")
@@ -163,6 +159,7 @@ class OpampLayout(Drawn):
         self.design = design
         self.kit = kit
         self.rules = kit.rules
+        self.wire_width = kit.routing.wire
         self.block = Block()
         self._groups()
         self._floorplan()
@@ -178,11 +175,13 @@ class OpampLayout(Drawn):
             return abba_rows(d["m3"].fingers, ROWS)
         if plan.key == "bias":
             counts = {letter: d[name].fingers for letter, name in zip(LETTERS, plan.devices)}
-            rows, factor = centroid_rows(counts)
-            if factor != 1:
-                raise KadriError("the bias mirror needs an even finger count for every device, so its two-row "
-                                 "centroid holds the sized devices; resize the op-amp")
-            return rows
+            blocks = self.kit.bias_rows // 2
+            if any(count % (2 * blocks) for count in counts.values()):
+                raise KadriError(f"the bias mirror needs finger counts divisible by {2 * blocks} on "
+                                 f"{self.kit.name}, so its {2 * blocks}-row centroid holds the sized devices; "
+                                 "resize the op-amp")
+            rows, _ = centroid_rows({letter: count // blocks for letter, count in counts.items()})
+            return rows * blocks
         return single_rows(d["m6"].fingers, ROWS)
 
     def _groups(self):
@@ -229,7 +228,7 @@ class OpampLayout(Drawn):
         extent = Rect(*self.kit.passive_box("res_extent", self.design.rz_length))
         rz_x = driver.outline.x0 - RES_GAP - extent.x1
         cc_x = rz_x + extent.x0 - RES_GAP - bottom.x1
-        cc_y = load.outline.y1 + CHANNEL + 2 * WIRE + PASSIVE_GAP - bottom.y0
+        cc_y = load.outline.y1 + CHANNEL + 2 * self.wire_width + PASSIVE_GAP - bottom.y0
         if cc_x + bottom.x0 < load.outline.x0:
             raise KadriError("Cc does not fit above the load; the load is narrower than the plate and the resistor")
         self.block.cc = [(snap(cc_x), snap(cc_y))]
@@ -241,33 +240,36 @@ class OpampLayout(Drawn):
         self.block.shapes.append(Shape(route, net, layer, rect.snapped()))
 
     def vertical(self, route, net, x, y0, y1, layer="met4"):
-        self.wire(route, net, layer, Rect(x - WIRE / 2, min(y0, y1) - WIRE / 2, x + WIRE / 2, max(y0, y1) + WIRE / 2))
+        half = self.wire_width / 2
+        self.wire(route, net, layer, Rect(x - half, min(y0, y1) - half, x + half, max(y0, y1) + half))
 
     def horizontal(self, route, net, y, x0, x1, layer="met4"):
-        self.wire(route, net, layer, Rect(min(x0, x1) - WIRE / 2, y - WIRE / 2, max(x0, x1) + WIRE / 2, y + WIRE / 2))
+        half = self.wire_width / 2
+        self.wire(route, net, layer, Rect(min(x0, x1) - half, y - half, max(x0, x1) + half, y + half))
 
-    def via3(self, route, net, x, y):
-        self.wire(route, net, "via3", centred(x, y, VIA3, VIA3))
+    def via(self, route, net, name, x, y):
+        size = self.kit.routing.vias[name]
+        self.wire(route, net, name, centred(x, y, size, size))
 
-    def stack(self, route, net, x, y, top="met4"):
-        """Vias from the first metal up to top at one point, with their pads."""
-        sizes = {"via1": VIA1, "via2": VIA2, "via3": VIA3}
-        for layer in ("met1", "via1", "met2", "via2", "met3", "via3"):
-            if layer == top or (layer == "via3" and top != "met4"):
-                break
-            if layer in STACK_PAD:
-                width, height = STACK_PAD[layer]
-                self.wire(route, net, layer, centred(x, y, width, height))
-            else:
-                self.wire(route, net, layer, centred(x, y, sizes[layer], sizes[layer]))
+    def stack(self, route, net, x, y, top="met4", bottom="met1"):
+        """Vias from bottom up to top at one point, with a pad on every metal
+        below top; the route that lands there draws the top metal."""
+        metals = self.kit.routing.metals
+        if top not in metals or bottom not in metals or metals.index(bottom) >= metals.index(top):
+            raise KadriError(f"route {route}: no via stack from {bottom} to {top} on kit {self.kit.name}")
+        for index in range(metals.index(bottom), metals.index(top)):
+            width, height = self.kit.routing.pads[metals[index]]
+            self.wire(route, net, metals[index], centred(x, y, width, height))
+            self.via(route, net, f"via{index + 1}", x, y)
 
     def drop(self, route, net, x, group, kind="track", span=None):
         """A vertical wire at x over every piece of the net in the group, a via on each; returns their ys."""
         ys = [piece.cy for piece in group.pieces(net, kind)]
         for piece in group.pieces(net, kind):
-            if not piece.x0 + VIA3 / 2 + 0.05 <= x <= piece.x1 - VIA3 / 2 - 0.05:
+            reach = self.kit.routing.vias["via3"] / 2 + 0.05
+            if not piece.x0 + reach <= x <= piece.x1 - reach:
                 raise KadriError(f"route {route}: x = {x:.3f} um misses a {net} piece of the {group.plan.key}")
-            self.via3(route, net, x, piece.cy)
+            self.via(route, net, "via3", x, piece.cy)
         return ys
 
     def pin(self, port, layer, rect):
@@ -297,8 +299,8 @@ class OpampLayout(Drawn):
         ys = self.drop("VSS", "VSS", x, bias)
         foot = bias.ring.y0 + band / 2
         self.stack("VSS", "VSS", x, foot)
-        self.vertical("VSS", "VSS", x, bias.ring.y0 + WIRE / 2, max(ys))
-        self.pin("VSS", "met4", Rect(x - WIRE / 2, bias.ring.y0, x + WIRE / 2, bias.ring.y0 + EDGE_PIN))
+        self.vertical("VSS", "VSS", x, bias.ring.y0 + self.wire_width / 2, max(ys))
+        self.pin("VSS", "met4", Rect(x - self.wire_width / 2, bias.ring.y0, x + self.wire_width / 2, bias.ring.y0 + EDGE_PIN))
         for fraction in (0.05, 0.5, 0.95):
             x = self.column(bias, fraction)
             self.wire("VSS", "VSS", "met1", Rect(x - 0.5, bias.ring.y1 - band, x + 0.5, pair.ring.y0 + band))
@@ -306,8 +308,8 @@ class OpampLayout(Drawn):
         # IBIAS: the diode's drain and every gate, to the bottom edge
         x = self.column(bias, 0.20)
         ys = self.drop("IBIAS", "IBIAS", x, bias)
-        self.vertical("IBIAS", "IBIAS", x, bias.ring.y0 + WIRE / 2, max(ys))
-        self.pin("IBIAS", "met4", Rect(x - WIRE / 2, bias.ring.y0, x + WIRE / 2, bias.ring.y0 + EDGE_PIN))
+        self.vertical("IBIAS", "IBIAS", x, bias.ring.y0 + self.wire_width / 2, max(ys))
+        self.pin("IBIAS", "met4", Rect(x - self.wire_width / 2, bias.ring.y0, x + self.wire_width / 2, bias.ring.y0 + EDGE_PIN))
 
         # inputs: the gate stubs of two middle rows, straight out to the left edge
         rows = len(pair.array.rows)
@@ -332,12 +334,12 @@ class OpampLayout(Drawn):
 
         # out1 up to the channel, left to Cc's top plate and right to the M6 gates
         plate = Rect(*self.kit.passive_box("cap_top", self.design.cc_side)).moved(*self.block.cc[0])
-        channel = snap(load.outline.y1 + CHANNEL + WIRE / 2)
+        channel = snap(load.outline.y1 + CHANNEL + self.wire_width / 2)
         self.wire("out1:channel", "out1", "met4",
-                  Rect(x_out1 - WIRE / 2, high + WIRE / 2, x_out1 + WIRE / 2, channel + WIRE / 2))
+                  Rect(x_out1 - self.wire_width / 2, high + self.wire_width / 2, x_out1 + self.wire_width / 2, channel + self.wire_width / 2))
         x_cc = snap(plate.x1 - 2.0)
         self.horizontal("out1:cc", "out1", channel, x_out1, x_cc)
-        self.wire("out1:cc", "out1", "met4", Rect(x_cc - WIRE / 2, channel + WIRE / 2, x_cc + WIRE / 2, plate.y0 + WIRE))
+        self._to_top_plate(x_cc, channel, plate)
         x_gate = snap(driver.x + driver.array.layout.units[0].diff.x0 - 1.1)
         self.horizontal("out1:m6", "out1", channel, x_out1, x_gate)
         ys = self.drop("out1:m6", "out1", x_gate, driver, "stub")
@@ -347,18 +349,21 @@ class OpampLayout(Drawn):
         # the port on the bottom edge below
         x_out = self.column(driver, 0.15)
         ys = self.drop("OUT", "OUT", x_out, bias) + self.drop("OUT", "OUT", x_out, driver)
-        self.vertical("OUT", "OUT", x_out, bias.ring.y0 + WIRE / 2, max(ys))
-        self.pin("OUT", "met4", Rect(x_out - WIRE / 2, bias.ring.y0, x_out + WIRE / 2, bias.ring.y0 + EDGE_PIN))
+        self.vertical("OUT", "OUT", x_out, bias.ring.y0 + self.wire_width / 2, max(ys))
+        self.pin("OUT", "met4", Rect(x_out - self.wire_width / 2, bias.ring.y0, x_out + self.wire_width / 2, bias.ring.y0 + EDGE_PIN))
 
         # Rz: its head to the Cc bottom plate (cz), its foot to the nearest M6 drain track
         rz_x, rz_y = self.block.rz
         head = Rect(*self.kit.passive_box("res_head", self.design.rz_length)).moved(rz_x, rz_y)
         foot = Rect(head.x0, 2 * rz_y - head.y1, head.x1, 2 * rz_y - head.y0)
         bottom = Rect(*self.kit.passive_box("cap_bottom", self.design.cc_side)).moved(*self.block.cc[0])
-        y = snap(head.y1 - 0.3)
-        self.stack("cz", "cz", head.cx, y, top="met3")
-        self.wire("cz", "cz", "met3", Rect(bottom.x1 - 0.5, y - 0.25, head.cx + 0.25, y + 0.25))
-        y = snap(foot.y0 + 0.3)
+        # a short head (one row of contacts) takes its stack at its centre
+        tall = head.height > 0.6
+        y = snap(head.y1 - 0.3 if tall else head.cy)
+        layer = self.kit.passive_shapes.cap_bottom_layer
+        self.stack("cz", "cz", head.cx, y, top=layer)
+        self.wire("cz", "cz", layer, Rect(bottom.x1 - 0.5, y - 0.25, head.cx + 0.25, y + 0.25))
+        y = snap(foot.y0 + 0.3 if tall else foot.cy)
         self.stack("OUT:rz", "OUT", foot.cx, y)
         self.horizontal("OUT:rz", "OUT", y, foot.cx, x_out)
         self.vertical("OUT:rz", "OUT", x_out, max(ys), y)
@@ -372,10 +377,30 @@ class OpampLayout(Drawn):
         ys = self.drop("VDD", "VDD", x, driver)
         top = driver.ring.y1 - band / 2
         self.stack("VDD", "VDD", x, top)
-        self.vertical("VDD", "VDD", x, min(ys), driver.ring.y1 - WIRE / 2)
-        self.pin("VDD", "met4", Rect(x - WIRE / 2, driver.ring.y1 - EDGE_PIN, x + WIRE / 2, driver.ring.y1))
+        self.vertical("VDD", "VDD", x, min(ys), driver.ring.y1 - self.wire_width / 2)
+        self.pin("VDD", "met4", Rect(x - self.wire_width / 2, driver.ring.y1 - EDGE_PIN, x + self.wire_width / 2, driver.ring.y1))
         for y in (load.ring.y0 + band / 2, load.ring.y1 - band / 2):
             self.wire("VDD", "VDD", "met1", Rect(load.ring.x1 - band, y - 0.5, driver.ring.x0 + band, y + 0.5))
+
+    def _to_top_plate(self, x, channel, plate):
+        """out1 from the channel up to Cc's top plate. Where the plate's
+        terminal is above the routing metal, the stack lands outside the
+        bottom plate and a tab on the top metal reaches over to the plate."""
+        layer = self.kit.passive_shapes.cap_top_layer
+        half = self.wire_width / 2
+        if layer == "met4":
+            self.wire("out1:cc", "out1", "met4", Rect(x - half, channel + half, x + half, plate.y0 + 2 * half))
+            return
+        bottom = Rect(*self.kit.passive_box("cap_bottom", self.design.cc_side)).moved(*self.block.cc[0])
+        metals = self.kit.routing.metals
+        below = metals[metals.index(layer) - 1]
+        landing = snap(bottom.y0 - LANDING_GAP - self.kit.routing.pads[below][1] / 2)
+        if landing - channel < 2 * half + self.rules.met3_space:
+            raise KadriError("Cc sits too low over the channel for out1 to land below its bottom plate")
+        self.wire("out1:cc", "out1", "met4", Rect(x - half, channel + half, x + half, landing + half))
+        self.stack("out1:cc", "out1", x, landing, top=layer, bottom="met4")
+        width, height = self.kit.routing.pads[layer]
+        self.wire("out1:cc", "out1", layer, Rect(x - width / 2, landing - height / 2, x + width / 2, plate.y0 + width))
 
     # outputs
 
@@ -443,13 +468,14 @@ class OpampLayout(Drawn):
 
     def tcl(self):
         layers = self.kit.layers
-        names = {"met1": layers.met1, "via1": layers.via1, "met2": layers.met2, "via2": layers.via2,
-                 "met3": layers.met3, "via3": layers.via3, "met4": layers.met4, "nwell": layers.nwell}
+        names = {name: getattr(layers, name) for name in ("met1", "via1", "met2", "via2", "met3", "via3", "met4",
+                                                           "via4", "met5", "via5", "met6", "nwell")}
         subcells = [group.array.script() for group in self.block.groups.values()]
         script = MagicScript(NAME)
         shapes = self.kit.passive_shapes
-        script.generated("cap", shapes.cap_generator, w=self.design.cc_side, l=self.design.cc_side)
-        script.generated("res", shapes.res_generator, l=self.design.rz_length, guard=1)
+        script.generated("cap", shapes.cap_generator, w=self.design.cc_side, l=self.design.cc_side,
+                         **shapes.cap_options)
+        script.generated("res", shapes.res_generator, l=self.design.rz_length, guard=1, **shapes.res_options)
         for group in self.block.groups.values():
             script.instance(group.cell, f"X{group.plan.key}", group.x, group.y)
         for index, (x, y) in enumerate(self.block.cc, 1):
@@ -466,4 +492,23 @@ class OpampLayout(Drawn):
 
     def gds(self, path):
         cells = [group.cell for group in self.block.groups.values()]
-        return run_magic(self.kit, self.tcl(), path, NAME, new_cells=cells)
+        return run_magic(self.kit, self.tcl(), path, NAME, new_cells=cells, finish=self._add_marks)
+
+    def _add_marks(self, path):
+        """The layers that Magic leaves out of the kit's resistor cell."""
+        marks = self.kit.passive_shapes.res_marks
+        if not marks:
+            return
+        import klayout.db as kdb
+        layout = kdb.Layout()
+        layout.read(str(path))
+        prefix = self.kit.passive_shapes.res_generator.split("::")[-1] + "_"
+        cells = [cell for cell in layout.each_cell() if cell.name.startswith(prefix)]
+        if len(cells) != 1:
+            raise KadriError(f"the GDS holds {len(cells)} resistor cells named {prefix}*, where one was drawn")
+        for (layer, datatype), spec in marks:
+            half = self.design.rz_length / 2
+            x0, y0, x1, y1 = (k * half + c for k, c in spec)
+            index = layout.layer(layer, datatype)
+            cells[0].shapes(index).insert(kdb.DBox(x0, y0, x1, y1))
+        layout.write(str(path))

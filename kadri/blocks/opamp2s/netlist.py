@@ -7,6 +7,10 @@ def diffusion(kit, polarity):
     device = next(device for device in kit.devices.values() if device.polarity == polarity)
     if not kit.draws("opamp2s") or device.shape is None:
         return None
+    # The ihp-sg13g2 models work out the junctions themselves when none are
+    # given, from a 0.34 um extension (z1), which is the one drawn.
+    if kit.spice.scale:
+        return None
     extension = device.shape.sd_extension
     return kit.unit_width * extension, 2 * (kit.unit_width + extension)
 
