@@ -33,7 +33,7 @@ GEN_SG13G2_kp_pair_p_lmin_cc := pair --dev sg13_lv_pmos --w 4 --l 0.13 --centroi
 GEN_SG13G2_kp_pnp_1_8 := bjt-array --dev pnpMPA --ratio 1:8
 
 OPAMP_KITS := sky130 sg13g2
-# matched groups of the sky130 op-amp layout, judged by check-layout
+# matched groups of the op-amp layout of each kit, judged by check-layout
 OPAMP_GROUPS := pair load bias
 KIT_sky130 := sky130
 KIT_sg13g2 := ihp-sg13g2
@@ -132,12 +132,16 @@ check-layout-sky130: prims-sky130 opamp2s
 		$(BUILD)/opamp2s/sky130/opamp2s.gds || status=1;) \
 	exit $$status
 
-# on ihp-sg13g2 also the kit rules that we measure ourselves: LU.b and the wide-line spacings
-check-layout-sg13g2: prims-sg13g2
+# on ihp-sg13g2 also the kit rules that we measure ourselves: LU.b and the wide-line spacings,
+# on every reference cell and on the whole op-amp
+check-layout-sg13g2: prims-sg13g2 opamp2s
 	@status=0; \
 	$(foreach cell,$(REFERENCE_SG13G2),$(KADRI) check --kit ihp-sg13g2 --dummies $(DUMMIES_$(cell)) \
 		$(PRIMS_SG13G2)/$(cell).gds || status=1;) \
+	$(foreach group,$(OPAMP_GROUPS),$(KADRI) check --kit ihp-sg13g2 --dummies 2 --cell opamp2s_$(group) \
+		$(BUILD)/opamp2s/sg13g2/opamp2s.gds || status=1;) \
 	$(foreach cell,$(REFERENCE_SG13G2),$(PYTHON) -m kadri.checks.ihp_rules $(PRIMS_SG13G2)/$(cell).gds || status=1;) \
+	$(PYTHON) -m kadri.checks.ihp_rules $(BUILD)/opamp2s/sg13g2/opamp2s.gds || status=1; \
 	exit $$status
 
 test: setup

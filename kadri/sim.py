@@ -155,6 +155,13 @@ def free_cores():
 
 # netlist
 
+def check_kit(text, kit, source):
+    """Both kits extract to the same path, so a netlist must name the kit's own transistor."""
+    if not re.search(rf"\b{re.escape(kit.spice.nmos)}\b", text):
+        raise KadriError(f"{source} holds no {kit.spice.nmos}, so it is not a netlist of kit {kit.name}; "
+                         f"extract it with signoff extract signoff/{BLOCK}_{kit.short}.toml")
+
+
 def netlist_text(kit, design, extracted):
     from kadri.blocks.opamp2s.netlist import render_netlist
 
@@ -168,6 +175,8 @@ def netlist_text(kit, design, extracted):
         source = "the schematic netlist"
     if not re.search(rf"^\s*\.subckt\s+{BLOCK}\s", text, re.I | re.M):
         raise KadriError(f"{source} holds no .subckt {BLOCK}")
+    if extracted:
+        check_kit(text, kit, source)
     return text
 
 

@@ -42,14 +42,26 @@ def kit(kit_name):
     return _ready(kit_name)
 
 
-@pytest.fixture(scope="session")
-def sky130_extracted():
-    """The netlist that signoff extracts from the built sky130 op-amp layout, extracted once."""
+def _extracted(short):
+    """The netlist that signoff extracts from the built op-amp layout of one kit.
+    Both kits extract to one path, so each is copied aside at once."""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
-    if not (ROOT / "build" / "opamp2s" / "sky130" / "opamp2s.gds").is_file():
-        pytest.fail("the sky130 op-amp layout is not built; run make all first")
-    result = subprocess.run(["signoff", "extract", "signoff/opamp2s_sky130.toml"], cwd=ROOT,
+    if not (ROOT / "build" / "opamp2s" / short / "opamp2s.gds").is_file():
+        pytest.fail(f"the {short} op-amp layout is not built; run make all first")
+    result = subprocess.run(["signoff", "extract", f"signoff/opamp2s_{short}.toml"], cwd=ROOT,
                             capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
-    return ROOT / "build" / "extracted" / "opamp2s.spice"
+    kept = ROOT / "build" / "extracted" / f"opamp2s_{short}.spice"
+    shutil.copyfile(ROOT / "build" / "extracted" / "opamp2s.spice", kept)
+    return kept
+
+
+@pytest.fixture(scope="session")
+def sky130_extracted():
+    return _extracted("sky130")
+
+
+@pytest.fixture(scope="session")
+def sg13g2_extracted():
+    return _extracted("sg13g2")

@@ -156,23 +156,39 @@ def _signoff(tmp_path, *arguments, status=0):
                           capture_output=True, text=True, env=env, timeout=300)
 
 
-@pytest.mark.parametrize("status", [0, 1, 2])
-def test_signoff_verb_builds_then_passes_signoff_through(tmp_path, sky130, status):
-    result = _signoff(tmp_path, "opamp2s", "--kit", "sky130", "--jobs", "2", status=status)
+# the exit statuses pass through kit-neutral code, so ihp-sg13g2 tries one
+@pytest.mark.parametrize("kit_name, status", [("sky130", 0), ("sky130", 1), ("sky130", 2), ("ihp-sg13g2", 1)])
+def test_signoff_verb_builds_then_passes_signoff_through(tmp_path, kit, status):
+    result = _signoff(tmp_path, "opamp2s", "--kit", kit.name, "--jobs", "2", status=status)
     assert result.returncode == status
-    assert result.stdout == ("fake signoff: run signoff/opamp2s_sky130.toml -j 2\n"
+    assert result.stdout == (f"fake signoff: run signoff/opamp2s_{kit.short}.toml -j 2\n"
                              "SIGNOFF FAIL fake\n")
     assert "fake signoff: stderr line" in result.stderr
-    assert (tmp_path / "build" / "opamp2s" / "sky130" / "opamp2s.gds").is_file()
-    assert (tmp_path / "build" / "benches" / "opamp2s_sky130" / "loop.sp").is_file()
+    assert "not drawn yet" not in result.stderr
+    assert (tmp_path / "build" / "opamp2s" / kit.short / "opamp2s.gds").is_file()
+    assert (tmp_path / "build" / "benches" / f"opamp2s_{kit.short}" / "loop.sp").is_file()
 
 
-def test_signoff_verb_says_when_a_kit_has_no_layout(tmp_path):
-    result = _signoff(tmp_path, "opamp2s", "--kit", "ihp-sg13g2")
-    assert result.returncode == 0
-    assert "ihp-sg13g2 layout of opamp2s is not drawn yet" in result.stderr
-    assert "judges the schematic only" in result.stderr
-    assert result.stdout.endswith("SIGNOFF FAIL fake\n")
+def test_signoff_verb_says_when_a_kit_has_no_layout(tmp_path, monkeypatch, capsys):
+    import dataclasses
+
+    import kadri.blocks.opamp2s.build as block_build
+    import kadri.kits
+    from kadri.cli import main
+
+    schematic_only = dataclasses.replace(kadri.kits.get_kit("ihp-sg13g2"), block_layouts=())
+    for module in (kadri.kits, block_build):
+        monkeypatch.setattr(module, "get_kit", lambda name: schematic_only)
+    for folder in ("designs", "signoff"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    monkeypatch.chdir(tmp_path)
+    fake = Path(__file__).parent / "cases" / "fake_signoff"
+    monkeypatch.setenv("PATH", f"{fake}{os.pathsep}{os.environ['PATH']}")
+    assert main(["signoff", "opamp2s", "--kit", "ihp-sg13g2"]) == 0
+    err = capsys.readouterr().err
+    assert "ihp-sg13g2 layout of opamp2s is not drawn yet" in err
+    assert "judges the schematic only" in err
+    assert (tmp_path / "build" / "opamp2s" / "sg13g2" / "opamp2s.spice").is_file()
     assert not list((tmp_path / "build").rglob("*.gds"))
 
 

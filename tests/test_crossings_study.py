@@ -235,7 +235,14 @@ def test_a_missing_netlist_stops_the_study(block, tmp_path, capsys, monkeypatch)
     assert command("opamp2s", "--kit", "ihp-sg13g2", "--netlist", str(other), "--extracted",
                    "--out", str(tmp_path)) == 1
     assert "not both" in capsys.readouterr().err
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["other.spice"]
+
+    # both kits extract to one path, so a sky130 netlist must not pass for an ihp-sg13g2 one
+    sky130 = tmp_path / "sky130.spice"
+    sky130.write_text(".subckt opamp2s INP INN OUT IBIAS VDD VSS\n"
+                      "Xm1 n1 INN tail VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1\n.ends\n")
+    assert command("opamp2s", "--kit", "ihp-sg13g2", "--netlist", str(sky130), "--out", str(tmp_path)) == 1
+    assert "holds no sg13_lv_nmos, so it is not a netlist of kit ihp-sg13g2" in capsys.readouterr().err
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["other.spice", "sky130.spice"]
 
 
 def test_an_unknown_block_stops_the_study(tmp_path, capsys):

@@ -5,25 +5,33 @@ import pytest
 
 from kadri.blocks.opamp2s.build import build
 from kadri.blocks.opamp2s.design import TOPOLOGY, load_design
-from kadri.blocks.opamp2s.layout import GROUPS, WIRE, OpampLayout, abba_rows, single_rows
+from kadri.blocks.opamp2s.layout import GROUPS, OpampLayout, abba_rows, single_rows
 from kadri.blocks.opamp2s.netlist import render_netlist
 from kadri.checks.extract import extract
 from kadri.checks.layout import run as run_checks
 from kadri.errors import KadriError
+from kadri.kits import get_kit
 
-CASES = Path(__file__).parent / "cases" / "opamp2s"
-
-# sky130 GDS layers of the fourth metal, its via and the third metal
-MET4, VIA3, MET3 = (71, 20), (70, 44), (70, 20)
+CASES = Path(__file__).parent / "cases"
 
 
-@pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    from kadri.kits import get_kit
-    kit = get_kit("sky130")
+def metal(kit, number):
+    """GDS layer of the numbered metal; sky130's local interconnect comes first."""
+    return kit.gds.conductors[number - 1 + (1 if kit.layers.li else 0)]
+
+
+def via(kit, number):
+    """GDS layer of the via from the numbered metal to the one above."""
+    return kit.gds.vias[number - 1 + (1 if kit.layers.li else 0)]
+
+
+# The sky130 case keeps the bare test ids it had before the second kit was drawn.
+@pytest.fixture(scope="module", params=[pytest.param("sky130", id=pytest.HIDDEN_PARAM), "ihp-sg13g2"])
+def drawn(request, tmp_path_factory):
+    kit = get_kit(request.param)
     design = load_design(kit)
     layout = OpampLayout(design, kit)
-    folder = tmp_path_factory.mktemp("opamp2s")
+    folder = tmp_path_factory.mktemp(f"opamp2s_{kit.short}")
     layout.write(folder)
     return layout, folder / "opamp2s.gds"
 
@@ -51,7 +59,7 @@ def _top_boxes(path, pair):
 
 # floorplan
 
-def test_every_device_is_placed_with_its_finger_count(drawn, sky130):
+def test_every_device_is_placed_with_its_finger_count(drawn):
     layout, gds = drawn
     placement = layout.placement()
     assert sorted(placement) == sorted(TOPOLOGY)
@@ -63,7 +71,7 @@ def test_every_device_is_placed_with_its_finger_count(drawn, sky130):
                                           str(device.fingers)] for line in report.splitlines()), name
 
 
-def test_drawn_units_per_device_in_the_gds(drawn, sky130):
+def test_drawn_units_per_device_in_the_gds(drawn):
     layout, gds = drawn
     d = layout.design.devices
     expected = {
@@ -73,7 +81,7 @@ def test_drawn_units_per_device_in_the_gds(drawn, sky130):
         "opamp2s_driver": {"OUT": d["m6"].fingers},
     }
     for cell, counts in expected.items():
-        extraction = extract(sky130, gds, cell)
+        extraction = extract(layout.kit, gds, cell)
         found = {}
         for unit in extraction.units:
             if unit.is_dummy:
@@ -85,22 +93,23 @@ def test_drawn_units_per_device_in_the_gds(drawn, sky130):
 
 
 @pytest.mark.parametrize("cell", ["opamp2s_pair", "opamp2s_load", "opamp2s_bias"])
-def test_matched_groups_pass_the_layout_checks(drawn, sky130, cell):
-    _, gds = drawn
+def test_matched_groups_pass_the_layout_checks(drawn, cell):
+    layout, gds = drawn
     lines = []
-    run_checks(sky130, gds, cell=cell, required_dummies=2, out=lines.append)
+    run_checks(layout.kit, gds, cell=cell, required_dummies=2, out=lines.append)
     assert len(lines) == 3 and all("FAIL" not in line for line in lines)
 
 
-def test_layout_is_drawn_from_the_schematics_own_design(drawn, sky130, tmp_path):
+def test_layout_is_drawn_from_the_schematics_own_design(drawn, tmp_path):
     layout, gds = drawn
-    assert (gds.parent / "opamp2s.spice").read_text() == render_netlist(layout.design, sky130)
-    design = load_design(sky130)
-    assert OpampLayout(design, sky130).design is design
-    written = build("sky130", tmp_path)
-    netlist = tmp_path / "opamp2s" / "sky130" / "opamp2s.spice"
+    kit = layout.kit
+    assert (gds.parent / "opamp2s.spice").read_text() == render_netlist(layout.design, kit)
+    design = load_design(kit)
+    assert OpampLayout(design, kit).design is design
+    written = build(kit.name, tmp_path)
+    netlist = tmp_path / "opamp2s" / kit.short / "opamp2s.spice"
     assert netlist in written
-    assert netlist.read_text() == render_netlist(load_design(sky130), sky130)
+    assert netlist.read_text() == render_netlist(load_design(kit), kit)
 
 
 def test_rows_fold_within_the_latch_up_reach():
@@ -135,25 +144,26 @@ def test_route_lengths_against_the_drawn_wires(drawn):
     the n1 wire stands alone, and the out1 wire covers the same span before it
     turns to Cc and the M6 gates."""
     layout, gds = drawn
+    wire = layout.wire_width
     source = _layout(gds)
     top = source.cell("opamp2s")
-    met4 = db.Region(top.shapes(source.find_layer(*MET4))).merged()
-    cuts = db.Region(top.shapes(source.find_layer(*VIA3)))
+    met4 = db.Region(top.shapes(source.find_layer(*metal(layout.kit, 4)))).merged()
+    cuts = db.Region(top.shapes(source.find_layer(*via(layout.kit, 3))))
     routes = layout.routes()
     x = {net: next(shape.rect.cx for shape in layout.block.shapes
                    if shape.route == f"{net}:pair-load" and shape.layer == "met4") for net in ("n1", "out1")}
     dbu = source.dbu
 
     def strip(net, y0=-1e4, y1=1e4):
-        box = db.DBox(x[net] - WIRE / 2, y0, x[net] + WIRE / 2, y1).to_itype(dbu)
+        box = db.DBox(x[net] - wire / 2, y0, x[net] + wire / 2, y1).to_itype(dbu)
         return met4 & db.Region(box)
 
     middle = next(shape.rect.cy for shape in layout.block.shapes
                   if shape.route == "n1:pair-load" and shape.layer == "met4")
     n1 = next(polygon.bbox() for polygon in met4.each()
               if polygon.bbox().contains(db.DPoint(x["n1"], middle).to_itype(dbu)))
-    assert n1.width() * dbu == pytest.approx(WIRE)
-    length = n1.height() * dbu - WIRE
+    assert n1.width() * dbu == pytest.approx(wire)
+    length = n1.height() * dbu - wire
     assert length == pytest.approx(routes["n1:pair-load"]["length"], abs=0.001)
     assert length == pytest.approx(routes["out1:pair-load"]["length"], abs=0.001)
     out1 = strip("out1", n1.bottom * dbu, n1.top * dbu)
@@ -163,7 +173,7 @@ def test_route_lengths_against_the_drawn_wires(drawn):
         assert inside.count() == routes[f"{net}:pair-load"]["vias"]
 
 
-def test_equal_length_by_hand(drawn, sky130):
+def test_equal_length_by_hand(drawn):
     """A hand calculation: both wires run from the lowest first-stage track of the
     pair to the highest of the load, read as met3 in the drawn subcells."""
     layout, gds = drawn
@@ -171,7 +181,7 @@ def test_equal_length_by_hand(drawn, sky130):
     spans = []
     for key, cell in (("pair", "opamp2s_pair"), ("load", "opamp2s_load")):
         group = layout.block.groups[key]
-        tracks = [box for box in _boxes(source, source.cell(cell), MET3, recursive=True)
+        tracks = [box for box in _boxes(source, source.cell(cell), metal(layout.kit, 3), recursive=True)
                   if box.width() > 20 and box.height() == pytest.approx(0.5)]
         ys = sorted({round(box.center().y + group.y, 4) for box in tracks})
         spans.append(ys)
@@ -183,7 +193,9 @@ def test_equal_length_by_hand(drawn, sky130):
 
 
 def test_ports_are_labelled_on_metal_in_the_top_cell(drawn):
-    _, gds = drawn
+    layout, gds = drawn
+    texts = {pair for datatypes in layout.kit.gds.texts for pair in datatypes}
+    routing = {metal(layout.kit, 3)[0], metal(layout.kit, 4)[0]}
     layout = _layout(gds)
     top = layout.cell("opamp2s")
     labels = {}
@@ -192,24 +204,34 @@ def test_ports_are_labelled_on_metal_in_the_top_cell(drawn):
         for shape in top.shapes(index).each(db.Shapes.STexts):
             labels[shape.text_string] = (info.layer, info.datatype)
     assert sorted(labels) == sorted(["INP", "INN", "OUT", "IBIAS", "VDD", "VSS"])
-    assert all(layer in (70, 71) and datatype in (5, 16) for layer, datatype in labels.values())
+    assert all(layer in routing and (layer, datatype) in texts for layer, datatype in labels.values())
 
 
 # bad input
 
+RESISTOR_WIDTH = {"sky130": "0.35", "ihp-sg13g2": "0.5"}
+
+
 @pytest.mark.parametrize("case, message", [
     ("missing_m5", "not a readable opamp2s design"),
     ("garbled_fingers", "m6 has '23O' fingers"),
-    ("wide_rz", "only 0.35 um wide"),
+    ("wide_rz", "only {width} um wide"),
     ("nokit", "is a design for nokit"),
 ])
-def test_bad_design_fails_and_leaves_no_gds(sky130, tmp_path, case, message):
-    with pytest.raises(KadriError, match=message):
-        build("sky130", tmp_path, CASES / f"{case}.toml")
+def test_bad_design_fails_and_leaves_no_gds(kit, tmp_path, case, message):
+    folder = CASES / ("opamp2s" if kit.short == "sky130" else f"opamp2s_{kit.short}")
+    with pytest.raises(KadriError, match=message.format(width=RESISTOR_WIDTH[kit.name])):
+        build(kit.name, tmp_path, folder / f"{case}.toml")
     assert not list(tmp_path.rglob("*.gds"))
 
 
-def test_missing_design_file_fails(sky130, tmp_path):
+def test_bias_counts_that_the_four_row_centroid_cannot_hold_fail(sg13g2, tmp_path):
+    with pytest.raises(KadriError, match="divisible by 4"):
+        build(sg13g2.name, tmp_path, CASES / "opamp2s_sg13g2" / "odd_bias.toml")
+    assert not list(tmp_path.rglob("*.gds"))
+
+
+def test_missing_design_file_fails(kit, tmp_path):
     with pytest.raises(KadriError, match="is missing"):
-        build("sky130", tmp_path, tmp_path / "absent.toml")
+        build(kit.name, tmp_path, tmp_path / "absent.toml")
     assert not list(tmp_path.rglob("*.gds"))

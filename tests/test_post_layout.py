@@ -1,5 +1,3 @@
-from pathlib import Path
-
 import pytest
 
 from kadri.blocks.opamp2s.benches import FIGURES, render_bench
@@ -9,25 +7,24 @@ from kadri.blocks.opamp2s.wiring import node_caps
 from kadri.kits import get_kit
 from kadri.spice.runner import Run, run_many
 
-ROOT = Path(__file__).resolve().parent.parent
-EXTRACTED = ROOT / "build" / "extracted" / "opamp2s.spice"
 
-
-@pytest.fixture(scope="module")
-def drawn(tmp_path_factory, sky130_extracted):
-    """The committed sky130 design, its predictions with the wiring it carries,
-    and the netlist that signoff extracts from its built layout."""
-    sky130 = get_kit("sky130")
-    design = load_design(sky130)
-    folder = tmp_path_factory.mktemp("post_layout")
-    sizer = Sizer(sky130, design.vdd, 2e-12, folder / "size", log=lambda text: None)
+# The sky130 case keeps the bare test ids it had before the second kit was drawn.
+@pytest.fixture(scope="module", params=[pytest.param("sky130", id=pytest.HIDDEN_PARAM), "ihp-sg13g2"])
+def drawn(request, tmp_path_factory):
+    """The committed design, its predictions with the wiring it carries, and
+    the netlist that signoff extracts from its built layout."""
+    kit = get_kit(request.param)
+    extracted = request.getfixturevalue(f"{kit.short}_extracted")
+    design = load_design(kit)
+    folder = tmp_path_factory.mktemp(f"post_layout_{kit.short}")
+    sizer = Sizer(kit, design.vdd, 2e-12, folder / "size", log=lambda text: None)
     ops, predicted = sizer.verify(design, "verify")
-    return sky130, design, predicted, folder
+    return kit, design, predicted, folder, extracted
 
 
 def test_design_carries_the_wiring_of_its_own_layout(drawn):
-    _, design, _, _ = drawn
-    extracted = node_caps(EXTRACTED)
+    _, design, _, _, netlist = drawn
+    extracted = node_caps(netlist)
     assert set(design.wiring) == set(extracted)
     for node, value in extracted.items():
         assert design.wiring[node] == pytest.approx(value, rel=0.02, abs=0.5e-15), node
@@ -36,10 +33,10 @@ def test_design_carries_the_wiring_of_its_own_layout(drawn):
 def test_loop_prediction_with_wiring_against_the_extracted_netlist(drawn):
     """R1 and R2 after extraction: the loop model with the design's wiring
     against the loop bench on the extracted netlist."""
-    kit, design, predicted, folder = drawn
+    kit, design, predicted, folder, netlist = drawn
     deck = render_bench("loop", vcm=design.vcm, cl=design.cl, ibias=design.ibias)
     runs = [Run(name=f"{corner}/loop", folder=folder / corner, deck=deck, kit=kit, corner=kit.corner(corner),
-                netlist=EXTRACTED, expect=FIGURES["loop"]) for corner in ("ss_hot", "ff_cold")]
+                netlist=netlist, expect=FIGURES["loop"]) for corner in ("ss_hot", "ff_cold")]
     results = {result.name.split("/")[0]: result for result in run_many(runs, jobs=2)}
     for corner, result in results.items():
         assert result.ok, result.error
@@ -49,12 +46,17 @@ def test_loop_prediction_with_wiring_against_the_extracted_netlist(drawn):
     assert abs(predicted["ff_cold"]["pm_deg"] - pm) <= 5, (predicted["ff_cold"]["pm_deg"], pm)
 
 
-@pytest.mark.xfail(strict=True, reason="kadri:miss:sky130_slew")
-def test_slew_stretch_row_after_extraction(drawn):
-    kit, design, _, folder = drawn
+SLEW_MISS = {"sky130": "kadri:miss:sky130_slew"}
+
+
+def test_slew_stretch_row_after_extraction(drawn, request):
+    kit, design, _, folder, netlist = drawn
+    # a stretch row, so signoff only prints it; a miss is listed here instead
+    if kit.name in SLEW_MISS:
+        request.node.add_marker(pytest.mark.xfail(strict=True, reason=SLEW_MISS[kit.name]))
     deck = render_bench("slew", vcm=design.vcm, cl=design.cl, ibias=design.ibias)
     run = Run(name="ss_hot/slew", folder=folder / "slew", deck=deck, kit=kit, corner=kit.corner("ss_hot"),
-              netlist=EXTRACTED, expect=FIGURES["slew"])
+              netlist=netlist, expect=FIGURES["slew"])
     result = run_many([run], jobs=1)[0]
     assert result.ok, result.error
     assert result.figures["slew_vus"] >= 10

@@ -71,3 +71,53 @@ def test_bottom_plate_to_substrate_by_hand(sky130):
     perimeter = 2 * ((x1 - x0) + (y1 - y0))
     by_hand = area * 12.37e-18 + perimeter * 40.99e-18
     assert extracted == pytest.approx(by_hand, rel=0.25)
+
+
+def test_sg13g2_bottom_plate_to_substrate_by_hand(sg13g2, sg13g2_extracted):
+    """The same on ihp-sg13g2, where Cc's bottom plate is Metal5
+    (7.136 aF/um2 and 27.527 aF/um in its Magic technology)."""
+    from kadri.blocks.opamp2s.design import load_design
+    totals, pairs = read(sg13g2_extracted)
+    design = load_design(sg13g2)
+    x0, y0, x1, y1 = sg13g2.passive_box("cap_bottom", design.cc_side)
+    by_hand = (x1 - x0) * (y1 - y0) * 7.136e-18 + 2 * ((x1 - x0) + (y1 - y0)) * 27.527e-18
+    assert pairs[("VSS", "cz")] == pytest.approx(by_hand, rel=0.25)
+
+
+def test_floorplan_estimate_of_the_bottom_plate_by_hand(sg13g2):
+    """cz is the bottom plate and one short Metal5 wire to Rz, so its estimate
+    is the plate's area and perimeter to the substrate and a little more."""
+    from kadri.blocks.opamp2s.design import load_design
+    from kadri.blocks.opamp2s.wiring import estimate
+    design = load_design(sg13g2)
+    x0, y0, x1, y1 = sg13g2.passive_box("cap_bottom", design.cc_side)
+    plate = (x1 - x0) * (y1 - y0) * 7.136e-18 + 2 * ((x1 - x0) + (y1 - y0)) * 27.527e-18
+    caps = estimate(design, sg13g2)
+    assert plate < caps["cz"] + caps.get("out1-cz", 0.0) < 1.2 * plate
+
+
+def test_floorplan_estimate_against_the_extraction(sg13g2, sg13g2_extracted):
+    """Each node's total of the estimate within a third of Magic's, which
+    catches a coefficient or unit off by a factor of two."""
+    from kadri.blocks.opamp2s.design import load_design
+    from kadri.blocks.opamp2s.wiring import NODES, estimate
+
+    def totals(caps):
+        result = {node: caps[node] for node in NODES}
+        for key, value in caps.items():
+            if "-" in key:
+                for node in key.split("-"):
+                    result[node] += value
+        return result
+
+    estimated = totals(estimate(load_design(sg13g2), sg13g2))
+    extracted = totals(node_caps(sg13g2_extracted))
+    for node in NODES:
+        assert estimated[node] == pytest.approx(extracted[node], rel=0.35), node
+
+
+def test_a_kit_without_wiring_coefficients_has_no_estimate(sky130):
+    from kadri.blocks.opamp2s.design import load_design
+    from kadri.blocks.opamp2s.wiring import estimate
+    with pytest.raises(KadriError, match="no wiring coefficients"):
+        estimate(load_design(sky130), sky130)

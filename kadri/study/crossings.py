@@ -14,8 +14,8 @@ from pathlib import Path
 
 from kadri.blocks.opamp2s.design import design_path, spice_number
 from kadri.errors import KadriError
-from kadri.sim import (BLOCK, EXTRACTED, free_cores, markdown_table, names, report_progress, text_table,
-                        whole_number)
+from kadri.sim import (BLOCK, EXTRACTED, check_kit, free_cores, markdown_table, names, report_progress,
+                        text_table, whole_number)
 from kadri.spice.runner import Run, run_many
 from kadri.study.corners import crossings as kit_crossings
 from kadri.study.corners import family
@@ -271,6 +271,8 @@ def read_netlist(kit, design, extracted=False, path=None):
         netlist = Netlist("schematic", f"schematic rendered from designs/{BLOCK}_{kit.short}.toml", text)
     if not re.search(rf"^\s*\.subckt\s+{BLOCK}\s", netlist.text.decode(errors="replace"), re.I | re.M):
         raise KadriError(f"{netlist.source} holds no .subckt {BLOCK}")
+    if path:
+        check_kit(netlist.text.decode(errors="replace"), kit, path)
     return netlist
 
 

@@ -288,6 +288,7 @@ class OpampLayout(Drawn):
         g = self.block.groups
         bias, pair, load, driver = g["bias"], g["pair"], g["load"], g["driver"]
         band = self.rules.ring_width
+        half = self.wire_width / 2
 
         # tail: pair sources to the M5 drains
         x = self.column(bias, 0.30)
@@ -299,8 +300,8 @@ class OpampLayout(Drawn):
         ys = self.drop("VSS", "VSS", x, bias)
         foot = bias.ring.y0 + band / 2
         self.stack("VSS", "VSS", x, foot)
-        self.vertical("VSS", "VSS", x, bias.ring.y0 + self.wire_width / 2, max(ys))
-        self.pin("VSS", "met4", Rect(x - self.wire_width / 2, bias.ring.y0, x + self.wire_width / 2, bias.ring.y0 + EDGE_PIN))
+        self.vertical("VSS", "VSS", x, bias.ring.y0 + half, max(ys))
+        self.pin("VSS", "met4", Rect(x - half, bias.ring.y0, x + half, bias.ring.y0 + EDGE_PIN))
         for fraction in (0.05, 0.5, 0.95):
             x = self.column(bias, fraction)
             self.wire("VSS", "VSS", "met1", Rect(x - 0.5, bias.ring.y1 - band, x + 0.5, pair.ring.y0 + band))
@@ -308,8 +309,8 @@ class OpampLayout(Drawn):
         # IBIAS: the diode's drain and every gate, to the bottom edge
         x = self.column(bias, 0.20)
         ys = self.drop("IBIAS", "IBIAS", x, bias)
-        self.vertical("IBIAS", "IBIAS", x, bias.ring.y0 + self.wire_width / 2, max(ys))
-        self.pin("IBIAS", "met4", Rect(x - self.wire_width / 2, bias.ring.y0, x + self.wire_width / 2, bias.ring.y0 + EDGE_PIN))
+        self.vertical("IBIAS", "IBIAS", x, bias.ring.y0 + half, max(ys))
+        self.pin("IBIAS", "met4", Rect(x - half, bias.ring.y0, x + half, bias.ring.y0 + EDGE_PIN))
 
         # inputs: the gate stubs of two middle rows, straight out to the left edge
         rows = len(pair.array.rows)
@@ -334,9 +335,9 @@ class OpampLayout(Drawn):
 
         # out1 up to the channel, left to Cc's top plate and right to the M6 gates
         plate = Rect(*self.kit.passive_box("cap_top", self.design.cc_side)).moved(*self.block.cc[0])
-        channel = snap(load.outline.y1 + CHANNEL + self.wire_width / 2)
+        channel = snap(load.outline.y1 + CHANNEL + half)
         self.wire("out1:channel", "out1", "met4",
-                  Rect(x_out1 - self.wire_width / 2, high + self.wire_width / 2, x_out1 + self.wire_width / 2, channel + self.wire_width / 2))
+                  Rect(x_out1 - half, high + half, x_out1 + half, channel + half))
         x_cc = snap(plate.x1 - 2.0)
         self.horizontal("out1:cc", "out1", channel, x_out1, x_cc)
         self._to_top_plate(x_cc, channel, plate)
@@ -349,8 +350,8 @@ class OpampLayout(Drawn):
         # the port on the bottom edge below
         x_out = self.column(driver, 0.15)
         ys = self.drop("OUT", "OUT", x_out, bias) + self.drop("OUT", "OUT", x_out, driver)
-        self.vertical("OUT", "OUT", x_out, bias.ring.y0 + self.wire_width / 2, max(ys))
-        self.pin("OUT", "met4", Rect(x_out - self.wire_width / 2, bias.ring.y0, x_out + self.wire_width / 2, bias.ring.y0 + EDGE_PIN))
+        self.vertical("OUT", "OUT", x_out, bias.ring.y0 + half, max(ys))
+        self.pin("OUT", "met4", Rect(x_out - half, bias.ring.y0, x_out + half, bias.ring.y0 + EDGE_PIN))
 
         # Rz: its head to the Cc bottom plate (cz), its foot to the nearest M6 drain track
         rz_x, rz_y = self.block.rz
@@ -377,8 +378,8 @@ class OpampLayout(Drawn):
         ys = self.drop("VDD", "VDD", x, driver)
         top = driver.ring.y1 - band / 2
         self.stack("VDD", "VDD", x, top)
-        self.vertical("VDD", "VDD", x, min(ys), driver.ring.y1 - self.wire_width / 2)
-        self.pin("VDD", "met4", Rect(x - self.wire_width / 2, driver.ring.y1 - EDGE_PIN, x + self.wire_width / 2, driver.ring.y1))
+        self.vertical("VDD", "VDD", x, min(ys), driver.ring.y1 - half)
+        self.pin("VDD", "met4", Rect(x - half, driver.ring.y1 - EDGE_PIN, x + half, driver.ring.y1))
         for y in (load.ring.y0 + band / 2, load.ring.y1 - band / 2):
             self.wire("VDD", "VDD", "met1", Rect(load.ring.x1 - band, y - 0.5, driver.ring.x0 + band, y + 0.5))
 
