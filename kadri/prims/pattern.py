@@ -75,6 +75,38 @@ def centroid_rows(counts):
     return [lower, upper], factor
 
 
+def centroid_grid(counts, rows):
+    """rows rows (an even number), point-symmetric about the array centre.
+
+    Every count must be even, since each unit has its image in the other half,
+    and the units must fill whole rows. The smallest devices sit nearest the
+    centre. Row 0 is the bottom row.
+    """
+    if rows < 2 or rows % 2:
+        raise KadriError(f"a common-centroid array needs an even number of rows, not {rows}")
+    odd = sorted(letter for letter, count in counts.items() if count % 2)
+    if odd:
+        raise KadriError(f"device(s) {''.join(odd)} have an odd unit count, which a {rows}-row centroid "
+                         "cannot place point-symmetric")
+    total = sum(counts.values())
+    if total % rows:
+        raise KadriError(f"{total} units do not fill {rows} rows")
+    columns = total // rows
+    middle = ((rows - 1) / 2, (columns - 1) / 2)
+    # the lower half, nearest the centre first; each place's image is in the upper half
+    places = sorted(((row, column) for row in range(rows // 2) for column in range(columns)),
+                    key=lambda place: ((place[0] - middle[0]) ** 2 + (place[1] - middle[1]) ** 2,
+                                       place[0], place[1]))
+    grid = [[None] * columns for _ in range(rows)]
+    remaining = iter(places)
+    for letter in sorted(counts, key=lambda key: (counts[key], key)):
+        for _ in range(counts[letter] // 2):
+            row, column = next(remaining)
+            grid[row][column] = letter
+            grid[rows - 1 - row][columns - 1 - column] = letter
+    return grid
+
+
 def centroids(rows):
     """Mean (column, row) of every device's units."""
     sums = {}

@@ -16,7 +16,7 @@ from kadri.layout.geometry import Rect, bound, centred, snap
 from kadri.layout.magic import MagicScript, run_magic
 from kadri.prims.array import UnitArray
 from kadri.prims.base import Drawn
-from kadri.prims.pattern import centroid_rows, row_pattern
+from kadri.prims.pattern import centroid_grid, centroid_rows, row_pattern
 
 NAME = "opamp2s"
 DUMMIES = 2
@@ -35,6 +35,7 @@ WELL_GAP = 1.5       # pair ring to the n-well of the PMOS side
 PASSIVE_GAP = 1.5    # n-well to the MIM plate and the resistor's tap ring
 CHANNEL = 1.0        # out1 channel above the load's n-well
 RES_GAP = 1.5        # MIM plate to the resistor, and the resistor to the driver's n-well
+ROUTE_PITCH = 1.2    # between two fourth-metal verticals whose spans overlap
 LANDING_GAP = 0.6    # a landing pad below the MIM's bottom plate, on the plate's own metal
 
 
@@ -175,13 +176,17 @@ class OpampLayout(Drawn):
             return abba_rows(d["m3"].fingers, ROWS)
         if plan.key == "bias":
             counts = {letter: d[name].fingers for letter, name in zip(LETTERS, plan.devices)}
-            blocks = self.kit.bias_rows // 2
-            if any(count % (2 * blocks) for count in counts.values()):
-                raise KadriError(f"the bias mirror needs finger counts divisible by {2 * blocks} on "
-                                 f"{self.kit.name}, so its {2 * blocks}-row centroid holds the sized devices; "
-                                 "resize the op-amp")
-            rows, _ = centroid_rows({letter: count // blocks for letter, count in counts.items()})
-            return rows * blocks
+            if self.kit.bias_rows == 2:
+                rows, factor = centroid_rows(counts)
+                if factor != 1:
+                    raise KadriError("the bias mirror needs an even finger count for every device, so its "
+                                     "two-row centroid holds the sized devices; resize the op-amp")
+                return rows
+            try:
+                return centroid_grid(counts, self.kit.bias_rows)
+            except KadriError as error:
+                raise KadriError(f"the bias mirror cannot be drawn in {self.kit.bias_rows} rows on "
+                                 f"{self.kit.name} ({error}); resize the op-amp") from None
         return single_rows(d["m6"].fingers, ROWS)
 
     def _groups(self):
@@ -229,8 +234,13 @@ class OpampLayout(Drawn):
         rz_x = driver.outline.x0 - RES_GAP - extent.x1
         cc_x = rz_x + extent.x0 - RES_GAP - bottom.x1
         cc_y = load.outline.y1 + CHANNEL + 2 * self.wire_width + PASSIVE_GAP - bottom.y0
-        if cc_x + bottom.x0 < load.outline.x0:
-            raise KadriError("Cc does not fit above the load; the load is narrower than the plate and the resistor")
+        # Both sit above the wells, so a load narrower than the plate and the
+        # resistor moves them right, over the driver, rather than past the block's edge.
+        shift = load.outline.x0 - (cc_x + bottom.x0)
+        if shift > 0:
+            rz_x, cc_x = rz_x + shift, cc_x + shift
+            if rz_x + extent.x1 > driver.outline.x1:
+                raise KadriError("Cc and Rz do not fit above the load and the driver")
         self.block.cc = [(snap(cc_x), snap(cc_y))]
         self.block.rz = (snap(rz_x), snap(cc_y))
 
@@ -271,6 +281,20 @@ class OpampLayout(Drawn):
                 raise KadriError(f"route {route}: x = {x:.3f} um misses a {net} piece of the {group.plan.key}")
             self.via(route, net, "via3", x, piece.cy)
         return ys
+
+    def clear_column(self, x, y0, y1):
+        """x, or the nearest step of ROUTE_PITCH either side of it, where no
+        fourth-metal vertical already drawn overlaps the span y0 to y1."""
+        def free(candidate):
+            return not any(shape.layer == "met4" and shape.rect.height > shape.rect.width
+                           and shape.rect.y0 < y1 and shape.rect.y1 > y0
+                           and abs(shape.rect.cx - candidate) < ROUTE_PITCH for shape in self.block.shapes)
+
+        for step in range(41):
+            candidate = snap(x + ROUTE_PITCH * ((step + 1) // 2) * (1 if step % 2 else -1))
+            if free(candidate):
+                return candidate
+        raise KadriError(f"no free column for a vertical near x = {x:.3f} um")
 
     def pin(self, port, layer, rect):
         self.block.pins.append((port, layer, rect.snapped()))
@@ -338,7 +362,7 @@ class OpampLayout(Drawn):
         channel = snap(load.outline.y1 + CHANNEL + half)
         self.wire("out1:channel", "out1", "met4",
                   Rect(x_out1 - half, high + half, x_out1 + half, channel + half))
-        x_cc = snap(plate.x1 - 2.0)
+        x_cc = snap(min(max(x_out1, plate.x0 + 2.0), plate.x1 - 2.0))
         self.horizontal("out1:cc", "out1", channel, x_out1, x_cc)
         self._to_top_plate(x_cc, channel, plate)
         x_gate = snap(driver.x + driver.array.layout.units[0].diff.x0 - 1.1)
@@ -348,7 +372,7 @@ class OpampLayout(Drawn):
 
         # OUT: the M7 drains straight up to the M6 drains near the driver's left end,
         # the port on the bottom edge below
-        x_out = self.column(driver, 0.15)
+        x_out = self.clear_column(self.column(driver, 0.15), bias.ring.y0, driver.ring.y1)
         ys = self.drop("OUT", "OUT", x_out, bias) + self.drop("OUT", "OUT", x_out, driver)
         self.vertical("OUT", "OUT", x_out, bias.ring.y0 + half, max(ys))
         self.pin("OUT", "met4", Rect(x_out - half, bias.ring.y0, x_out + half, bias.ring.y0 + EDGE_PIN))

@@ -10,9 +10,8 @@ checks judge the drawn result: the devices' common centroid, the dummies at ever
 and the closed guard ring.
 
 The primitives are drawn and signed off on both SKY130 and IHP SG13G2. The op-amp is sized,
-netlisted and simulated on both kits. On SKY130 it is also drawn from the primitives and
-signed off on its extracted netlist. Its ihp-sg13g2 layout is not drawn yet, so the
-ihp-sg13g2 op-amp is judged on its schematic.
+netlisted, drawn from the primitives and simulated on both kits, and each kit's op-amp is
+judged on its extracted netlist.
 
 ## Commands
 
@@ -21,13 +20,13 @@ Run both from the repository root. Each sets up its own Python environment in
 
 | Command | What it does |
 |---|---|
-| `make` | draws the reference pairs, mirrors and bipolar array of each kit into `build/prims/sky130/` and `build/prims/sg13g2/`, writes the op-amp netlist of each kit and the sky130 op-amp layout into `build/opamp2s/`, renders every testbench into `build/benches/`, and prints where everything went |
+| `make` | draws the reference pairs, mirrors and bipolar array of each kit into `build/prims/sky130/` and `build/prims/sg13g2/`, writes the op-amp netlist and layout of each kit into `build/opamp2s/`, renders every testbench into `build/benches/`, and prints where everything went |
 | `make test` | runs the test suite (pytest) |
 
 `make check-layout` runs the layout checks on every reference cell of both kits and on the
-matched groups of the sky130 op-amp (pair, load and bias mirror), and on every ihp-sg13g2
-cell also our own measurement of the kit rules LU.b and the wide-line spacings
-(`python -m kadri.checks.ihp_rules GDS`). `make signoff` runs `signoff run` on the four
+matched groups of each kit's op-amp (pair, load and bias mirror), and on every ihp-sg13g2
+cell and the whole ihp-sg13g2 op-amp also our own measurement of the kit rules LU.b and the
+wide-line spacings (`python -m kadri.checks.ihp_rules GDS`). `make signoff` runs `signoff run` on the four
 configurations (prims_sky130, prims_sg13g2, opamp2s_sky130 and opamp2s_sg13g2). `make opdata` regenerates the operating-point tables and `make size`
 the two design files, both committed. CI runs `.ci/run`,
 which builds everything from source, signs off every configuration one after another,
@@ -94,10 +93,9 @@ doc/crossings.md.
 kadri signoff opamp2s --kit sky130
 ```
 
-This builds the op-amp of that kit (netlist, benches and, where the kit's layout half is
-built, the layout) and hands over to `signoff run signoff/opamp2s_KIT.toml`, whose output
-and exit status it passes through untouched. `--jobs N` gives signoff N cores. On
-ihp-sg13g2 it first says that the layout is not drawn, so signoff judges the schematic.
+This builds the op-amp of that kit (netlist, layout and benches) and hands over to
+`signoff run signoff/opamp2s_KIT.toml`, whose output and exit status it passes through
+untouched. `--jobs N` gives signoff N cores.
 
 ## Counting the resistors of an extracted netlist
 
