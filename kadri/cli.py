@@ -70,8 +70,9 @@ def build_parser():
     size.add_argument("--out", help="design file (default designs/opamp2s_KIT.toml)")
     size.add_argument("--target", action="append", default=[], metavar="NAME=VALUE",
                       help="move one sizing target, such as gain_db=66 (repeatable)")
-    size.add_argument("--wiring", metavar="NETLIST",
-                      help="extracted netlist of the drawn op-amp, whose node capacitances the loop model adds")
+    size.add_argument("--wiring", metavar="FILE",
+                      help="wiring capacitance that the loop model adds: the extracted netlist of the drawn op-amp, "
+                           "or a .toml file whose [wiring] table gives it in fF")
     size.add_argument("--start", metavar="DESIGN",
                       help="refine this design file (the drawn one) instead of searching the tables")
 
@@ -158,8 +159,8 @@ def _size(args):
     command += "".join(f" --target {item}" for item in args.target)
     wiring = None
     if args.wiring:
-        from kadri.blocks.opamp2s.wiring import node_caps
-        wiring = node_caps(args.wiring)
+        from kadri.blocks.opamp2s.wiring import load
+        wiring = load(args.wiring)
         command += f" --wiring {args.wiring}"
     first = None
     if args.start:

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from kadri.blocks.opamp2s.wiring import node_caps, read
+from kadri.blocks.opamp2s.wiring import load, node_caps, read
 from kadri.errors import KadriError
 
 CASES = Path(__file__).parent / "cases" / "wiring"
@@ -47,6 +47,33 @@ def test_a_node_without_capacitance_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(KadriError, match="no capacitance on tail"):
         node_caps(path)
+
+
+def test_an_estimate_is_read_in_femtofarads():
+    caps = load(ROOT / "designs" / "opamp2s_sg13g2_wiring.toml")
+    assert caps["out1"] == pytest.approx(500e-15)
+    assert caps["out1-cz"] == pytest.approx(70e-15)
+    assert len(caps) == 9
+
+
+@pytest.mark.parametrize("text, message", [
+    ((CASES / "garbled.toml").read_text(), "OUT = 'four hundred' is not a capacitance in fF"),
+    ('[wiring]\n"vdd" = 10\n', "'vdd' is neither a node"),
+    ('[wiring]\n"out1-out1" = 10\n', "'out1-out1' is neither a node"),
+    ('[wiring]\n"tail" = -5\n', "is not a capacitance in fF"),
+    ('[wiring\n"tail" = 5\n', "is not readable TOML"),
+    ('[nodes]\n"tail" = 5\n', "has no \\[wiring\\] table"),
+])
+def test_a_garbled_estimate_fails(tmp_path, text, message):
+    path = tmp_path / "estimate.toml"
+    path.write_text(text)
+    with pytest.raises(KadriError, match=message):
+        load(path)
+
+
+def test_a_missing_estimate_fails(tmp_path):
+    with pytest.raises(KadriError, match="wiring file .* is not there"):
+        load(tmp_path / "none.toml")
 
 
 def test_bottom_plate_to_substrate_by_hand(sky130):

@@ -1,4 +1,5 @@
-"""Wiring capacitance of the op-amp's nodes, read from Magic's extracted netlist.
+"""Wiring capacitance of the op-amp's nodes, read from Magic's extracted netlist
+or from an estimate in a TOML file.
 
 Magic names every piece of a net NET__something once wire resistance is
 extracted, so a capacitor is counted on the net before the double underscore.
@@ -8,6 +9,7 @@ A capacitor between two nets counts on both.
 import argparse
 import math
 import sys
+import tomllib
 from pathlib import Path
 
 from kadri.errors import KadriError
@@ -78,6 +80,38 @@ def node_caps(path):
                 caps[first] -= value
                 caps[second] -= value
     return caps
+
+
+def estimate(path):
+    """The loop model's wiring in farads from the [wiring] table of a TOML file,
+    in fF, keyed as the design file keys it: a node, or "a-b" between two nodes."""
+    path = Path(path)
+    if not path.is_file():
+        raise KadriError(f"wiring file {path} is not there")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise KadriError(f"wiring file {path} is not readable TOML: {error}") from None
+    table = data.get("wiring")
+    if not isinstance(table, dict) or not table:
+        raise KadriError(f"wiring file {path} has no [wiring] table of capacitances in fF")
+    caps = {}
+    for key, value in table.items():
+        nodes = key.split("-")
+        if len(nodes) > 2 or any(node not in NODES for node in nodes) or len(set(nodes)) != len(nodes):
+            raise KadriError(f"wiring file {path}: '{key}' is neither a node ({', '.join(NODES)}) "
+                             f"nor two of them as \"a-b\"")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise KadriError(f"wiring file {path}: {key} = {value!r} is not a capacitance in fF")
+        caps[key] = float(value) * 1e-15
+    return caps
+
+
+def load(path):
+    """The loop model's wiring from an estimate (.toml) or an extracted netlist."""
+    if Path(path).suffix == ".toml":
+        return estimate(path)
+    return node_caps(path)
 
 
 def main(argv=None):
