@@ -10,8 +10,8 @@ from kadri.errors import KadriError
 from kadri.study.corners import crossings
 
 IREF = 5e-6
-TAIL_UNITS = 5
-SINK_UNITS = 12
+# tail and sink units against the bias diode
+SPLIT = {"sky130": (5, 12), "sg13g2": (4, 13)}
 
 # targets of the sizing, each at the worst of the locked corners and the crossings
 TARGETS = {
@@ -23,6 +23,9 @@ TARGETS = {
     "vos_sigma_mv": 1.4,    # at most, at the locked corners, where the offset row samples
     "idd_ua": 100.0,        # at most, scaled with the reference where a crossing moves it
 }
+# The ihp-sg13g2 mirrors run a few percent high, so its current is held at
+# 95 uA to keep the 20% high reference under 120 uA.
+KIT_TARGETS = {"sg13g2": {"idd_ua": 95.0}}
 TAIL_MARGIN = 0.05
 PM_FLOOR = 60.0
 UGB_FLOOR = 10.0
@@ -42,8 +45,9 @@ SEARCH = {
     "sky130": dict(pair=(0.5, 1, 2), load=(1, 2, 4), bias=(1, 2, 4), pair_fingers=FINGERS, load_fingers=FINGERS,
                    cc=(0.5e-12, 3e-12)),
     # the nmos intrinsic gain of ihp-sg13g2 asks for long pair and sink units,
-    # and a short load keeps M6 and its gate charge small
-    "sg13g2": dict(pair=(4, 8), load=(0.5, 1), bias=(8,), pair_fingers=FINGERS, load_fingers=FINGERS,
+    # and a short load keeps M6 and its gate charge small; the space is held
+    # to the region of doc/sg13g2_resize_attempts.md
+    "sg13g2": dict(pair=(4,), load=(0.5,), bias=(8,), pair_fingers=(16, 20, 24), load_fingers=(16, 24, 32),
                    cc=(0.5e-12, 3e-12)),
 }
 MAX_FINGERS = 400
@@ -52,6 +56,22 @@ VDSAT_BIAS = {"sky130": 0.12, "sg13g2": 0.125}
 REFINE_ROUNDS = 3
 # shortest driver length that a post-layout phase-margin miss may take
 SHORT_DRIVER = {"sky130": 0.5, "sg13g2": 0.5}
+# sizes that an unmet target may move between rounds
+MOVES = {"sky130": ("load", "driver"), "sg13g2": ()}
+
+# On ihp-sg13g2 the driver is drawn shorter than the load, which takes most of
+# its gate charge off out1. Its fingers are then set on the operating point at
+# tt so that out1 sits on n1, since the tables hold neither length's offset.
+DRIVER_LENGTH = {"sg13g2": 0.3}
+DRIVER_STEP = 1.5
+
+# ihp-sg13g2 layout: one-finger units on a pitch of L plus this overhead, two
+# dummies at each row end, at most four rows, and no row wider than the limit,
+# which keeps the block near the area row
+UNIT_PITCH = {"sg13g2": 0.89}
+ROW_LIMIT = {"sg13g2": 150.0}
+ROW_DUMMIES = 2
+MAX_ROWS = 4
 
 
 def corners_for(kit, vdd):
@@ -101,8 +121,9 @@ class TablePoint:
         nmos, pmos = sizer.table("n", corner.name), sizer.table("p", corner.name)
         d = design.devices
         vdd, vcm = corner.vdd, design.vcm
-        i1 = TAIL_UNITS * IREF / 2
-        i6 = SINK_UNITS * IREF
+        tail_units, sink_units = sizer.split
+        i1 = tail_units * IREF / 2
+        i6 = sink_units * IREF
         unit = d["m8"].fingers
 
         def look(table, name, vds, current):
@@ -132,7 +153,7 @@ class TablePoint:
             vgs8 = m8["vgs"]
         m1 = look(nmos, "m1", 0.4, i1)
         tail = vcm - m1["vgs"]
-        m5 = look(nmos, "m5", tail, TAIL_UNITS * IREF * d["m5"].fingers / (TAIL_UNITS * unit))
+        m5 = look(nmos, "m5", tail, tail_units * IREF * d["m5"].fingers / (tail_units * unit))
         vsg3 = 0.7
         for _ in range(4):
             m3 = look(pmos, "m3", vsg3, i1)
@@ -145,7 +166,7 @@ class TablePoint:
         m7 = look(nmos, "m7", vcm, i6)
         self.device = {"m1": m1, "m2": m2, "m3": m3, "m4": m4, "m5": m5, "m6": m6, "m7": m7, "m8": m8}
         self.node = {"out": vcm, "xdut.out1": n1, "xdut.n1": n1, "xdut.tail": tail, "ibias": vgs8, "inp": vcm}
-        self.idd = IREF + TAIL_UNITS * IREF + i6
+        self.idd = IREF + tail_units * IREF + i6
         self.cc = sizer.cc_at(design, corner)
         self.rz = sizer.rz_at(design, corner)
 
@@ -157,7 +178,8 @@ class Sizer:
     def __init__(self, kit, vdd, cl, folder, log=print, targets=None, wiring=None):
         check_inputs(kit, vdd, cl)
         self.wiring = dict(wiring or {})
-        self.targets = dict(TARGETS, **(targets or {}))
+        self.targets = dict(TARGETS, **KIT_TARGETS.get(kit.short, {}), **(targets or {}))
+        self.split = SPLIT[kit.short]
         from kadri.opdata import Table
         self.kit, self.vdd, self.cl = kit, vdd, cl
         self.folder = Path(folder)
@@ -222,22 +244,29 @@ class Sizer:
     # first cut from the tables
     def bias_fingers(self, length):
         # Even counts only: the bias mirror's two-row common centroid then
-        # needs no doubling, so the layout draws the sized devices.
+        # needs no doubling, so the layout draws the sized devices. Where the
+        # kit limits the row width, the widest unit that fits is taken if no
+        # unit reaches the VDSAT, so the mirror then runs in strong inversion.
         table = self.table("n", "tt")
-        for fingers in range(2, MAX_FINGERS // SINK_UNITS + 1, 2):
+        units = 1 + sum(self.split)
+        fitting = None
+        for fingers in range(2, MAX_FINGERS // self.split[1] + 1, 2):
+            if not fits(self.kit, fingers * units, length, MAX_ROWS):
+                break
+            fitting = fingers
             try:
                 row = table.at(length, 0.5, id=IREF / fingers)
             except KadriError:
                 continue
             if row["vdsat"] <= VDSAT_BIAS[self.kit.short]:
                 return fingers
-        return None
+        return fitting if self.kit.short in ROW_LIMIT else None
 
     def compensation(self, length, fingers):
         """Cc that puts gm1/Cc at the loop unity-gain target at ss_hot, with a
         quarter more for the higher poles and the high capacitor corner on top."""
         table = self.table("n", "ss_hot")
-        current = TAIL_UNITS * IREF / 2
+        current = self.split[0] * IREF / 2
         row = table.at(length, 0.4, id=current / fingers)
         gm = row["gm"] * fingers
         return gm / (2 * math.pi * self.targets["ugb_mhz"] * 1e6 * 1.25 * self.kit.passives.cap_high)
@@ -245,17 +274,18 @@ class Sizer:
     def build(self, lengths, fingers, cc, vcm, rz_length=5.0):
         pair, load, bias = lengths
         n1, n3, unit = fingers
+        tail_units, sink_units = self.split
         devices = {
             "m1": Device("m1", n1, pair), "m2": Device("m2", n1, pair),
             "m3": Device("m3", n3, load), "m4": Device("m4", n3, load),
-            "m5": Device("m5", TAIL_UNITS * unit, bias),
-            "m6": Device("m6", max(1, round(n3 * 2 * SINK_UNITS / TAIL_UNITS)), load),
-            "m7": Device("m7", SINK_UNITS * unit, bias), "m8": Device("m8", unit, bias),
+            "m5": Device("m5", tail_units * unit, bias),
+            "m6": Device("m6", max(1, round(n3 * 2 * sink_units / tail_units)), load),
+            "m7": Device("m7", sink_units * unit, bias), "m8": Device("m8", unit, bias),
         }
         plates, side = self.plates(cc)
         return Design(kit=self.kit.name, vdd=self.vdd, cl=f"{self.cl * 1e12:g}p", ibias="5u", vcm=vcm,
                       devices=devices, cc_side=side, cc_plates=plates, rz_length=rz_length,
-                      rz_width=self.kit.passives.res_width)
+                      rz_width=self.kit.passives.res_width, wiring=dict(self.wiring))
 
     def plates(self, cc):
         """Square MIM plates in parallel, each within the largest side."""
@@ -270,7 +300,7 @@ class Sizer:
         if not any(corner.name == corner_name for corner in self.locked):
             # the offset row samples the locked corners only
             corner_name = "tt"
-        i1 = TAIL_UNITS * IREF / 2
+        i1 = self.split[0] * IREF / 2
         d = design.devices
         pair = i1 / d["m1"].fingers if exact else 1e-6 * self.kit.unit_width
         load = i1 / d["m3"].fingers if exact else 0.5e-6 * self.kit.unit_width
@@ -314,6 +344,9 @@ class Sizer:
                         for n3 in space["load_fingers"]:
                             design = self.build((pair, load, bias), (n1, n3, unit), cc, vcm)
                             if design.devices["m6"].fingers > MAX_FINGERS:
+                                continue
+                            if any(width > ROW_LIMIT[self.kit.short]
+                                   for width, _ in row_widths(self.kit, design).values()):
                                 continue
                             try:
                                 self.set_rz(design, TablePoint(self, design, self.corner("tt")))
@@ -457,6 +490,45 @@ class Sizer:
             op.cc *= cc_scale
             op.rz *= rz_scale
 
+    def place_driver(self, design, tag="driver"):
+        """The driver at the kit's own length, with the fingers that put out1 on n1 at tt."""
+        m6, m3 = design.devices["m6"], design.devices["m3"]
+        tail_units, sink_units = self.split
+        m6.length = DRIVER_LENGTH[self.kit.short]
+        corner = [self.corner("tt")]
+
+        errors = {}
+
+        def error(fingers):
+            if fingers not in errors:
+                m6.fingers = fingers
+                op = self.operating_points(design, corner, f"{tag}/m6_{fingers}")[0]
+                errors[fingers] = op.node["xdut.out1"] - op.node["xdut.n1"]
+            return errors[fingers]
+
+        # out1 rises as the driver widens; step out from the load's W/L until
+        # the sign turns, then halve the interval
+        low = high = max(1, round(m3.fingers * 2 * sink_units / tail_units * m6.length / m3.length))
+        if error(low) < 0:
+            while error(high) < 0:
+                low, high = high, math.ceil(high * DRIVER_STEP)
+                if high > MAX_FINGERS:
+                    raise KadriError(f"no driver of {m6.length:g} um and up to {MAX_FINGERS} fingers "
+                                     f"puts out1 on n1")
+        else:
+            while error(low) >= 0:
+                if low == 1:
+                    raise KadriError(f"a driver of {m6.length:g} um and one finger still holds out1 above n1")
+                high, low = low, max(1, math.floor(low / DRIVER_STEP))
+        while high - low > 1:
+            middle = (low + high) // 2
+            if error(middle) < 0:
+                low = middle
+            else:
+                high = middle
+        m6.fingers = min((low, high), key=lambda fingers: abs(error(fingers)))
+        self.log(f"size: driver at {m6.length:g} um with {m6.fingers} fingers puts out1 on n1 at tt")
+
     def refine(self, design):
         # the first cut is taken from the tables alone; the wiring of a drawn
         # layout, when given, is added for the rounds on the sized schematic
@@ -486,16 +558,19 @@ class Sizer:
     def adjust(self, design, missed):
         """One step toward the first unmet target that a size can move."""
         d = design.devices
+        moves = MOVES[self.kit.short]
+        tail_units, sink_units = self.split
         # A wider load lowers its VSG, which gives the pair more room at cold and
         # low supply, where the CMRR is lost first.
-        if any(item.startswith(("margin_m1", "margin_m2", "vos_sigma", "cmrr_db")) for item in missed):
+        if "load" in moves and any(item.startswith(("margin_m1", "margin_m2", "vos_sigma", "cmrr_db"))
+                                   for item in missed):
             # whole ABBA rows of the layout: a multiple of eight
             fingers = 8 * round(d["m3"].fingers * 1.25 / 8)
             d["m3"].fingers = d["m4"].fingers = fingers
             ratio = d["m6"].length / d["m3"].length
-            d["m6"].fingers = max(1, round(fingers * 2 * SINK_UNITS / TAIL_UNITS * ratio))
+            d["m6"].fingers = max(1, round(fingers * 2 * sink_units / tail_units * ratio))
             return True
-        if any(item.startswith("pm_deg") for item in missed):
+        if "driver" in moves and any(item.startswith("pm_deg") for item in missed):
             # Past layout, most of the charge at out1 is the driver's gate and
             # wiring, so M6 is shortened. Its fingers shrink with its length,
             # which keeps W/L and so the systematic offset. Cc and Rz are
@@ -551,11 +626,6 @@ def unmet(predictions, T):
     return [f"{key}@{name}" for key, name, _, margin in worst_items(predictions, T) if margin < 0]
 
 
-def slack(predictions, T):
-    """The least normalised margin over every target; at or above zero when all are met."""
-    return min(margin for _, _, _, margin in worst_items(predictions, T))
-
-
 def summary(design):
     d = design.devices
     return (f"pair {d['m1'].fingers}x{d['m1'].length:g}, load {d['m3'].fingers}x{d['m3'].length:g}, "
@@ -580,6 +650,36 @@ def slack(predictions, T):
         terms.append((predictions[name]["cmrr_db"] - T["cmrr_db"]) / 20)
     terms.append(1 - predictions["ff_cold"]["idd_ua"] / T["idd_ua"])
     return min(terms)
+
+
+def row_widths(kit, design):
+    """Widest row of each layout group and its row count, um; empty where the kit sets no pitch.
+
+    The pair and the load are ABBA rows, so each device has an even count in
+    every row; the bias mirror and the driver fill up to four rows."""
+    overhead = UNIT_PITCH.get(kit.short)
+    if overhead is None:
+        return {}
+    d = design.devices
+
+    def width(units, length):
+        return (units + 2 * ROW_DUMMIES) * (length + overhead)
+
+    def interleaved(name):
+        rows = max(rows for rows in range(1, MAX_ROWS + 1) if d[name].fingers % (2 * rows) == 0 or rows == 1)
+        return width(math.ceil(2 * d[name].fingers / rows), d[name].length), rows
+
+    bias = sum(d[name].fingers for name in ("m5", "m7", "m8"))
+    return {"pair": interleaved("m1"), "load": interleaved("m3"),
+            "bias": (width(math.ceil(bias / MAX_ROWS), d["m8"].length), MAX_ROWS),
+            "driver": (width(math.ceil(d["m6"].fingers / MAX_ROWS), d["m6"].length), MAX_ROWS)}
+
+
+def fits(kit, units, length, rows):
+    """Whether units of one length fit the kit's row limit in that many rows."""
+    if kit.short not in ROW_LIMIT:
+        return True
+    return (math.ceil(units / rows) + 2 * ROW_DUMMIES) * (length + UNIT_PITCH[kit.short]) <= ROW_LIMIT[kit.short]
 
 
 def area(kit, design):
@@ -659,6 +759,8 @@ def size(kit, vdd, cl, *, command, out=None, folder=None, targets=None, wiring=N
         first = best.design
         log(f"size: first cut from the tables: {summary(first)}"
             + ("" if best.slack >= 0 else f" (tables show a least margin of {best.slack:+.2f})"))
+        if kit.short in DRIVER_LENGTH:
+            sizer.place_driver(first)
     else:
         # a drawn design is refined as it stands, since its wiring is the one given
         first = start
@@ -683,6 +785,8 @@ def size(kit, vdd, cl, *, command, out=None, folder=None, targets=None, wiring=N
         log(f"size: UNMET {key} at {corner}: best figure {figure:.3f}")
     if not missed:
         log("size: every target met at every corner and crossing")
+    for group, (width, rows) in row_widths(kit, design).items():
+        log(f"size: {group} group, widest row {width:.1f} um in {rows} rows")
 
     path.parent.mkdir(parents=True, exist_ok=True)
     staging = path.with_suffix(".toml.new")
