@@ -60,8 +60,8 @@ SHORT_DRIVER = {"sky130": 0.5, "sg13g2": 0.5}
 MOVES = {"sky130": ("load", "driver"), "sg13g2": ()}
 
 # On ihp-sg13g2 the driver is drawn shorter than the load, which takes most of
-# its gate charge off out1. Its fingers are then set on the operating point at
-# tt so that out1 sits on n1, since the tables hold neither length's offset.
+# its gate charge off out1. The tables hold no such length, so its fingers are
+# set on the operating point at tt, as the count that puts out1 on n1.
 DRIVER_LENGTH = {"sg13g2": 0.3}
 DRIVER_STEP = 1.5
 
