@@ -63,11 +63,12 @@ opdata: setup
 # rewrites the committed design files: the drawn sky130 design is refined with the
 # wiring of its own extracted layout, with the CMRR and offset-sigma targets moved so that
 # the load stops growing before it costs phase margin; the ihp-sg13g2 one sized from the tables
+# with the wiring estimate of its floorplan
 size: opamp2s
 	signoff extract signoff/opamp2s_sky130.toml
 	$(KADRI) size opamp2s --kit sky130 --vdd 1.8 --cl 2p --target cmrr_db=64.5 --target vos_sigma_mv=1.5 \
 		--wiring $(BUILD)/extracted/opamp2s.spice --start designs/opamp2s_sky130.toml
-	$(KADRI) size opamp2s --kit ihp-sg13g2 --vdd 1.2 --cl 2p
+	$(KADRI) size opamp2s --kit ihp-sg13g2 --vdd 1.2 --cl 2p --wiring designs/opamp2s_sg13g2_wiring.toml
 
 setup: $(BUILD)/.setup
 

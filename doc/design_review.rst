@@ -153,7 +153,11 @@ to later work and have not been run here yet.
      - The ihp-sg13g2 design is sized again before it is drawn, with a wiring estimate from
        its own floorplan, and must show one point that meets 65 deg at ff_cold, 12 MHz and
        63 dB at ss_hot and 100 uA at every corner together, or say which target gave way.
-     - Not yet run. The ihp-sg13g2 layout issue asks for this design point first.
+     - Sized with the floorplan's estimate (out1 500 fF, OUT 400 fF); no point met every
+       target, and doc/sg13g2_resize_attempts.md keeps the eleven attempts and the reasons.
+       The committed design predicts 61.0 deg (ff_hot_low_rclow), 10.30 MHz
+       (ss_hot_ref_low, 12.38 MHz at ss_hot), 62.1 dB (ff_hot_low) and 93.6 uA (ff_cold)
+       with the wiring. Not yet drawn or extracted.
    * - C2
      - On the sky130 schematic at tt the open-loop gain is still 69.0 dB at 0.3 V, where
        the tail is crushed, so a gain-drop criterion puts the lower edge of the input range
@@ -170,8 +174,9 @@ to later work and have not been run here yet.
      - medium
      - The bias budget is stated per kit, and the ihp-sg13g2 resize of C1 brings the total
        under 100 uA at every corner.
-     - Not yet run. The ihp-sg13g2 resize of C1 covers it, and the crossings study moves
-       the reference at its kept corners.
+     - The resize of C1 splits the current 1:4:13 and predicts at most 93.6 uA at the
+       locked corners (ff_cold) and 111.7 uA with the reference 20% high; the schematic's
+       dc bench reads 111.7 uA at ff_cold_ref_high (tests/test_design_review.py).
    * - C4
      - signoff keeps only each corner's statistics, so the datasheet's offset histogram had
        no source.
@@ -255,9 +260,9 @@ ihp-sg13g2 schematic and a throw-away signoff configuration.
        it as `{ibias}` with a default `.param ibias`.
      - tests/test_reference_corner.py runs `signoff sim` with a corner at tt and 6 uA on
        both kits and finds the supply current 18 to 20% above tt. The ihp-sg13g2 misses at
-       the reference crossings (9.999 MHz, 124.3 uA) are listed as
-       kadri:miss:sg13g2_reference_low_ugb and kadri:miss:sg13g2_reference_high_current
-       until its resize with its layout.
+       the reference crossings (9.999 MHz, 124.3 uA) were mended by its resize for the
+       floorplan's wiring, whose schematic reads 11.40 MHz and 111.7 uA there
+       (tests/test_design_review.py).
    * - X5
      - Every kept corner runs every bench there, faults included, about 3.5 CPU-minutes
        each, and ten kept corners would not fit the CI budget.

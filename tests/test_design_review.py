@@ -108,10 +108,8 @@ def test_r6_window_bottom_at_the_narrowest_corner(sized):
     assert abs(sized.predicted[corner]["icmr_lo_v"] - measured) <= 0.05, (corner, measured)
 
 
-def test_slew_stretch_row_at_ss_hot(sized, request):
-    # a stretch row, so signoff only prints it; the miss is listed here instead
-    if sized.kit.name == "ihp-sg13g2":
-        request.node.add_marker(pytest.mark.xfail(strict=True, reason="kadri:miss:sg13g2_slew"))
+def test_slew_stretch_row_at_ss_hot(sized):
+    # a stretch row, so signoff only prints it; a miss is listed here instead
     assert sized.bench("slew", "ss_hot")["slew_vus"] >= 10
 
 
@@ -151,13 +149,10 @@ def test_predictions_cover_every_corner_and_crossing(sized):
         assert math.isfinite(figures["pm_deg"]) and figures["ugb_mhz"] > 0
 
 
-@pytest.mark.parametrize("bench, corner, figure, low, high, miss", [
-    ("loop", "ss_hot_ref_low", "ugb_mhz", 10, None, "kadri:miss:sg13g2_reference_low_ugb"),
-    ("dc", "ff_cold_ref_high", "idd_ua", None, 120, "kadri:miss:sg13g2_reference_high_current"),
+@pytest.mark.parametrize("bench, corner, figure, low, high", [
+    ("loop", "ss_hot_ref_low", "ugb_mhz", 10, None),
+    ("dc", "ff_cold_ref_high", "idd_ua", None, 120),
 ])
-def test_the_reference_crossings_hold_their_rows(sized, request, bench, corner, figure, low, high, miss):
-    # the ihp-sg13g2 design is resized for them with its layout
-    if sized.kit.name == "ihp-sg13g2":
-        request.node.add_marker(pytest.mark.xfail(strict=True, reason=miss))
+def test_the_reference_crossings_hold_their_rows(sized, bench, corner, figure, low, high):
     value = sized.bench(bench, corner)[figure]
     assert (low is None or value >= low) and (high is None or value <= high), value

@@ -234,10 +234,11 @@ with low passives, and it misses both reference crossings:
 | supply current | 124.32 uA (ff_cold_ref_high), a miss | 104.65 uA (ff_cold) |
 | offset without mismatch | -0.185 mV (ss_hot_low) | -0.185 mV (ss_hot) |
 
-The two misses are listed as kadri:miss:sg13g2_reference_low_ugb and
-kadri:miss:sg13g2_reference_high_current, each with a failing test case. The ihp-sg13g2
-design is resized for the wiring and the crossings together with its layout, and its kept
-corners come then. The full table is `doc/study/crossings_before/opamp2s_sg13g2_schematic.md`.
+These figures belong to the design before its resizing for the wiring of its floorplan
+(doc/sg13g2_resize_attempts.md). The resized schematic holds both rows that missed here,
+with 11.40 MHz at ss_hot_ref_low in the loop bench and 111.7 uA at ff_cold_ref_high in
+the dc bench (tests/test_design_review.py), so the two misses are no longer listed. Its
+kept corners come with its layout. The full table is `doc/study/crossings_before/opamp2s_sg13g2_schematic.md`.
 
 ## Runs
 

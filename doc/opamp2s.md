@@ -18,8 +18,12 @@ plates of the kit's MIM capacitor and Rz is the kit's poly resistor.
 
 The schematic is rendered from `kadri/spice/templates/blocks/opamp2s.spice.j2` with the
 design file `designs/opamp2s_KIT.toml`, which `kadri size` writes. The mirror ratios are
-fixed at 1:5:12 (5 uA reference, 25 uA tail, 60 uA second stage), so the nominal supply
-current is 90 uA against the 120 uA limit.
+set per kit, so the nominal supply current is 90 uA against the 120 uA limit on both.
+
+| Kit | M8:M5:M7 | Reference, tail, second stage |
+|---|---|---|
+| sky130 | 1:5:12 | 5, 25, 60 uA |
+| ihp-sg13g2 | 1:4:13 | 5, 20, 65 uA |
 
 ## How the sizing works
 
@@ -34,7 +38,7 @@ mirror's two-row common centroid holds the sized devices without doubling them, 
 condition (W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5 at the load's length, and Rz puts the zero on
 the output pole, Rz = (1 + (C1 + C2)/Cc)/gm6. The candidate with the smallest gate and
 capacitor area that meets every target wins, or the one with the largest least margin
-when none does.
+when none does. The wiring given with `--wiring` is counted in this search too.
 
 The second step runs the operating point of the sized schematic in the dc bench's
 follower at every locked corner and crossing and predicts each figure from it:
@@ -54,7 +58,7 @@ The bench common mode is chosen inside the window common to all of them, 50 mV i
 each edge, as the step with the best least CMRR and gain margin that keeps every device
 50 mV above its VDSAT. Cc (within one plate) and Rz are then chosen together for the best
 of the smaller of the phase-margin and unity-gain-frequency margins, which needs no new
-operating point. If a target is missed, one size is moved (the load for headroom, CMRR and
+operating point. If a target is missed on sky130, one size is moved (the load for headroom, CMRR and
 offset, the driver's length for phase margin) and the check runs again, at most three
 times. Each round is written into the design file's notes, and a target still missed is
 printed as UNMET with its best figure.
@@ -428,75 +432,80 @@ figures of the loop, openloop, cmrr and dc benches at tt by less than 0.1%.
 
 ## ihp-sg13g2
 
-`kadri size opamp2s --kit ihp-sg13g2 --vdd 1.2 --cl 2p` took all three rounds (113 s on
-this machine, 2026-12-25) and leaves three sizing targets unmet, each still inside the
-specification's limit.
+The ihp-sg13g2 design is sized with the wiring that its floorplan is expected to carry,
+so that it keeps its rows once it is drawn. The estimate is `designs/opamp2s_sg13g2_wiring.toml`,
+in the design file's `[wiring]` form, and `--wiring` takes either such a file (a `.toml`
+with capacitances in fF) or an extracted netlist. The committed design is written by
+
+```
+kadri size opamp2s --kit ihp-sg13g2 --vdd 1.2 --cl 2p --wiring designs/opamp2s_sg13g2_wiring.toml
+```
 
 | Device | Role | Fingers of 2 um | L (um) |
 |---|---|---|---|
-| M1, M2 | input pair | 24 each | 4 |
-| M3, M4 | mirror load | 64 each | 0.5 |
-| M5 | tail | 130 | 8 |
-| M6 | second-stage driver | 307 | 0.5 |
-| M7 | second-stage sink | 312 | 8 |
-| M8 | bias diode | 26 | 8 |
-| Cc | two MIM plates | 25.26 x 25.26 um each | |
-| Rz | rppd, 0.5 um wide | 5.86 um long | |
+| M1, M2 | input pair | 16 each | 4 |
+| M3, M4 | mirror load | 24 each | 0.5 |
+| M5 | tail | 8 | 8 |
+| M6 | second-stage driver | 133 | 0.3 |
+| M7 | second-stage sink | 26 | 8 |
+| M8 | bias diode | 2 | 8 |
+| Cc | one MIM plate | 29.11 x 29.11 um | |
+| Rz | rppd, 0.5 um wide | 7.50 um long | |
 
-The bench common mode is 0.74 V. The NMOS intrinsic gain of this kit is low, so the pair
-and the whole bias mirror take long units (4 and 8 um), and the load and driver take the
-short 0.5 um PMOS to keep M6 and its gate charge, C1, small. The search space on this kit
-is held to those lengths (pair 4 or 8 um, load 0.5 or 1 um, bias 8 um).
+The bench common mode is 0.74 V. Three rules of this kit differ from sky130, and each is
+set in `kadri/blocks/opamp2s/sizing.py`:
 
-| Round | Change | Unmet sizing targets |
+- Every group must fit rows of at most 150 um, counting two dummies at each end and a
+  unit pitch of L + 0.89 um, so that the block stays near the area row. The bias unit
+  takes the fewest even fingers with a VDSAT under 0.125 V, or else the widest that
+  fits. At 8 um that is 2 fingers, which run in strong inversion (VDSAT 0.23 V at tt,
+  0.30 V at ss_hot) and keep the mirror error of M7 at 3 to 6%.
+- The driver is drawn at 0.3 um, shorter than the load, which takes most of its gate
+  charge off out1. The tables hold no offset for two lengths, so its fingers are set on the
+  operating point at tt, as the count that puts out1 on n1.
+- The split is 1:4:13. A fifth less tail current and more in the second stage raise
+  gm6/gm1, which the phase margin needs, and the current target is 95 uA, so that the
+  reference 20% high stays under 120 uA. A miss moves no size between rounds.
+
+No design point met every sizing target with the wiring. The attempts, the analysis and
+the reasons are in `doc/sg13g2_resize_attempts.md`. The phase margin, the unity-gain
+frequency, the gain and the CMRR each give a little. The sizing run (200 s on 3 cores)
+predicts, with the wiring:
+
+| Figure | tt | ss_hot | ff_cold | sf | fs | Worst of all 39 |
+|---|---|---|---|---|---|---|
+| DC gain (dB) | 66.1 | 62.5 | 68.4 | 66.2 | 65.9 | 62.1 (ff_hot_low) |
+| loop unity-gain frequency (MHz) | 18.77 | 12.38 | 26.74 | 18.50 | 19.06 | 10.30 (ss_hot_ref_low) |
+| phase margin (deg) | 69.1 | 72.5 | 63.2 | 69.3 | 68.9 | 61.0 (ff_hot_low_rclow) |
+| CMRR (dB) | 73.7 | 67.9 | 79.5 | 73.0 | 74.9 | 65.0 (ff_hot_low) |
+| systematic offset (mV) | -0.03 | 0.09 | -0.10 | -0.01 | -0.05 | 0.32 (ff_hot_low) |
+| offset sigma (mV) | 1.02 | 1.06 | 1.00 | 1.03 | 1.02 | |
+| supply current (uA) | 92.6 | 91.7 | 93.6 | 92.3 | 92.9 | 111.7 (ff_cold_ref_high) |
+| slew rate (V/us) | 15.6 | 14.1 | 17.5 | 15.5 | 15.7 | |
+| window (V) | 0.56 to 1.03 | 0.62 to 0.88 | 0.50 to 1.17 | 0.57 to 1.07 | 0.54 to 0.99 | 0.65 to 0.79 (common) |
+
+Against the sizing targets (65 deg, 12 MHz, 63 dB, 66 dB) four rows miss, and every limit
+of the specification holds with 1.0 deg, 0.30 MHz, 2.1 dB and 5.0 dB to spare. The
+sign-off run on the schematic of this design has not been made yet.
+
+| Group | Widest row | Rows |
 |---|---|---|
-| 1 | first cut from the tables, Cc 1.62 pF | phase margin at ff_cold, gain at ss_hot, supply current at ff_cold |
-| 2 | Cc 30% larger (2.10 pF) | loop unity-gain frequency at ss_hot, gain, supply current |
-| 3 | Cc 10% smaller (1.91 pF) | phase margin at ff_cold (63.4 deg), gain at ss_hot (62.4 dB), supply current at ff_cold (104.7 uA) |
+| input pair | 58.7 um | 4 |
+| mirror load | 22.2 um | 4 |
+| bias mirror | 115.6 um | 4 |
+| driver | 45.2 um | 4 |
 
-Before the search was narrowed, five hand-picked points were run through the same
-operating-point check. Their gain at ss_hot was 56.1 to 59.3 dB: a pair of 16 fingers at
-8 um gave the most (59.3 dB) but only 8.6 MHz at ss_hot, and 32 fingers at 4 or 8 um with
-a 1.2 pF Cc left the phase margin at 10 to 42 deg because of the pair's gate charge.
-
-Predicted figures are from the sizing run above, simulated ones from
-`signoff run signoff/opamp2s_sg13g2.toml` on the schematic in the 8-core CI run of
-2026-12-25 (commit 89d90fd), at the five locked corners.
-
-| Figure | tt | ss_hot | ff_cold | sf | fs |
-|---|---|---|---|---|---|
-| DC gain, predicted / simulated (dB) | 66.1 / 66.1 | 62.4 / 62.3 | 68.9 / 68.9 | 66.2 / 66.1 | 66.0 / 66.0 |
-| loop unity-gain frequency (MHz) | 18.3 / 18.3 | 12.0 / 12.0 | 26.4 / 26.4 | 17.9 / 17.9 | 18.7 / 18.7 |
-| phase margin (deg) | 70.0 / 69.9 | 73.5 / 73.4 | 63.4 / 63.2 | 70.3 / 70.2 | 69.8 / 69.6 |
-| CMRR (dB) | 70.0 / 70.0 | 67.3 / 67.3 | 71.8 / 71.8 | 69.7 / 69.7 | 70.2 / 70.2 |
-| supply current (uA) | 103.4 / 103.4 | 103.0 / 103.0 | 104.7 / 104.6 | 102.6 / 102.6 | 104.2 / 104.2 |
-| slew rate (V/us) | 14.0 / 10.4 | 12.8 / 9.7 | 15.7 / 11.3 | 13.8 / 10.2 | 14.2 / 10.6 |
-| offset sigma, predicted (mV) | 0.73 | 0.74 | 0.72 | 0.73 | 0.72 |
-| window (V), predicted | 0.45 to 1.12 | 0.48 to 1.00 | 0.41 to 1.25 | 0.46 to 1.16 | 0.43 to 1.08 |
-
-Every binding row holds on the schematic. The offset row holds -2.27 mV at worst (ss_hot).
-The stretch rows give PSRR 67.5 dB and noise 38.2 uVrms at ss_hot, but the slew rate
-misses its 10 V/us stretch row at ss_hot (9.70 V/us, 9.75 V/us with the 5 ns step of the
-bench settings in CI time) and meets it at the other corners.
-signoff only prints a stretch row, so the miss is kept as a failing test case
-(test_slew_stretch_row_at_ss_hot, listed as kadri:miss:sg13g2_slew).
-The bench reads about 25% under I5/Cc here, more than on sky130, because the larger Cc
-and the slower second stage stretch the linear part of the step. The thinnest binding
-margins are the gain at ss_hot (62.4 dB against 60) and the unity-gain frequency at
-ss_hot (12.0 MHz against 10).
-
-The mirror errors are the weak point of this kit. M7 carries 18 to 21% more than 12 times
-M8, because its drain sits at 0.74 V and the diode's at about 0.3 V, and the NMOS output
-resistance is low even at 8 um. That puts the supply current at 102 to 104 uA against the
-100 uA sizing target (120 uA is the limit). A unit of its own for M7 with its own
-reference diode, as the architecture allows, is the next step for this row and for the gain.
+The design before this resizing (24 x 4 pair, 64 x 0.5 load, 307 x 0.5 driver, a bias
+unit of 26 x 8 and two Cc plates) held every row on the schematic, but with this wiring
+the sizing predicts 39.7 deg at ff_cold_ref_high and 107 uA at ff_hot_low, and its bias
+rows would be about 2,080 um wide.
 
 ## Offset over mismatch and the window
 
 `kadri sim opamp2s --kit KIT --corners tt,ss,ff,sf,fs --mc 40 --seed 11` gives the offset
 sigma of 40 samples per corner. These runs were made on the first design points of both
-kits (before the bias unit went to an even count, and on sky130 before M6 was shortened),
-which have the same pair and load as the committed ones. On sky130 it was 1.346 to
+kits (before the bias unit went to an even count, on sky130 before M6 was shortened, and
+on ihp-sg13g2 before the resizing for its wiring). On sky130 it was 1.346 to
 1.371 mV against the predicted 1.27 to 1.30 mV, and on ihp-sg13g2 0.736 to 0.770 mV
 against 0.72 to 0.74 mV. The predictions sit 3 to 6% low, well inside the 30% the design
 review asks for. On the extracted sky130 layout, the offset row's 40 samples per corner
