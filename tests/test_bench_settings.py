@@ -97,6 +97,9 @@ def test_figures_read_as_before(both_decks, bench, request):
     if kit_name == "ihp-sg13g2" and bench == "icmr":
         # the follower tracks to 0 V there, so the bench finds no lower edge with either deck
         request.node.add_marker(pytest.mark.xfail(strict=True, reason="kadri:miss:icmr_low_edge"))
+    if kit_name == "ihp-sg13g2" and bench == "slew":
+        # on the design resized for its wiring the 5 ns step moves the rising edge by 1.3%
+        request.node.add_marker(pytest.mark.xfail(strict=True, reason="kadri:miss:sg13g2_slew_step"))
     before, now = results["before", bench], results["now", bench]
     assert before.ok, f"{bench} before: {before.error}"
     assert now.ok, f"{bench} now: {now.error}"

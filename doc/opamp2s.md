@@ -496,9 +496,10 @@ sign-off run on the schematic of this design has not been made yet.
 | driver | 45.2 um | 4 |
 
 The design before this resizing (24 x 4 pair, 64 x 0.5 load, 307 x 0.5 driver, a bias
-unit of 26 x 8 and two Cc plates) held every row on the schematic, but with this wiring
-the sizing predicts 39.7 deg at ff_cold_ref_high and 107 uA at ff_hot_low, and its bias
-rows would be about 2,080 um wide.
+unit of 26 x 8 and two Cc plates) held every row at the five locked corners on the
+schematic. With this wiring and Cc as one 30 um plate the sizing predicts 39.7 deg at
+ff_cold_ref_high and 107 uA at ff_hot_low for it, and its bias rows would be about
+2,080 um wide.
 
 ## Offset over mismatch and the window
 

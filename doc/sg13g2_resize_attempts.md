@@ -66,8 +66,8 @@ way as well, because the sink at 4 um has twice the gds/ID of one at 8 um.
 
 With Rz at its best for each Cc, 65 deg needs half as much Cc again as one plate holds, and
 the unity-gain frequency at ss_hot_ref_low is then 10.7 MHz. This bias unit (VDSAT 0.23 V
-at tt, 0.31 V at ss_hot) is the widest that fits a 150 um row at 8 um, and it keeps the
-mirror error of M7 at 3 to 6%.
+at tt, 0.31 V at ss_hot) is the widest that fits a 150 um row at 8 um. In attempt 10 it
+keeps the mirror error of M7 at 3 to 6%.
 
 ## Attempt 3: driver at 0.25 um
 
@@ -202,9 +202,10 @@ The unity-gain frequency and the output pole move together over the corners, and
 wiring sets how far apart they can be. From ss_hot_ref_low to ff_cold_ref_high the loop
 unity-gain frequency of attempt 10 goes from 10.3 to 32.3 MHz. The tail current goes from
 16.0 to 24.0 uA, the pair's gm/ID from 13.7 to 20.5 and Cc from 1.40 to 1.15 pF. gm6 moves
-in step (1.05 to 2.32 mS), so raising the second-stage current buys little. What fixes the
-phase margin is Cc against C1 and C2. out1 carries 0.94 to 1.02 pF, of which 500 fF is
-wiring and 490 to 580 fF the gate of M6, and OUT 2.52 to 2.55 pF. The output pole,
+in step (1.05 to 2.32 mS), so the phase margin rests on Cc against C1 and C2 and on the
+share of the current in the second stage. out1 carries 0.94 to 1.02 pF, of which 500 fF is
+wiring and most of the rest the gate of M6 (490 to 580 fF with its overlaps), and OUT
+2.52 to 2.55 pF. The output pole,
 gm6 Cc/(C1 C2 + Cc (C1 + C2)), then sits at only 2.5 times the unity-gain frequency at
 ff_hot_low_rclow (35.5 against 14.2 MHz), and the mirror pole (about 54 MHz there) adds
 its own lag. Cc cannot grow past the one 30 um plate, so the pair's gm is what trades
