@@ -485,8 +485,27 @@ predicts, with the wiring:
 | window (V) | 0.56 to 1.03 | 0.62 to 0.88 | 0.50 to 1.17 | 0.57 to 1.07 | 0.54 to 0.99 | 0.65 to 0.79 (common) |
 
 Against the sizing targets (65 deg, 12 MHz, 63 dB, 66 dB) four rows miss, and every limit
-of the specification holds with 1.0 deg, 0.30 MHz, 2.1 dB and 5.0 dB to spare. The
-sign-off run on the schematic of this design has not been made yet.
+of the specification holds with 1.0 deg, 0.30 MHz, 2.1 dB and 5.0 dB to spare.
+
+On the schematic, which carries no wiring, `signoff run signoff/opamp2s_sg13g2.toml` (54 s
+on 3 cores, the design of commit da846e0) meets every row at the five locked corners. The
+rows stay open only because the layout is not drawn yet.
+
+| Figure, schematic | tt | ss_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|
+| DC gain (dB) | 66.0 | 62.5 | 68.4 | 66.2 | 65.9 |
+| loop unity-gain frequency (MHz) | 21.27 | 13.72 | 31.30 | 20.94 | 21.62 |
+| phase margin (deg) | 80.3 | 82.1 | 75.7 | 80.4 | 80.3 |
+| CMRR (dB) | 73.7 | 67.9 | 79.6 | 73.0 | 74.9 |
+| offset, mean minus and plus 3 sigma of 40 samples (mV) | -3.00, 2.71 | -3.00, 2.93 | -3.00, 2.60 | -3.00, 2.74 | -3.01, 2.68 |
+| supply current (uA) | 92.6 | 91.7 | 93.6 | 92.3 | 92.9 |
+| slew rate (V/us), stretch | 13.62 | 12.10 | 15.06 | 13.45 | 13.90 |
+| input noise (uVrms), stretch | 40.1 | 52.6 | 31.7 | 39.9 | 40.3 |
+
+The slew rate now meets its stretch row at every corner. The smaller pair raises the
+noise at ss_hot from 38.2 to 52.6 uVrms, inside the 60 uVrms stretch row. At the reference
+crossings the schematic reads 11.40 MHz (ss_hot_ref_low) and 111.7 uA (ff_cold_ref_high),
+against 11.36 MHz and 111.7 uA predicted without wiring.
 
 | Group | Widest row | Rows |
 |---|---|---|

@@ -34,8 +34,9 @@ Fingers are 2 um wide, lengths are in um, and the split is M8:M5:M7 in units.
 |---|---|---|---|---|
 | 39.7 deg (ff_cold_ref_high) | 11.34 MHz (ss_hot_ref_low) | 61.8 dB (ff_hot_low) | 65.7 dB (ff_hot_low) | 107.0 uA (ff_hot_low) |
 
-The phase margin gave way first. At tt out1 carries 2.04 pF, 1.68 pF of it the gate of
-M6, which runs at gm/ID 26, so the output pole sits below the unity-gain frequency. The
+Cc is taken as one plate here, in place of the two of main. The phase margin gave way
+first. At tt out1 carries 2.04 pF, 1.68 pF of it the gate of M6, which runs at gm/ID 26,
+so the output pole sits at only 30 MHz against a unity-gain frequency of 19 MHz. The
 bias row is 234 units of 8.89 um, about 2,080 um wide. M7 runs 18 to 21% above 12 units,
 which puts the current over the target.
 
@@ -205,10 +206,9 @@ unity-gain frequency of attempt 10 goes from 10.3 to 32.3 MHz. The tail current 
 in step (1.05 to 2.32 mS), so the phase margin rests on Cc against C1 and C2 and on the
 share of the current in the second stage. out1 carries 0.94 to 1.02 pF, of which 500 fF is
 wiring and most of the rest the gate of M6 (490 to 580 fF with its overlaps), and OUT
-2.52 to 2.55 pF. The output pole,
-gm6 Cc/(C1 C2 + Cc (C1 + C2)), then sits at only 2.5 times the unity-gain frequency at
-ff_hot_low_rclow (35.5 against 14.2 MHz), and the mirror pole (about 54 MHz there) adds
-its own lag. Cc cannot grow past the one 30 um plate, so the pair's gm is what trades
+2.52 to 2.55 pF. The output pole, gm6 Cc/(C1 C2 + Cc (C1 + C2)), then sits at only 2.5
+times the unity-gain frequency at ff_hot_low_rclow (35.5 against 14.2 MHz), and the
+mirror pole (about 54 MHz there) adds its own lag. Cc cannot grow past the one 30 um plate, so the pair's gm is what trades
 phase margin for unity-gain frequency: each 10% less gm1 buys about 3 deg. Reaching 65 deg
 this way takes the unity-gain frequency at ss_hot_ref_low to about 9 MHz, under the
 specification's 10 MHz.
@@ -218,9 +218,9 @@ The gain gives way hot at low supply. At 1.08 V the bias unit that fits a 150 um
 takes 0.24 to 0.34 V, so the pair keeps 0.32 to 0.35 V with a gds/ID of 0.43 to 0.50 V^-1
 and gives 26.1 to 26.8 dB. The driver at 0.3 um has a gds/ID of 0.20 V^-1 against 0.095
 V^-1 for the sink, which leaves 35.8 to 36.1 dB in the second stage. A driver of 0.35 um
-in place of 0.25 um gives about 2 dB and costs about 3 deg (attempts 5 and 6). The CMRR (65.0 dB) is lost
-at ff_hot_low, where the load keeps only 84 mV above its VDSAT and the tail unit runs in
-strong inversion.
+in place of 0.25 um gives about 2 dB and costs about 3 deg (attempts 5 and 6). The CMRR
+(65.0 dB) is lost at ff_hot_low, where the load keeps only 84 mV above its VDSAT and the
+tail unit runs in strong inversion.
 
 So the phase margin, the unity-gain frequency, the gain and the CMRR each give a little,
 and the committed design is the compromise that the sizing's own balance of phase margin
