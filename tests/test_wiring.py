@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from kadri.blocks.opamp2s.wiring import node_caps, read
+from kadri.blocks.opamp2s.wiring import load, node_caps, read
 from kadri.errors import KadriError
 
 CASES = Path(__file__).parent / "cases" / "wiring"
@@ -49,19 +49,38 @@ def test_a_node_without_capacitance_fails(tmp_path):
         node_caps(path)
 
 
-def test_bottom_plate_to_substrate_by_hand(sky130):
+def test_an_estimate_is_read_in_femtofarads():
+    caps = load(CASES / "provisional.toml")
+    assert caps["out1"] == pytest.approx(500e-15)
+    assert caps["out1-cz"] == pytest.approx(70e-15)
+    assert len(caps) == 9
+
+
+@pytest.mark.parametrize("text, message", [
+    ((CASES / "garbled.toml").read_text(), "OUT = 'four hundred' is not a capacitance in fF"),
+    ('[wiring]\n"vdd" = 10\n', "'vdd' is neither a node"),
+    ('[wiring]\n"out1-out1" = 10\n', "'out1-out1' is neither a node"),
+    ('[wiring]\n"tail" = -5\n', "is not a capacitance in fF"),
+    ('[wiring\n"tail" = 5\n', "is not readable TOML"),
+    ('[nodes]\n"tail" = 5\n', "has no \\[wiring\\] table"),
+])
+def test_a_garbled_estimate_fails(tmp_path, text, message):
+    path = tmp_path / "estimate.toml"
+    path.write_text(text)
+    with pytest.raises(KadriError, match=message):
+        load(path)
+
+
+def test_a_missing_estimate_fails(tmp_path):
+    with pytest.raises(KadriError, match="wiring file .* is not there"):
+        load(tmp_path / "none.toml")
+
+
+def test_bottom_plate_to_substrate_by_hand(sky130, sky130_extracted):
     """The extracted capacitance of Cc's bottom plate (cz) to VSS against the
     plate's area and perimeter times the kit's third-metal coefficients
     (12.37 aF/um2 and 40.99 aF/um in its Magic technology)."""
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    gds = ROOT / "build" / "opamp2s" / "sky130" / "opamp2s.gds"
-    if not gds.is_file():
-        pytest.fail(f"{gds} is not built; run make all first")
-    result = subprocess.run(["signoff", "extract", "signoff/opamp2s_sky130.toml"], cwd=ROOT,
-                            capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
-    totals, pairs = read(ROOT / "build" / "extracted" / "opamp2s.spice")
+    totals, pairs = read(sky130_extracted)
     extracted = pairs[("VSS", "cz")]
 
     from kadri.blocks.opamp2s.design import load_design
