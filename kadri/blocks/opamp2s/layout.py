@@ -152,8 +152,8 @@ class OpampLayout(Drawn):
             raise KadriError(f"kit {kit.name} has no MIM, resistor or fourth-metal data for the op-amp layout")
         if design.kit != kit.name:
             raise KadriError(f"the design is for {design.kit}, not {kit.name}")
-        if design.cc_plates != 1:
-            raise KadriError(f"the layout draws Cc as one plate, and the design asks for {design.cc_plates}")
+        if design.cc_plates not in (1, 2):
+            raise KadriError(f"the layout draws Cc as one or two plates, and the design asks for {design.cc_plates}")
         if abs(design.rz_width - kit.passives.res_width) > 1e-9:
             raise KadriError(f"kit {kit.name} draws its resistor {kit.passives.res} only {kit.passives.res_width:g} um "
                              f"wide, and the design asks for {design.rz_width:g} um")
@@ -227,21 +227,25 @@ class OpampLayout(Drawn):
         # one n-well: the gap between the load and the driver is filled
         self.block.well.append(Rect(load.ring.x1, load.outline.y0, driver.ring.x0, load.outline.y1))
 
-        # Cc over the right end of the load, Rz between it and the driver
+        # Cc over the right end of the load, Rz between it and the driver; a
+        # second plate abuts the first, so their bottom plates are one
         side = self.design.cc_side
         bottom = Rect(*self.kit.passive_box("cap_bottom", side))
         extent = Rect(*self.kit.passive_box("res_extent", self.design.rz_length))
+        pitch = bottom.width
+        plates = self.design.cc_plates
         rz_x = driver.outline.x0 - RES_GAP - extent.x1
-        cc_x = rz_x + extent.x0 - RES_GAP - bottom.x1
+        cc_x = rz_x + extent.x0 - RES_GAP - bottom.x1 - (plates - 1) * pitch
         cc_y = load.outline.y1 + CHANNEL + 2 * self.wire_width + PASSIVE_GAP - bottom.y0
-        # Both sit above the wells, so a load narrower than the plate and the
+        # They sit above the wells, so a load narrower than the plates and the
         # resistor moves them right, over the driver, rather than past the block's edge.
         shift = load.outline.x0 - (cc_x + bottom.x0)
         if shift > 0:
             rz_x, cc_x = rz_x + shift, cc_x + shift
-            if rz_x + extent.x1 > driver.outline.x1:
-                raise KadriError("Cc and Rz do not fit above the load and the driver")
-        self.block.cc = [(snap(cc_x), snap(cc_y))]
+            edge = max(group.outline.x1 for group in g.values())
+            if rz_x + extent.x1 > edge:
+                raise KadriError("Cc and Rz do not fit within the width of the groups")
+        self.block.cc = [(snap(cc_x + index * pitch), snap(cc_y)) for index in range(plates)]
         self.block.rz = (snap(rz_x), snap(cc_y))
 
     # routing helpers
@@ -358,7 +362,12 @@ class OpampLayout(Drawn):
             self.vertical(f"{net}:pair-load", net, x, low, high)
 
         # out1 up to the channel, left to Cc's top plate and right to the M6 gates
-        plate = Rect(*self.kit.passive_box("cap_top", self.design.cc_side)).moved(*self.block.cc[0])
+        tops = [Rect(*self.kit.passive_box("cap_top", self.design.cc_side)).moved(*centre)
+                for centre in self.block.cc]
+        for left, right in zip(tops, tops[1:]):
+            self.wire("out1:cc", "out1", self.kit.passive_shapes.cap_top_layer,
+                      Rect(left.x1, left.y0, right.x0, left.y1))
+        plate = Rect(tops[0].x0, tops[0].y0, tops[-1].x1, tops[0].y1)
         channel = snap(load.outline.y1 + CHANNEL + half)
         self.wire("out1:channel", "out1", "met4",
                   Rect(x_out1 - half, high + half, x_out1 + half, channel + half))
@@ -381,7 +390,7 @@ class OpampLayout(Drawn):
         rz_x, rz_y = self.block.rz
         head = Rect(*self.kit.passive_box("res_head", self.design.rz_length)).moved(rz_x, rz_y)
         foot = Rect(head.x0, 2 * rz_y - head.y1, head.x1, 2 * rz_y - head.y0)
-        bottom = Rect(*self.kit.passive_box("cap_bottom", self.design.cc_side)).moved(*self.block.cc[0])
+        bottom = Rect(*self.kit.passive_box("cap_bottom", self.design.cc_side)).moved(*self.block.cc[-1])
         # a short head (one row of contacts) takes its stack at its centre
         tall = head.height > 0.6
         y = snap(head.y1 - 0.3 if tall else head.cy)

@@ -33,8 +33,8 @@ UGB_FLOOR = 10.0
 # symmetric in log about 1 with an odd step count, so the present values are
 # candidates and a refinement of an optimal design leaves it as it is
 CC_RANGE, CC_STEPS = (0.8, 1.25), 13
-# the layout draws Cc as one plate
-MAX_PLATES = 1
+# plates the layout draws Cc in; sky130 keeps the one its signed-off design has
+MAX_PLATES = {"sky130": 1, "sg13g2": 2}
 RZ_RANGE, RZ_STEPS = (0.625, 1.6), 21
 # common modes tried for the bench: coarse steps, then the neighbours of the best, V
 VCM_COARSE = 0.025
@@ -474,7 +474,7 @@ class Sizer:
         for cc_step in range(CC_STEPS):
             cc_scale = CC_RANGE[0] * (CC_RANGE[1] / CC_RANGE[0]) ** (cc_step / (CC_STEPS - 1))
             plates, side = self.plates(present_cc * cc_scale)
-            if plates > MAX_PLATES:
+            if plates > MAX_PLATES[self.kit.short]:
                 continue
             cc_scale = plates * side ** 2 / (design.cc_plates * design.cc_side ** 2)
             for rz_step in range(RZ_STEPS):

@@ -1,5 +1,6 @@
-# Wiring estimate of the ihp-sg13g2 op-amp before its layout, in fF: a node to
-# ground, or "a-b" between two nodes. kadri size takes it with --wiring.
+# Test input: a wiring table in fF as kadri size --wiring takes it, with the values first
+# taken for the ihp-sg13g2 resize before its floorplan was drawn (a node to ground, or
+# "a-b" between two nodes).
 [wiring]
 "tail" = 300
 "n1" = 250
