@@ -60,15 +60,17 @@ $(BUILD)/opamp2s/%/.done: designs/opamp2s_%.toml $(SOURCES) | setup
 opdata: setup
 	$(PYTHON) -m kadri.kits.data.opdata --kit sky130 --kit ihp-sg13g2
 
-# rewrites the committed design files: the drawn sky130 design is refined with the
-# wiring of its own extracted layout, with the CMRR and offset-sigma targets moved so that
-# the load stops growing before it costs phase margin; the ihp-sg13g2 one sized from the tables
-# with the wiring estimate of its floorplan
+# rewrites the committed design files, each refined with the wiring of its own extracted
+# layout: on sky130 with the CMRR and offset-sigma targets moved so that the load stops
+# growing before it costs phase margin. The ihp-sg13g2 design was first sized with the
+# wiring estimate of its floorplan (doc/study/opamp2s_sg13g2_floorplan_wiring.toml).
 size: opamp2s
 	signoff extract signoff/opamp2s_sky130.toml
 	$(KADRI) size opamp2s --kit sky130 --vdd 1.8 --cl 2p --target cmrr_db=64.5 --target vos_sigma_mv=1.5 \
 		--wiring $(BUILD)/extracted/opamp2s.spice --start designs/opamp2s_sky130.toml
-	$(KADRI) size opamp2s --kit ihp-sg13g2 --vdd 1.2 --cl 2p --wiring designs/opamp2s_sg13g2_wiring.toml
+	signoff extract signoff/opamp2s_sg13g2.toml
+	$(KADRI) size opamp2s --kit ihp-sg13g2 --vdd 1.2 --cl 2p \
+		--wiring $(BUILD)/extracted/opamp2s.spice --start designs/opamp2s_sg13g2.toml
 
 setup: $(BUILD)/.setup
 
