@@ -226,7 +226,7 @@ def test_bad_design_fails_and_leaves_no_gds(kit, tmp_path, case, message):
 
 
 def test_bias_counts_that_the_four_row_centroid_cannot_hold_fail(sg13g2, tmp_path):
-    with pytest.raises(KadriError, match="divisible by 4"):
+    with pytest.raises(KadriError, match="cannot be drawn in 4 rows .*odd unit count"):
         build(sg13g2.name, tmp_path, CASES / "opamp2s_sg13g2" / "odd_bias.toml")
     assert not list(tmp_path.rglob("*.gds"))
 

@@ -1,3 +1,5 @@
+from fractions import Fraction
+
 import pytest
 
 from kadri import KadriError, mirror, pair
@@ -77,3 +79,26 @@ def test_pattern_that_does_not_match_the_devices_fails(pattern, counts):
 def test_bad_ratio_fails(ratio):
     with pytest.raises(KadriError):
         parse_ratio(ratio)
+
+
+def test_a_four_row_centroid_holds_any_even_counts():
+    from kadri.prims.pattern import centroid_grid
+    counts = {"A": 2, "B": 8, "C": 26}
+    grid = centroid_grid(counts, 4)
+    assert len(grid) == 4 and {len(row) for row in grid} == {9}
+    assert {letter: sum(row.count(letter) for row in grid) for letter in counts} == counts
+    middle = (Fraction(3, 2), Fraction(8, 2))
+    assert all(point == (middle[1], middle[0]) for point in centroids(grid).values())
+    # the smallest device sits at the centre of the array
+    assert grid[1][4] == "A" and grid[2][4] == "A"
+
+
+@pytest.mark.parametrize("counts, rows, message", [
+    ({"A": 3, "B": 9}, 4, "odd unit count"),
+    ({"A": 2, "B": 4}, 4, "do not fill 4 rows"),
+    ({"A": 2, "B": 4}, 3, "even number of rows"),
+])
+def test_a_centroid_that_cannot_be_placed_fails(counts, rows, message):
+    from kadri.prims.pattern import centroid_grid
+    with pytest.raises(KadriError, match=message):
+        centroid_grid(counts, rows)
