@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 import statistics
@@ -156,3 +157,39 @@ def test_predictions_cover_every_corner_and_crossing(sized):
 def test_the_reference_crossings_hold_their_rows(sized, bench, corner, figure, low, high):
     value = sized.bench(bench, corner)[figure]
     assert (low is None or value >= low) and (high is None or value <= high), value
+
+
+def _with_wiring(sized, caps):
+    """The schematic with a wiring table as capacitors on its nodes, as the loop model takes it."""
+    lines = []
+    for key, value in caps.items():
+        first, _, second = key.partition("-")
+        name = key.replace("-", "_")
+        lines.append(f"Cwiring_{name} {first} {second or 'VSS'} {value:.6e}")
+    text = sized.netlist.read_text()
+    assert text.count(".ends opamp2s") == 1
+    path = sized.folder / "opamp2s_wired.spice"
+    path.write_text(text.replace(".ends opamp2s", "\n".join(lines) + "\n.ends opamp2s"))
+    return path
+
+
+@pytest.fixture(scope="module")
+def estimated(tmp_path_factory):
+    """The committed ihp-sg13g2 design point with the wiring estimate of its own floorplan."""
+    from kadri.blocks.opamp2s.wiring import estimate
+    sized = Sized("ihp-sg13g2", tmp_path_factory.mktemp("estimated"))
+    return sized, _with_wiring(sized, estimate(sized.design, sized.kit))
+
+
+HOT_LOW_RCLOW = [f"{process}_hot_low_rclow" for process in ("tt", "ss", "sf", "fs", "ff")]
+
+
+@pytest.mark.parametrize("corner", ["ff_cold", *HOT_LOW_RCLOW])
+def test_c1_x2_phase_margin_with_the_floorplan_wiring(estimated, corner):
+    """C1 and X2: the loop bench at ff_cold and hot at low supply with low R and
+    C, on the schematic with the floorplan's wiring, holds the phase-margin row."""
+    sized, netlist = estimated
+    run = sized.run("loop", corner, tag="_wired")
+    result = run_one(dataclasses.replace(run, netlist=netlist))
+    assert result.ok, result.error
+    assert result.figures["pm_deg"] >= 60, result.figures

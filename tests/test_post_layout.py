@@ -60,3 +60,17 @@ def test_slew_stretch_row_after_extraction(drawn, request):
     result = run_many([run], jobs=1)[0]
     assert result.ok, result.error
     assert result.figures["slew_vus"] >= 10
+
+
+def test_slew_stretch_row_at_the_kept_reference_corner(sg13g2, sg13g2_extracted, tmp_path, request):
+    """The ihp-sg13g2 configuration keeps ss_hot with the reference 20% low, where
+    the tail carries a fifth less current and the slew rate falls with it."""
+    from kadri.study.corners import crossing
+    request.node.add_marker(pytest.mark.xfail(strict=True, reason="kadri:miss:sg13g2_slew_reference_low"))
+    design = load_design(sg13g2)
+    deck = render_bench("slew", vcm=design.vcm, cl=design.cl, ibias=design.ibias)
+    run = Run(name="ss_hot_ref_low/slew", folder=tmp_path / "slew", deck=deck, kit=sg13g2,
+              corner=crossing(sg13g2, "ss_hot_ref_low"), netlist=sg13g2_extracted, expect=FIGURES["slew"])
+    result = run_many([run], jobs=1)[0]
+    assert result.ok, result.error
+    assert result.figures["slew_vus"] >= 10

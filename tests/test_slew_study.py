@@ -43,7 +43,7 @@ def test_drop_everything_keeps_the_rails():
 
 def test_scaled_capacitors_keep_their_share():
     kept = capacitors(drop_capacitors(EXTRACTED, ("OUT",), only=("IBIAS",), scale=0.25))
-    assert float(kept["Cw2"][3]) == pytest.approx(5e-15)
+    assert float(kept["Cw2"][3]) == pytest.approx(5e-15, rel=1e-9, abs=0)
     assert kept["Cw3"][3] == "200f"
 
 
@@ -55,7 +55,7 @@ def test_a_scale_outside_zero_to_one_fails(scale):
 
 def test_a_scale_just_under_one_is_taken():
     kept = capacitors(drop_capacitors(EXTRACTED, ("OUT",), only=("IBIAS",), scale=0.999))
-    assert float(kept["Cw2"][3]) == pytest.approx(19.98e-15)
+    assert float(kept["Cw2"][3]) == pytest.approx(19.98e-15, rel=1e-9, abs=0)
 
 
 def test_a_shield_moves_the_far_end_to_vss():
@@ -116,10 +116,10 @@ def test_couplings_lump_the_pieces_by_hand(tmp_path):
     path = tmp_path / "extracted.spice"
     path.write_text(EXTRACTED)
     # out1: 100 fF to VDD, 50 fF to tail, 30 fF to cz
-    assert couplings(path, ("out1",)) == [("VDD", "out1", pytest.approx(100e-15)),
-                                          ("cz", "out1", pytest.approx(30e-15)),
-                                          ("out1", "tail", pytest.approx(50e-15))]
-    assert couplings(path, ("OUT",), only=("IBIAS",)) == [("IBIAS", "OUT", pytest.approx(20e-15))]
+    assert couplings(path, ("out1",)) == [("VDD", "out1", pytest.approx(100e-15, rel=1e-9, abs=0)),
+                                          ("cz", "out1", pytest.approx(30e-15, rel=1e-9, abs=0)),
+                                          ("out1", "tail", pytest.approx(50e-15, rel=1e-9, abs=0))]
+    assert couplings(path, ("OUT",), only=("IBIAS",)) == [("IBIAS", "OUT", pytest.approx(20e-15, rel=1e-9, abs=0))]
     assert len(couplings(path, ("*",))) == 6
     with pytest.raises(KadriError, match="no capacitance on INN"):
         couplings(path, ("INN",))

@@ -14,20 +14,20 @@ ROOT = Path(__file__).resolve().parent.parent
 def test_totals_of_every_net_by_hand():
     totals, pairs = read(CASES / "small.spice")
     # out1: 10 + 2 + 4.5 + 3 + 50 fF over its pieces, the resistor left out
-    assert totals["out1"] == pytest.approx(69.5e-15)
-    assert totals["OUT"] == pytest.approx(104.5e-15)
-    assert totals["cz"] == pytest.approx(56e-15)
-    assert pairs[("OUT", "out1")] == pytest.approx(4.5e-15)
+    assert totals["out1"] == pytest.approx(69.5e-15, rel=1e-9, abs=0)
+    assert totals["OUT"] == pytest.approx(104.5e-15, rel=1e-9, abs=0)
+    assert totals["cz"] == pytest.approx(56e-15, rel=1e-9, abs=0)
+    assert pairs[("OUT", "out1")] == pytest.approx(4.5e-15, rel=1e-9, abs=0)
 
 
 def test_node_caps_split_ground_and_coupling():
     caps = node_caps(CASES / "small.spice")
-    assert caps["out1"] == pytest.approx(12e-15)
-    assert caps["OUT"] == pytest.approx(100e-15)
+    assert caps["out1"] == pytest.approx(12e-15, rel=1e-9, abs=0)
+    assert caps["OUT"] == pytest.approx(100e-15, rel=1e-9, abs=0)
     assert caps["n1"] == pytest.approx(0.0, abs=1e-21)
-    assert caps["out1-OUT"] == pytest.approx(4.5e-15)
-    assert caps["out1-cz"] == pytest.approx(50e-15)
-    assert caps["n1-out1"] == pytest.approx(3e-15)
+    assert caps["out1-OUT"] == pytest.approx(4.5e-15, rel=1e-9, abs=0)
+    assert caps["out1-cz"] == pytest.approx(50e-15, rel=1e-9, abs=0)
+    assert caps["n1-out1"] == pytest.approx(3e-15, rel=1e-9, abs=0)
     assert "tail-OUT" not in caps
 
 
@@ -51,8 +51,8 @@ def test_a_node_without_capacitance_fails(tmp_path):
 
 def test_an_estimate_is_read_in_femtofarads():
     caps = load(CASES / "provisional.toml")
-    assert caps["out1"] == pytest.approx(500e-15)
-    assert caps["out1-cz"] == pytest.approx(70e-15)
+    assert caps["out1"] == pytest.approx(500e-15, rel=1e-9, abs=0)
+    assert caps["out1-cz"] == pytest.approx(70e-15, rel=1e-9, abs=0)
     assert len(caps) == 9
 
 
@@ -89,7 +89,7 @@ def test_bottom_plate_to_substrate_by_hand(sky130, sky130_extracted):
     area = (x1 - x0) * (y1 - y0)
     perimeter = 2 * ((x1 - x0) + (y1 - y0))
     by_hand = area * 12.37e-18 + perimeter * 40.99e-18
-    assert extracted == pytest.approx(by_hand, rel=0.25)
+    assert extracted == pytest.approx(by_hand, rel=0.25, abs=0)
 
 
 def test_sg13g2_bottom_plate_to_substrate_by_hand(sg13g2, sg13g2_extracted):
@@ -98,19 +98,25 @@ def test_sg13g2_bottom_plate_to_substrate_by_hand(sg13g2, sg13g2_extracted):
     from kadri.blocks.opamp2s.design import load_design
     totals, pairs = read(sg13g2_extracted)
     design = load_design(sg13g2)
-    x0, y0, x1, y1 = sg13g2.passive_box("cap_bottom", design.cc_side)
-    by_hand = (x1 - x0) * (y1 - y0) * 7.136e-18 + 2 * ((x1 - x0) + (y1 - y0)) * 27.527e-18
-    assert pairs[("VSS", "cz")] == pytest.approx(by_hand, rel=0.25)
+    by_hand = _plates(sg13g2, design, 7.136e-18, 27.527e-18)
+    assert pairs[("VSS", "cz")] == pytest.approx(by_hand, rel=0.25, abs=0)
+
+
+def _plates(kit, design, area, perimeter):
+    """Bottom plates to the substrate; a second plate abuts the first, so
+    their bottom plates are one rectangle."""
+    x0, y0, x1, y1 = kit.passive_box("cap_bottom", design.cc_side)
+    width, height = design.cc_plates * (x1 - x0), y1 - y0
+    return width * height * area + 2 * (width + height) * perimeter
 
 
 def test_floorplan_estimate_of_the_bottom_plate_by_hand(sg13g2):
-    """cz is the bottom plate and one short Metal5 wire to Rz, so its estimate
-    is the plate's area and perimeter to the substrate and a little more."""
+    """cz is the bottom plates and one short Metal5 wire to Rz, so its estimate
+    is the plates' area and perimeter to the substrate and a little more."""
     from kadri.blocks.opamp2s.design import load_design
     from kadri.blocks.opamp2s.wiring import estimate
     design = load_design(sg13g2)
-    x0, y0, x1, y1 = sg13g2.passive_box("cap_bottom", design.cc_side)
-    plate = (x1 - x0) * (y1 - y0) * 7.136e-18 + 2 * ((x1 - x0) + (y1 - y0)) * 27.527e-18
+    plate = _plates(sg13g2, design, 7.136e-18, 27.527e-18)
     caps = estimate(design, sg13g2)
     assert plate < caps["cz"] + caps.get("out1-cz", 0.0) < 1.2 * plate
 
@@ -132,7 +138,7 @@ def test_floorplan_estimate_against_the_extraction(sg13g2, sg13g2_extracted):
     estimated = totals(estimate(load_design(sg13g2), sg13g2))
     extracted = totals(node_caps(sg13g2_extracted))
     for node in NODES:
-        assert estimated[node] == pytest.approx(extracted[node], rel=0.35), node
+        assert estimated[node] == pytest.approx(extracted[node], rel=0.35, abs=0), node
 
 
 def test_a_kit_without_wiring_coefficients_has_no_estimate(sky130):
