@@ -27,8 +27,9 @@ committed design point, its predictions from `kadri size` and the project's own 
        predicted loop unity-gain frequency at ss_hot lies within 15% of the loop bench.
        On sky130 the unity_gain_bandwidth row of opamp2s_sky130 holds it on the extracted
        netlist at every corner, and tests/test_post_layout.py compares the loop model with
-       the layout's wiring against the loop bench on that netlist. On ihp-sg13g2 the row is
-       judged on the schematic.
+       the layout's wiring against the loop bench on that netlist, on both kits. On
+       ihp-sg13g2 the unity_gain_bandwidth row of opamp2s_sg13g2 holds it on the extracted
+       netlist, 14.83 MHz at ss_hot and 12.11 MHz at the kept ss_hot_ref_low corner.
    * - R2
      - With C1 and the mirror doublet counted, phase margin is 55 to 57.6 deg at ff_cold
        instead of the planned 60 deg or more.
@@ -39,8 +40,9 @@ committed design point, its predictions from `kadri size` and the project's own 
        margin at ff_cold lies within 5 deg of the loop bench. On sky130 the phase_margin
        row of opamp2s_sky130 holds it on the extracted netlist, after the driver was
        shortened (doc/opamp2s.md, "After extraction"), and tests/test_post_layout.py
-       repeats the comparison with wiring. On ihp-sg13g2 the row is judged on the
-       schematic.
+       repeats the comparison with wiring on both kits. On ihp-sg13g2 the phase_margin row
+       of opamp2s_sg13g2 holds it on the extracted netlist, 66.8 deg at ff_cold and
+       63.1 deg at the kept ff_cold_ref_high corner.
    * - R3
      - At VCM = 0.6 V on ihp-sg13g2 the tail sits in triode and first-stage CMRR is 40 to
        59 dB at ss_hot. The plan had no CMRR budget.
@@ -50,8 +52,8 @@ committed design point, its predictions from `kadri size` and the project's own 
        its window.
      - tests/test_design_review.py, test_r3_cmrr_at_ss_hot: the predicted CMRR at ss_hot
        lies within 6 dB of the cmrr bench. The sizing report prints VDS - VDSAT of M5 at
-       every corner. The cmrr row of opamp2s_sky130 holds it on the extracted netlist, and
-       that of opamp2s_sg13g2 on the schematic.
+       every corner. The cmrr rows of opamp2s_sky130 and opamp2s_sg13g2 hold it on the
+       extracted netlists (66.5 dB at ss_hot on ihp-sg13g2).
    * - R4
      - M2 sits at 0.41 V at ss_hot and gm/ID falls 27%, so ihp-sg13g2 DC gain is 59.5 to
        60.6 dB at ss_hot, not 66 dB.
@@ -59,10 +61,10 @@ committed design point, its predictions from `kadri size` and the project's own 
      - Stage gains predicted at the real drain voltages with 63 dB as the ss_hot target,
        M1 and M2 at 4 to 8 um, M7 on a long unit of its own.
      - tests/test_design_review.py, test_r4_gain_at_ss_hot: the predicted gain at ss_hot
-       lies within 3 dB of the openloop bench. The dc_gain row of opamp2s_sky130 holds it
-       on the extracted netlist, and that of opamp2s_sg13g2 on the schematic. The sizing
-       target of 63 dB is missed on ihp-sg13g2 (doc/opamp2s.md has the attempts and the
-       best figure).
+       lies within 3 dB of the openloop bench. The dc_gain rows of opamp2s_sky130 and
+       opamp2s_sg13g2 hold it on the extracted netlists (61.7 dB at ss_hot on
+       ihp-sg13g2). The sizing target of 63 dB is missed on ihp-sg13g2
+       (doc/sg13g2_resize_attempts.md has the attempts, the best figure and the reason).
    * - R5
      - 0.5 mV + 3 x 1.8 mV sits exactly on the 6 mV limit, so with 40 samples one corner
        fails with probability 0.42. The PMOS load alone gives 2.3 to 3.2 mV of sigma on
@@ -72,8 +74,9 @@ committed design point, its predictions from `kadri size` and the project's own 
        and gm3/gm1 of each corner included.
      - tests/test_design_review.py, test_r5_offset_sigma_of_40_samples: the predicted sigma
        at tt lies within 30% of the sigma of 40 mismatch samples of the dc bench. The
-       offset row of opamp2s_sky130 runs 40 samples at every corner on the extracted
-       netlist, and that of opamp2s_sg13g2 on the schematic.
+       offset rows of opamp2s_sky130 and opamp2s_sg13g2 run 40 samples at every locked
+       corner on the extracted netlists (-2.43 to 2.93 mV at ss_hot on ihp-sg13g2, the
+       worst of its corners).
    * - R6
      - The headroom table took VGS from the wrong device. At a 0.9 V sky130 common mode
        the tail node falls to 0.06 to 0.14 V, and sf was missing from the slow corners.
@@ -132,8 +135,8 @@ These are the findings C1 to C5 of "Design review of the change for the second k
 on the architecture's change before the ihp-sg13g2 op-amp layout (KLU in the benches, an own
 systematic-offset row, a lean supply mesh, the CPU-minute budget, wiring planned before the
 second layout, a new icmr criterion and the datasheet plots). Its reviewer worked cases with
-short ngspice decks on both schematics and on the extracted sky130 netlist. C1 to C4 belong
-to later work and have not been run here yet.
+short ngspice decks on both schematics and on the extracted sky130 netlist. C2 and C4 belong
+to the views work and have not been run here yet.
 
 .. list-table::
    :header-rows: 1
@@ -153,11 +156,16 @@ to later work and have not been run here yet.
      - The ihp-sg13g2 design is sized again before it is drawn, with a wiring estimate from
        its own floorplan, and must show one point that meets 65 deg at ff_cold, 12 MHz and
        63 dB at ss_hot and 100 uA at every corner together, or say which target gave way.
-     - Sized with the floorplan's estimate (out1 500 fF, OUT 400 fF); no point met every
-       target, and doc/sg13g2_resize_attempts.md keeps the eleven attempts and the reasons.
-       The committed design predicts 61.0 deg (ff_hot_low_rclow), 10.30 MHz
-       (ss_hot_ref_low, 12.38 MHz at ss_hot), 62.1 dB (ff_hot_low) and 93.6 uA (ff_cold)
-       with the wiring. Not yet drawn or extracted.
+     - Sized first with a provisional wiring table, then with the estimate of its own
+       floorplan (doc/study/opamp2s_sg13g2_floorplan_wiring.toml), and refined with the
+       wiring of its extracted layout. No point met every target; the gain gave way
+       first (61.5 to 61.7 dB hot at low supply in every attempt), and
+       doc/sg13g2_resize_attempts.md keeps the fourteen attempts and the reasons. On the
+       extracted netlist the committed design reads 66.8 deg at ff_cold, 64.8 deg at
+       ff_hot_low_rclow, 14.83 MHz at ss_hot and 93.3 uA at ff_cold (doc/crossings.md).
+       tests/test_design_review.py, test_c1_x2_phase_margin_with_the_floorplan_wiring, runs
+       the loop bench at ff_cold and hot at low supply with low R and C for every process
+       on the schematic with the floorplan's wiring added, and holds each at 60 deg.
    * - C2
      - On the sky130 schematic at tt the open-loop gain is still 69.0 dB at 0.3 V, where
        the tail is crushed, so a gain-drop criterion puts the lower edge of the input range
@@ -174,9 +182,11 @@ to later work and have not been run here yet.
      - medium
      - The bias budget is stated per kit, and the ihp-sg13g2 resize of C1 brings the total
        under 100 uA at every corner.
-     - The resize of C1 splits the current 1:4:13 and predicts at most 93.6 uA at the
-       locked corners (ff_cold) and 111.7 uA with the reference 20% high; the schematic's
-       dc bench reads 111.7 uA at ff_cold_ref_high (tests/test_design_review.py).
+     - The resize of C1 splits the current 1:4:13 and predicts at most 93.3 uA at the
+       locked corners (ff_cold). The dc bench reads 111.3 uA at ff_cold_ref_high on the
+       schematic (tests/test_design_review.py, test_the_reference_crossings_hold_their_rows)
+       and on the extracted netlist, where ff_cold_ref_high is a kept corner of
+       opamp2s_sg13g2 and its supply_current row holds it.
    * - C4
      - signoff keeps only each corner's statistics, so the datasheet's offset histogram had
        no source.
@@ -197,9 +207,9 @@ to later work and have not been run here yet.
        The m4_half fault is judged on the new row and its patch header says so.
      - The systematic_offset row of opamp2s_sky130 reads 0.15 to 0.44 mV on the extracted
        netlist (sign-off run of 2026-12-26, commit 78a9d10), and that of opamp2s_sg13g2
-       -0.06 to -0.18 mV on the schematic (commit 1797f16). The m4_half fault of opamp2s_sky130 is
-       judged on it and was caught at 29.5 to 45.8 mV in five dc runs. The fault is not yet
-       planted on ihp-sg13g2, whose layout is not drawn (kadri:fault:m4_half-sg13g2).
+       -0.077 to 0.122 mV on its extracted netlist (commit 0a66927). The m4_half fault of
+       opamp2s_sky130 is judged on it and was caught at 29.5 to 45.8 mV in five dc runs,
+       and that of opamp2s_sg13g2 at 28.1 to 48.0 mV in seven (commit 0a66927).
 
 Design review of the crossings change
 -------------------------------------
@@ -238,7 +248,10 @@ ihp-sg13g2 schematic and a throw-away signoff configuration.
      - The sizing code judges every target at its worst corner or crossing
        (tests/test_sizing.py, the cases on crossings, both orders of two crossings). Cc and
        Rz are chosen together for the least phase margin and unity-gain frequency over
-       all of them. ss_hot_low_rclow is a kept corner of opamp2s_sky130.
+       all of them. ss_hot_low_rclow is a kept corner of opamp2s_sky130. On ihp-sg13g2 the
+       crossings study of the extracted netlist finds no miss (64.8 deg and 61.5 dB at
+       worst hot at low supply), and test_c1_x2_phase_margin_with_the_floorplan_wiring runs
+       the loop bench at every hot, low-supply crossing with low R and C.
    * - X3
      - At 1.075 V, 1.62 V and -40 C the sky130 pair keeps about 95 mV above VDSAT at tt, ss
        and ff and still loses CMRR (51 to 55 dB), and the top edge VDD - VSG3 + VTN
@@ -260,9 +273,10 @@ ihp-sg13g2 schematic and a throw-away signoff configuration.
        it as `{ibias}` with a default `.param ibias`.
      - tests/test_reference_corner.py runs `signoff sim` with a corner at tt and 6 uA on
        both kits and finds the supply current 18 to 20% above tt. The ihp-sg13g2 misses at
-       the reference crossings (9.999 MHz, 124.3 uA) were mended by its resize for the
-       floorplan's wiring, whose schematic reads 11.40 MHz and 111.7 uA there
-       (tests/test_design_review.py).
+       the reference crossings (9.999 MHz, 124.3 uA) were mended by its resize for its
+       wiring. Both crossings are kept corners of opamp2s_sg13g2, where the extracted
+       netlist reads 12.11 MHz and 111.3 uA, and tests/test_design_review.py holds them on
+       the schematic (12.19 MHz, 111.3 uA).
    * - X5
      - Every kept corner runs every bench there, faults included, about 3.5 CPU-minutes
        each, and ten kept corners would not fit the CI budget.
@@ -270,4 +284,5 @@ ihp-sg13g2 schematic and a throw-away signoff configuration.
      - At most two kept corners for each op-amp, the worst of each failing family, each
        timed before it is kept.
      - opamp2s_sky130 keeps two corners, timed in the CI time document ("Kept corners").
-       opamp2s_sg13g2 keeps none yet, because its rows are still judged on the schematic.
+       opamp2s_sg13g2 keeps the two reference crossings, the family that missed before its
+       resize, timed at 24.6 and 34.9 CPU-s before they were kept (doc/crossings.md).

@@ -1,6 +1,7 @@
 import argparse
 import sys
 import time
+from pathlib import Path
 
 from kadri.errors import KadriError
 
@@ -160,6 +161,9 @@ def _size(args):
     wiring = None
     if args.wiring:
         from kadri.blocks.opamp2s.wiring import load
+        if Path(args.wiring).suffix != ".toml" and Path(args.wiring).is_file():
+            from kadri.sim import check_kit
+            check_kit(Path(args.wiring).read_text(errors="replace"), kit, args.wiring)
         wiring = load(args.wiring)
         command += f" --wiring {args.wiring}"
     first = None

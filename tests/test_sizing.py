@@ -158,6 +158,8 @@ def test_garbled_numbers_fail(text):
     (["--kit", "sky130", "--vdd", "1.8", "--target", "gain=70"], "NAME=VALUE"),
     (["--kit", "ihp-sg13g2", "--vdd", "1.2", "--wiring", "tests/cases/wiring/garbled.toml"], "not a capacitance in fF"),
     (["--kit", "ihp-sg13g2", "--vdd", "1.2", "--wiring", "tests/cases/wiring/none.toml"], "is not there"),
+    (["--kit", "ihp-sg13g2", "--vdd", "1.2", "--wiring", "tests/cases/wiring/small.spice"],
+     "holds no sg13_lv_nmos, so it is not a netlist of kit ihp-sg13g2"),
 ])
 def test_bad_input_fails_and_leaves_designs_unchanged(tmp_path, arguments, message):
     out = tmp_path / "designs" / "opamp2s.toml"

@@ -74,10 +74,15 @@ corner and every crossing of the specification's ranges (cold and hot at low sup
 passives against transistors, the reference 20% either way), picks the bench common mode
 from the predicted CMRR and gain at all of them, prints the predicted figures and writes
 `designs/opamp2s_KIT.toml`.
-A target it cannot reach is printed as UNMET with its best figure. Once a layout is drawn,
-`--wiring build/extracted/opamp2s.spice --start designs/opamp2s_sky130.toml` refines the
-drawn design with the wiring capacitance of its extracted netlist (from `signoff extract
-signoff/opamp2s_sky130.toml`) added to the loop model. `kadri sim` runs the ten
+A target it cannot reach is printed as UNMET with its best figure. `--wiring FILE` adds
+wiring capacitance to the loop model, from an extracted netlist or from a `.toml` file with
+a `[wiring]` table in fF. Before a design is drawn,
+`python -m kadri.blocks.opamp2s.wiring --estimate DESIGN --kit KIT --toml FILE` writes such
+a table from its floorplan (ihp-sg13g2 only, whose kit module holds the coefficients). Once
+a layout is drawn, `--wiring build/extracted/opamp2s.spice --start designs/opamp2s_KIT.toml`
+refines the drawn design with the wiring of its extracted netlist (from `signoff extract
+signoff/opamp2s_KIT.toml`; both kits extract to the same path, and a netlist of the other
+kit is refused). `kadri sim` runs the ten
 benches at the named corners (ss and ff stand for ss_hot and ff_cold) and the dc bench over
 mismatch samples, each run one ngspice process in its own folder under `build/sim/`, and
 writes the figures as CSV and Markdown. It judges nothing against the specification, and

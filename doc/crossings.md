@@ -234,11 +234,30 @@ with low passives, and it misses both reference crossings:
 | supply current | 124.32 uA (ff_cold_ref_high), a miss | 104.65 uA (ff_cold) |
 | offset without mismatch | -0.185 mV (ss_hot_low) | -0.185 mV (ss_hot) |
 
-These figures belong to the design before its resizing for the wiring of its floorplan
-(doc/sg13g2_resize_attempts.md). The resized schematic holds both rows that missed here,
-with 11.40 MHz at ss_hot_ref_low in the loop bench and 111.7 uA at ff_cold_ref_high in
-the dc bench (tests/test_design_review.py), so the two misses are no longer listed. Its
-kept corners come with its layout. The full table is `doc/study/crossings_before/opamp2s_sg13g2_schematic.md`.
+These figures belong to the design before its resizing for its wiring
+(doc/sg13g2_resize_attempts.md); the full table is
+`doc/study/crossings_before/opamp2s_sg13g2_schematic.md`.
+
+The resized design was drawn and studied again at commit e3cdf2f, on its schematic and on
+the netlist that `signoff extract signoff/opamp2s_sg13g2.toml` writes. No crossing misses
+a binding row on either. After extraction:
+
+| Row | Worst crossing | Worst locked corner |
+|---|---|---|
+| DC gain | 61.53 dB (ff_hot_low) | 61.66 dB (ss_hot) |
+| unity-gain frequency | 12.11 MHz (ss_hot_ref_low) | 14.83 MHz (ss_hot) |
+| phase margin | 63.09 deg (ff_cold_ref_high), 64.79 deg (ff_hot_low_rclow) | 66.83 deg (ff_cold) |
+| CMRR | 64.29 dB (ff_hot_low) | 66.49 dB (ss_hot) |
+| supply current | 111.3 uA (ff_cold_ref_high) | 93.28 uA (ff_cold) |
+| offset without mismatch | 0.318 mV (ff_hot_low) | 0.122 mV (ss_hot) |
+
+The reference family is the one that missed before the resize, so its two crossings,
+ss_hot_ref_low and ff_cold_ref_high, are kept as corners of opamp2s_sg13g2, the two the
+budget allows. Each was timed first with `signoff sim signoff/opamp2s_sg13g2.toml` on every
+bench at that corner and no samples, on 4 cores: 24.6 and 34.9 CPU-s. The other families
+held before the resize and hold after it, so none of them is kept. The tables are
+`doc/study/crossings_after/opamp2s_sg13g2_schematic.md` and
+`doc/study/crossings_after/opamp2s_sg13g2_extracted.md`.
 
 ## Runs
 
@@ -249,6 +268,10 @@ kept corners come with its layout. The full table is `doc/study/crossings_before
 | ihp-sg13g2, commit bac39a8 | schematic | 156 | 1 min 53 s | 7.4 CPU-min |
 | sky130, commit 325b265 | schematic | 156 | 3 min 15 s | 12.6 CPU-min |
 | sky130, commit 325b265 | extracted | 156 | 4 min 21 s | 16.8 CPU-min |
+| ihp-sg13g2, commit e3cdf2f | extracted | 156 | 89 s | |
+| ihp-sg13g2, commit e3cdf2f | schematic | 156 | 65 s | |
 
-Every run used four cores (`taskset` to four cores, `--jobs 4`). The two runs of commit
-325b265 shared the machine's eight cores, four each.
+Every run up to commit 325b265 used four cores (`taskset` to four cores, `--jobs 4`). The
+two runs of commit 325b265 shared the machine's eight cores, four each. The two ihp-sg13g2
+runs of commit e3cdf2f ran on two cores (`taskset -c 6,7`, `--jobs 2`) beside a test run on
+the other six, so only their wall time is given.

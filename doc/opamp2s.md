@@ -432,93 +432,200 @@ figures of the loop, openloop, cmrr and dc benches at tt by less than 0.1%.
 
 ## ihp-sg13g2
 
-The ihp-sg13g2 design is sized with the wiring that its floorplan is expected to carry,
-so that it keeps its rows once it is drawn. The estimate is `designs/opamp2s_sg13g2_wiring.toml`,
-in the design file's `[wiring]` form, and `--wiring` takes either such a file (a `.toml`
-with capacitances in fF) or an extracted netlist. The committed design is written by
+The ihp-sg13g2 design is sized with the wiring it carries once drawn, so that it keeps its
+rows after extraction. Its sizing started from the estimate of its own floorplan and was
+then refined with the wiring of its extracted layout, as on sky130:
 
 ```
-kadri size opamp2s --kit ihp-sg13g2 --vdd 1.2 --cl 2p --wiring designs/opamp2s_sg13g2_wiring.toml
+python -m kadri.blocks.opamp2s.wiring --estimate designs/opamp2s_sg13g2.toml --kit ihp-sg13g2 \
+    --toml doc/study/opamp2s_sg13g2_floorplan_wiring.toml
+kadri size opamp2s --kit ihp-sg13g2 --vdd 1.2 --cl 2p --wiring doc/study/opamp2s_sg13g2_floorplan_wiring.toml
+signoff extract signoff/opamp2s_sg13g2.toml
+kadri size opamp2s --kit ihp-sg13g2 --vdd 1.2 --cl 2p --wiring build/extracted/opamp2s.spice \
+    --start designs/opamp2s_sg13g2.toml
 ```
 
 | Device | Role | Fingers of 2 um | L (um) |
 |---|---|---|---|
-| M1, M2 | input pair | 16 each | 4 |
-| M3, M4 | mirror load | 24 each | 0.5 |
+| M1, M2 | input pair | 24 each | 4 |
+| M3, M4 | mirror load | 16 each | 0.5 |
 | M5 | tail | 8 | 8 |
-| M6 | second-stage driver | 133 | 0.3 |
+| M6 | second-stage driver | 87 | 0.3 |
 | M7 | second-stage sink | 26 | 8 |
 | M8 | bias diode | 2 | 8 |
-| Cc | one MIM plate | 29.11 x 29.11 um | |
-| Rz | rppd, 0.5 um wide | 7.50 um long | |
+| Cc | two abutted MIM plates | 21.45 x 21.45 um each (1.39 pF at tt) | |
+| Rz | rppd, 0.5 um wide | 7.21 um long | |
 
-The bench common mode is 0.74 V. Three rules of this kit differ from sky130, and each is
+The bench common mode is 0.705 V. Four rules of this kit differ from sky130, and each is
 set in `kadri/blocks/opamp2s/sizing.py`:
 
 - Every group must fit rows of at most 150 um, counting two dummies at each end and a
   unit pitch of L + 0.89 um, so that the block stays near the area row. The bias unit
   takes the fewest even fingers with a VDSAT under 0.125 V, or else the widest that
   fits. At 8 um that is 2 fingers, which run in strong inversion (VDSAT 0.23 V at tt,
-  0.30 V at ss_hot) and keep the mirror error of M7 at 3 to 6%.
+  0.30 V at ss_hot), so M7 carries 2.5 to 5% more than 13 units.
 - The driver is drawn at 0.3 um, shorter than the load, which takes most of its gate
-  charge off out1. The tables hold no offset for two lengths, so its fingers are set on the
-  operating point at tt, as the count that puts out1 on n1.
+  charge off out1. The tables cannot give the systematic-offset condition across two
+  lengths, so its fingers are set on the operating point at tt, as the count that puts
+  out1 on n1.
 - The split is 1:4:13. A fifth less tail current and more in the second stage raise
   gm6/gm1, which the phase margin needs, and the current target is 95 uA, so that the
-  reference 20% high stays under 120 uA. A miss moves no size between rounds.
+  reference 20% high stays under 120 uA.
+- Cc may take two plates, which the layout abuts.
 
-No design point met every sizing target with the wiring. The attempts, the analysis and
-the reasons are in `doc/sg13g2_resize_attempts.md`. The phase margin, the unity-gain
-frequency, the gain and the CMRR each give a little. The sizing run (200 s on 3 cores)
-predicts, with the wiring:
+No design point met every sizing target with the wiring. The search, from the design of
+the old main through a provisional wiring table to the floorplan's own and then the
+layout's, is kept in doc/sg13g2_resize_attempts.md. The gain gave way first: it is set by
+the pair and the sink at 1.08 V and 125 C and stays at 61.5 to 61.7 dB whatever the
+wiring, against the 63 dB target and the 60 dB limit. The refinement with the layout's
+own wiring predicts:
 
 | Figure | tt | ss_hot | ff_cold | sf | fs | Worst of all 39 |
 |---|---|---|---|---|---|---|
-| DC gain (dB) | 66.1 | 62.5 | 68.4 | 66.2 | 65.9 | 62.1 (ff_hot_low) |
-| loop unity-gain frequency (MHz) | 18.77 | 12.38 | 26.74 | 18.50 | 19.06 | 10.30 (ss_hot_ref_low) |
-| phase margin (deg) | 69.1 | 72.5 | 63.2 | 69.3 | 68.9 | 61.0 (ff_hot_low_rclow) |
-| CMRR (dB) | 73.7 | 67.9 | 79.5 | 73.0 | 74.9 | 65.0 (ff_hot_low) |
-| systematic offset (mV) | -0.03 | 0.09 | -0.10 | -0.01 | -0.05 | 0.32 (ff_hot_low) |
-| offset sigma (mV) | 1.02 | 1.06 | 1.00 | 1.03 | 1.02 | |
-| supply current (uA) | 92.6 | 91.7 | 93.6 | 92.3 | 92.9 | 111.7 (ff_cold_ref_high) |
-| slew rate (V/us) | 15.6 | 14.1 | 17.5 | 15.5 | 15.7 | |
-| window (V) | 0.56 to 1.03 | 0.62 to 0.88 | 0.50 to 1.17 | 0.57 to 1.07 | 0.54 to 0.99 | 0.65 to 0.79 (common) |
+| DC gain (dB) | 65.2 | 61.7 | 67.8 | 65.4 | 65.0 | 61.6 (ff_hot_low) |
+| loop unity-gain frequency (MHz) | 22.37 | 14.40 | 32.98 | 22.05 | 22.72 | 11.83 (ss_hot_ref_low) |
+| phase margin (deg) | 73.9 | 76.8 | 67.5 | 74.2 | 73.6 | 64.6 (ff_hot_low_rclow) |
+| CMRR (dB) | 72.5 | 66.8 | 77.9 | 71.9 | 73.4 | 64.6 (ff_hot_low) |
+| systematic offset (mV) | -0.019 | 0.109 | -0.088 | -0.005 | -0.041 | 0.321 (ff_hot_low) |
+| offset sigma (mV) | 0.97 | 1.02 | 0.93 | 0.98 | 0.97 | |
+| supply current (uA) | 92.3 | 91.4 | 93.3 | 91.9 | 92.6 | 111.3 (ff_cold_ref_high) |
+| window (V) | 0.53 to 0.99 | 0.59 to 0.84 | 0.48 to 1.15 | 0.55 to 1.03 | 0.52 to 0.95 | 0.63 to 0.75 (common) |
 
-Against the sizing targets (65 deg, 12 MHz, 63 dB, 66 dB) four rows miss, and every limit
-of the specification holds with 1.0 deg, 0.30 MHz, 2.1 dB and 5.0 dB to spare.
+## Layout on ihp-sg13g2
 
-On the schematic, which carries no wiring, `signoff run signoff/opamp2s_sg13g2.toml` (54 s
-on 3 cores, the design of commit da846e0) meets every row at the five locked corners. The
-rows stay open only because the layout is not drawn yet.
+The same code as on sky130 draws the block, with the kit module
+`kadri/kits/sg13g2.py` supplying the devices, the passives and the routing metals.
 
-| Figure, schematic | tt | ss_hot | ff_cold | sf | fs |
-|---|---|---|---|---|---|
-| DC gain (dB) | 66.0 | 62.5 | 68.4 | 66.2 | 65.9 |
-| loop unity-gain frequency (MHz) | 21.27 | 13.72 | 31.30 | 20.94 | 21.62 |
-| phase margin (deg) | 80.3 | 82.1 | 75.7 | 80.4 | 80.3 |
-| CMRR (dB) | 73.7 | 67.9 | 79.6 | 73.0 | 74.9 |
-| offset, mean minus and plus 3 sigma of 40 samples (mV) | -3.00, 2.71 | -3.00, 2.93 | -3.00, 2.60 | -3.00, 2.74 | -3.01, 2.68 |
-| supply current (uA) | 92.6 | 91.7 | 93.6 | 92.3 | 92.9 |
-| slew rate (V/us), stretch | 13.62 | 12.10 | 15.06 | 13.45 | 13.90 |
-| input noise (uVrms), stretch | 40.1 | 52.6 | 31.7 | 39.9 | 40.3 |
+![Floorplan of the ihp-sg13g2 op-amp](opamp2s_sg13g2_floorplan.png)
 
-The slew rate now meets its stretch row at every corner. The smaller pair raises the
-noise at ss_hot from 38.2 to 52.6 uVrms, inside the 60 uVrms stretch row. At the reference
-crossings the schematic reads 11.40 MHz (ss_hot_ref_low) and 111.7 uA (ff_cold_ref_high),
-against 11.36 MHz and 111.7 uA predicted without wiring.
+The plot is made by `build/venv/bin/python doc/floorplan.py build/opamp2s/sg13g2/opamp2s.gds
+doc/opamp2s_sg13g2_floorplan.png` from the GDS of the committed design. From the bottom up:
 
-| Group | Widest row | Rows |
+| Group | Cell | Devices | Placement |
+|---|---|---|---|
+| bias mirror | opamp2s_bias | M8, M5, M7 (2, 8, 26 units) | four rows of 9, common centroid, two dummies each end |
+| input pair | opamp2s_pair | M1, M2 (24 units each) | four rows of ABBA, two dummies each end |
+| mirror load | opamp2s_load | M3, M4 (16 units each) | four rows of ABBA, two dummies each end |
+| driver | opamp2s_driver | M6 (87 units) | four rows of 22, one place left as a dummy |
+| Cc, Rz | top cell | two 21.45 um cap_cmim plates, a 0.5 x 7.21 um rppd | above the load and the driver |
+
+Every unit holds one finger here too. The architecture allows several fingers per unit on
+this kit, but one finger keeps the unit array engine and its layout checks as they are,
+and no group is wide enough to need more. Where it differs from sky130:
+
+- The bias mirror has four rows, because two rows of its 8 um units would be the widest
+  part of the block. Its centroid places half of each device's units in the lower two
+  rows, nearest the centre first for the smallest device, and the point images of those
+  in the upper two, so any even count fits (`centroid_grid` in `kadri/prims/pattern.py`).
+  The worst diffusion lies 18.5 um from a substrate tie against the 20 um of LU.b.
+- The MIM sits between Metal5 (the bottom plate, on cz) and TopMetal1 (the top plate, on
+  out1). out1 rises on Metal4 from the channel above the load to a landing 0.6 um below the
+  bottom plates, where a via stack reaches TopMetal1, and a TopMetal1 tab runs up onto the
+  top plates. The two plates abut, so their bottom plates are one piece of Metal5, and the
+  gap between their top plates is filled with TopMetal1.
+- The load is narrower than the plates and the resistor, so they sit over the driver's
+  side of the block, still above both wells. Rz's head reaches the bottom plates on Metal5,
+  its foot goes down to OUT on Metal4.
+- Magic writes rppd without its EXTBlock layer, which the kit's LVS needs to tell the
+  resistor from a poly wire, so the GDS gets it added over the body and both heads before
+  it is moved into place.
+- Metal4 wires are 0.38 um wide, under the 0.39 um above which the wide-line spacing
+  applies, and OUT's vertical is kept 1.2 um clear of the tail's, which it would otherwise
+  touch here.
+
+The ports are labelled in the top cell as on sky130. The block measures 121.8 x 150.3 um
+by the placement report, 18,320 um2 by signoff's bounding box, against the 20,000 um2 stretch row. `make
+check-layout` passes the centroid, dummies and ring checks on the pair, the load and the
+bias mirror, and our LU.b and wide-line measurement on the whole block.
+
+### Wiring capacitance
+
+The sizing took the estimate of the floorplan, which
+`python -m kadri.blocks.opamp2s.wiring --estimate DESIGN --kit ihp-sg13g2` makes from the
+drawing code alone, without Magic: every wire's area and perimeter to the substrate, the
+overlap of a wire with the nearest metal of another net below it in place of the substrate,
+and the side walls of wires of one metal within 2 um of each other, each times the
+coefficients of the kit's Magic extraction rules. It was compared once with the extraction
+of the first drawn layout (the design of commit fab64ae, the same floorplan as the committed
+design but for Cc and Rz):
+
+| Node or pair | Estimate (fF) | Extracted (fF) |
 |---|---|---|
-| input pair | 58.7 um | 4 |
-| mirror load | 22.2 um | 4 |
-| bias mirror | 115.6 um | 4 |
-| driver | 45.2 um | 4 |
+| tail | 148.2 | 101.9 |
+| n1 | 98.3 | 75.6 |
+| out1 | 108.6 | 94.3 |
+| cz | 11.7 | 11.9 |
+| OUT | 322.0 | 261.2 |
+| tail-n1 | 38.7 | 34.4 |
+| tail-out1 | 35.9 | 34.3 |
+| n1-out1 | 10.2 | 15.0 |
+| out1-OUT | 7.7 | 11.0 |
 
-The design before this resizing (24 x 4 pair, 64 x 0.5 load, 307 x 0.5 driver, a bias
-unit of 26 x 8 and two Cc plates) held every row at the five locked corners on the
-schematic. With this wiring and Cc as one 30 um plate the sizing predicts 39.7 deg at
-ff_cold_ref_high and 107 uA at ff_hot_low for it, and its bias rows would be about
-2,080 um wide.
+The estimate runs up to 45% high on the ground terms (tail) and within 2% on cz, a plain
+plate; the couplings between the nodes come within 5 fF.
+tests/test_wiring.py holds each node's total within a third of Magic's, and checks cz
+against a hand calculation: the two bottom plates are one Metal5 rectangle of 45.3 x 22.65
+um, whose 1,026 um2 at 7.136 aF/um2 and 136 um at 27.527 aF/um give 11.06 fF, against
+11.23 fF from cz to VSS in the extracted netlist. The design file's `[wiring]` table holds
+the extracted figures, from the refining run that wrote it.
+
+### Figures after extraction
+
+`signoff run signoff/opamp2s_sg13g2.toml` judges every row on the extracted netlist at the
+five locked corners and at the two kept reference crossings. The run of commit 0a66927 on
+6 cores (63 s) gave SIGNOFF OPEN, with every row met and the m6_quarter fault uncaught
+(below). The schematic figures come from `signoff sim signoff/opamp2s_sg13g2.toml openloop loop
+dc cmrr psrr noise slew --schematic --samples 0` on the same design (commit e3cdf2f).
+
+| Figure, schematic / extracted | tt | ss_hot | ff_cold | sf | fs | ss_hot_ref_low | ff_cold_ref_high |
+|---|---|---|---|---|---|---|---|
+| DC gain (dB) | 65.2 / 65.2 | 61.7 / 61.7 | 67.8 / 67.8 | 65.4 / 65.4 | 65.0 / 65.0 | 62.1 / 62.1 | 67.3 / 67.3 |
+| loop unity-gain frequency (MHz) | 23.47 / 23.31 | 14.89 / 14.83 | 35.47 / 34.83 | 23.11 / 22.96 | 23.86 / 23.68 | 12.19 / 12.11 | 46.16 / 44.55 |
+| phase margin (deg) | 79.7 / 74.0 | 81.6 / 77.2 | 74.0 / 66.8 | 80.0 / 74.4 | 79.5 / 73.7 | 79.3 / 75.1 | 71.0 / 63.1 |
+| CMRR (dB) | 72.9 / 72.0 | 67.3 / 66.5 | 77.9 / 77.2 | 72.3 / 71.5 | 73.8 / 72.8 | 67.5 / 67.2 | 77.6 / 77.4 |
+| supply current (uA) | 92.3 / 92.3 | 91.4 / 91.5 | 93.3 / 93.3 | 91.9 / 91.9 | 92.6 / 92.6 | 73.6 / 73.6 | 111.3 / 111.3 |
+| systematic offset (mV) | -0.019 / -0.007 | 0.107 / 0.122 | -0.090 / -0.077 | -0.005 / 0.007 | -0.042 / -0.029 | 0.085 / 0.097 | -0.079 / -0.065 |
+| PSRR (dB), stretch | 68.4 / 68.7 | 66.3 / 66.5 | 69.7 / 70.0 | 68.9 / 69.1 | 67.8 / 68.0 | 66.8 / 67.0 | 69.4 / 69.1 |
+| slew rate (V/us), stretch | 13.14 / 12.01 | 11.72 / 11.60 | 14.57 / 13.16 | 12.91 / 11.84 | 13.38 / 12.28 | 9.51 / 9.34 | 17.73 / 15.99 |
+| input noise (uVrms), stretch | 38.3 / 38.3 | 50.4 / 50.4 | 30.0 / 30.0 | 38.1 / 38.1 | 38.5 / 38.5 | 50.8 / 50.8 | 29.8 / 29.8 |
+
+The offset row reads -2.41 to 2.63 mV at tt and -2.43 to 2.93 mV at ss_hot, the worst,
+as mean minus and plus 3 sigma of 40 samples on the extracted netlist. The layout costs
+4 to 8 deg of phase margin and up to 3.5% of unity-gain frequency, far less than the
+sky130 layout did; out1 carries about 160 fF of wiring here, against 377 fF on sky130.
+Every binding row holds, the thinnest being the gain at ss_hot (61.7 dB against 60) and
+the unity-gain frequency with the reference 20% low (12.1 MHz against 10).
+
+The slew rate meets its stretch row at the five locked corners and misses it at the kept
+ss_hot_ref_low corner, 9.37 V/us rising and 9.34 V/us falling. There the tail carries
+16 uA (four units of the 4 uA reference) into Cc at its high corner, 1.52 pF, so I5/Cc is
+10.5 V/us before the bench's own edges count, and the schematic already reads 9.51 V/us.
+The miss is set by the current split and by the Cc that the phase margin asks for, not by
+the layout. signoff only prints a stretch row, so the miss is a failing test case
+(tests/test_post_layout.py, test_slew_stretch_row_at_the_kept_reference_corner) and a
+listed miss, kadri:miss:sg13g2_slew_reference_low.
+
+### Faults
+
+The faults of signoff/opamp2s_sg13g2.toml are planted in a copy of the project, which
+rebuilds only the ihp-sg13g2 op-amp (`make build/opamp2s/sg13g2/.done`). The run above
+gave:
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| cc_open | tests/faults/cc_open.patch (shared with sky130) | lvs: out1 splits from Cc's top plate |
+| cc_open_phase | the same | spec:phase_margin, -46.4 deg at ff_cold_ref_high |
+| m4_half | tests/faults/m4_half_sg13g2.patch | spec:systematic_offset, 28.1 to 48.0 mV |
+| well_spacing | tests/faults/well_spacing.patch (shared) | drc: NW.b, the two n-wells 0.52 um apart |
+| m6_quarter | tests/faults/m6_quarter_sg13g2.patch | not caught: 62.8 deg at ff_cold_ref_high, the least of seven corners |
+
+A quarter of the driver (22 of 87 fingers) does not take the phase margin under its row
+here. At ff_cold it falls only from 66.8 to 63.5 deg. We read it so, without a separate
+run: the driver carries the sink's current whatever its width, so a quarter of the width
+raises its overdrive and lowers its gm by less than half, while its gate charge, a large
+part of C1, falls fourfold. The
+design is not made weaker for the fault's sake, so the fault stays an entry of the
+configuration and its miss is listed in signoff/pending.
 
 ## Offset over mismatch and the window
 

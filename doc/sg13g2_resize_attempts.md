@@ -1,13 +1,19 @@
 # Resizing the ihp-sg13g2 op-amp for its wiring
 
-The ihp-sg13g2 design was sized again with the wiring estimate of its floorplan
-(`designs/opamp2s_sg13g2_wiring.toml`) in the loop model. This page keeps every design point
-that was tried, with its worst predicted figures and the target that gave way. No point met
-every sizing target together. The committed design is attempt 10.
+The ihp-sg13g2 design was sized again with wiring in its loop model, so that it keeps its
+rows once it is drawn. This page keeps every design point that was tried, with its worst
+predicted figures and the target that gave way. No point met every sizing target together.
+
+Attempts 0 to 10 were made before the block had a floorplan, with a provisional table of
+wiring (below, kept as `tests/cases/wiring/provisional.toml`) taken from the sky130 layout's
+first figures and set higher for the longer ihp-sg13g2 routes. That table proved about four
+times too heavy on out1. Attempts 11 to 13 use the estimate of the block's own floorplan
+(`python -m kadri.blocks.opamp2s.wiring --estimate`) and then the wiring of its extracted
+layout. The committed design is attempt 13.
 
 | Node or pair | tail | n1 | out1 | cz | OUT | tail-out1 | n1-out1 | out1-cz | out1-OUT |
 |---|---|---|---|---|---|---|---|---|---|
-| Wiring (fF) | 300 | 250 | 500 | 20 | 400 | 40 | 40 | 70 | 30 |
+| Provisional wiring (fF) | 300 | 250 | 500 | 20 | 400 | 40 | 40 | 70 | 30 |
 
 ## How the points were judged
 
@@ -162,10 +168,10 @@ operating-point tables hold no 3 um length, so the search cannot reach it. A dri
 |---|---|---|---|---|
 | 61.2 deg (ff_cold_ref_high) | 10.48 MHz (ss_hot_ref_low) | 63.1 dB (ff_hot_low) | 64.7 dB (ff_hot_low) | 92.9 uA (ff_cold) |
 
-## Attempt 10: `kadri size` with the estimate (committed)
+## Attempt 10: `kadri size` with the provisional table
 
-`kadri size opamp2s --kit ihp-sg13g2 --vdd 1.2 --cl 2p --wiring
-designs/opamp2s_sg13g2_wiring.toml` searched the tables (pair 16, 20 or 24 fingers of 4 um,
+`kadri size opamp2s --kit ihp-sg13g2 --vdd 1.2 --cl 2p --wiring` with the provisional
+table searched the tables (pair 16, 20 or 24 fingers of 4 um,
 load 16, 24 or 32 of 0.5 um, bias 8 um), placed the driver at 0.3 um and refined the design
 in one round at every locked corner and crossing. It took 187 s and, writing the design
 file, 200 s, each on 3 cores, and both runs wrote the same design.
@@ -197,6 +203,65 @@ Every limit of the specification holds in these predictions with the wiring (60 
 
 The widths count two dummies at each row end on a pitch of L + 0.89 um.
 
+## Attempt 11: the floorplan's own wiring, one plate
+
+The block was then drawn from attempt 10 and its wiring estimated from the floorplan
+(area, perimeter and overlaps of every wire, and the side walls between wires of one metal,
+times the coefficients of the kit's Magic extraction rules). out1 came to 117 fF against the
+provisional 500 fF, and OUT to 394 fF. `kadri size` with that estimate (97 s on 8 cores)
+chose a wider pair and a narrower load and driver, and put Cc at the largest single plate:
+
+| Pair | Load | Driver | Bias unit | Split | Cc | Rz | vcm |
+|---|---|---|---|---|---|---|---|
+| 24 x 4 | 16 x 0.5 | 87 x 0.3 | 2 x 8 | 1:4:13 | 1 x 29.78 um | 6.69 um | 0.705 V |
+
+| PM | UGB | Gain | CMRR | Current |
+|---|---|---|---|---|
+| 60.8 deg (ff_hot_low_rclow) | 11.99 MHz (ss_hot_ref_low) | 61.6 dB (ff_hot_low) | 64.6 dB (ff_hot_low) | 93.3 uA (ff_cold) |
+
+Cc stood at the edge of its one plate, so the balance of phase margin against unity-gain
+frequency could not move further towards phase margin.
+
+## Attempt 12: two plates
+
+The layout was taught to draw Cc as two abutted plates, and the sizing may take two on
+this kit. With the same estimate `kadri size` chose two plates of 21.85 um (1.44 pF at tt)
+and kept every transistor of attempt 11:
+
+| PM | UGB | Gain | CMRR | Current |
+|---|---|---|---|---|
+| 63.9 deg (ff_hot_low_rclow) | 11.28 MHz (ss_hot_ref_low) | 61.6 dB (ff_hot_low) | 64.6 dB (ff_hot_low) | 93.3 uA (ff_cold) |
+
+The estimate of this design's own floorplan (`doc/study/opamp2s_sg13g2_floorplan_wiring.toml`)
+sized it again to the same transistors and plates, with Rz 6.56 um in place of 6.69 um,
+and that design sized once more gave itself back, so the estimate and the sizing agree.
+This is the design point of the floorplan estimate (commit fab64ae).
+
+## Attempt 13: the layout's own wiring (committed)
+
+The design of attempt 12 was drawn, `signoff extract signoff/opamp2s_sg13g2.toml` wrote its
+netlist, and `kadri size ... --wiring build/extracted/opamp2s.spice --start
+designs/opamp2s_sg13g2.toml` refined it (Cc two plates of 21.45 um, Rz 7.21 um). Drawn and
+extracted again, the refinement returned the same design, so it carries the wiring of its
+own layout. Its predictions with that wiring:
+
+| Target | Worst figure | Where | Met |
+|---|---|---|---|
+| PM at least 65 deg | 64.6 deg (67.5 at ff_cold) | ff_hot_low_rclow | no |
+| UGB at least 12 MHz | 11.83 MHz (14.40 at ss_hot) | ss_hot_ref_low | no |
+| gain at least 63 dB | 61.6 dB (61.7 at ss_hot) | ff_hot_low | no |
+| CMRR at least 66 dB | 64.6 dB (66.8 at ss_hot) | ff_hot_low | no |
+| current at most 95 uA | 93.3 uA | ff_cold | yes |
+| systematic offset at most 0.5 mV | 0.32 mV | ff_hot_low | yes |
+| offset sigma at most 1.4 mV | 1.02 mV | ss_hot | yes |
+| VDS - VDSAT at least 50 mV | 102 mV (M4) | ff_hot_low | yes |
+
+On the extracted netlist the benches read 66.8 deg at ff_cold, 64.8 deg at
+ff_hot_low_rclow, 14.83 MHz at ss_hot and 12.11 MHz at ss_hot_ref_low, so the phase
+margin at ff_cold and the unity-gain frequency with the reference low meet their targets
+there, and the phase margin hot at low supply with low passives misses by 0.2 deg
+(doc/opamp2s.md, "Figures after extraction").
+
 ## Why no point meets every target
 
 The unity-gain frequency and the output pole move together over the corners, and the
@@ -222,10 +287,17 @@ in place of 0.25 um gives about 2 dB and costs about 3 deg (attempts 5 and 6). T
 (65.0 dB) is lost at ff_hot_low, where the load keeps only 84 mV above its VDSAT and the
 tail unit runs in strong inversion.
 
-So the phase margin, the unity-gain frequency, the gain and the CMRR each give a little,
-and the committed design is the compromise that the sizing's own balance of phase margin
-against unity-gain frequency picks (each over its floor of 60 deg and 10 MHz). A pair of
-3 um (attempt 8) would keep 1.2 MHz more at the same phase margin, once the tables hold that
-length. The targets in `kadri/blocks/opamp2s/sizing.py` are unchanged, apart from the
-current, which is held at 95 uA on this kit so that the reference 20% high stays under
-120 uA.
+With the wiring of the drawn block the picture is milder than the provisional table made
+it. out1 carries about 160 fF in all, not 0.6 pF, and a second plate lets Cc grow, so the
+phase margin and the unity-gain frequency come within a fraction of their targets
+together (attempt 13). The gain does not. It is set by the operating point of the pair and
+the sink at 1.08 V, which the wiring does not touch: 61.5 to 61.7 dB hot at low supply
+in every attempt from 11 on, against the 63 dB target and the 60 dB limit. The CMRR
+misses with it at ff_hot_low (64.3 dB on the extracted netlist, 66.5 dB at ss_hot). So the
+gain target gave way first, for the reason above, and the committed design is the one the
+sizing's own balance of phase margin against unity-gain frequency picks (each over its
+floor of 60 deg and 10 MHz). A pair of 3 um (attempt 8) would keep more unity-gain
+frequency at the same phase margin once the tables hold that length, and a longer sink
+would need a wider bias row than the 150 um the block allows. The targets in
+`kadri/blocks/opamp2s/sizing.py` are unchanged, apart from the current, which is held at
+95 uA on this kit so that the reference 20% high stays under 120 uA.
