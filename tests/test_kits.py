@@ -14,12 +14,12 @@ def test_unknown_kit_lists_the_installed_ones():
     assert "sky130" in installed_kits()
 
 
-def test_sg13g2_draws_primitives_but_not_the_opamp_yet():
+def test_both_kits_draw_the_primitives_and_the_opamp():
     if "ihp-sg13g2" not in installed_kits():
         pytest.fail("ihp-sg13g2 is expected under PDK_ROOT on this machine")
     kit = get_kit("ihp-sg13g2")
     kit.require_layout()
-    assert not kit.draws("opamp2s")
+    assert kit.draws("opamp2s") and not kit.draws("ptat")
     assert get_kit("sky130").draws("opamp2s")
 
 
