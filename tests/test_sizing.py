@@ -206,3 +206,13 @@ def test_a_garbled_design_file_fails(tmp_path):
         load_design(kit, path)
     with pytest.raises(KadriError, match="missing"):
         load_design(kit, tmp_path / "none.toml")
+
+
+@pytest.mark.parametrize("load, grown", [(16, 24), (80, 96)])
+def test_a_cmrr_miss_grows_the_load_by_whole_rows(tmp_path, load, grown):
+    kit = get_kit("sky130")
+    design = load_design(kit)
+    design.devices["m3"].fingers = design.devices["m4"].fingers = load
+    sizer = sizing.Sizer(kit, design.vdd, 2e-12, tmp_path, log=lambda text: None)
+    assert sizer.adjust(design, ["cmrr_db@tt"])
+    assert design.devices["m3"].fingers == design.devices["m4"].fingers == grown

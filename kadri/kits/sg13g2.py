@@ -53,8 +53,8 @@ PASSIVE_SHAPES = PassiveShapes(
     cap_top_layer="met6",
     cap_bottom_layer="met5",
     res_options={"w": 0.5, "bar": 0, "vias": 0},
-    # Magic writes rppd without its EXTBlock, which the kit's LVS needs to
-    # tell the resistor from a poly wire: it covers the body and both heads
+    # Magic writes rppd without the EXTBlock that the kit's own PCell draws
+    # over the body and both heads, so it is added to the GDS
     res_marks=(((111, 0), ((0, -0.45), (-1, -0.61), (0, 0.45), (1, 0.61))),),
 )
 

@@ -55,7 +55,7 @@ MAX_FINGERS = 400
 VDSAT_BIAS = {"sky130": 0.12, "sg13g2": 0.125}
 REFINE_ROUNDS = 3
 # shortest driver length that a post-layout phase-margin miss may take
-SHORT_DRIVER = {"sky130": 0.5, "sg13g2": 0.5}
+SHORT_DRIVER = {"sky130": 0.5}
 # sizes that an unmet target may move between rounds
 MOVES = {"sky130": ("load", "driver"), "sg13g2": ()}
 
@@ -565,7 +565,8 @@ class Sizer:
         if "load" in moves and any(item.startswith(("margin_m1", "margin_m2", "vos_sigma", "cmrr_db"))
                                    for item in missed):
             # whole ABBA rows of the layout: a multiple of eight
-            fingers = 8 * round(d["m3"].fingers * 1.25 / 8)
+            # at least one row of eight more, since a small load rounds back to itself
+            fingers = max(8 * round(d["m3"].fingers * 1.25 / 8), d["m3"].fingers + 8)
             d["m3"].fingers = d["m4"].fingers = fingers
             ratio = d["m6"].length / d["m3"].length
             d["m6"].fingers = max(1, round(fingers * 2 * sink_units / tail_units * ratio))

@@ -526,12 +526,15 @@ and no group is wide enough to need more. Where it differs from sky130:
 - The load is narrower than the plates and the resistor, so they sit over the driver's
   side of the block, still above both wells. Rz's head reaches the bottom plates on Metal5,
   its foot goes down to OUT on Metal4.
-- Magic writes rppd without its EXTBlock layer, which the kit's LVS needs to tell the
-  resistor from a poly wire, so the GDS gets it added over the body and both heads before
-  it is moved into place.
+- Magic writes rppd without the EXTBlock layer that the kit's own PCell draws over the
+  body and both heads, so the GDS gets it added there before it is moved into place.
 - Metal4 wires are 0.38 um wide, under the 0.39 um above which the wide-line spacing
   applies, and OUT's vertical is kept 1.2 um clear of the tail's, which it would otherwise
   touch here.
+
+The routes are those of sky130: n1 and out1 run over the end dummies of the pair and the
+load, out1 turns along the channel above the load's n-well, and the verticals of tail and
+OUT cross the groups' third-metal tracks at right angles.
 
 The ports are labelled in the top cell as on sky130. The block measures 121.8 x 150.3 um
 by the placement report, 18,320 um2 by signoff's bounding box, against the 20,000 um2 stretch row. `make
@@ -636,7 +639,9 @@ on ihp-sg13g2 before the resizing for its wiring). On sky130 it was 1.346 to
 1.371 mV against the predicted 1.27 to 1.30 mV, and on ihp-sg13g2 0.736 to 0.770 mV
 against 0.72 to 0.74 mV. The predictions sit 3 to 6% low, well inside the 30% the design
 review asks for. On the extracted sky130 layout, the offset row's 40 samples per corner
-give the sigmas listed under "Figures after extraction".
+give the sigmas listed under "Figures after extraction", and on the extracted ihp-sg13g2
+layout they give -2.43 to 2.93 mV at ss_hot as mean minus and plus 3 sigma (signoff's offset
+row, commit 0a66927), a sigma of 0.89 mV against the 1.02 mV predicted there.
 
 The icmr bench measures the range where the follower output stays within 10 mV of its
 input (after the offset at the bench common mode is taken off). On the first sky130
@@ -656,5 +661,5 @@ each design file), and the simulated figures from `build/signoff/NAME/spec/value
 the sign-off runs named above. tests/test_design_review.py repeats the comparisons of the
 design review (R1 to R6) on both kits on the schematic, with the predictions made without
 wiring, on every CI run, and the crossings comparisons of the CMRR and the window's top
-edge. The crossings' own figures are in the crossings study. tests/test_post_layout.py makes the loop comparison on the
-extracted sky130 netlist with the design's wiring.
+edge. The crossings' own figures are in the crossings study. tests/test_post_layout.py makes
+the loop comparison on the extracted netlist of each kit with the design's wiring.
