@@ -1,7 +1,7 @@
 # CI time
 
 The CI budget is kept in CPU-minutes, because a later machine may have only 2 cores.
-Every figure below was taken on 2026-12-25 on this project's 8-core machine. The 2-core
+Every figure below was taken on 2026-12-25 or 2026-12-26 on this project's 8-core machine. The 2-core
 figures were taken with the affinity of the measured process set to two cores
 (`taskset -c 0,1`), which its children inherit.
 
@@ -176,6 +176,24 @@ The 8-core runs had the machine to themselves. The 2-core runs shared it with ot
 the remaining cores. The two kept corners added about 2.4 CPU-minutes to opamp2s_sky130 against the run of 78a9d10, well
 inside the 14 CPU-minutes the architecture sets aside for kept corners.
 
+### The ihp-sg13g2 layout
+
+opamp2s_sg13g2 now runs on its extracted layout too, at its five locked corners and its
+two kept reference crossings, with its five faults, each of which rebuilds only the
+ihp-sg13g2 op-amp in its copy. Both runs below are of commit 5126c3b and ended in SIGNOFF
+OPEN, with every row met and m6_quarter the one fault not caught (signoff/pending). The
+8-core run had the machine to itself; the 2-core run shared it with the 2-core CI run
+below, on cores 0 and 1.
+
+| Command | Cores | Wall time | CPU time (user + sys) | Spec | Faults |
+|---|---|---|---|---|---|
+| `signoff run signoff/opamp2s_sg13g2.toml` | 8 | 69.6 s | 6.3 min | 43 s | 26 s |
+| `taskset -c 6,7 signoff run signoff/opamp2s_sg13g2.toml -j 2` | 2 | 170.3 s | 5.2 min | 134 s | 36 s |
+
+That is about a third of its 18 CPU-minutes in the architecture's table, with no row,
+corner or sample dropped. An ihp-sg13g2 run reads its models in about 0.1 s and its
+extracted netlist holds about 5,900 resistors, so its 40-sample offset row costs little.
+
 ## Crossings study
 
 `kadri study crossings opamp2s --kit KIT [--extracted] --jobs 4` runs 156 ngspice processes
@@ -189,9 +207,11 @@ It stays out of CI. Every run below used four cores.
 | ihp-sg13g2, schematic | commit bac39a8 | 1 min 53 s | 7.4 min |
 | sky130, schematic | commit 325b265 | 3 min 15 s | 12.6 min |
 | sky130, extracted | commit 325b265 | 4 min 21 s | 16.8 min |
+| ihp-sg13g2, extracted | commit 713f474, 7 cores (`--jobs 7`) | 25 s | 2.7 min |
 
 The two runs of commit 325b265 ran side by side on four cores each. The ihp-sg13g2 study
-was not run on an extracted netlist, because its layout is not drawn yet.
+of its drawn design (commit 713f474, whose design is the committed one) ran alone on seven
+cores; the same study on two cores beside a test run took 89 s (doc/crossings.md, "Runs").
 
 ## Whole CI
 
@@ -212,19 +232,32 @@ with its two kept corners and tests.
 | `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (commit 547dc3f) | 2 | 1197 s (19.9 min) | 35.2 min |
 | `CI=true HOME=$(mktemp -d) bash .ci/run` (commit 73e914b) | 8 | 835 s (13.9 min) | 51.5 min |
 | `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (commit 73e914b) | 2 | 1634 s (27.2 min) | 49.1 min |
+| `CI=true HOME=$(mktemp -d) bash .ci/run` (commit 5126c3b) | 8 | 807 s (13.4 min) | 51.3 min |
+| `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (commit 5126c3b) | 2 | 1630 s (27.2 min) | 48.3 min |
 
 89d90fd and 132221f differ in the op-amp layout's writer and the documents only. Both runs
 were green.
 
-| Stage | 8 cores | 2 cores | 8 cores, b45cd2f | 2 cores, b45cd2f | 8 cores, 547dc3f | 2 cores, 547dc3f | 8 cores, 73e914b | 2 cores, 73e914b |
-|---|---|---|---|---|---|---|---|---|
-| build (both kits, the reference cells, the op-amp layout, netlists and benches) | 13 s | 14 s | 17 s | 15 s | 18 s | 21 s | 18 s | 20 s |
-| layout checks | 3 s | 3 s | 5 s | 5 s | 6 s | 6 s | 7 s | 7 s |
-| prims_sky130 | 20 s | 45 s | 26 s | 49 s | 30 s | 50 s | 29 s | 63 s |
-| prims_sg13g2 | | | 24 s | 47 s | 27 s | 48 s | 23 s | 51 s |
-| opamp2s_sky130 | 1376 s | 2587 s | 1480 s | 2551 s | 127 s | 350 s | 122 s | 359 s |
-| opamp2s_sg13g2 | 105 s | 339 s | 101 s | 389 s | 69 s | 247 s | 61 s | 237 s |
-| tests (448 and 7 listed misses, then 617 and 7, then 781 and 9, then 849 and 11) | 290 s | 406 s | 310 s | 404 s | 432 s | 474 s | 574 s | 897 s |
+| Stage | 8 cores | 2 cores | 8 cores, b45cd2f | 2 cores, b45cd2f | 8 cores, 547dc3f | 2 cores, 547dc3f | 8 cores, 73e914b | 2 cores, 73e914b | 8 cores, 5126c3b | 2 cores, 5126c3b |
+|---|---|---|---|---|---|---|---|---|---|---|
+| build (both kits, the reference cells, the op-amp layouts, netlists and benches) | 13 s | 14 s | 17 s | 15 s | 18 s | 21 s | 18 s | 20 s | 19 s | 24 s |
+| layout checks | 3 s | 3 s | 5 s | 5 s | 6 s | 6 s | 7 s | 7 s | 7 s | 10 s |
+| prims_sky130 | 20 s | 45 s | 26 s | 49 s | 30 s | 50 s | 29 s | 63 s | 33 s | 62 s |
+| prims_sg13g2 | | | 24 s | 47 s | 27 s | 48 s | 23 s | 51 s | 31 s | 55 s |
+| opamp2s_sky130 | 1376 s | 2587 s | 1480 s | 2551 s | 127 s | 350 s | 122 s | 359 s | 130 s | 425 s |
+| opamp2s_sg13g2 | 105 s | 339 s | 101 s | 389 s | 69 s | 247 s | 61 s | 237 s | 65 s | 171 s |
+| tests (448 and 7 listed misses, then 617 and 7, then 781 and 9, then 849 and 11, then 895 and 11) | 290 s | 406 s | 310 s | 404 s | 432 s | 474 s | 574 s | 897 s | 522 s | 883 s |
+
+At 5126c3b, with the ihp-sg13g2 op-amp drawn and signed off on its extracted layout with
+two kept corners and its faults, the whole CI took 51.3 CPU-minutes on 8 cores and
+48.3 on 2, against the architecture's 82, and the 2-core run ended 33 minutes inside the
+60-minute limit. Both runs were green. The 8-core run had the machine to itself; the 2-core
+run shared it with the standalone 2-core sign-off above for its first three minutes. The
+ihp-sg13g2 op-amp's sign-off now costs about 6 CPU-minutes on its layout against 8 to 9 on
+its schematic before, since its redesigned devices are far fewer. The tests took 23.5
+CPU-minutes (user and sys) in a run of the whole suite on six cores at commit e3cdf2f
+(8 min 6 s, two failures then mended), down from
+29, still over their 10 CPU-minute share.
 
 At 73e914b, with the crossings mend, the two kept corners of opamp2s_sky130 and the tests
 of the crossings, the whole CI took 49 to 52 CPU-minutes against the architecture's 82,
