@@ -256,8 +256,7 @@ run shared it with the standalone 2-core sign-off above for its first three minu
 ihp-sg13g2 op-amp's sign-off now costs about 6 CPU-minutes on its layout against 8 to 9 on
 its schematic before, since its redesigned devices are far fewer. The tests took 23.5
 CPU-minutes (user and sys) in a run of the whole suite on six cores at commit e3cdf2f
-(8 min 6 s, two failures then mended), down from
-29, still over their 10 CPU-minute share.
+(8 min 6 s, two failures then mended), down from 29, still over their 10 CPU-minute share.
 
 At 73e914b, with the crossings mend, the two kept corners of opamp2s_sky130 and the tests
 of the crossings, the whole CI took 49 to 52 CPU-minutes against the architecture's 82,
