@@ -73,7 +73,13 @@ def node_caps(path):
     missing = [node for node in NODES if node not in totals]
     if missing:
         raise KadriError(f"extracted netlist {path} has no capacitance on {', '.join(missing)}")
-    caps = {node: totals[node] for node in NODES}
+    return split(totals, pairs)
+
+
+def split(totals, pairs):
+    """Each node's total less its coupling to the other nodes of the model,
+    and each such coupling as "a-b"."""
+    caps = {node: totals.get(node, 0.0) for node in NODES}
     for index, first in enumerate(NODES):
         for second in NODES[index + 1:]:
             value = pairs.get(tuple(sorted((first, second))), 0.0)
@@ -165,19 +171,11 @@ def estimate(design, kit):
                     key = tuple(sorted((first, second)))
                     pairs[key] = pairs.get(key, 0.0) + length * coefficient / (separation + offset)
 
-    totals = dict(ground)
+    totals = {net: value * 1e-18 for net, value in ground.items()}
     for (first, second), value in pairs.items():
-        totals[first] = totals.get(first, 0.0) + value
-        totals[second] = totals.get(second, 0.0) + value
-    result = {node: totals.get(node, 0.0) * 1e-18 for node in NODES}
-    for index, first in enumerate(NODES):
-        for second in NODES[index + 1:]:
-            value = pairs.get(tuple(sorted((first, second))), 0.0) * 1e-18
-            if value > 0:
-                result[f"{first}-{second}"] = value
-                result[first] -= value
-                result[second] -= value
-    return result
+        totals[first] = totals.get(first, 0.0) + value * 1e-18
+        totals[second] = totals.get(second, 0.0) + value * 1e-18
+    return split(totals, {key: value * 1e-18 for key, value in pairs.items()})
 
 
 def to_toml(caps, command):
