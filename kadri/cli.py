@@ -5,11 +5,6 @@ from pathlib import Path
 
 from kadri.errors import KadriError
 
-NOT_BUILT = {
-    "views": "the views verb",
-}
-
-
 def _guard(value):
     if not value:
         raise KadriError("--no-guard is not supported: the guard ring is the body connection of the array")
@@ -91,9 +86,8 @@ def build_parser():
     add_crossings_arguments(studies.add_parser(
         "crossings", help="binding benches at the locked corners and every crossing, judged against the limits"))
 
-    for verb, what in NOT_BUILT.items():
-        stub = verbs.add_parser(verb, help=f"{what} (not built yet)")
-        stub.add_argument("rest", nargs=argparse.REMAINDER)
+    from kadri.views.build import add_arguments as add_views_arguments
+    add_views_arguments(verbs.add_parser("views", help="symbol, LEF, Verilog-A model and datasheet of a block"))
     return parser
 
 
@@ -221,10 +215,13 @@ def main(argv=None):
         if args.verb == "sim":
             from kadri.sim import main as simulate
             return simulate(args)
+        if args.verb == "views":
+            from kadri.views.build import main as views
+            return views(args)
         if args.verb == "study":
             from kadri.study.crossings import main as crossings
             return crossings(args)
-        raise KadriError(f"'kadri {args.verb}': {NOT_BUILT[args.verb]} is not built yet")
+        raise KadriError(f"unknown verb {args.verb}")
     except KadriError as error:
         print(f"kadri: {error}", file=sys.stderr)
         return 1

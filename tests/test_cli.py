@@ -82,10 +82,12 @@ def test_magic_failure_leaves_the_old_cell_in_place(tmp_path, kit_name):
     assert (out / "cli_pair.gds").read_bytes() == b"previous good cell"
 
 
-def test_verbs_not_built_yet_fail():
-    result = run_kadri("views", "opamp2s")
+def test_views_of_a_kit_not_installed_fail_and_write_nothing(tmp_path):
+    result = run_kadri("views", "opamp2s", "--kit", "nokit", "--out", str(tmp_path / "views"),
+                       "--doc", str(tmp_path / "doc"))
     assert result.returncode != 0
-    assert "not built yet" in result.stderr
+    assert "not installed" in result.stderr and "sky130" in result.stderr and "ihp-sg13g2" in result.stderr
+    assert list(tmp_path.iterdir()) == []
 
 
 def test_sim_of_a_kit_not_installed_fails():
