@@ -48,6 +48,7 @@ class Simulation:
     mc: int
     seed: int
     extracted: bool
+    source: Path = None     # the extracted netlist read
     corner_results: dict = field(default_factory=dict)     # (corner, bench) -> Result
     sample_results: dict = field(default_factory=dict)     # (corner, sample, bench) -> Result
     figures: dict = field(default_factory=dict)            # corner -> bench -> figure -> value
@@ -162,14 +163,15 @@ def check_kit(text, kit, source):
                          f"extract it with signoff extract signoff/{BLOCK}_{kit.short}.toml")
 
 
-def netlist_text(kit, design, extracted):
+def netlist_text(kit, design, extracted, path=None):
     from kadri.blocks.opamp2s.netlist import render_netlist
 
     if extracted:
-        if not EXTRACTED.is_file():
-            raise KadriError(f"extracted netlist {EXTRACTED} is missing; run the layout flow first")
-        text = EXTRACTED.read_text()
-        source = EXTRACTED
+        path = Path(path or EXTRACTED)
+        if not path.is_file():
+            raise KadriError(f"extracted netlist {path} is missing; run the layout flow first")
+        text = path.read_text()
+        source = path
     else:
         text = render_netlist(design, kit)
         source = "the schematic netlist"
@@ -183,11 +185,12 @@ def netlist_text(kit, design, extracted):
 # runs
 
 def simulate(kit, corners, mc, seed, benches=None, mc_benches=None, jobs=None, out="build/sim",
-             extracted=False, progress=None):
+             extracted=False, progress=None, netlist=None):
     """Corner runs of every bench and mismatch samples of mc_benches at every corner.
 
     Nothing is judged against the specification. Failed runs are in the
-    result's failed list and give no figure.
+    result's failed list and give no figure. netlist names an extracted
+    netlist other than the one signoff extract writes.
     """
     from kadri.blocks.opamp2s.benches import BENCHES, FIGURES, render_bench
     from kadri.blocks.opamp2s.design import load_design
@@ -208,7 +211,8 @@ def simulate(kit, corners, mc, seed, benches=None, mc_benches=None, jobs=None, o
     pairs = resolve_corners(kit, corners, spice_number(design.ibias, "A", "bias reference ibias"))
     decks = {bench: render_bench(bench, vcm=design.vcm, cell=BLOCK, cl=design.cl, ibias=design.ibias)
              for bench in dict.fromkeys([*benches, *mc_benches])}
-    text = netlist_text(kit, design, extracted)
+    extracted = extracted or netlist is not None
+    text = netlist_text(kit, design, extracted, netlist)
 
     # A rerun starts from an empty folder, so no sample of an earlier, larger run is left to mislead.
     folder = Path(out) / f"{BLOCK}_{kit.short}"
@@ -217,7 +221,8 @@ def simulate(kit, corners, mc, seed, benches=None, mc_benches=None, jobs=None, o
     folder.mkdir(parents=True)
     netlist = folder / f"{BLOCK}.spice"
     netlist.write_text(text)
-    simulation = Simulation(kit, folder, pairs, benches, mc_benches, mc, seed, extracted)
+    simulation = Simulation(kit, folder, pairs, benches, mc_benches, mc, seed, extracted,
+                            source=Path(netlist or EXTRACTED) if extracted else None)
     simulation.shown = {bench: tuple(FIGURES[bench]) for bench in decks}
 
     # corner runs, then samples
@@ -375,7 +380,7 @@ def write_reports(simulation):
 
 
 def summary(simulation, corners):
-    netlist = f"extracted netlist ({EXTRACTED})" if simulation.extracted else "schematic netlist"
+    netlist = f"extracted netlist ({simulation.source})" if simulation.extracted else "schematic netlist"
     lines = [f"# {BLOCK} on {simulation.kit.name}", "",
              f"Simulated from the {netlist} at the corners {corner_mapping(simulation.corners)}.", ""]
     lines += ["## Figures per corner", "",
@@ -406,6 +411,9 @@ def add_arguments(parser):
                         help="comma-separated benches run for every sample (default dc)")
     parser.add_argument("--extracted", action="store_true",
                         help=f"simulate the extracted netlist {EXTRACTED} instead of the schematic")
+    parser.add_argument("--netlist", metavar="FILE",
+                        help="simulate this extracted netlist instead (a copy kept aside, since both kits "
+                             f"extract to {EXTRACTED})")
     parser.add_argument("--jobs", help="ngspice processes at a time (default: the free cores)")
     parser.add_argument("--out", default="build/sim", help="output folder (default build/sim)")
 
@@ -434,12 +442,13 @@ def _main(args):
     kit = get_kit(args.kit)
     pairs = resolve_corners(kit, args.corners)
 
-    print(f"kit {kit.name}, {'extracted' if args.extracted else 'schematic'} netlist, {jobs} jobs")
+    which = args.netlist or ("extracted" if args.extracted else "schematic")
+    print(f"kit {kit.name}, {which} netlist, {jobs} jobs")
     print(f"corners: {corner_mapping(pairs)}")
     if mc:
         print(f"samples: {mc} per corner, sample i with the ngspice seed {seed} * 1000 + i")
     simulation = simulate(kit, args.corners, mc, seed, args.benches, args.mc_benches, jobs,
-                          args.out, extracted=args.extracted, progress=report_progress)
+                          args.out, extracted=args.extracted, progress=report_progress, netlist=args.netlist)
     corners = [corner.name for _, corner in pairs]
 
     print()

@@ -11,12 +11,12 @@ BENCHES = ("openloop", "loop", "dc", "cmrr", "psrr", "noise", "slew", "settling"
 
 # the figures each bench prints, as signoff names them after the bench
 FIGURES = {
-    "openloop": ("gain_db", "ugb_mhz", "pm_deg"),
+    "openloop": ("gain_db", "f3db_hz", "ugb_mhz", "pm_deg"),
     "loop": ("ugb_mhz", "pm_deg"),
-    "dc": ("idd_ua", "vos_mv"),
+    "dc": ("idd_ua", "vos_mv", "vbias_v"),
     "cmrr": ("cmrr_db",),
-    "psrr": ("psrr_db", "psrr_vdd_db", "psrr_vss_db"),
-    "noise": ("vn_uvrms",),
+    "psrr": ("psrr_db", "psrr_vdd_db", "psrr_vss_db", "psrr_1k_db"),
+    "noise": ("vn_uvrms", "vn_1k_nvhz"),
     "slew": ("slew_vus", "slew_rise_vus", "slew_fall_vus"),
     "settling": ("settle_ns",),
     "swing": ("swing_lo_v", "swing_hi_v"),

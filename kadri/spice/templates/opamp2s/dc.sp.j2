@@ -19,6 +19,7 @@ xdut inp out out ibias vdd 0 {{ cell }}
 op
 let vos_mv = (v(out) - v(inp)) * 1e3
 let idd_ua = -i(vdd) * 1e6
-print idd_ua vos_mv
+let vbias_v = v(ibias)
+print idd_ua vos_mv vbias_v
 .endc
 .end

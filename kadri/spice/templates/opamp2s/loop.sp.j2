@@ -41,5 +41,7 @@ meas ac phase_at_ugb find phase at=$&ugb_hz
 let ugb_mhz = ugb_hz / 1e6
 let pm_deg = 180 + phase_at_ugb
 print ugb_mhz pm_deg
+* the loop gain for the datasheet's plot and the behavioural model's fit
+wrdata loop_gain.txt gain phase
 .endc
 .end

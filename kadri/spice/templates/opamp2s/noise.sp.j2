@@ -39,6 +39,14 @@ let high = inoise_spectrum[1,count-1] * inoise_spectrum[1,count-1]
 let slope = ln(high / low) / ln(ratio)
 let part = low * frequency[0,count-2] * (ratio^(slope + 1) - 1) / (slope + 1)
 let vn_uvrms = sqrt(mean(part) * length(part)) * 1e6
-print vn_uvrms
+
+* the input-referred density at 1 kHz, the seventh point of the sweep; meas does not
+* work on a noise analysis
+if abs(frequency[6] / 1k - 1) > 1e-6
+  echo Error: noise: the seventh point of the sweep is not 1 kHz
+  quit 1
+end
+let vn_1k_nvhz = inoise_spectrum[6] * 1e9
+print vn_uvrms vn_1k_nvhz
 .endc
 .end

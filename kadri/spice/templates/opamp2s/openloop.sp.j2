@@ -1,4 +1,4 @@
-* {{ cell }}: open-loop gain, unity-gain frequency and phase margin
+* {{ cell }}: open-loop gain, its -3 dB frequency, unity-gain frequency and phase margin
 * The servo closes the loop at DC only, through lservo and cservo, so the AC
 * response on INP is the open loop with {{ cl }} on OUT.
 * KLU cuts the time of each operating point on the extracted netlist, and moves no
@@ -26,8 +26,10 @@ let phase = 180 / pi * cph(v(out))
 meas ac ugb_hz when gain=0 fall=1
 meas ac phase_at_ugb find phase at=$&ugb_hz
 let gain_db = gain[0]
+let gain_3db_down = gain_db - 3
+meas ac f3db_hz when gain=$&gain_3db_down fall=1
 let ugb_mhz = ugb_hz / 1e6
 let pm_deg = 180 + phase_at_ugb
-print gain_db ugb_mhz pm_deg
+print gain_db f3db_hz ugb_mhz pm_deg
 .endc
 .end

@@ -1,4 +1,4 @@
-* {{ cell }}: supply rejection at 1 Hz, open loop, the lower of VDD and VSS
+* {{ cell }}: supply rejection at 1 Hz and 1 kHz, open loop, the lower of VDD and VSS
 * The servo is that of the openloop bench, so each rejection is the open-loop
 * differential gain over the open-loop gain from that supply to OUT.
 * KLU cuts the time of each operating point on the extracted netlist, and moves no
@@ -20,32 +20,38 @@ xdut inp inn out ibias vdd vss {{ cell }}
 * steps gmin; OUT started at the common mode reaches it directly, to the same figures.
 .nodeset v(out)={vcm}
 .control
-* differential
-ac lin 1 1 1
+* differential, one point a decade from 1 Hz to 1 kHz
+ac dec 1 1 1k
 let adm = v(out)
 set differential_run = $curplot
 
 * from VDD
 alter @vinp[acmag] = 0
 alter @vdd[acmag] = 1
-ac lin 1 1 1
+ac dec 1 1 1k
 let avdd = v(out)
 set vdd_run = $curplot
 
 * from VSS
 alter @vdd[acmag] = 0
 alter @vss[acmag] = 1
-ac lin 1 1 1
+ac dec 1 1 1k
 let adm = {$differential_run}.adm
 let avdd = {$vdd_run}.avdd
-let psrr_vdd_db = db(adm) - db(avdd)
-let psrr_vss_db = db(adm) - db(v(out))
+let vdd_rejection = db(adm) - db(avdd)
+let vss_rejection = db(adm) - db(v(out))
+let psrr_vdd_db = vdd_rejection[0]
+let psrr_vss_db = vss_rejection[0]
 
-* the worse of the two
+* the worse of the two, at 1 Hz and at 1 kHz
 let psrr_db = psrr_vdd_db
 if psrr_vss_db < psrr_vdd_db
   let psrr_db = psrr_vss_db
 end
-print psrr_vdd_db psrr_vss_db psrr_db
+let psrr_1k_db = vdd_rejection[3]
+if vss_rejection[3] < vdd_rejection[3]
+  let psrr_1k_db = vss_rejection[3]
+end
+print psrr_vdd_db psrr_vss_db psrr_db psrr_1k_db
 .endc
 .end

@@ -33,5 +33,7 @@ if settled_at > 1.1u
 end
 let settle_ns = (settled_at - step_at) * 1e9
 print settle_ns
+* the step for the datasheet's plot
+wrdata settling_step.txt v(inp) v(out)
 .endc
 .end

@@ -38,5 +38,7 @@ if slew_fall_vus < slew_rise_vus
   let slew_vus = slew_fall_vus
 end
 print slew_rise_vus slew_fall_vus slew_vus
+* the step for the datasheet's plot
+wrdata slew_step.txt v(inp) v(out)
 .endc
 .end
