@@ -15,7 +15,8 @@ from kadri.views import BLOCKS, VIEWS
 class Places:
     """Where a kit's views are read from and written to."""
     kit: object
-    views: Path          # views/BLOCK/KIT, committed
+    committed: Path      # views/BLOCK/KIT in the project, where the model's parameters are kept
+    views: Path          # where the symbol, LEF and model are written
     doc: Path            # the datasheet and its plots
     build: Path          # compiled model and scratch, never committed
     layout: Path         # the built GDS
@@ -25,12 +26,17 @@ class Places:
 
 def places(block, kit, out="views", doc="doc", build="build"):
     return Places(kit=kit,
+                  committed=Path("views") / block / kit.short,
                   views=Path(out) / block / kit.short,
                   doc=Path(doc),
                   build=Path(build) / "views" / block / kit.short,
                   layout=Path(build) / block / kit.short / f"{block}.gds",
                   signoff=Path(build) / "signoff" / f"{block}_{kit.short}",
                   runs=Path(build) / "characterise" / f"{block}_{kit.short}")
+
+
+def view_command(block, kit):
+    return f"kadri views {block} --kit {kit.name}"
 
 
 def _makers():
@@ -52,11 +58,22 @@ def kits_of(block, name=None):
 
 def make_views(block, kit, only=VIEWS, out="views", doc="doc", build="build"):
     """Every asked view of one kit, as {path: content}; nothing is written here."""
+    from kadri.views.characterise import characterise
+
     where = places(block, kit, out, doc, build)
     makers = _makers()
     files = {}
+
+    # the datasheet characterises the block afresh, and the model then takes its parameters
+    characterised = None
+    if "datasheet" in only:
+        from kadri.views.datasheet import offset_corner, read_signoff
+        signoff = read_signoff(where.signoff, Path("signoff") / f"{block}_{kit.short}.toml")
+        characterised = characterise(block, where, offset_corner(signoff))
+        characterised.signoff = signoff
+        files.update(characterised.files)
     for view in only:
-        files.update(makers[view](block, where))
+        files.update(makers[view](block, where, characterised))
     return files
 
 

@@ -1,0 +1,4 @@
+# Model parameters with no [parameters] table
+
+[model]
+gain_db = 74.7

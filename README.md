@@ -102,6 +102,24 @@ This builds the op-amp of that kit (netlist, layout and benches) and hands over 
 `signoff run signoff/opamp2s_KIT.toml`, whose output and exit status it passes through
 untouched. `--jobs N` gives signoff N cores.
 
+## Views of the op-amp
+
+```
+kadri views opamp2s [--kit KIT] [--only symbol,lef,veriloga,datasheet]
+```
+
+This writes, for each kit the op-amp is drawn on (both by default), the xschem symbol, the
+LEF abstract, the Verilog-A model and its parameters into `views/opamp2s/KIT/`, builds the
+model with OpenVAF into `build/views/opamp2s/KIT/`, and writes the datasheet
+`doc/datasheet_opamp2s_KIT.md` with its plots. The datasheet needs the last
+`signoff run signoff/opamp2s_KIT.toml` in `build/signoff/`, whose specification table it
+quotes, and it characterises the extracted netlist again: every bench at the five corners
+and the offset over 40 mismatch samples, a few minutes per kit. The model's parameters come
+from that run. Every view is made before any is written, so a failure leaves the committed
+views as they were. `make` builds the symbol, LEF and model from the committed parameters
+into `build/views/`, where the `[[rebuilt]]` entries of each configuration compare them
+with the committed ones. The views are described in the datasheets.
+
 ## Counting the resistors of an extracted netlist
 
 ```
@@ -132,6 +150,8 @@ each row end (default 1), `--only` runs some of the checks, and `--kit` names th
 | Python 3.11 with venv and pip | the package, Jinja2, quantiphy, KLayout's Python module and pytest (installed by `make`) |
 | Magic with the kits' rc files | drawing through `magic::gencell` |
 | ngspice, Netgen, KLayout | used by the sign-off command |
+| OpenVAF, xschem | the op-amp's Verilog-A model and symbol |
+| matplotlib | the datasheet's plots (installed by `make`) |
 | `signoff` | the project's sign-off |
 | `PDK_ROOT` | must hold `sky130A` and `ihp-sg13g2` |
 
