@@ -38,15 +38,18 @@ OPAMP_GROUPS := pair load bias
 KIT_sky130 := sky130
 KIT_sg13g2 := ihp-sg13g2
 OPAMP_BUILT := $(OPAMP_KITS:%=$(BUILD)/opamp2s/%/.done)
+OPAMP_VIEWS := $(OPAMP_KITS:%=$(BUILD)/views/opamp2s/%/.done)
 
-.PHONY: all setup prims-sky130 prims-sg13g2 opamp2s check-layout check-layout-sky130 check-layout-sg13g2 \
+.PHONY: all setup prims-sky130 prims-sg13g2 opamp2s views check-layout check-layout-sky130 check-layout-sg13g2 \
 	opdata size test signoff clean
 
-all: prims-sky130 prims-sg13g2 opamp2s
+all: prims-sky130 prims-sg13g2 opamp2s views
 	@echo "reference cells (GDS):"
 	@for gds in $(REFERENCE_GDS) $(REFERENCE_SG13G2_GDS); do echo "  $$gds"; done
 	@echo "op-amp schematics and benches:"
 	@for kit in $(OPAMP_KITS); do echo "  $(BUILD)/opamp2s/$$kit/opamp2s.spice, $(BUILD)/benches/opamp2s_$$kit/"; done
+	@echo "op-amp symbol and LEF abstract, compared with views/ by signoff's rebuilt check:"
+	@for kit in $(OPAMP_KITS); do echo "  $(BUILD)/views/opamp2s/$$kit/"; done
 
 # schematic netlist and the ten benches of each kit, from its committed design file, and
 # the layout where the kit's layout half is built
@@ -54,6 +57,14 @@ opamp2s: $(OPAMP_BUILT)
 
 $(BUILD)/opamp2s/%/.done: designs/opamp2s_%.toml $(SOURCES) | setup
 	$(PYTHON) -m kadri.blocks.opamp2s.build --kit $(KIT_$*) --out $(BUILD)
+	@touch $@
+
+# the op-amp's symbol and LEF abstract of each kit, from its built layout; the committed
+# copies in views/ are written by the same command with --out views
+views: $(OPAMP_VIEWS)
+
+$(BUILD)/views/opamp2s/%/.done: $(BUILD)/opamp2s/%/.done | setup
+	$(KADRI) views opamp2s --kit $(KIT_$*) --only symbol,lef --out $(BUILD)/views
 	@touch $@
 
 # operating-point tables of both kits, committed beside their generator

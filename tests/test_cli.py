@@ -90,6 +90,16 @@ def test_views_of_a_kit_not_installed_fail_and_write_nothing(tmp_path):
     assert list(tmp_path.iterdir()) == []
 
 
+def test_views_symbol_and_lef_of_one_kit(tmp_path, kit):
+    if not (ROOT / "build" / "opamp2s" / kit.short / "opamp2s.gds").is_file():
+        pytest.fail(f"the {kit.short} op-amp layout is not built; run make all first")
+    out = tmp_path / "views"
+    result = run_kadri("views", "opamp2s", "--kit", kit.name, "--only", "symbol,lef", "--out", str(out))
+    assert result.returncode == 0, result.stderr
+    assert _files(out) == sorted([kit.short, "opamp2s", "opamp2s.lef", "opamp2s.sym"])
+    assert f"wrote {out / 'opamp2s' / kit.short / 'opamp2s.lef'}" in result.stdout
+
+
 def test_sim_of_a_kit_not_installed_fails():
     result = run_kadri("sim", "opamp2s", "--kit", "nokit")
     assert result.returncode != 0

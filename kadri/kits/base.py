@@ -220,6 +220,7 @@ class Kit:
     unit_options: dict = field(default_factory=dict)    # more generator parameters of every unit
     block_layouts: tuple = ("opamp2s",)                 # blocks whose layout is drawn on this kit
     bias_rows: int = 2      # rows of the op-amp's bias mirror, 2 or 4, each pair point-symmetric
+    lef_metals: tuple = ()  # LEF names of gds.conductors, in the same order, as Magic's lef write gives them
 
     def require_layout(self):
         from kadri.errors import KadriError

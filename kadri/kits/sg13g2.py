@@ -159,6 +159,7 @@ KIT = Kit(
         met1="metal1", via1="via1", met2="metal2", via2="via2", met3="metal3",
         via3="via3", met4="metal4", via4="via4", met5="metal5", via5="via5", met6="metal6"),
     bipolars={"pnpMPA": PNP_MPA},
+    lef_metals=("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"),
     block_layouts=("opamp2s",),
     # the long bias units would make a two-row mirror the widest part of the block
     bias_rows=4,

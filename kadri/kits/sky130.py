@@ -100,6 +100,7 @@ KIT = Kit(
         ntap_contact_pitch=4.0,
     ),
     bipolars={"pnp_05v5": PNP_3P40},
+    lef_metals=("li1", "met1", "met2", "met3", "met4", "met5"),
     gds=GdsLayers(
         diff=(65, 20), tap=(65, 44), poly=(66, 20), nwell=(64, 20), nplus=(93, 44), pplus=(94, 20),
         bipolar=(82, 44), contact=(66, 44),
