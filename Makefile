@@ -48,7 +48,7 @@ all: prims-sky130 prims-sg13g2 opamp2s views
 	@for gds in $(REFERENCE_GDS) $(REFERENCE_SG13G2_GDS); do echo "  $$gds"; done
 	@echo "op-amp schematics and benches:"
 	@for kit in $(OPAMP_KITS); do echo "  $(BUILD)/opamp2s/$$kit/opamp2s.spice, $(BUILD)/benches/opamp2s_$$kit/"; done
-	@echo "op-amp symbol and LEF abstract, compared with views/ by signoff's rebuilt check:"
+	@echo "op-amp symbol, LEF abstract and Verilog-A model, compared with views/ by signoff's rebuilt check:"
 	@for kit in $(OPAMP_KITS); do echo "  $(BUILD)/views/opamp2s/$$kit/"; done
 
 # schematic netlist and the ten benches of each kit, from its committed design file, and
@@ -59,12 +59,13 @@ $(BUILD)/opamp2s/%/.done: designs/opamp2s_%.toml $(SOURCES) | setup
 	$(PYTHON) -m kadri.blocks.opamp2s.build --kit $(KIT_$*) --out $(BUILD)
 	@touch $@
 
-# the op-amp's symbol and LEF abstract of each kit, from its built layout; the committed
-# copies in views/ are written by the same command with --out views
+# the op-amp's symbol and LEF abstract of each kit, from its built layout, and its Verilog-A
+# model from the committed parameters, built with OpenVAF; the committed copies in views/
+# are written by kadri views with the datasheet, which characterises the block again
 views: $(OPAMP_VIEWS)
 
-$(BUILD)/views/opamp2s/%/.done: $(BUILD)/opamp2s/%/.done | setup
-	$(KADRI) views opamp2s --kit $(KIT_$*) --only symbol,lef --out $(BUILD)/views
+$(BUILD)/views/opamp2s/%/.done: $(BUILD)/opamp2s/%/.done views/opamp2s/%/opamp2s_params.toml | setup
+	$(KADRI) views opamp2s --kit $(KIT_$*) --only symbol,lef,veriloga --out $(BUILD)/views
 	@touch $@
 
 # operating-point tables of both kits, committed beside their generator

@@ -1,5 +1,6 @@
 """kadri views: write the hand-over views of a block for one kit or every kit."""
 
+import os
 import shutil
 import sys
 import tempfile
@@ -79,15 +80,19 @@ def make_views(block, kit, only=VIEWS, out="views", doc="doc", build="build"):
 
 def write_files(files):
     """Write every file or none: each goes to a temporary name beside its place first."""
+    # mkstemp makes its files readable by the owner alone; views take the usual mode
+    mask = os.umask(0)
+    os.umask(mask)
     staged = []
     try:
         for path, content in files.items():
             path = Path(path)
             path.parent.mkdir(parents=True, exist_ok=True)
             handle, name = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
+            staged.append((Path(name), path))
             with open(handle, "wb") as stream:
                 stream.write(content.encode() if isinstance(content, str) else content)
-            staged.append((Path(name), path))
+            os.chmod(name, 0o666 & ~mask)
     except BaseException:
         for temporary, _ in staged:
             temporary.unlink(missing_ok=True)

@@ -24,7 +24,7 @@ PORT_KINDS = {
 TIMEOUT = 300
 
 
-def make(block, where):
+def make(block, where, characterised=None):
     kit = where.kit
     gds = Path(where.layout)
     pins = drawn_pins(block, kit)

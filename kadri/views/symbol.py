@@ -26,7 +26,7 @@ MARKS = (("+", (-54, -30)), ("-", (-52, 10)))
 PIN_HALF = 2.5
 
 
-def make(block, where):
+def make(block, where, characterised=None):
     return {Path(where.views) / f"{block}.sym": symbol_text(block)}
 
 
