@@ -13,6 +13,13 @@ from kadri.sim import free_cores
 from kadri.spice.runner import Run, run_many
 
 BEFORE = Path(__file__).parent / "cases" / "benches_before"
+
+# figures added to the benches after the settings changed, which the decks before do not print
+ADDED = {"openloop": {"f3db_hz"}, "dc": {"vbias_v"}, "psrr": {"psrr_1k_db"}, "noise": {"vn_1k_nvhz"}}
+
+
+def compared(bench):
+    return tuple(name for name in FIGURES[bench] if name not in ADDED.get(bench, ()))
 KITS = ("sky130", "ihp-sg13g2")
 OPTIONS = re.compile(r"(?im)^\s*\.options?\b(.*)$")
 
@@ -78,7 +85,7 @@ def both_decks(request, tmp_path_factory):
         if bench in unchanged and age == "now":
             continue
         runs.append(Run(f"{age}/{bench}", folder / age / bench, deck, kit, kit.corner("tt"), netlist=netlist,
-                        expect=FIGURES[bench]))
+                        expect=FIGURES[bench] if age == "now" else compared(bench)))
         keys.append((age, bench))
     results = dict(zip(keys, run_many(runs, min(2, free_cores()))))
     for bench in unchanged:
@@ -106,5 +113,5 @@ def test_figures_read_as_before(both_decks, bench, request):
     before, now = results["before", bench], results["now", bench]
     assert before.ok, f"{bench} before: {before.error}"
     assert now.ok, f"{bench} now: {now.error}"
-    moved = {name: moved_text(name, before.figures[name], now.figures[name]) for name in FIGURES[bench]}
-    assert all(within(name, before.figures[name], now.figures[name]) for name in FIGURES[bench]), moved
+    moved = {name: moved_text(name, before.figures[name], now.figures[name]) for name in compared(bench)}
+    assert all(within(name, before.figures[name], now.figures[name]) for name in compared(bench)), moved

@@ -183,8 +183,8 @@ def test_settings_are_tried_against_the_reference(run_folder, tmp_path):
     assert [trial.solver for trial in trials] == ["SPARSE", "KLU", "SPARSE"]
     assert trials[2].figures["idd_ua"] == pytest.approx(300, rel=1e-6)
     rows = table("dc", trials).splitlines()
-    assert rows[0].startswith("| setting | idd_ua | vos_mv | moved |")
-    # the dc bench's vos_mv is not printed by this deck, so no row may read as within
+    assert rows[0].startswith("| setting | idd_ua | vos_mv | vbias_v | moved |")
+    # the dc bench's vos_mv and vbias_v are not printed by this deck, so no row may read as within
     assert all("| missing |" in row for row in rows[2:])
     assert "within" not in "\n".join(rows)
 

@@ -9,6 +9,7 @@ xdut inp inp out ibias vdd 0 opamp2s
 op
 let idd_ua = -i(vdd) * 1e6
 let vos_mv = v(out) * 1e3
-print idd_ua vos_mv
+let vbias_v = v(ibias)
+print idd_ua vos_mv vbias_v
 .endc
 .end

@@ -10,6 +10,7 @@ op
 let gain_db = 50 + 10 * v(vdd)
 let ugb_mhz = 10 * v(vdd)
 let pm_deg = 60 + 10 * v(vdd)
-print gain_db ugb_mhz pm_deg
+let f3db_hz = 1e4 * v(vdd)
+print gain_db f3db_hz ugb_mhz pm_deg
 .endc
 .end
