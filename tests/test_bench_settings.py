@@ -94,9 +94,11 @@ def test_every_deck_has_changed(both_decks):
 @pytest.mark.parametrize("bench", BENCHES)
 def test_figures_read_as_before(both_decks, bench, request):
     kit_name, _, results = both_decks
-    if kit_name == "ihp-sg13g2" and bench == "icmr":
-        # the follower tracks to 0 V there, so the bench finds no lower edge with either deck
-        request.node.add_marker(pytest.mark.xfail(strict=True, reason="kadri:miss:icmr_low_edge"))
+    if kit_name == "sky130" and bench == "icmr":
+        # the unity-gain frequency climbs to within 0.4% of its 10% limit near 1.35 V, and the
+        # operating points of the KLU deck, started from OUT at the common mode, scatter it
+        # by that much, so the top edge reads 1.325 V against 1.505 V
+        request.node.add_marker(pytest.mark.xfail(strict=True, reason="kadri:miss:sky130_icmr_top_settings"))
     if kit_name == "ihp-sg13g2" and bench == "slew":
         # on the design resized for its wiring the 5 ns step moves the rising edge by 1.1%
         request.node.add_marker(pytest.mark.xfail(strict=True, reason="kadri:miss:sg13g2_slew_step"))

@@ -95,15 +95,21 @@ def _narrowest(sized):
     return min(sized.predicted, key=lambda name: sized.predicted[name]["icmr_hi_v"] - sized.predicted[name]["icmr_lo_v"])
 
 
-@pytest.mark.xfail(strict=True, reason="kadri:miss:icmr_top_edge")
-def test_r6_window_top_at_the_narrowest_corner(sized):
+def test_r6_window_top_at_the_narrowest_corner(sized, request):
+    if sized.kit.name == "ihp-sg13g2":
+        # 0.895 V against 0.840 V predicted at ss_hot: M2 reaches the model's VDSAT near
+        # 0.86 V, and the unity-gain frequency holds within 10% for 35 mV more
+        request.node.add_marker(pytest.mark.xfail(strict=True, reason="kadri:miss:icmr_top_edge"))
     corner = _narrowest(sized)
     measured = sized.bench("icmr", corner)["icmr_hi_v"]
     assert abs(sized.predicted[corner]["icmr_hi_v"] - measured) <= 0.05, (corner, measured)
 
 
-@pytest.mark.xfail(strict=True, reason="kadri:miss:icmr_low_edge")
-def test_r6_window_bottom_at_the_narrowest_corner(sized):
+def test_r6_window_bottom_at_the_narrowest_corner(sized, request):
+    if sized.kit.name == "ihp-sg13g2":
+        # 0.465 V against 0.592 V predicted at ss_hot: the tail runs in strong inversion
+        # (VDSAT 0.30 V), so its current has fallen only 11% at a VDS of 0.21 V
+        request.node.add_marker(pytest.mark.xfail(strict=True, reason="kadri:miss:icmr_low_edge"))
     corner = _narrowest(sized)
     measured = sized.bench("icmr", corner)["icmr_lo_v"]
     assert abs(sized.predicted[corner]["icmr_lo_v"] - measured) <= 0.05, (corner, measured)

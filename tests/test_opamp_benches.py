@@ -11,6 +11,7 @@ from kadri.blocks.opamp2s.benches import BENCHES, FIGURES, render_bench, write_b
 from kadri.errors import KadriError
 
 MODEL = Path(__file__).parent / "cases/behavioural_opamp.spice"
+STAND_INS = Path(__file__).parent / "cases/icmr_opamps.spice"
 VDD = 1.8
 VCM = 1.0
 KELVIN = 27 + 273.15
@@ -78,25 +79,6 @@ def follower_out(p, vin):
     kcm = coupling(p["cmrr"])
     error = p["vos"] + p["win_slope"] * beyond_window(p, vin) + kcm * (vin / 2 - p["vcm0"])
     return gain * (vin + error) / (1 + gain - gain * kcm / 2)
-
-
-def tracking_edges(p, threshold=0.01):
-    """Inputs either side of the common mode where the follower's error has moved by the threshold."""
-    def drift(v):
-        return abs(follower_out(p, v) - v - (follower_out(p, VCM) - VCM))
-
-    edges = []
-    for direction in (-1, 1):
-        # walk out in 1 mV steps, since the hand model leaves out the output clamps far outside
-        inside = VCM
-        while drift(inside + direction * 1e-3) <= threshold:
-            inside += direction * 1e-3
-        outside = inside + direction * 1e-3
-        for _ in range(40):
-            middle = (inside + outside) / 2
-            inside, outside = (inside, middle) if drift(middle) > threshold else (middle, outside)
-        edges.append(inside)
-    return edges
 
 
 def open_loop(p, frequency, feedback=False):
@@ -179,6 +161,81 @@ def swing_edges(p, limit=0.01):
     clamp_slope = needed / half_loop
     sag = p["knee"] * clamp_slope ** 2
     return p["out_lo"] + sag, p["out_hi"] - sag
+
+
+def window_response(p, vin):
+    """Open loop of the behavioural model with INP at vin, whose window scales gm and so the gain."""
+    scale = max(0, 1 - beyond_window(p, vin) / p["win_drop"])
+    return lambda frequency: open_loop(dict(p, a0=p["a0"] * scale, gbw=p["gbw"] * scale), frequency)
+
+
+def stand_in(name):
+    """Parameters of an icmr stand-in: the window model's defaults with the named cell's own."""
+    text = STAND_INS.read_text()
+    card = re.search(r"^\.subckt opamp_gm_window .*?\n((?:\+.*\n)+)", text, re.M)[1]
+    values = {key: float(value) for key, value in re.findall(r"(\w+)=(\S+)", card)}
+    cell = re.search(rf"^\.subckt {name} .*\nxcore .* opamp_gm_window(.*)$", text, re.M)
+    values.update({key: float(value) for key, value in re.findall(r"(\w+)=(\S+)", cell[1])})
+    return values
+
+
+def stand_in_response(p, vin):
+    """One pole, with gm scaled by INP's place against the window."""
+    if vin < p["lo"]:
+        scale = max(0, 1 - p["slope_lo"] * (p["lo"] - vin))
+    elif vin > p["hi"]:
+        scale = max(0, 1 - p["slope_hi"] * (vin - p["hi"]))
+    else:
+        scale = 1
+    return lambda frequency: p["a0"] * scale / (1 + 1j * frequency * p["a0"] / p["gbw"])
+
+
+def ugb_reading(response):
+    """The unity-gain frequency as the icmr bench reads it: 20 points a decade from 100 kHz
+    to 1 GHz, linear in frequency between the points around the first fall through 0 dB.
+    None where the sweep holds no crossing."""
+    grid = [1e5 * 10 ** (index / 20) for index in range(81)]
+    gains = [20 * math.log10(abs(response(frequency))) if abs(response(frequency)) > 0 else -math.inf
+             for frequency in grid]
+    if gains[0] < 0 or gains[-1] >= 0:
+        return None
+    index = next(index for index in range(80) if gains[index] >= 0 > gains[index + 1])
+    share = gains[index] / (gains[index] - gains[index + 1])
+    return grid[index] + share * (grid[index + 1] - grid[index])
+
+
+def icmr_walk(response_at, vcm=VCM, vdd=VDD, limit=0.1):
+    """Edges and steps of the icmr bench by hand: from vcm in 10 mV steps to each rail,
+    stopping at the first step whose reading is more than limit off the one at vcm.
+    Returns the last step inside on each side and every (step, reading) run."""
+    reference = ugb_reading(response_at(vcm))
+    edges, steps = [], []
+    for direction in (-1, 1):
+        inside, count = vcm, 0
+        while True:
+            count += 1
+            vin = vcm + direction * count * 0.01
+            vin = 0 if vin < 5e-4 else vdd if vin > vdd - 5e-4 else vin
+            reading = ugb_reading(response_at(vin))
+            steps.append((vin, reading))
+            if reading is None or abs(reading / reference - 1) > limit:
+                break
+            inside = vin
+            if vin in (0, vdd):
+                break
+        edges.append(inside)
+    return edges, steps
+
+
+def icmr_margin(response_at, steps, vcm=VCM, limit=0.1):
+    """How near any step's reading came to the limit, as a fraction of the reference."""
+    reference = ugb_reading(response_at(vcm))
+    return min(abs(abs(reading / reference - 1) - limit) for _, reading in steps if reading is not None)
+
+
+def icmr_steps(log):
+    """(INP, MHz) of every step the bench ran, from its log; 0 MHz is no crossing."""
+    return [(float(vin), float(mhz)) for vin, mhz in re.findall(r"(?m)^icmr: INP (\S+) V (\S+) MHz$", log)]
 
 
 # decks
@@ -383,21 +440,120 @@ def test_swing_gain_limit_is_one_percent(tmp_path):
 
 
 def test_icmr_of_the_input_window(measured):
-    low, high = tracking_edges(DEFAULTS)
+    (low, high), steps = icmr_walk(lambda vin: window_response(DEFAULTS, vin))
     assert DEFAULTS["win_lo"] - DEFAULTS["win_drop"] < low < DEFAULTS["win_lo"]
     assert DEFAULTS["win_hi"] < high < DEFAULTS["win_hi"] + DEFAULTS["win_drop"]
-    assert measured["icmr"]["icmr_lo_v"] == pytest.approx(low, abs=0.001)
-    assert measured["icmr"]["icmr_hi_v"] == pytest.approx(high, abs=0.001)
+    assert icmr_margin(lambda vin: window_response(DEFAULTS, vin), steps) > 0.005
+    assert measured["icmr"]["icmr_lo_v"] == pytest.approx(low, abs=1e-6)
+    assert measured["icmr"]["icmr_hi_v"] == pytest.approx(high, abs=1e-6)
 
 
-def test_icmr_tracking_limit_is_10_mv(tmp_path):
-    # the error grows by 0.1 V/V past each edge, so 10 mV is reached 0.1 V out and 9 or 11 mV 10 mV from there
-    cells, p = variant("opamp_ramp", win_lo=0.6, win_hi=1.3, win_slope=0.1, win_drop=100)
-    low, high = tracking_edges(p)
-    assert low == pytest.approx(0.5, abs=0.002) and high == pytest.approx(1.4, abs=0.002)
-    figures = figures_of(tmp_path, "icmr", cell="opamp_ramp", cells=cells)
-    assert figures["icmr_lo_v"] == pytest.approx(low, abs=0.0005)
-    assert figures["icmr_hi_v"] == pytest.approx(high, abs=0.0005)
+def run_stand_in(folder, name, **values):
+    return run_bench(folder, "icmr", cell=name, cells=f".include {STAND_INS}\n", **values)
+
+
+def test_icmr_edges_where_they_are_planted(tmp_path):
+    p = stand_in("icmr_planted")
+    planted = (p["lo"] - 0.1 / p["slope_lo"], p["hi"] + 0.1 / p["slope_hi"])
+    assert planted == pytest.approx((0.525, 1.375))
+    (low, high), steps = icmr_walk(lambda vin: stand_in_response(p, vin))
+    assert (low, high) == pytest.approx((0.53, 1.37))
+    assert icmr_margin(lambda vin: stand_in_response(p, vin), steps) > 0.004
+    status, log, printed = run_stand_in(tmp_path, "icmr_planted")
+    assert status == 0, log[-2000:]
+    # the last step inside, less than a step in from the planted point
+    assert printed["icmr_lo_v"] == pytest.approx(low, abs=1e-6) and 0 < low - planted[0] < 0.01
+    assert printed["icmr_hi_v"] == pytest.approx(high, abs=1e-6) and 0 < planted[1] - high < 0.01
+    # each sweep stops at its first step outside
+    ran = icmr_steps(log)
+    assert [vin for vin, _ in ran] == pytest.approx([vin for vin, _ in steps])
+    for (_, mhz), (_, reading) in zip(ran, steps):
+        assert mhz == pytest.approx(reading / 1e6, rel=1e-4)
+
+
+@pytest.mark.parametrize("name", ["icmr_low_far", "icmr_high_far"])
+def test_icmr_unequal_edges_in_either_order(tmp_path, name):
+    p = stand_in(name)
+    (low, high), steps = icmr_walk(lambda vin: stand_in_response(p, vin))
+    assert icmr_margin(lambda vin: stand_in_response(p, vin), steps) > 0.004
+    if name == "icmr_low_far":
+        assert VCM - low > 2 * (high - VCM)
+    else:
+        assert high - VCM > 2 * (VCM - low)
+    figures = figures_of(tmp_path, "icmr", cell=name, cells=f".include {STAND_INS}\n")
+    assert figures["icmr_lo_v"] == pytest.approx(low, abs=1e-6)
+    assert figures["icmr_hi_v"] == pytest.approx(high, abs=1e-6)
+
+
+def test_icmr_limit_is_10_percent(tmp_path):
+    # gm 9.9% down at 0.55 V and 10.1% down at 1.45 V, which the 20 points a decade read
+    # as 9.85% and 10.06%: the first step is kept and the second is not, where a limit of
+    # 9.8% or 10.2% would move an edge by a step
+    p = stand_in("icmr_at_the_limit")
+
+    def response_at(vin):
+        return stand_in_response(p, vin)
+
+    reference = ugb_reading(response_at(VCM))
+    assert 0.9 < ugb_reading(response_at(0.55)) / reference < 0.902
+    assert 0.898 < ugb_reading(response_at(1.45)) / reference < 0.9
+    edges, _ = icmr_walk(response_at)
+    assert edges == pytest.approx([0.55, 1.44])
+    assert icmr_walk(response_at, limit=0.098)[0] == pytest.approx([0.56, 1.44])
+    assert icmr_walk(response_at, limit=0.102)[0] == pytest.approx([0.55, 1.45])
+    figures = figures_of(tmp_path, "icmr", cell="icmr_at_the_limit", cells=f".include {STAND_INS}\n")
+    assert [figures["icmr_lo_v"], figures["icmr_hi_v"]] == pytest.approx(edges, abs=1e-6)
+
+
+def test_icmr_counts_a_rise_as_leaving(tmp_path):
+    p = stand_in("icmr_rising")
+    (low, high), steps = icmr_walk(lambda vin: stand_in_response(p, vin))
+    assert high == pytest.approx(1.29)
+    assert ugb_reading(stand_in_response(p, 1.30)) > 1.1 * ugb_reading(stand_in_response(p, VCM))
+    figures = figures_of(tmp_path, "icmr", cell="icmr_rising", cells=f".include {STAND_INS}\n")
+    assert figures["icmr_lo_v"] == pytest.approx(low, abs=1e-6)
+    assert figures["icmr_hi_v"] == pytest.approx(high, abs=1e-6)
+
+
+def test_icmr_window_reaching_the_rails_prints_them(tmp_path):
+    # a common mode off the 10 mV grid, so each sweep ends 5 mV short of its rail and then on it
+    status, log, printed = run_stand_in(tmp_path, "icmr_wide", vcm=0.995)
+    assert status == 0, log[-2000:]
+    assert printed["icmr_lo_v"] == 0 and printed["icmr_hi_v"] == VDD
+    ran = [vin for vin, _ in icmr_steps(log)]
+    assert len(ran) == 100 + 81
+    assert ran[98:100] == pytest.approx([0.005, 0]) and ran[-2:] == pytest.approx([1.795, VDD])
+
+
+@pytest.mark.parametrize("name", ["icmr_dead_at_vcm", "icmr_too_fast"])
+def test_icmr_without_a_crossing_at_the_bench_common_mode_fails(tmp_path, name):
+    status, log, printed = run_stand_in(tmp_path, name)
+    assert status != 0
+    assert "Error: icmr: no unity-gain crossing from 100 kHz to 1 GHz at the bench common mode" in log
+    assert not set(FIGURES["icmr"]) & set(printed)
+
+
+def test_icmr_step_that_cannot_run_fails(tmp_path):
+    # the window would reach 0 V, so a sweep that stopped at the failed step would pass for an edge
+    status, log, printed = run_stand_in(tmp_path, "icmr_breaks")
+    assert status != 0
+    assert "Error: icmr: the AC run at INP 0.59 V did not finish" in log
+    assert not set(FIGURES["icmr"]) & set(printed)
+
+
+@pytest.mark.parametrize("vcm", [VDD, 2.0])
+def test_icmr_common_mode_outside_the_supply_fails(tmp_path, vcm):
+    status, log, printed = run_stand_in(tmp_path, "icmr_planted", vcm=vcm)
+    assert status != 0
+    assert re.search(r"Error: icmr: the bench common mode of \S+ V lies outside 0 V to VDD", log)
+    assert not set(FIGURES["icmr"]) & set(printed)
+
+
+def test_icmr_garbled_cell_fails(tmp_path):
+    status, log, printed = run_bench(tmp_path, "icmr", cell="icmr_garbled",
+                                     cells=f".include {Path(__file__).parent / 'cases/icmr_garbled.spice'}\n")
+    assert status != 0 or re.search(r"(?m)^\s*Error", log)
+    assert not set(FIGURES["icmr"]) & set(printed)
 
 
 # bad input
@@ -460,7 +616,7 @@ def test_dead_cell_prints_no_figure(tmp_path, bench):
     ("slew", "opamp_stuck", variant("opamp_stuck", irise=1e-9, ifall=1e-9)[0]),
     ("openloop", "opamp_low_gain", variant("opamp_low_gain", a0=0.5)[0]),
     ("loop", "opamp_low_gain", variant("opamp_low_gain", a0=0.5)[0]),
-    ("icmr", "opamp_wide", variant("opamp_wide", win_lo=-5, win_hi=5, out_lo=-5, out_hi=5)[0]),
+    ("icmr", "opamp_low_gain", variant("opamp_low_gain", a0=0.5)[0]),
     ("swing", "opamp_wide", variant("opamp_wide", win_lo=-5, win_hi=5, out_lo=-5, out_hi=5)[0]),
 ])
 def test_failed_measure_prints_no_figure(tmp_path, bench, cell, cells):
