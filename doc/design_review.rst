@@ -85,12 +85,18 @@ committed design point, its predictions from `kadri size` and the project's own 
        crossing, measured by the icmr bench, with sf at -40 C and 1.62 V added to the
        crossings.
      - tests/test_design_review.py, test_r6_window_top_at_the_narrowest_corner and
-       test_r6_window_bottom_at_the_narrowest_corner. Both are listed misses
-       (kadri:miss:icmr_top_edge, kadri:miss:icmr_low_edge): the icmr bench's 10 mV
-       tracking criterion holds well past the saturation edges that the sizing predicts.
-       On ihp-sg13g2 the follower tracks down to 0 V, so the bench finds no bottom edge
-       and fails there.
-       The crossings study is not run yet.
+       test_r6_window_bottom_at_the_narrowest_corner, which run the icmr bench of C2 at
+       the corner where the predicted window is narrowest. On sky130 (sf_cold_low) both
+       edges hold, 0.785 V against 0.780 V predicted and 1.085 V against 1.089 V. On
+       ihp-sg13g2 (ss_hot) both are listed misses (kadri:miss:icmr_low_edge,
+       kadri:miss:icmr_top_edge). The bottom edge reads 0.465 V against 0.592 V, because
+       the tail runs in strong inversion there (VDSAT 0.30 V) and its current has fallen
+       only 11% at a VDS of 0.21 V. The top edge reads 0.895 V against 0.840 V, as M2
+       reaches the model's VDSAT near 0.86 V and the unity-gain frequency holds within 10%
+       for 35 mV more. The figures come from `kadri sim opamp2s --kit sky130 --corners
+       tt,ss,ff,sf,fs,sf_cold_low --benches icmr,openloop` and `kadri sim opamp2s --kit
+       ihp-sg13g2 --corners tt,ss,ff,sf,fs --benches icmr,openloop` on the schematic at
+       commit a40f1c2, 2026-12-26, and the tests read the same.
    * - R7
      - All gates of a 1:1:4 mirror share one net, so assigning units by gate net puts
        every unit in one device, and the bipolar array has no gate at all.
@@ -135,8 +141,8 @@ These are the findings C1 to C5 of "Design review of the change for the second k
 on the architecture's change before the ihp-sg13g2 op-amp layout (KLU in the benches, an own
 systematic-offset row, a lean supply mesh, the CPU-minute budget, wiring planned before the
 second layout, a new icmr criterion and the datasheet plots). Its reviewer worked cases with
-short ngspice decks on both schematics and on the extracted sky130 netlist. C2 and C4 belong
-to the views work and have not been run here yet.
+short ngspice decks on both schematics and on the extracted sky130 netlist. C4 belongs to
+the views work and has not been run here yet.
 
 .. list-table::
    :header-rows: 1
@@ -173,9 +179,23 @@ to the views work and have not been run here yet.
      - medium
      - The edge is where the open-loop unity-gain frequency falls 10% below its value at
        the bench common mode (about 0.82 V on sky130 at tt).
-     - Not yet run. The views issue builds the icmr bench on this criterion and runs the R6
-       comparisons on it. Until then the misses kadri:miss:icmr_low_edge and
-       kadri:miss:icmr_top_edge stay listed.
+     - The icmr bench is built on this criterion. It is the openloop bench's set-up with
+       the DC servo, and steps the common mode 10 mV at a time from the bench common mode
+       down to 0 V and up to VDD, with one AC run a step (20 points a decade from 100 kHz
+       to 1 GHz, on the openloop bench's grid). Each sweep stops at its first step more
+       than 10% off, the edge is the last step inside, and a sweep that reaches a rail
+       inside prints the rail. At the bench common mode it reads the openloop bench's
+       unity-gain frequency exactly at every locked corner of both kits. On the sky130
+       schematic at tt the bottom edge is 0.785 V (25.63 MHz at 0.925 V, 23.33 MHz at
+       0.785 V and 22.96 MHz at 0.775 V), and 0.775 V on the extracted netlist. The bench
+       holds the frequency within 10% either way, so on the sky130 schematic at tt,
+       ff_cold and fs the top edge comes from a 10% rise rather than a fall. The R6
+       comparisons on it hold on sky130 and are listed misses on ihp-sg13g2 (see R6).
+       Schematic figures from the two `kadri sim` runs named under R6, extracted figures
+       from `kadri sim opamp2s --kit KIT --extracted --corners tt --benches
+       icmr,openloop` with the netlist of `signoff extract signoff/opamp2s_KIT.toml`, all
+       at commit a40f1c2, 2026-12-26. tests/test_opamp_benches.py checks the bench on
+       one-pole stand-ins whose gm falls outside a planted window.
    * - C3
      - With IBIAS 20% high (6 uA) the ihp-sg13g2 schematic draws 122.8 uA at tt and
        124.3 uA at ff_cold in the dc bench, over the 120 uA row.

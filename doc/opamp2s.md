@@ -643,16 +643,67 @@ give the sigmas listed under "Figures after extraction", and on the extracted ih
 layout they give -2.43 to 2.93 mV at ss_hot as mean minus and plus 3 sigma (signoff's offset
 row, commit 0a66927), a sigma of 0.89 mV against the 1.02 mV predicted there.
 
-The icmr bench measures the range where the follower output stays within 10 mV of its
-input (after the offset at the bench common mode is taken off). On the first sky130
-design point that range was 0.10 to 1.42 V at ss_hot, much wider than the predicted
-window of 0.81 to 1.32 V,
-because the weak-inversion pair keeps its gain when the tail leaves saturation, and the
-follower keeps tracking a little past the point where M1 enters triode. On ihp-sg13g2 the
-follower tracks all the way down to 0 V, so the bench finds no bottom edge and fails at
-every corner (at sf the sweep also hits a failed gmin step). signoff runs neither, as no
-row of the specification uses them. Both window comparisons of the design review are
-listed misses.
+The icmr bench measures the input common-mode range on the open loop. It is the openloop
+bench's set-up (the DC servo through lservo and cservo, AC 1 on INP), and it steps the
+common mode 10 mV at a time from the bench common mode down to 0 V and then up to VDD, with
+one AC run a step. The range is where the open-loop unity-gain frequency stays within 10%
+of its value at the bench common mode, above or below. We do not judge the gain, because
+it hardly depends on the tail current (on the sky130 schematic at tt it is still 69 dB at
+0.3 V, where the tail is crushed), while the unity-gain frequency follows gm1 and so the
+tail. A few rules fix the figure:
+
+- An edge is the last step inside, so it lies up to 10 mV inside the true crossing. It is
+  not interpolated, because at the first step outside the op-amp may show no crossing at
+  all.
+- Each sweep stops at its first step outside, to save the runs beyond it.
+- A sweep that reaches a rail while still inside prints the rail itself (0 V or VDD).
+- Each AC run takes 20 points a decade from 100 kHz to 1 GHz on the openloop bench's grid,
+  so at the bench common mode it reads exactly the openloop bench's unity-gain frequency
+  (0.000% apart at every corner in the table below).
+- No crossing at the bench common mode, a common mode outside the supply, or an AC run
+  that does not finish fails the bench with an error, and no edge is printed.
+
+The schematic runs at commit a40f1c2 (2026-12-26, `kadri sim opamp2s --kit sky130 --corners
+tt,ss,ff,sf,fs,sf_cold_low --benches icmr,openloop` and the same for ihp-sg13g2 at the five
+locked corners) read these windows, against the sizing's prediction without wiring.
+
+| Kit | Corner | Predicted (V) | Measured (V) | Top edge set by |
+|---|---|---|---|---|
+| sky130 | tt | 0.798 to 1.426 | 0.785 to 1.325 | a 10% rise |
+| sky130 | ss_hot | 0.814 to 1.341 | 0.775 to 1.395 | a 10% fall |
+| sky130 | ff_cold | 0.784 to 1.543 | 0.785 to 1.255 | a 10% rise |
+| sky130 | sf | 0.764 to 1.329 | 0.755 to 1.385 | a 10% fall |
+| sky130 | fs | 0.831 to 1.523 | 0.815 to 1.245 | a 10% rise |
+| sky130 | sf_cold_low | 0.780 to 1.089 | 0.785 to 1.085 | a 10% fall |
+| ihp-sg13g2 | tt | 0.532 to 0.991 | 0.445 to 1.045 | a 10% fall |
+| ihp-sg13g2 | ss_hot | 0.592 to 0.840 | 0.465 to 0.895 | a 10% fall |
+| ihp-sg13g2 | ff_cold | 0.482 to 1.145 | 0.415 to 1.195 | a 10% fall |
+| ihp-sg13g2 | sf | 0.549 to 1.033 | 0.465 to 1.075 | a 10% fall |
+| ihp-sg13g2 | fs | 0.515 to 0.951 | 0.425 to 1.005 | a 10% fall |
+
+On the extracted netlists at tt (`kadri sim opamp2s --kit KIT --extracted --corners tt
+--benches icmr,openloop` at the same commit) the window is 0.775 to 1.515 V on sky130 and
+0.445 to 1.045 V on ihp-sg13g2.
+
+On sky130 the bottom edges sit within 40 mV of VGS1 + VDSAT5, and at sf_cold_low, the
+narrowest corner, both edges hold the design review's 50 mV. The unity-gain frequency rises
+with the common mode there, as the tail's VDS grows, by 2 to 10% before the top edge. At
+tt, ff_cold and fs it passes 10% (by under 0.2%) well before the pair leaves saturation, so
+those top edges come from the rise and sit on a plateau. There the edge is fragile. The
+deck before the solver settings (no KLU, no nodeset, 40 points a decade, run by
+tests/test_bench_settings.py at the same commit) reads a smooth peak of 9.65% at 1.345 V
+on the tt schematic and ends at 1.505 V, while the bench's own operating points read the
+frequencies up to 0.5% higher, unevenly from step to step, and stop at 1.325 V. That is
+the listed miss sky130_icmr_top_settings. At ss_hot and sf, where the top edge comes from
+a fall, it lies 54 and 56 mV past the prediction.
+
+On ihp-sg13g2 the bottom edges lie 65 to 130 mV under VGS1 + VDSAT5. Its bias unit runs
+in strong inversion (VDSAT 0.23 V at tt and 0.30 V at ss_hot, see "ihp-sg13g2"), and a
+strong-inversion tail loses only about 10% of its current at 0.7 VDSAT (11% at a VDS of
+0.21 V at ss_hot), against a VDSAT near 0.11 V on sky130. The top edges lie 40 to 55 mV
+past the prediction, because the pair's gm falls slowly once M2 passes its VDSAT. Both
+window comparisons of the design review are therefore listed misses on ihp-sg13g2.
+signoff runs no icmr bench, as no row of the specification uses it.
 
 ## Where the figures come from
 
