@@ -216,7 +216,7 @@ def step_plot(result):
     plt = _plt()
     figure, (large, small) = plt.subplots(1, 2, figsize=(8, 3.4))
     for axes, bench, start, stop, title in ((large, "slew", 50e-9, 1.2e-6, "large step (slew bench)"),
-                                            (small, "settling", 950e-9, 1.6e-6, "small step (settling bench)")):
+                                            (small, "settling", 80e-9, 350e-9, "small step (settling bench)")):
         for corner in result.corners:
             rows = read_columns(result.folders[corner, bench] / f"{bench}_step.txt", 2)
             kept = [row for row in rows if start <= row[0] <= stop]
@@ -236,8 +236,12 @@ def step_plot(result):
 def offset_plot(result):
     plt = _plt()
     values = [value for _, _, value in result.samples]
+    mean, sigma = mean_sigma(values)
     figure, axes = plt.subplots(figsize=(5.6, 3.4))
     axes.hist(values, bins=12, color="#6080c0", edgecolor="black", linewidth=0.5)
+    axes.axvline(mean, color="black", linewidth=1)
+    for edge in (mean - 3 * sigma, mean + 3 * sigma):
+        axes.axvline(edge, color="black", linewidth=1, linestyle="--")
     axes.set_xlabel(f"offset at {result.offset_corner} (mV)")
     axes.set_ylabel("samples")
     axes.grid(True, linewidth=0.3)
@@ -286,12 +290,16 @@ PINS = (
 
 
 def document(block, where, design, kit_limits, signoff, result, kept, plots):
+    from kadri.blocks.opamp2s.design import spice_number
     from kadri.views import veriloga
 
     kit = where.kit
-    name = f"{block}_{kit.short}"
     area = next((row for row in signoff.rows if row.name == "area"), None)
     offset = next(row for row in signoff.rows if row.name == "offset")
+    signed = sorted(value for row, where, value, _ in signoff.values
+                    if row == "offset" and where.startswith(f"{result.offset_corner},"))
+    if len(signed) != 2:
+        raise KadriError(f"signoff's values hold {len(signed)} offset figures at {result.offset_corner}, not two")
     samples = [value for _, _, value in result.samples]
     mean, sigma = mean_sigma(samples)
     corners = result.corners
@@ -317,8 +325,9 @@ def document(block, where, design, kit_limits, signoff, result, kept, plots):
         _table(["Condition", "Value"], [
             ["supply VDD", f"{design.vdd:g} V nominal, {kit_limits['vdd_low']:g} to {kit_limits['vdd_high']:g} V"],
             ["temperature", f"{kit_limits['temp_low']:g} to {kit_limits['temp_high']:g} C"],
-            ["load on OUT", f"{design.cl}F"],
-            ["reference into IBIAS", f"{design.ibias}A from a current source to VDD"],
+            ["load on OUT", f"{spice_number(design.cl, 'F', 'load') * 1e12:g} pF"],
+            ["reference into IBIAS", f"{spice_number(design.ibias, 'A', 'reference') * 1e6:g} uA from a current "
+             "source to VDD"],
             ["bench common mode", f"{design.vcm:g} V"],
             ["area", f"{area.worst:g} um2 (the layout's bounding box)" if area else "not judged"],
         ]),
@@ -343,23 +352,25 @@ def document(block, where, design, kit_limits, signoff, result, kept, plots):
         "",
         "## Plots",
         "",
-        f"Loop gain and phase of the follower with {design.cl}F at the five corners (loop bench of the run above). "
+        f"Loop gain and phase of the follower with {spice_number(design.cl, 'F', 'load') * 1e12:g} pF at the five "
+        "corners (loop bench of the run above). "
         "The dashed line marks -120 deg, a phase margin of 60 deg.",
         "",
-        f"![loop gain]({plots['loop'].name})",
+        f"![loop gain]({plots['loop']})",
         "",
-        f"The follower's large step (slew bench) and small step (settling bench) at the five corners, from the "
+        "The follower's large step (slew bench) and small step (settling bench) at the five corners, from the "
         "same run.",
         "",
-        f"![steps]({plots['steps'].name})",
+        f"![steps]({plots['steps']})",
         "",
         f"Offset over {len(samples)} mismatch samples at {result.offset_corner}, the corner of the signed-off "
         f"figure, from `{result.sample_command}`. This run reads a mean of {mean:.3g} mV and 3 sigma of "
-        f"{3 * sigma:.3g} mV, so {mean - 3 * sigma:.3g} to {mean + 3 * sigma:.3g} mV; signoff's own samples "
-        f"gave {offset.least:.5g} to {offset.greatest:.5g} mV over its corners, {offset.worst:.5g} mV at "
-        f"{offset.where}.",
+        f"{3 * sigma:.3g} mV (the lines), so {mean - 3 * sigma:.3g} to {mean + 3 * sigma:.3g} mV. signoff's own "
+        f"40 samples there gave {signed[0]:.3g} to {signed[1]:.3g} mV, and the signed-off figure is "
+        f"{offset.worst:.5g} mV against a limit of {offset.limit}. The two runs draw different samples, so "
+        "they differ by the spread of a 40-sample estimate.",
         "",
-        f"![offset]({plots['offset'].name})",
+        f"![offset]({plots['offset']})",
         "",
         "## Behavioural model",
         "",
