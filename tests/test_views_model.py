@@ -1,5 +1,4 @@
 import cmath
-import hashlib
 import math
 from pathlib import Path
 
@@ -179,10 +178,22 @@ def reference_of(kit):
     return read_figures(views_of(kit) / FIGURES_FILE)["tt"]
 
 
-def test_the_characterisation_is_of_the_extracted_netlist(request, kit):
+def test_the_characterisation_is_of_the_extracted_netlist(request, kit, tmp_path):
+    # Magic names the internal nodes of an extraction differently from run to run, so the
+    # netlist's checksum cannot tell; two benches at tt on today's extraction must read the
+    # committed figures instead
+    from kadri.blocks.opamp2s.benches import FIGURES, render_bench
+    from kadri.spice.runner import Run, run_many
+
+    design = load_design(kit)
     netlist = extracted_of(request, kit)
-    header = (views_of(kit) / FIGURES_FILE).read_text().splitlines()[:3]
-    assert any(hashlib.sha256(netlist.read_bytes()).hexdigest() in line for line in header), header
+    runs = [Run(bench, tmp_path / bench, render_bench(bench, vcm=design.vcm, cl=design.cl, ibias=design.ibias),
+                kit, kit.corner("tt"), netlist=netlist, expect=FIGURES[bench]) for bench in ("openloop", "dc")]
+    committed = reference_of(kit)
+    for run, result in zip(runs, run_many(runs, 2)):
+        assert result.ok, result.error
+        for name in FIGURES[run.name]:
+            assert result.figures[name] == pytest.approx(committed[run.name][name], rel=1e-4, abs=1e-6), name
 
 
 def test_model_agrees_with_the_transistor_level_at_tt(tmp_path, kit, built_models):
@@ -191,24 +202,30 @@ def test_model_agrees_with_the_transistor_level_at_tt(tmp_path, kit, built_model
     assert all(row[-1] for row in rows), [row for row in rows if not row[-1]]
 
 
+def failures(kit, osdi, folder, overrides):
+    """What fails when the model is judged against the transistor level: a bench that cannot
+    run, or the figures outside their tolerance."""
+    try:
+        model = veriloga.run_model(kit, load_design(kit), osdi, folder, overrides=overrides, jobs=2)
+    except KadriError as error:
+        return {str(error)}
+    return {(bench, name) for bench, name, *_, ok in veriloga.compare(model, reference_of(kit)) if not ok}
+
+
 def test_model_with_its_poles_swapped_fails(tmp_path, kit, built_models):
-    # deliberate test bug: the model card swaps the two poles
+    # deliberate test bug: the model card swaps the two poles. The loop gain of two poles is
+    # the same either way round, but the first stage then charges the fast pole's node and
+    # the slew bench finds no edge.
     values = veriloga.read_parameters(views_of(kit) / veriloga.PARAMETERS_FILE)
     swapped = {"fp1": values["fp2"], "fp2": values["fp1"]}
-    model = veriloga.run_model(kit, load_design(kit), built_models[kit.short], tmp_path,
-                               benches=("openloop", "loop", "dc", "slew"), overrides=swapped, jobs=2)
-    failed = {(bench, name) for bench, name, *_, ok in veriloga.compare(model, reference_of(kit)) if not ok}
-    assert ("loop", "ugb_mhz") in failed or ("loop", "pm_deg") in failed
+    assert failures(kit, built_models[kit.short], tmp_path, swapped)
 
 
 def test_model_with_half_the_gain_fails(tmp_path, kit, built_models):
     # deliberate test bug: the model card halves the DC gain
     values = veriloga.read_parameters(views_of(kit) / veriloga.PARAMETERS_FILE)
     halved = {"gain_db": values["gain_db"] - 20 * math.log10(2)}
-    model = veriloga.run_model(kit, load_design(kit), built_models[kit.short], tmp_path,
-                               benches=("openloop", "loop", "dc", "slew"), overrides=halved, jobs=2)
-    failed = {(bench, name) for bench, name, *_, ok in veriloga.compare(model, reference_of(kit)) if not ok}
-    assert ("openloop", "gain_db") in failed
+    assert ("openloop", "gain_db") in failures(kit, built_models[kit.short], tmp_path, halved)
 
 
 def test_committed_model_is_the_one_the_parameters_give(kit):
