@@ -141,8 +141,7 @@ These are the findings C1 to C5 of "Design review of the change for the second k
 on the architecture's change before the ihp-sg13g2 op-amp layout (KLU in the benches, an own
 systematic-offset row, a lean supply mesh, the CPU-minute budget, wiring planned before the
 second layout, a new icmr criterion and the datasheet plots). Its reviewer worked cases with
-short ngspice decks on both schematics and on the extracted sky130 netlist. C4 belongs to
-the views work and has not been run here yet.
+short ngspice decks on both schematics and on the extracted sky130 netlist.
 
 .. list-table::
    :header-rows: 1
@@ -214,7 +213,16 @@ the views work and has not been run here yet.
      - The histogram comes from a named `kadri sim --extracted --mc 40 --seed S` run on the
        signed-off netlist, with that run's mean and 3 sigma in its caption beside the
        signed-off figure.
-     - Not yet run. The views issue draws the histogram from such a run.
+     - `kadri views opamp2s` runs `kadri sim opamp2s --kit KIT --netlist NETLIST --corners
+       C --benches dc --mc 40 --seed 11` on a copy of the netlist that `signoff extract`
+       has just written (the copy, because both kits extract to one path), at the corner C
+       of the signed-off offset figure, ss_hot on both kits. Each datasheet names that run
+       under its histogram and gives its mean and 3 sigma beside signoff's: on sky130 0.739
+       mV and 4.89 mV (-4.16 to 5.63 mV) against signoff's -3.44 to 4.66 mV, on ihp-sg13g2
+       0.507 mV and 3.02 mV (-2.51 to 3.53 mV) against -2.43 to 2.93 mV, from the runs of
+       commit a59bff1 (2026-12-26). The two runs draw different samples. The samples are
+       kept in views/opamp2s/KIT/offset_samples.csv. tests/test_views_datasheet.py checks
+       that the datasheet quotes the sign-off run it names.
    * - C5
      - With 40 samples the judged offset spreads by about 0.5 mV, so a design with 1.5 mV of
        systematic offset fails a corner about 28% of the time, against the plan's claim

@@ -213,6 +213,35 @@ The two runs of commit 325b265 ran side by side on four cores each. The ihp-sg13
 of its drawn design (commit 713f474, whose design is the committed one) ran alone on seven
 cores; the same study on two cores beside a test run took 89 s (doc/crossings.md, "Runs").
 
+## Views
+
+`make` writes the symbol, the LEF abstract and the Verilog-A model of both kits into
+`build/views/` (`kadri views opamp2s --kit KIT --only symbol,lef,veriloga`, Magic and
+OpenVAF included), which takes 1.2 s on sky130 and 0.9 s on ihp-sg13g2 (wall, about the
+same in CPU, on 2026-12-26 after commit 037cbca). The three `[[rebuilt]]` checks and the lef
+check add under a second to each sign-off.
+
+The datasheet characterises the extracted netlist again, so the whole verb costs minutes
+and stays out of CI. Each kit runs all ten benches at the five locked corners and the dc
+bench over 40 mismatch samples at one corner, then fits and checks the model in four more
+benches. The runs below used all eight cores.
+
+| Command | Commit | Wall time | CPU time (user + sys) |
+|---|---|---|---|
+| `kadri views opamp2s --kit sky130` | cc97a60 | 210.7 s | 20.2 min |
+| `kadri views opamp2s --kit ihp-sg13g2` | cc97a60 | 56.6 s | 3.9 min |
+| `kadri views opamp2s` (both kits, the committed datasheets) | a59bff1 | 225.0 s | 20.0 min |
+
+Most of the sky130 time goes to the icmr and swing benches on the extracted netlist. The
+icmr bench runs one AC analysis every 10 mV until the window's edge, which at tt took 65 s
+on one core for the extracted sky130 netlist (77 AC runs) and 18 s for ihp-sg13g2 (63),
+against 41 s and 13 s on the schematics (commit a40f1c2). The openloop bench on the same
+netlists takes 5.6, 0.8, 3.6 and 0.5 s.
+
+With the lef and rebuilt checks in place the op-amps signed off at commit a59bff1 on eight
+cores in 129.4 s and 12.6 CPU-minutes (sky130, SIGNOFF PASS) and in 55.8 s and 5.0
+CPU-minutes (ihp-sg13g2, SIGNOFF OPEN on its m6_quarter fault).
+
 ## Whole CI
 
 `.ci/run` on a clean clone with an empty HOME, including the virtual environment and its
@@ -406,7 +435,8 @@ points of the swing bench on the sky130 schematic). On the extracted netlist nei
 before finished within signoff's 30 minutes, each sharing its core with another run, and the
 swing deck now took 1764 s alone (0.0837533 and 1.68356 V, 0.26% and 0.02% from its figures
 without the mode) and the icmr deck now 1224 s (0.236279 and 1.50574 V, 0.02% and 0.003%
-from them). Without the mode the swing deck before took 9.5 s on the sky130
+from them). That icmr deck was the follower-tracking bench, since replaced by the open-loop
+unity-gain bench (see "Views"). Without the mode the swing deck before took 9.5 s on the sky130
 schematic, against 289 s with it. signoff runs neither bench, as no row uses them.
 
 ### Figures before and after
@@ -496,9 +526,11 @@ the run folders of a CI run on 8 cores, where eight runs share the machine's mem
 `tests/test_bench_settings.py` renders every deck of both kits and checks that each one but
 noise selects KLU, and runs the decks before and now at tt on both schematics with the
 kadri runner (no compatibility mode), two at a time, comparing each figure with the
-tolerances above, and an offset to 0.01 mV. On the ihp-sg13g2 schematic the icmr bench finds
-no lower edge with either deck, which is the listed miss icmr_low_edge. With `taskset -c
-0,1` this file and `tests/test_settings.py` took 201 s of wall time and 361 s of user time
+tolerances above, and an offset to 0.01 mV. On the ihp-sg13g2 schematic the follower-tracking
+icmr bench of that time found no lower edge with either deck. Its successor is compared with
+its own deck before (the same sweep with the default solver and the openloop bench's full
+AC sweep), and on the sky130 schematic its top edge moves with the settings, the listed miss
+sky130_icmr_top_settings. With `taskset -c 0,1` this file and `tests/test_settings.py` took 201 s of wall time and 361 s of user time
 on 2026-12-26 at commit 2f3c23b, most of it in the decks before: their settling runs took
 91 s (ihp-sg13g2) and 25 s (sky130) and the ihp-sg13g2 slew run 23 s. The whole suite at
 commit d75a871 (779 passed and 9 expected failures) took 448 s of wall time and 707 s of

@@ -705,6 +705,29 @@ past the prediction, because the pair's gm falls slowly once M2 passes its VDSAT
 window comparisons of the design review are therefore listed misses on ihp-sg13g2.
 signoff runs no icmr bench, as no row of the specification uses it.
 
+## Views
+
+`kadri views opamp2s` writes what a user of the block needs besides its GDS and netlist,
+for each kit into views/opamp2s/KIT/: an xschem symbol with the six ports in the
+subcircuit's order, the LEF abstract written by Magic from the built layout (pins on the
+labelled metal, every other metal shape as an obstruction), and a Verilog-A model with its
+parameters. The datasheets (doc/datasheet_opamp2s_sky130.md and
+doc/datasheet_opamp2s_sg13g2.md) quote the specification table of the last sign-off run and
+add the figures that no row judges, the plots and the model's own check.
+
+The model is fitted to the extracted netlist at tt. Its loop gain has the DC gain, two
+poles and a zero. The unity-gain frequency and the phase margin of the loop bench are met
+exactly, and the zero is the one, of those tried from fu to 100 fu in either half plane,
+that brings the response nearest the measured one from fu/10 to 2 fu. On both kits the
+best zero lies in the right half plane near 4.5 fu, where it stands in for the phase that
+the poles above the second add beyond the unity-gain frequency (the measured phase falls
+to -180 deg near 4 fu, which two poles and a left-half-plane zero cannot follow). The
+first stage's current is limited separately for each sense, and these limits are scaled
+until the model's own slew bench reads the measured rates within 0.5%. In the loop, dc,
+openloop and slew benches at tt the model then reads every figure within 0.2% or 0.2 deg
+of the transistor level (views/opamp2s/KIT/model_check.csv), where the tests allow 1 dB,
+10%, 5 deg and 5%.
+
 ## Where the figures come from
 
 The predicted tables are copied from the output of `kadri size` (also kept in the notes of
