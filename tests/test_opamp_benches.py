@@ -205,7 +205,7 @@ def ugb_reading(response):
 
 
 def icmr_walk(response_at, vcm=VCM, vdd=VDD, limit=0.1):
-    """Edges and steps of the icmr bench by hand: from vcm in 10 mV steps to each rail,
+    """Edges and steps of the icmr bench in closed form: from vcm in 10 mV steps to each rail,
     stopping at the first step whose reading is more than limit off the one at vcm.
     Returns the last step inside on each side and every (step, reading) run."""
     reference = ugb_reading(response_at(vcm))

@@ -17,7 +17,7 @@ def views_of(kit):
     return ROOT / "views" / "opamp2s" / kit.short
 
 
-# the loop fit, against responses written by hand
+# the loop fit, against closed-form responses
 
 def points_of(gain_db, fp1, fp2, fz, decades=(0, 9), per_decade=20):
     points = []
@@ -74,10 +74,11 @@ def test_the_fit_refuses_a_phase_no_two_poles_give():
 
 
 @pytest.mark.parametrize("text, message", [
-    ("1 74 1 -0.1\n1.5 74 1.4 -0.2\n", "garbled"),
-    ("1 74 1\n", "not four numbers"),
-    ("1 74 1 nan\n", "garbled"),
-    ("", "no points"),
+    ("1 74 1 -0.1\n1.5 74 1.4 -0.2\n", "are on one row"),
+    ("1 74 1\n", "3 numbers where 4 are written"),
+    ("1 74 1 nan\n", "is not finite"),
+    ("1 74 1 -0.1x\n", "is not a number"),
+    ("", "holds no rows"),
 ])
 def test_bad_loop_gain_files_fail(tmp_path, text, message):
     path = tmp_path / "loop_gain.txt"

@@ -11,6 +11,7 @@ from datetime import date
 from pathlib import Path
 
 from kadri.errors import KadriError
+from kadri.spice.wrdata import number, read_wrdata
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -44,16 +45,6 @@ class SignoffRun:
 
 # signoff's output
 
-def _number(text, what):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise KadriError(f"{what}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise KadriError(f"{what}: {text!r} is not finite")
-    return value
-
-
 def spec_names(config):
     """about -> row name, over the configuration's rows and those of the limits it includes."""
     config = Path(config)
@@ -76,15 +67,15 @@ def parse_table(text, source, names):
     if cells[0] != TABLE_HEADER:
         raise KadriError(f"{source}: header {cells[0]} is not {TABLE_HEADER}")
     rows = []
-    for number, row in enumerate(cells[2:], 3):
+    for index, row in enumerate(cells[2:], 3):
         if len(row) != len(TABLE_HEADER):
-            raise KadriError(f"{source}: line {number} has {len(row)} cells, not {len(TABLE_HEADER)}")
+            raise KadriError(f"{source}: line {index} has {len(row)} cells, not {len(TABLE_HEADER)}")
         about, limit, worst, unit, where, least, greatest, status = row
         if about not in names:
-            raise KadriError(f"{source}: line {number}: no row of the configuration is about {about!r}")
-        what = f"{source}: line {number}"
-        rows.append(SpecRow(names[about], about, limit, _number(worst, what), unit, where,
-                            _number(least, what), _number(greatest, what), status))
+            raise KadriError(f"{source}: line {index}: no row of the configuration is about {about!r}")
+        what = f"{source}: line {index}"
+        rows.append(SpecRow(names[about], about, limit, number(worst, what), unit, where,
+                            number(least, what), number(greatest, what), status))
     return rows
 
 
@@ -94,10 +85,10 @@ def parse_values(text, source):
     if header != VALUES_HEADER:
         raise KadriError(f"{source}: header {header} is not {','.join(VALUES_HEADER)}")
     values = []
-    for number, row in enumerate(reader, 2):
+    for index, row in enumerate(reader, 2):
         if len(row) != len(VALUES_HEADER):
-            raise KadriError(f"{source}: line {number} has {len(row)} fields, not {len(VALUES_HEADER)}")
-        values.append((row[0], row[1], _number(row[2], f"{source}: line {number}"), row[3]))
+            raise KadriError(f"{source}: line {index} has {len(row)} fields, not {len(VALUES_HEADER)}")
+        values.append((row[0], row[1], number(row[2], f"{source}: line {index}"), row[3]))
     if not values:
         raise KadriError(f"{source} holds no value")
     return values
@@ -174,29 +165,11 @@ def _png(figure):
     return stream.getvalue()
 
 
-def read_columns(path, count):
-    """Rows of a wrdata file with count (x, y) pairs, as lists of floats."""
-    path = Path(path)
-    if not path.is_file():
-        raise KadriError(f"wave file {path} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2 * count:
-            raise KadriError(f"{path}:{number}: {len(words)} numbers where {2 * count} are written")
-        rows.append([_number(word, f"{path}:{number}") for word in words])
-    if not rows:
-        raise KadriError(f"wave file {path} is empty")
-    return rows
-
-
 def loop_plot(result):
     plt = _plt()
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     for corner in result.corners:
-        rows = read_columns(result.folders[corner, "loop"] / "loop_gain.txt", 2)
+        rows = read_wrdata(result.folders[corner, "loop"] / "loop_gain.txt", 2)
         frequency = [row[0] for row in rows]
         top.semilogx(frequency, [row[1] for row in rows], label=corner)
         bottom.semilogx(frequency, [row[3] for row in rows], label=corner)
@@ -218,7 +191,7 @@ def step_plot(result):
     for axes, bench, start, stop, title in ((large, "slew", 50e-9, 1.2e-6, "large step (slew bench)"),
                                             (small, "settling", 80e-9, 350e-9, "small step (settling bench)")):
         for corner in result.corners:
-            rows = read_columns(result.folders[corner, bench] / f"{bench}_step.txt", 2)
+            rows = read_wrdata(result.folders[corner, bench] / f"{bench}_step.txt", 2)
             kept = [row for row in rows if start <= row[0] <= stop]
             line, = axes.plot([row[0] * 1e9 for row in kept], [row[3] for row in kept], label=corner)
             if corner == "tt":
@@ -325,8 +298,8 @@ def document(block, where, design, kit_limits, signoff, result, kept, plots):
         _table(["Condition", "Value"], [
             ["supply VDD", f"{design.vdd:g} V nominal, {kit_limits['vdd_low']:g} to {kit_limits['vdd_high']:g} V"],
             ["temperature", f"{kit_limits['temp_low']:g} to {kit_limits['temp_high']:g} C"],
-            ["load on OUT", f"{spice_number(design.cl, 'F', 'load') * 1e12:g} pF"],
-            ["reference into IBIAS", f"{spice_number(design.ibias, 'A', 'reference') * 1e6:g} uA from a current "
+            ["load on OUT", f"{spicenumber(design.cl, 'F', 'load') * 1e12:g} pF"],
+            ["reference into IBIAS", f"{spicenumber(design.ibias, 'A', 'reference') * 1e6:g} uA from a current "
              "source to VDD"],
             ["bench common mode", f"{design.vcm:g} V"],
             ["area", f"{area.worst:g} um2 (the layout's bounding box)" if area else "not judged"],
@@ -352,7 +325,7 @@ def document(block, where, design, kit_limits, signoff, result, kept, plots):
         "",
         "## Plots",
         "",
-        f"Loop gain and phase of the follower with {spice_number(design.cl, 'F', 'load') * 1e12:g} pF at the five "
+        f"Loop gain and phase of the follower with {spicenumber(design.cl, 'F', 'load') * 1e12:g} pF at the five "
         "corners (loop bench of the run above). "
         "The dashed line marks -120 deg, a phase margin of 60 deg.",
         "",

@@ -110,23 +110,13 @@ def fit_loop(gain_db, fu, pm_deg, points):
 
 def read_loop_gain(path):
     """(frequency, dB, degrees) rows of the loop bench's wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise KadriError(f"loop gain file {path} is missing")
+    from kadri.spice.wrdata import read_wrdata
+
     points = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            frequency, gain, again, phase = (float(word) for word in words)
-        except ValueError:
-            raise KadriError(f"{path}:{number}: not four numbers: {line.strip()!r}") from None
-        if frequency != again or not all(map(math.isfinite, (frequency, gain, phase))):
-            raise KadriError(f"{path}:{number}: garbled row {line.strip()!r}")
+    for frequency, gain, again, phase in read_wrdata(path, 2):
+        if frequency != again:
+            raise KadriError(f"{path}: the gain at {frequency:g} Hz and the phase at {again:g} Hz are on one row")
         points.append((frequency, gain, phase))
-    if not points:
-        raise KadriError(f"loop gain file {path} holds no points")
     return points
 
 
