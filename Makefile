@@ -65,7 +65,7 @@ $(BUILD)/opamp2s/%/.done: designs/opamp2s_%.toml $(SOURCES) | setup
 views: $(OPAMP_VIEWS)
 
 $(BUILD)/views/opamp2s/%/.done: $(BUILD)/opamp2s/%/.done views/opamp2s/%/opamp2s_params.toml | setup
-	$(KADRI) views opamp2s --kit $(KIT_$*) --only symbol,lef,veriloga --out $(BUILD)/views
+	$(KADRI) views opamp2s --kit $(KIT_$*) --only symbol,lef,veriloga --out $(BUILD)/views --build $(BUILD)
 	@touch $@
 
 # operating-point tables of both kits, committed beside their generator

@@ -33,3 +33,13 @@ def test_unknown_views_are_refused(text):
 
 def test_views_keep_their_own_order():
     assert parse_only("datasheet,symbol") == ("symbol", "datasheet")
+
+
+def test_the_layout_is_read_from_the_build_folder_given(tmp_path, capsys):
+    from kadri.cli import main
+
+    status = main(["views", "opamp2s", "--kit", "sky130", "--only", "lef", "--out", str(tmp_path / "views"),
+                   "--build", str(tmp_path / "build")])
+    assert status == 1
+    assert f"{tmp_path / 'build'}/opamp2s/sky130/opamp2s.gds is missing" in capsys.readouterr().err
+    assert not (tmp_path / "views").exists()

@@ -118,6 +118,8 @@ def add_arguments(parser):
     parser.add_argument("--only", help=f"comma-separated views (default all: {','.join(VIEWS)})")
     parser.add_argument("--out", default="views", help="folder of the symbol, LEF and model (default views)")
     parser.add_argument("--doc", default="doc", help="folder of the datasheet and its plots (default doc)")
+    parser.add_argument("--build", default="build",
+                        help="build folder that holds the layout and signoff's output (default build)")
 
 
 def main(args):
@@ -131,7 +133,7 @@ def main(args):
     files = {}
     for kit in kits:
         begun = time.monotonic()
-        files.update(make_views(args.block, kit, only, args.out, args.doc))
+        files.update(make_views(args.block, kit, only, args.out, args.doc, args.build))
         print(f"{kit.name}: made {', '.join(only)} in {time.monotonic() - begun:.1f} s", file=sys.stderr)
     for path in write_files(files):
         print(f"wrote {path}")
