@@ -65,3 +65,53 @@ def sky130_extracted():
 @pytest.fixture(scope="session")
 def sg13g2_extracted():
     return _extracted("sg13g2")
+
+
+class Verified:
+    """The committed design of one kit at its operating point at every corner and crossing.
+
+    The operating points do not depend on the wiring, so predictions with and without the
+    wiring a design carries come from the same runs."""
+
+    def __init__(self, kit_name, folder):
+        import copy
+
+        from kadri.blocks.opamp2s.design import load_design
+        from kadri.blocks.opamp2s.sizing import Sizer
+        from kadri.kits import get_kit
+
+        self.kit = get_kit(kit_name)
+        self.design = load_design(self.kit)
+        self.folder = folder
+        sizer = Sizer(self.kit, self.design.vdd, 2e-12, folder / "size", log=lambda text: None)
+        self.sigmas = {corner.name: sizer.sigma_units(self.design, corner.name) for corner in sizer.corners}
+        self.ops = dict(zip((corner.name for corner in sizer.corners),
+                            sizer.operating_points(self.design, sizer.corners, "verify")))
+        self._copy = copy
+
+    def predicted(self, wiring=True):
+        """Predicted figures per corner, with the design's own wiring or with none."""
+        from kadri.blocks.opamp2s import analysis
+
+        design = self.design if wiring else self._copy.deepcopy(self.design)
+        if not wiring:
+            design.wiring = {}
+        predictions = {}
+        for name, op in self.ops.items():
+            moved = self._copy.copy(op)
+            moved.design = design
+            predictions[name] = analysis.predict(moved, self.sigmas[name])
+        return predictions
+
+
+_VERIFIED = {}
+
+
+@pytest.fixture(scope="session")
+def verified(tmp_path_factory):
+    """verified(kit name): the Verified design of that kit, made once a session."""
+    def get(kit_name):
+        if kit_name not in _VERIFIED:
+            _VERIFIED[kit_name] = Verified(kit_name, tmp_path_factory.mktemp(f"verified_{kit_name}"))
+        return _VERIFIED[kit_name]
+    return get

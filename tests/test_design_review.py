@@ -8,7 +8,6 @@ import pytest
 from kadri.blocks.opamp2s.benches import FIGURES, render_bench
 from kadri.blocks.opamp2s.design import load_design
 from kadri.blocks.opamp2s.netlist import render_netlist
-from kadri.blocks.opamp2s.sizing import Sizer
 from kadri.kits import get_kit
 from kadri.sim import sample_seed
 from kadri.spice.runner import Run, run_many, run_one
@@ -19,18 +18,19 @@ SEED = 11
 
 
 class Sized:
-    """A committed design point with its predictions and its own bench runs."""
+    """A committed design point with its predictions and its own bench runs. A bench at a
+    corner runs once, however many tests read it."""
 
-    def __init__(self, kit_name, folder):
-        self.kit = get_kit(kit_name)
+    def __init__(self, verified, folder):
+        self.kit = verified.kit
         self.design = load_design(self.kit)
         # the schematic carries no wiring, so the predictions are made without it
         self.design.wiring = {}
         self.folder = folder
         self.netlist = folder / "opamp2s.spice"
         self.netlist.write_text(render_netlist(self.design, self.kit))
-        sizer = Sizer(self.kit, self.design.vdd, 2e-12, folder / "size", log=lambda text: None)
-        self.ops, self.predicted = sizer.verify(self.design, "verify")
+        self.predicted = verified.predicted(wiring=False)
+        self.figures = {}
 
     def corner(self, name):
         if any(corner.name == name for corner in self.kit.corners):
@@ -45,14 +45,16 @@ class Sized:
                    netlist=self.netlist, expect=FIGURES[bench])
 
     def bench(self, bench, corner):
-        result = run_one(self.run(bench, corner))
-        assert result.ok, f"{bench} at {corner} failed: {result.error}"
-        return result.figures
+        if (bench, corner) not in self.figures:
+            result = run_one(self.run(bench, corner))
+            assert result.ok, f"{bench} at {corner} failed: {result.error}"
+            self.figures[bench, corner] = result.figures
+        return self.figures[bench, corner]
 
 
 @pytest.fixture(scope="module", params=["sky130", "ihp-sg13g2"])
-def sized(request, tmp_path_factory):
-    return Sized(request.param, tmp_path_factory.mktemp(request.param))
+def sized(request, tmp_path_factory, verified):
+    return Sized(verified(request.param), tmp_path_factory.mktemp(request.param))
 
 
 def test_r1_loop_unity_gain_frequency_at_ss_hot(sized):
@@ -120,25 +122,13 @@ def test_slew_stretch_row_at_ss_hot(sized):
     assert sized.bench("slew", "ss_hot")["slew_vus"] >= 10
 
 
-def test_window_top_at_sf_cold_low_against_the_open_loop_unity_gain_frequency(sized):
-    """The top edge is where the open-loop unity-gain frequency has fallen 10%
-    from its value at the bench common mode, found in 10 mV steps."""
-    if sized.kit.name != "sky130":
-        pytest.skip("the comparison asked for is at 1.62 V, the low supply of sky130")
-    corner = "sf_cold_low"
-    steps = [round(sized.design.vcm + 0.01 * index, 3) for index in range(36)]
-    runs = [sized.run("openloop", corner, tag=f"_{vcm:.3f}", vcm=vcm) for vcm in steps]
-    results = run_many(runs, jobs=len(os.sched_getaffinity(0)))
-    failed = [result.name for result in results if not result.ok]
-    assert not failed, failed
-    ugb = [result.figures["ugb_mhz"] for result in results]
-    floor = 0.9 * ugb[0]
-    index = next((index for index, value in enumerate(ugb) if value < floor), None)
-    assert index is not None, f"the unity-gain frequency holds {min(ugb):.2f} MHz up to {steps[-1]} V"
-    # linear between the last step above and the first below
-    edge = steps[index - 1] + 0.01 * (ugb[index - 1] - floor) / (ugb[index - 1] - ugb[index])
-    predicted = sized.predicted[corner]["icmr_hi_v"]
-    assert abs(predicted - edge) <= 0.05, (predicted, edge)
+def test_window_top_at_sf_cold_low_against_the_icmr_bench(sized):
+    """The predicted top edge at each kit's own sf_cold_low (1.62 V on sky130, 1.08 V on
+    ihp-sg13g2) against the icmr bench, where the open-loop unity-gain frequency leaves
+    10% of its value at the bench common mode, in 10 mV steps."""
+    measured = sized.bench("icmr", "sf_cold_low")["icmr_hi_v"]
+    predicted = sized.predicted["sf_cold_low"]["icmr_hi_v"]
+    assert abs(predicted - measured) <= 0.05, (predicted, measured)
 
 
 def test_a_reference_corner_moves_the_supply_current(sized):
@@ -180,10 +170,10 @@ def _with_wiring(sized, caps):
 
 
 @pytest.fixture(scope="module")
-def estimated(tmp_path_factory):
+def estimated(tmp_path_factory, verified):
     """The committed ihp-sg13g2 design point with the wiring estimate of its own floorplan."""
     from kadri.blocks.opamp2s.wiring import estimate
-    sized = Sized("ihp-sg13g2", tmp_path_factory.mktemp("estimated"))
+    sized = Sized(verified("ihp-sg13g2"), tmp_path_factory.mktemp("estimated"))
     return sized, _with_wiring(sized, estimate(sized.design, sized.kit))
 
 

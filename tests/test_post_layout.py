@@ -2,7 +2,6 @@ import pytest
 
 from kadri.blocks.opamp2s.benches import FIGURES, render_bench
 from kadri.blocks.opamp2s.design import load_design
-from kadri.blocks.opamp2s.sizing import Sizer
 from kadri.blocks.opamp2s.wiring import node_caps
 from kadri.kits import get_kit
 from kadri.spice.runner import Run, run_many
@@ -10,16 +9,14 @@ from kadri.spice.runner import Run, run_many
 
 # The sky130 case keeps the bare test ids it had before the second kit was drawn.
 @pytest.fixture(scope="module", params=[pytest.param("sky130", id=pytest.HIDDEN_PARAM), "ihp-sg13g2"])
-def drawn(request, tmp_path_factory):
+def drawn(request, tmp_path_factory, verified):
     """The committed design, its predictions with the wiring it carries, and
     the netlist that signoff extracts from its built layout."""
     kit = get_kit(request.param)
     extracted = request.getfixturevalue(f"{kit.short}_extracted")
     design = load_design(kit)
     folder = tmp_path_factory.mktemp(f"post_layout_{kit.short}")
-    sizer = Sizer(kit, design.vdd, 2e-12, folder / "size", log=lambda text: None)
-    ops, predicted = sizer.verify(design, "verify")
-    return kit, design, predicted, folder, extracted
+    return kit, design, verified(request.param).predicted(wiring=True), folder, extracted
 
 
 def test_design_carries_the_wiring_of_its_own_layout(drawn):
