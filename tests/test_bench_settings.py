@@ -64,56 +64,71 @@ def test_the_decks_before_are_kept_whole():
 
 # figures against the decks before
 
-@pytest.fixture(scope="module", params=KITS)
-def both_decks(request, tmp_path_factory):
-    """Every bench of a kit at tt on the schematic, as it was and as it is."""
-    kit = get_kit(request.param)
+# The comparison of every bench is a recorded run (doc/bench_settings.py writes
+# doc/study/bench_settings.md). The benches whose figures moved too far are listed misses,
+# and only they are run here, each with its deck before and its deck now.
+MISSES = {
+    # the unity-gain frequency climbs to within 0.4% of its 10% limit near 1.35 V, and the
+    # operating points of the KLU deck, started from OUT at the common mode, scatter it by
+    # that much, so the top edge reads 1.325 V against 1.505 V
+    ("sky130", "icmr"): "kadri:miss:sky130_icmr_top_settings",
+    # on the design resized for its wiring the 5 ns step moves the rising edge by 1.1%
+    ("ihp-sg13g2", "slew"): "kadri:miss:sg13g2_slew_step",
+    # on the design resized for its wiring KLU moves the CMRR at tt by 0.41 dB
+    ("ihp-sg13g2", "cmrr"): "kadri:miss:sg13g2_cmrr_klu",
+}
+
+
+def decks_of(kit_name):
+    kit = get_kit(kit_name)
     design = load_design(kit)
-    folder = tmp_path_factory.mktemp(kit.short)
-    netlist = folder / "opamp2s.spice"
-    netlist.write_text(render_netlist(design, kit))
-    decks = {}
-    for bench in BENCHES:
-        decks["before", bench] = deck_before(bench, design)
-        decks["now", bench] = render_bench(bench, vcm=design.vcm, cl=design.cl, ibias=design.ibias)
-
-    # a deck that has not changed is compared line by line instead of run twice
-    unchanged = {bench for bench in BENCHES
-                 if spice_lines(decks["before", bench]) == spice_lines(decks["now", bench])}
-    runs, keys = [], []
-    for (age, bench), deck in decks.items():
-        if bench in unchanged and age == "now":
-            continue
-        runs.append(Run(f"{age}/{bench}", folder / age / bench, deck, kit, kit.corner("tt"), netlist=netlist,
-                        expect=FIGURES[bench] if age == "now" else compared(bench)))
-        keys.append((age, bench))
-    results = dict(zip(keys, run_many(runs, min(2, free_cores()))))
-    for bench in unchanged:
-        results["now", bench] = results["before", bench]
-    return kit.name, unchanged, results
+    return kit, design, {(age, bench): deck for bench in BENCHES for age, deck in (
+        ("before", deck_before(bench, design)),
+        ("now", render_bench(bench, vcm=design.vcm, cl=design.cl, ibias=design.ibias)))}
 
 
-def test_every_deck_has_changed(both_decks):
-    _, unchanged, _ = both_decks
+@pytest.mark.parametrize("kit_name", KITS)
+def test_every_deck_has_changed(kit_name):
+    _, _, decks = decks_of(kit_name)
+    unchanged = {bench for bench in BENCHES if spice_lines(decks["before", bench]) == spice_lines(decks["now", bench])}
     assert unchanged == set()
 
 
-@pytest.mark.parametrize("bench", BENCHES)
-def test_figures_read_as_before(both_decks, bench, request):
-    kit_name, _, results = both_decks
-    if kit_name == "sky130" and bench == "icmr":
-        # the unity-gain frequency climbs to within 0.4% of its 10% limit near 1.35 V, and the
-        # operating points of the KLU deck, started from OUT at the common mode, scatter it
-        # by that much, so the top edge reads 1.325 V against 1.505 V
-        request.node.add_marker(pytest.mark.xfail(strict=True, reason="kadri:miss:sky130_icmr_top_settings"))
-    if kit_name == "ihp-sg13g2" and bench == "slew":
-        # on the design resized for its wiring the 5 ns step moves the rising edge by 1.1%
-        request.node.add_marker(pytest.mark.xfail(strict=True, reason="kadri:miss:sg13g2_slew_step"))
-    if kit_name == "ihp-sg13g2" and bench == "cmrr":
-        # on the design resized for its wiring KLU moves the CMRR at tt by 0.41 dB
-        request.node.add_marker(pytest.mark.xfail(strict=True, reason="kadri:miss:sg13g2_cmrr_klu"))
-    before, now = results["before", bench], results["now", bench]
+@pytest.fixture(scope="module")
+def missed(tmp_path_factory):
+    """Both decks of every listed miss at tt on its kit's schematic."""
+    runs = []
+    for kit_name, bench in MISSES:
+        kit, design, decks = decks_of(kit_name)
+        folder = tmp_path_factory.mktemp(f"{kit.short}_{bench}")
+        netlist = folder / "opamp2s.spice"
+        netlist.write_text(render_netlist(design, kit))
+        for age in ("before", "now"):
+            runs.append(Run(f"{kit_name}/{age}/{bench}", folder / age, decks[age, bench], kit, kit.corner("tt"),
+                            netlist=netlist, expect=FIGURES[bench] if age == "now" else compared(bench)))
+    return {run.name: result for run, result in zip(runs, run_many(runs, min(2, free_cores())))}
+
+
+@pytest.mark.parametrize("kit_name, bench", [
+    pytest.param(kit_name, bench, marks=pytest.mark.xfail(strict=True, reason=reason))
+    for (kit_name, bench), reason in MISSES.items()])
+def test_figures_read_as_before(missed, kit_name, bench):
+    before, now = missed[f"{kit_name}/before/{bench}"], missed[f"{kit_name}/now/{bench}"]
     assert before.ok, f"{bench} before: {before.error}"
     assert now.ok, f"{bench} now: {now.error}"
     moved = {name: moved_text(name, before.figures[name], now.figures[name]) for name in compared(bench)}
     assert all(within(name, before.figures[name], now.figures[name]) for name in compared(bench)), moved
+
+
+def test_the_recorded_run_holds_every_figure_and_only_the_listed_misses_moved():
+    text = (Path(__file__).resolve().parent.parent / "doc" / "study" / "bench_settings.md").read_text()
+    rows = {}
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 7 and cells[0] in ("sky130", "sg13g2"):
+            rows[cells[0], cells[1], cells[2]] = cells[6]
+    expected = {(get_kit(kit_name).short, bench, name) for kit_name in KITS for bench in BENCHES
+                for name in compared(bench)}
+    assert set(rows) == expected
+    moved = {(short, bench) for (short, bench, _), result in rows.items() if result != "within"}
+    assert moved == {(get_kit(kit_name).short, bench) for kit_name, bench in MISSES}
