@@ -105,6 +105,56 @@ def operating_point(design, kit, corner, folder):
     return OperatingPoint(design, kit, corner, values, prints)
 
 
+def model_key(corner):
+    """Corners of one key read the same model files; they differ in temperature, supply and reference."""
+    return corner.process, corner.res, corner.cap
+
+
+def group_deck(design, kit, corners):
+    """The operating-point deck of several corners of one model key, one after another in one
+    ngspice process: each sets its temperature, supply and reference, then runs the operating
+    point and the probes' AC point, and prints its values under its own index."""
+    if len({model_key(corner) for corner in corners}) != 1:
+        raise KadriError("a group deck takes corners of one process and one passive corner only")
+    deck, prints = op_deck(design, kit, corners[0])
+    head = deck[:deck.index(".control")]
+    default = spice_number(design.ibias, "A", "bias")
+    lines = [head.rstrip("\n"), ".control"]
+    for member, corner in enumerate(corners):
+        ibias = dict(corner.params).get("ibias", default)
+        unknown = sorted(name for name, _ in corner.params if name != "ibias")
+        if unknown:
+            raise KadriError(f"corner {corner.name}: the operating point cannot set {', '.join(unknown)}")
+        lines += [f"option temp = {corner.temp:g}", f"alter vdd dc = {corner.vdd:g}",
+                  f"alter ibias dc = {ibias:g}", "op"]
+        names = [f"q{index}_{member}" for index in range(len(prints))]
+        lines += [f"let {name} = {vector}" for name, vector in zip(names, prints)]
+        lines.append("print " + " ".join(names))
+        nodes = [f"n{index}_{member}" for index in range(len(NODES))]
+        lines += [f"let {name} = v({node})" for name, node in zip(nodes, NODES)]
+        lines += [f"let idd_{member} = -i(vdd)", f"let irz_{member} = -i(vpr)"]
+        lines.append("print " + " ".join(nodes) + f" idd_{member} irz_{member}")
+        lines += [f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}", f"let icc_{member} = imag(i(vpc))", f"print icc_{member}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), prints
+
+
+def group_operating_points(design, kit, corners, folder):
+    """OperatingPoint of every corner of one model key, from one run."""
+    deck, prints = group_deck(design, kit, corners)
+    values = simulate(kit, corners[0], deck, folder)
+    points = []
+    for member, corner in enumerate(corners):
+        own = {f"q{index}": values.get(f"q{index}_{member}") for index in range(len(prints))}
+        own.update({f"v({node})": values.get(f"n{index}_{member}") for index, node in enumerate(NODES)})
+        own.update({name: values.get(f"{name}_{member}") for name in ("idd", "irz", "icc")})
+        missing = sorted(name for name, value in own.items() if value is None)
+        if missing:
+            raise KadriError(f"operating point at {corner.name}: {', '.join(missing[:3])} not printed in {folder}")
+        points.append(OperatingPoint(design, kit, corner, own, prints))
+    return points
+
+
 def _solve(matrix, vector):
     """Gaussian elimination with partial pivoting, for the few nodes here."""
     size = len(vector)

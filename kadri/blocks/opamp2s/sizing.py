@@ -365,8 +365,14 @@ class Sizer:
 
     # the sized schematic
     def operating_points(self, design, corners, tag):
-        return pool_map(lambda corner: analysis.operating_point(design, self.kit, corner,
-                                                                self.folder / tag / corner.name), corners)
+        """Operating points in the order of corners, one ngspice run for each model key."""
+        groups = {}
+        for corner in corners:
+            groups.setdefault(analysis.model_key(corner), []).append(corner)
+        found = pool_map(lambda group: analysis.group_operating_points(
+            design, self.kit, group, self.folder / tag / group[0].name), list(groups.values()))
+        by_name = {point.corner.name: point for points in found for point in points}
+        return [by_name[corner.name] for corner in corners]
 
     def verify(self, design, tag):
         # spreads first, one run each, so the pool below only runs operating points
