@@ -246,6 +246,34 @@ def make(block, where, characterised=None):
 MODEL_BENCHES = ("openloop", "loop", "dc", "slew")
 
 
+class Neutral:
+    """Set-up of a deck that holds no kit device: the corner's temperature and supply only.
+    The model needs no transistor models, and reading sky130's took most of each run."""
+
+    def env(self):
+        return {"OMP_NUM_THREADS": "1"}
+
+    def prepare(self, folder):
+        (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
+
+    def header(self, corner, *, mismatch=False, seed=None):
+        if mismatch:
+            raise KadriError("the behavioural model has no mismatch")
+        return f"* {corner.name}: {corner.vdd:g} V, {corner.temp:g} C, no models\n.temp {corner.temp:g}\n" \
+               f".param vdd={corner.vdd:g}\n"
+
+
+class ModelKit:
+    """The kit's name and corners with the neutral set-up, for runs of the model alone."""
+
+    def __init__(self, kit):
+        self.name, self.short, self.corners = kit.name, kit.short, kit.corners
+        self.spice = Neutral()
+
+    def corner(self, name):
+        return next(corner for corner in self.corners if corner.name == name)
+
+
 def run_model(kit, design, osdi, folder, benches=MODEL_BENCHES, overrides=None, jobs=1):
     """Figures of the model in the op-amp's own benches at tt, {bench: {figure: value}}."""
     from kadri.blocks.opamp2s.benches import FIGURES, render_bench
@@ -255,9 +283,10 @@ def run_model(kit, design, osdi, folder, benches=MODEL_BENCHES, overrides=None, 
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "opamp2s_model.spice"
     netlist.write_text(wrapper_netlist(osdi, overrides))
+    neutral = ModelKit(kit)
     runs = [Run(f"model/{bench}", folder / bench,
-                render_bench(bench, vcm=design.vcm, cl=design.cl, ibias=design.ibias), kit, kit.corner("tt"),
-                netlist=netlist, expect=FIGURES[bench])
+                render_bench(bench, vcm=design.vcm, cl=design.cl, ibias=design.ibias), neutral,
+                neutral.corner("tt"), netlist=netlist, expect=FIGURES[bench])
             for bench in benches]
     figures = {}
     for bench, result in zip(benches, run_many(runs, jobs)):
