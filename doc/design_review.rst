@@ -288,9 +288,10 @@ ihp-sg13g2 schematic and a throw-away signoff configuration.
      - The top edge is VDD - VSG3 + VGS1 - VDSAT1, the common mode is chosen from the
        predicted CMRR and gain at every corner and crossing, the load's VSG comes down, and
        the CMRR prediction is tested cold.
-     - tests/test_design_review.py compares the predicted top edge at sf_cold_low with the
-       common mode where the open-loop unity-gain frequency has fallen 10% (within 50 mV),
-       and the predicted CMRR with the cmrr bench at ss_hot, tt_cold_low and sf_cold_low
+     - tests/test_design_review.py compares the predicted top edge at each kit's own
+       sf_cold_low with the icmr bench's, where the open-loop unity-gain frequency leaves
+       10% of its value at the bench common mode (within 50 mV, on both kits), and the
+       predicted CMRR with the cmrr bench at ss_hot, tt_cold_low and sf_cold_low
        (within 6 dB), on the committed design. tests/test_sizing.py checks that the common
        mode follows the least CMRR and skips a step that crushes the tail.
    * - X4

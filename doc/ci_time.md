@@ -90,6 +90,26 @@ Most of the time goes to the search over the tables and to the Rz sweep, both of
 solve the small-signal loop model many times in Python. The figures are of 2026-12-25,
 with other jobs on the machine.
 
+The operating points of the corners and crossings now come from one ngspice run for each
+process and passive corner, which sets each member's temperature, supply and reference in
+turn (15 runs for the 39 corners and crossings instead of 39). On sky130 a run spends about
+3.7 s reading the models, so this halves the time of a sizing from scratch. Both sizings
+from scratch write the same design file as before, byte for byte below its command line.
+The 2-core runs of 2026-12-26 shared the machine with test runs on other cores, and the
+8-core runs had it to themselves.
+
+| Sizing from scratch | Commit | Cores | Wall time | CPU time (user + sys) |
+|---|---|---|---|---|
+| `kadri size opamp2s --kit sky130 --vdd 1.8 --cl 2p` | e794af9 | 2 (`taskset -c 0,1`) | 819.8 s | 24.7 min |
+| the same | e5dca11, grouped | 2 | 479.6 s | 13.2 min |
+| the same | e5dca11, grouped | 8 | 241.5 s | 13.7 min |
+| `kadri size opamp2s --kit ihp-sg13g2 --vdd 1.2 --cl 2p` | e794af9 | 2 | 292.2 s | 8.3 min |
+| the same | e5dca11, grouped | 2 | 218.3 s | 5.9 min |
+| the same | e5dca11, grouped | 8 | 127.0 s | 5.8 min |
+
+No test sizes from scratch: the sizing tests stand in a quick searcher or refine the
+committed design.
+
 ## Corner and mismatch simulation
 
 `kadri sim opamp2s --corners tt,ss,ff,sf,fs --mc 40 --seed 11` runs the ten benches at five
@@ -241,6 +261,95 @@ netlists takes 5.6, 0.8, 3.6 and 0.5 s.
 With the lef and rebuilt checks in place the op-amps signed off at commit a59bff1 on eight
 cores in 129.4 s and 12.6 CPU-minutes (sky130, SIGNOFF PASS) and in 55.8 s and 5.0
 CPU-minutes (ihp-sg13g2, SIGNOFF OPEN on its m6_quarter fault).
+
+## The test stage
+
+The tests have 10 of the 94 CPU-minutes of the architecture's budget. `doc/test_times.py`
+runs the suite under pytest and adds up, for each test from the start of its setup to the
+end of its teardown, the CPU time of the test process and of every simulator it waited
+for, so a module fixture counts against the first test that uses it.
+
+At commit e794af9 the suite took 905.6 s and 24.9 CPU-minutes on two cores (`taskset -c
+4,5 build/venv/bin/python doc/test_times.py tests --top 25`, 2026-12-26, beside another
+two-core run), and 957 s and 26.6 CPU-minutes in a plain `pytest --durations=0` run on
+cores 0 and 1. These were its twenty dearest tests:
+
+| Test | Wall (s) | CPU (s) | What it simulates |
+|---|---|---|---|
+| test_post_layout: design carries the wiring of its own layout (sky130) | 102.2 | 188.6 | signoff extract, then the sizing's operating point at 39 corners and crossings |
+| test_bench_settings: every deck has changed (sky130) | 97.5 | 176.7 | all ten benches at tt with the decks before and now |
+| test_design_review: R1 at ss_hot (sky130) | 92.9 | 173.7 | the same 39 operating points again, for the design review |
+| test_design_review: window top at sf_cold_low (sky130) | 75.5 | 148.3 | 36 openloop runs, one a 10 mV step |
+| test_design_review: R5 offset sigma (sky130) | 70.4 | 138.3 | 40 dc runs with mismatch |
+| test_crossings_study: table against the run logs | 62.6 | 119.8 | a real study on the sky130 schematic, 4 benches at 7 corners |
+| test_bench_settings: every deck has changed (ihp-sg13g2) | 41.0 | 79.2 | all ten benches at tt with the decks before and now |
+| test_design_review: C1 and X2 with the floorplan wiring (ff_cold) | 33.0 | 57.9 | the 39 ihp-sg13g2 operating points a third time, then the loop bench |
+| test_post_layout: design carries its wiring (ihp-sg13g2) | 28.9 | 49.7 | signoff extract and the 39 operating points |
+| test_design_review: R1 at ss_hot (ihp-sg13g2) | 27.3 | 48.0 | the 39 operating points |
+| test_design_review: R6 window top (sky130) | 25.3 | 25.3 | the icmr bench at sf_cold_low |
+| test_design_review: R6 window bottom (sky130) | 25.0 | 25.0 | the same icmr run again |
+| test_design_review: R5 offset sigma (ihp-sg13g2) | 11.4 | 21.7 | 40 dc runs with mismatch |
+| test_crossings_study: kadri sim at a crossing | 11.6 | 19.3 | 4 sky130 benches at sf_cold_low |
+| test_views_model: characterisation of the extracted netlist (sky130) | 11.8 | 14.0 | signoff extract, openloop and dc at tt |
+| test_post_layout: loop prediction against the extracted netlist (sky130) | 6.8 | 13.3 | the loop bench at ss_hot and ff_cold, extracted |
+| test_design_review: a reference corner moves the supply current (sky130) | 10.8 | 10.8 | the dc bench at three corners |
+| test_design_review: R6 window top (ihp-sg13g2) | 10.4 | 10.3 | the icmr bench at ss_hot |
+| test_design_review: R6 window bottom (ihp-sg13g2) | 10.3 | 10.3 | the same icmr run again |
+| test_post_layout: slew stretch row after extraction (sky130) | 7.7 | 7.7 | the slew bench at ss_hot, extracted |
+
+These changes brought it down, and every assertion stays as it was:
+
+- The sizing's operating points of a committed design are made once a session for each kit
+  (the `verified` fixture in tests/conftest.py). The design review takes its predictions
+  without the wiring and the post-layout tests with it, from the same operating points,
+  which do not depend on the wiring. The floorplan-wiring fixture reuses them as well.
+- Each design-review bench at a corner runs once, however many tests read it: the two R6
+  window tests share one icmr run, and the reference-corner tests share their dc runs.
+- The window-top comparison at sf_cold_low uses the icmr bench, one run on each kit
+  instead of 36 openloop runs on sky130. It runs on ihp-sg13g2 at that kit's own
+  sf_cold_low (1.08 V) too, where it holds, so the suite reports no skip. On sky130 it
+  shares the R6 run, since sf_cold_low is the narrowest corner there.
+- The comparison of the decks before and after the solver settings is a recorded run:
+  `doc/bench_settings.py` wrote doc/study/bench_settings.md at commit 270fc7f (60 s and
+  4.6 CPU-minutes on six cores, 37 of 40 figures within their tolerance). The test keeps
+  the cheap parts (every deck but noise selects KLU, every deck renders, every deck has
+  changed, by comparing the rendered decks) and still runs the three listed misses,
+  sky130_icmr_top_settings, sg13g2_slew_step and sg13g2_cmrr_klu, each with both decks. A
+  new test checks that the recorded table holds every figure of both kits and that only
+  the listed misses moved.
+- The real crossings study, which checks the study's table against its run logs, runs on
+  the ihp-sg13g2 schematic, whose runs read their models in a tenth of a second.
+- The sizing's operating points come from one ngspice run per process and passive corner
+  (see "Sizing"), with a test that such a run reads as one run a corner.
+- The behavioural model's benches carry no kit models.
+
+At commit e5dca11 the suite took 478.5 s and 11.3 CPU-minutes on two cores (`taskset -c
+2,3 build/venv/bin/python doc/test_times.py tests --top 25`, 2026-12-26, beside another
+two-core run). Its dearest tests now are:
+
+| Test | Wall (s) | CPU (s) | What it simulates |
+|---|---|---|---|
+| test_design_review: R5 offset sigma (sky130) | 77.1 | 151.5 | 40 dc runs with mismatch |
+| test_design_review: R1 at ss_hot (sky130) | 49.7 | 84.6 | the session's operating points: 15 runs for 39 corners |
+| test_bench_settings: figures as before (sky130 icmr, a listed miss) | 40.5 | 75.7 | the icmr bench at tt with the deck before and now |
+| test_design_review: R1 at ss_hot (ihp-sg13g2) | 21.4 | 35.9 | the session's operating points |
+| test_design_review: window top at sf_cold_low (ihp-sg13g2) | 35.6 | 35.7 | the icmr bench at sf_cold_low |
+| test_design_review: R6 window top (sky130) | 26.2 | 26.2 | the icmr bench at sf_cold_low |
+| test_crossings_study: table against the run logs | 12.7 | 21.6 | a real study on the ihp-sg13g2 schematic |
+
+pytest-xdist with `-n 2` on the same two cores took 457.8 s and 14.3 CPU-minutes at commit
+e5dca11, 4% less wall time than 478.5 s, under the 20% that would pay for it, so the tests
+run in one process. The package was installed for this measurement only.
+
+The stage stays above its 10 CPU-minutes by about 1.3. The dearest test, R5 on sky130,
+needs 40 ngspice processes, because each sky130 sample draws its mismatch when the models
+are read, and reading them takes about 3.7 s of each run. Two ways round it failed when
+tried: a loop of `reset` in one process drew the same sample 40 times and took 116 s, and
+a deck of 40 followers, each with its own instance, had taken 8 GB and 15 CPU-minutes
+when it was stopped. The listed sky130 icmr miss has to
+run its deck before, a full AC sweep at each 10 mV step with the default solver. The
+operating points need one run per process and passive corner, because the passive corners
+are separate model files.
 
 ## Whole CI
 
