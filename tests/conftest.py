@@ -67,7 +67,7 @@ def sg13g2_extracted():
     return _extracted("sg13g2")
 
 
-class Verified:
+class AtEveryCorner:
     """The committed design of one kit at its operating point at every corner and crossing.
 
     The operating points do not depend on the wiring, so predictions with and without the
@@ -104,14 +104,14 @@ class Verified:
         return predictions
 
 
-_VERIFIED = {}
+_AT_EVERY_CORNER = {}
 
 
 @pytest.fixture(scope="session")
-def verified(tmp_path_factory):
-    """verified(kit name): the Verified design of that kit, made once a session."""
+def at_every_corner(tmp_path_factory):
+    """at_every_corner(kit name): the committed design of that kit at every corner, made once a session."""
     def get(kit_name):
-        if kit_name not in _VERIFIED:
-            _VERIFIED[kit_name] = Verified(kit_name, tmp_path_factory.mktemp(f"verified_{kit_name}"))
-        return _VERIFIED[kit_name]
+        if kit_name not in _AT_EVERY_CORNER:
+            _AT_EVERY_CORNER[kit_name] = AtEveryCorner(kit_name, tmp_path_factory.mktemp(f"corners_{kit_name}"))
+        return _AT_EVERY_CORNER[kit_name]
     return get

@@ -21,15 +21,15 @@ class Sized:
     """A committed design point with its predictions and its own bench runs. A bench at a
     corner runs once, however many tests read it."""
 
-    def __init__(self, verified, folder):
-        self.kit = verified.kit
+    def __init__(self, at_every_corner, folder):
+        self.kit = at_every_corner.kit
         self.design = load_design(self.kit)
         # the schematic carries no wiring, so the predictions are made without it
         self.design.wiring = {}
         self.folder = folder
         self.netlist = folder / "opamp2s.spice"
         self.netlist.write_text(render_netlist(self.design, self.kit))
-        self.predicted = verified.predicted(wiring=False)
+        self.predicted = at_every_corner.predicted(wiring=False)
         self.figures = {}
 
     def corner(self, name):
@@ -53,8 +53,8 @@ class Sized:
 
 
 @pytest.fixture(scope="module", params=["sky130", "ihp-sg13g2"])
-def sized(request, tmp_path_factory, verified):
-    return Sized(verified(request.param), tmp_path_factory.mktemp(request.param))
+def sized(request, tmp_path_factory, at_every_corner):
+    return Sized(at_every_corner(request.param), tmp_path_factory.mktemp(request.param))
 
 
 def test_r1_loop_unity_gain_frequency_at_ss_hot(sized):
@@ -170,10 +170,10 @@ def _with_wiring(sized, caps):
 
 
 @pytest.fixture(scope="module")
-def estimated(tmp_path_factory, verified):
+def estimated(tmp_path_factory, at_every_corner):
     """The committed ihp-sg13g2 design point with the wiring estimate of its own floorplan."""
     from kadri.blocks.opamp2s.wiring import estimate
-    sized = Sized(verified("ihp-sg13g2"), tmp_path_factory.mktemp("estimated"))
+    sized = Sized(at_every_corner("ihp-sg13g2"), tmp_path_factory.mktemp("estimated"))
     return sized, _with_wiring(sized, estimate(sized.design, sized.kit))
 
 

@@ -9,14 +9,14 @@ from kadri.spice.runner import Run, run_many
 
 # The sky130 case keeps the bare test ids it had before the second kit was drawn.
 @pytest.fixture(scope="module", params=[pytest.param("sky130", id=pytest.HIDDEN_PARAM), "ihp-sg13g2"])
-def drawn(request, tmp_path_factory, verified):
+def drawn(request, tmp_path_factory, at_every_corner):
     """The committed design, its predictions with the wiring it carries, and
     the netlist that signoff extracts from its built layout."""
     kit = get_kit(request.param)
     extracted = request.getfixturevalue(f"{kit.short}_extracted")
     design = load_design(kit)
     folder = tmp_path_factory.mktemp(f"post_layout_{kit.short}")
-    return kit, design, verified(request.param).predicted(wiring=True), folder, extracted
+    return kit, design, at_every_corner(request.param).predicted(wiring=True), folder, extracted
 
 
 def test_design_carries_the_wiring_of_its_own_layout(drawn):

@@ -300,7 +300,7 @@ cores 0 and 1. These were its twenty dearest tests:
 These changes brought it down, and every assertion stays as it was:
 
 - The sizing's operating points of a committed design are made once a session for each kit
-  (the `verified` fixture in tests/conftest.py). The design review takes its predictions
+  (the `at_every_corner` fixture in tests/conftest.py). The design review takes its predictions
   without the wiring and the post-layout tests with it, from the same operating points,
   which do not depend on the wiring. The floorplan-wiring fixture reuses them as well.
 - Each design-review bench at a corner runs once, however many tests read it: the two R6
