@@ -372,6 +372,9 @@ with its two kept corners and tests.
 | `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (commit 73e914b) | 2 | 1634 s (27.2 min) | 49.1 min |
 | `CI=true HOME=$(mktemp -d) bash .ci/run` (commit 5126c3b) | 8 | 807 s (13.4 min) | 51.3 min |
 | `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (commit 5126c3b) | 2 | 1630 s (27.2 min) | 48.3 min |
+| `CI=true HOME=$(mktemp -d) bash .ci/run` (commit e794af9) | 8 | 901 s (15.0 min) | 49.9 min |
+| `CI=true HOME=$(mktemp -d) bash .ci/run` (commit 365d049) | 8 | 765 s (12.7 min) | 36.9 min |
+| `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (commit 365d049) | 2 | 1375 s (22.9 min) | 38.1 min |
 
 89d90fd and 132221f differ in the op-amp layout's writer and the documents only. Both runs
 were green.
@@ -385,6 +388,25 @@ were green.
 | opamp2s_sky130 | 1376 s | 2587 s | 1480 s | 2551 s | 127 s | 350 s | 122 s | 359 s | 130 s | 425 s |
 | opamp2s_sg13g2 | 105 s | 339 s | 101 s | 389 s | 69 s | 247 s | 61 s | 237 s | 65 s | 171 s |
 | tests (448 and 7 listed misses, then 617 and 7, then 781 and 9, then 849 and 11, then 895 and 11) | 290 s | 406 s | 310 s | 404 s | 432 s | 474 s | 574 s | 897 s | 522 s | 883 s |
+
+At e794af9 the op-amps gained their views (the symbol, LEF and model built by `make`, and
+the lef and rebuilt checks), and at 365d049 the tests came down (see "The test stage"). The
+stages of these runs, all green, with the machine to itself:
+
+| Stage | 8 cores, e794af9 | 8 cores, 365d049 | 2 cores, 365d049 |
+|---|---|---|---|
+| build, with the views | 27 s | 33 s | 33 s |
+| layout checks | 8 s | 9 s | 10 s |
+| prims_sky130 | 33 s | 34 s | 70 s |
+| prims_sg13g2 | 31 s | 30 s | 58 s |
+| opamp2s_sky130 | 138 s | 131 s | 452 s |
+| opamp2s_sg13g2 | 63 s | 52 s | 163 s |
+| tests (1018 and 9 listed misses with 1 skip, then 1011 and 9) | 600 s | 476 s | 589 s |
+
+The whole CI now takes 37 to 38 CPU-minutes, and the 2-core run ends 37 minutes inside the
+60-minute limit. The tests run in one process, so they take about as long on eight cores
+as on two, and on two cores they are now the same share of the run as the two op-amp
+sign-offs together.
 
 At 5126c3b, with the ihp-sg13g2 op-amp drawn and signed off on its extracted layout with
 two kept corners and its faults, the whole CI took 51.3 CPU-minutes on 8 cores and
