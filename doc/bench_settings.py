@@ -14,32 +14,16 @@ import time
 from datetime import date
 from pathlib import Path
 
-from jinja2 import Environment, FileSystemLoader, StrictUndefined
-
-from kadri.blocks.opamp2s.benches import BENCHES, FIGURES, _positive_value, render_bench
+from kadri.blocks.opamp2s.benches import BENCHES, FIGURES, render_bench
 from kadri.blocks.opamp2s.design import load_design
 from kadri.blocks.opamp2s.netlist import render_netlist
-from kadri.blocks.opamp2s.settings import moved_text, within
+from kadri.blocks.opamp2s.settings import compared, deck_before, moved_text, within
 from kadri.kits import get_kit
 from kadri.spice.runner import Run, run_many
 
 ROOT = Path(__file__).resolve().parent.parent
 BEFORE = ROOT / "tests" / "cases" / "benches_before"
 KITS = ("sky130", "ihp-sg13g2")
-
-# figures added to the benches after the settings changed, which the decks before do not print
-ADDED = {"openloop": {"f3db_hz"}, "dc": {"vbias_v"}, "psrr": {"psrr_1k_db"}, "noise": {"vn_1k_nvhz"}}
-
-
-def compared(bench):
-    return tuple(name for name in FIGURES[bench] if name not in ADDED.get(bench, ()))
-
-
-def deck_before(bench, design):
-    environment = Environment(loader=FileSystemLoader(BEFORE), undefined=StrictUndefined, keep_trailing_newline=True)
-    return environment.get_template(f"{bench}.sp.j2").render(
-        vcm=design.vcm, cell="opamp2s", cl=_positive_value("load cl", design.cl, "F"),
-        ibias=_positive_value("bias reference ibias", design.ibias, "A"))
 
 
 def runs_of(kit_name, folder):
@@ -51,7 +35,7 @@ def runs_of(kit_name, folder):
     netlist.write_text(render_netlist(design, kit))
     runs = []
     for bench in BENCHES:
-        for age, deck, expect in (("before", deck_before(bench, design), compared(bench)),
+        for age, deck, expect in (("before", deck_before(bench, design, BEFORE), compared(bench)),
                                   ("now", render_bench(bench, vcm=design.vcm, cl=design.cl, ibias=design.ibias),
                                    FIGURES[bench])):
             runs.append(Run(f"{kit.short}/{age}/{bench}", folder / age / bench, deck, kit, kit.corner("tt"),

@@ -2,24 +2,16 @@ import re
 from pathlib import Path
 
 import pytest
-from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
-from kadri.blocks.opamp2s.benches import BENCHES, FIGURES, _positive_value, render_bench, write_benches
+from kadri.blocks.opamp2s.benches import BENCHES, FIGURES, render_bench, write_benches
 from kadri.blocks.opamp2s.design import load_design
 from kadri.blocks.opamp2s.netlist import render_netlist
-from kadri.blocks.opamp2s.settings import moved_text, within
+from kadri.blocks.opamp2s.settings import compared, deck_before, moved_text, within
 from kadri.kits import get_kit
 from kadri.sim import free_cores
 from kadri.spice.runner import Run, run_many
 
 BEFORE = Path(__file__).parent / "cases" / "benches_before"
-
-# figures added to the benches after the settings changed, which the decks before do not print
-ADDED = {"openloop": {"f3db_hz"}, "dc": {"vbias_v"}, "psrr": {"psrr_1k_db"}, "noise": {"vn_1k_nvhz"}}
-
-
-def compared(bench):
-    return tuple(name for name in FIGURES[bench] if name not in ADDED.get(bench, ()))
 KITS = ("sky130", "ihp-sg13g2")
 OPTIONS = re.compile(r"(?im)^\s*\.options?\b(.*)$")
 
@@ -27,13 +19,6 @@ OPTIONS = re.compile(r"(?im)^\s*\.options?\b(.*)$")
 def spice_lines(deck):
     """The lines ngspice acts on: no title, comments or blank lines."""
     return [line.strip() for line in deck.splitlines()[1:] if line.strip() and not line.lstrip().startswith("*")]
-
-
-def deck_before(bench, design):
-    environment = Environment(loader=FileSystemLoader(BEFORE), undefined=StrictUndefined, keep_trailing_newline=True)
-    return environment.get_template(f"{bench}.sp.j2").render(
-        vcm=design.vcm, cell="opamp2s", cl=_positive_value("load cl", design.cl, "F"),
-        ibias=_positive_value("bias reference ibias", design.ibias, "A"))
 
 
 # solver
@@ -83,7 +68,7 @@ def decks_of(kit_name):
     kit = get_kit(kit_name)
     design = load_design(kit)
     return kit, design, {(age, bench): deck for bench in BENCHES for age, deck in (
-        ("before", deck_before(bench, design)),
+        ("before", deck_before(bench, design, BEFORE)),
         ("now", render_bench(bench, vcm=design.vcm, cl=design.cl, ibias=design.ibias)))}
 
 

@@ -130,8 +130,8 @@ def fit_model(result, design, ibias, where):
         source.write_text(veriloga.model_text(values, result.kit, "the characterisation's slew fit", "its figures"))
         osdi = veriloga.compile_model(source, folder / "opamp2s.osdi")
         model = veriloga.run_model(result.kit, design, osdi, folder / f"step_{step}", jobs=4)
-        rates = {"sr_rise": ("slew_rise_vus",), "sr_fall": ("slew_fall_vus",)}
-        errors = {name: model["slew"][figure] / target[figure] - 1 for name, (figure,) in rates.items()}
+        rates = {"sr_rise": "slew_rise_vus", "sr_fall": "slew_fall_vus"}
+        errors = {name: model["slew"][figure] / target[figure] - 1 for name, figure in rates.items()}
         if all(abs(error) <= SLEW_CLOSE for error in errors.values()) or step == SLEW_STEPS:
             break
         for name, error in errors.items():

@@ -32,6 +32,27 @@ SPICE_NUMBER = re.compile(r"(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?(?:t|g|meg|k|m|u|n|
 SETTINGS = ("klu", "points", "stop", "step")
 
 
+# figures added to the benches after the settings changed, which the decks before do not print
+ADDED = {"openloop": {"f3db_hz"}, "dc": {"vbias_v"}, "psrr": {"psrr_1k_db"}, "noise": {"vn_1k_nvhz"}}
+
+
+def compared(bench):
+    """The figures of a bench that both its deck before the settings and its deck now print."""
+    return tuple(name for name in FIGURES[bench] if name not in ADDED.get(bench, ()))
+
+
+def deck_before(bench, design, folder):
+    """A bench as it was before the settings, from the kept templates in folder."""
+    from jinja2 import Environment, FileSystemLoader, StrictUndefined
+
+    from kadri.blocks.opamp2s.benches import _positive_value
+
+    environment = Environment(loader=FileSystemLoader(folder), undefined=StrictUndefined, keep_trailing_newline=True)
+    return environment.get_template(f"{bench}.sp.j2").render(
+        vcm=design.vcm, cell="opamp2s", cl=_positive_value("load cl", design.cl, "F"),
+        ibias=_positive_value("bias reference ibias", design.ibias, "A"))
+
+
 def tolerance(name):
     """(kind, step) of a figure, from the unit its name ends in."""
     if name.endswith("_db"):
