@@ -109,3 +109,67 @@ def test_mean_and_sigma_by_hand():
     mean, sigma = datasheet.mean_sigma([1.0, 2.0, 3.0, 4.0])
     assert mean == 2.5
     assert sigma == pytest.approx((5 / 3) ** 0.5, abs=0)
+
+
+def _preamble(path, pattern):
+    lines = [line[2:] for line in path.read_text().splitlines() if line.startswith("# ")]
+    for line in lines:
+        match = re.search(pattern, line)
+        if match:
+            return match.groups()
+    raise AssertionError(f"{path}: no line matches {pattern}")
+
+
+def committed_inputs(short):
+    """The characterisation and sign-off run behind the committed datasheet, read back from its files."""
+    from kadri.views.build import places
+    from kadri.views.characterise import Characterisation, read_figures
+
+    kit = get_kit({"sky130": "sky130", "sg13g2": "ihp-sg13g2"}[short])
+    where = places("opamp2s", kit)
+    figures_file, samples_file = where.committed / "characterisation.csv", where.committed / "offset_samples.csv"
+    commit, day = _preamble(figures_file, r"at (\S+) on (\S+)\. Do not edit")
+    checksum, = _preamble(figures_file, r"sha256 ([0-9a-f]{64})\.")
+    corner_command, = _preamble(figures_file, r"Corner runs: `(.*)`\.")
+    sample_command, = _preamble(samples_file, r"Mismatch run: `(.*)`\.")
+    figures = read_figures(figures_file)
+    samples = [line.split(",") for line in samples_file.read_text().splitlines()[4:]]
+    checks = [line.split(",") for line in (where.committed / "model_check.csv").read_text().splitlines()[4:]]
+    result = Characterisation(
+        kit=kit, netlist=None, checksum=checksum, commit=commit, day=day, corners=list(figures), figures=figures,
+        folders={}, offset_corner=samples[0][0], samples=[(int(row[1]), row[3], float(row[2])) for row in samples],
+        model_rows=[(row[0], row[1], float(row[2]), float(row[3]), float(row[4]), float(row[5]), row[6],
+                     row[7] == "yes") for row in checks],
+        corner_command=corner_command, sample_command=sample_command)
+    text = (ROOT / "doc" / f"datasheet_opamp2s_{short}.md").read_text()
+    verdict, report_day, layout = re.search(
+        r"\(verdict SIGNOFF (\w+), report of (\S+), layout sha256 ([0-9a-f]{16})\.\.\.\)", text).groups()
+    config = Path("signoff") / f"opamp2s_{short}.toml"
+    rows, values = datasheet.read_kept(where.committed / datasheet.KEPT, config)
+    signoff = datasheet.SignoffRun(str(config), verdict, report_day, layout, rows, values, "", "")
+    return where, result, signoff, text
+
+
+def render(where, result, signoff):
+    from kadri.blocks.opamp2s.design import load_design
+
+    short = where.kit.short
+    plots = {key: Path("datasheet") / f"datasheet_opamp2s_{short}_{key}.png" for key in ("loop", "steps", "offset")}
+    config = Path("signoff") / f"opamp2s_{short}.toml"
+    return datasheet.document("opamp2s", where, load_design(where.kit), datasheet.kit_conditions(config), signoff,
+                              result, where.views / datasheet.KEPT, plots)
+
+
+@pytest.mark.parametrize("short", ["sky130", "sg13g2"])
+def test_committed_datasheet_is_the_generator_output_of_the_committed_characterisation(short, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    where, result, signoff, text = committed_inputs(short)
+    assert render(where, result, signoff) == text
+
+
+def test_a_kit_without_findings_fails(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    where, result, signoff, _ = committed_inputs("sg13g2")
+    monkeypatch.delitem(datasheet.FINDINGS, "sg13g2")
+    with pytest.raises(KadriError, match="no findings for kit ihp-sg13g2"):
+        render(where, result, signoff)

@@ -245,12 +245,34 @@ TYPICAL = (
     ("settling", "settle_ns", "settling to 0.1%, follower, small step", "ns", 1),
     ("swing", "swing_lo_v", "lowest output, gain of -1 held within 1%", "V", 1),
     ("swing", "swing_hi_v", "highest output, gain of -1 held within 1%", "V", 1),
-    ("icmr", "icmr_lo_v", "lower edge of the input common-mode range", "V", 1),
-    ("icmr", "icmr_hi_v", "upper edge of the input common-mode range", "V", 1),
+    ("icmr", "icmr_lo_v", "lower edge of the common-mode range where the open-loop unity-gain frequency holds "
+     "within 10% of its value at the bench common mode", "V", 1),
+    ("icmr", "icmr_hi_v", "upper edge of the common-mode range where the open-loop unity-gain frequency holds "
+     "within 10% of its value at the bench common mode", "V", 1),
     ("noise", "vn_1k_nvhz", "input-referred noise density at 1 kHz", "nV/rtHz", 1),
     ("psrr", "psrr_1k_db", "supply rejection at 1 kHz, the lower of VDD and VSS", "dB", 1),
     ("openloop", "f3db_hz", "open-loop -3 dB frequency", "kHz", 1e-3),
 )
+
+# What the benches found beyond the rows, on the design point of each kit. These sentences are
+# measured, not derived, so they must be read again when a design point moves.
+FINDINGS = {
+    "sky130": {
+        "common_mode": "They are not met over the whole common-mode range under Typical figures. Towards its "
+                       "upper edges the gain and the CMRR fall far below their rows, towards its lower edges the "
+                       "CMRR falls under its row, and at sf_cold_low_rclow the CMRR falls under its row a short "
+                       "way above {vcm:g} V.",
+        "window": ", so it keeps its full gain where the transistor level has lost it",
+        "reference": "The transistor level moves its unity-gain frequency further than that and its gain hardly "
+                     "at all, so with the reference 20% away from {ibias:g} uA the model's unity-gain frequency "
+                     "is outside the 10% allowance.",
+    },
+    "sg13g2": {
+        "common_mode": "They are not judged elsewhere in the common-mode range under Typical figures.",
+        "window": "",
+        "reference": "Away from {ibias:g} uA it is not compared with the transistor level.",
+    },
+}
 
 PINS = (
     ("INP", "input", "non-inverting input"),
@@ -267,6 +289,10 @@ def document(block, where, design, kit_limits, signoff, result, kept, plots):
     from kadri.views import veriloga
 
     kit = where.kit
+    if kit.short not in FINDINGS:
+        raise KadriError(f"the datasheet has no findings for kit {kit.name}")
+    ibias_ua = spice_number(design.ibias, "A", "reference") * 1e6
+    found = {key: text.format(vcm=design.vcm, ibias=ibias_ua) for key, text in FINDINGS[kit.short].items()}
     area = next((row for row in signoff.rows if row.name == "area"), None)
     offset = next(row for row in signoff.rows if row.name == "offset")
     signed = sorted(value for row, where, value, _ in signoff.values
@@ -298,8 +324,8 @@ def document(block, where, design, kit_limits, signoff, result, kept, plots):
         _table(["Condition", "Value"], [
             ["supply VDD", f"{design.vdd:g} V nominal, {kit_limits['vdd_low']:g} to {kit_limits['vdd_high']:g} V"],
             ["temperature", f"{kit_limits['temp_low']:g} to {kit_limits['temp_high']:g} C"],
-            ["load on OUT", f"{spicenumber(design.cl, 'F', 'load') * 1e12:g} pF"],
-            ["reference into IBIAS", f"{spicenumber(design.ibias, 'A', 'reference') * 1e6:g} uA from a current "
+            ["load on OUT", f"{spice_number(design.cl, 'F', 'load') * 1e12:g} pF"],
+            ["reference into IBIAS", f"{ibias_ua:g} uA from a current "
              "source to VDD"],
             ["bench common mode", f"{design.vcm:g} V"],
             ["area", f"{area.worst:g} um2 (the layout's bounding box)" if area else "not judged"],
@@ -314,6 +340,9 @@ def document(block, where, design, kit_limits, signoff, result, kept, plots):
         _table(["Row", "Limit", "Worst", "Unit", "Where", "Status"],
                [[row.about, row.limit, f"{row.worst:.5g}", row.unit, row.where, row.status] for row in signoff.rows]),
         "",
+        f"Each simulated row holds the inputs at the bench common mode of {design.vcm:g} V, and the slew row steps "
+        "them from 0.3 V below it to 0.3 V above. " + found["common_mode"],
+        "",
         "## Typical figures",
         "",
         f"No row judges these. They come from `{result.corner_command}` on the netlist of `signoff extract` "
@@ -325,7 +354,7 @@ def document(block, where, design, kit_limits, signoff, result, kept, plots):
         "",
         "## Plots",
         "",
-        f"Loop gain and phase of the follower with {spicenumber(design.cl, 'F', 'load') * 1e12:g} pF at the five "
+        f"Loop gain and phase of the follower with {spice_number(design.cl, 'F', 'load') * 1e12:g} pF at the five "
         "corners (loop bench of the run above). "
         "The dashed line marks -120 deg, a phase margin of 60 deg.",
         "",
@@ -351,8 +380,11 @@ def document(block, where, design, kit_limits, signoff, result, kept, plots):
         "OpenVAF and loaded into ngspice through OSDI (`pre_osdi opamp2s.osdi` in a control section). Its "
         f"parameters are fitted to the tt figures of the run above and kept in {veriloga.PARAMETERS_FILE}. It has "
         "the DC gain, two poles and a zero, the offset, separate rising and falling slew limits, the output "
-        "swing, the input common-mode window and the supply current, and it follows the reference current. It "
-        "has no CMRR, PSRR or noise. In the same benches at tt it reads:",
+        "swing, the input common-mode window and the supply current. It has no CMRR, PSRR or noise. Its input "
+        f"window takes the two common-mode edges under Typical figures at tt{found['window']}. It is fitted at "
+        f"{ibias_ua:g} uA. Its slew currents and supply current follow the reference current in proportion, and "
+        f"its DC gain and unity-gain frequency follow the square root of it. {found['reference']} In the same "
+        "benches at tt it reads:",
         "",
         _table(["Bench", "Figure", "Model", "Transistor level", "Difference", "Allowed"],
                [[bench, figure, _g(ours, 5), _g(theirs, 5), f"{difference:.3g} {unit}", f"{allowed:g} {unit}"]

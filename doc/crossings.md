@@ -2,8 +2,10 @@
 
 The specification holds the op-amp from -40 to 125 C, with the supply 10% either side of
 nominal, its poly resistor and MIM capacitor anywhere in their spread and the 5 uA reference
-20% either way. signoff runs five locked corners (tt, ss_hot, ff_cold, sf, fs), and these
-leave out combinations where the block is weaker than at any of them. The crossings study
+20% either way, except that on sky130, with the reference 20% low at 125 C and both
+passives at their low corner, the phase margin falls just under its 60 deg row. No crossing
+below takes that combination, on either kit. signoff runs five locked corners (tt, ss_hot,
+ff_cold, sf, fs), and these leave out combinations where the block is weaker than at any of them. The crossings study
 runs the benches of every binding row at those combinations on the schematic and on the
 extracted netlist, and the sizing code takes the same combinations as corners.
 
@@ -18,7 +20,7 @@ the same values.
 | cold | `P_cold_low`, `P_cold_low_rclow`, `P_cold_low_rchigh` for P in tt, ss, sf, fs, ff | -40 C, supply 10% low, passives typical, low or high |
 | hot | `P_hot_low`, `P_hot_low_rclow`, `P_hot_low_rchigh` | 125 C, supply 10% low, passives typical, low or high |
 | passives | `ss_rclow`, `ff_rchigh` | 27 C, nominal supply |
-| reference | `ss_hot_ref_low`, `ff_cold_ref_high` | the locked corner with the reference at 4 uA or 6 uA |
+| reference | `ss_hot_ref_low`, `ff_cold_ref_high` | the locked corner with the reference at 4 uA or 6 uA (ss_hot has high passives, ff_cold low ones) |
 
 Note that `ss_hot_low_rchigh` is the locked ss_hot corner. It is kept in the table so that
 every family is complete. The passive words are the kit's own (low and high on sky130, bcs
@@ -173,6 +175,10 @@ before (main 0581800) and after the mend:
 | passives | 71.24 / 73.01 | 18.07 / 18.43 | 59.80 / 65.15 | 69.15 / 67.77 | 91.99 / 90.26 | 0.31 / 0.30 |
 | reference | 68.62 / 70.84 | 10.66 / 11.06 | 62.12 / 66.47 | 64.73 / 66.96 | 109.66 / 107.37 | 0.43 / 0.41 |
 
+The reference row covers its two crossings only. They take the low reference at ss_hot,
+whose passives are high, so they do not show the phase margin's miss with low passives
+that the opening names.
+
 The worst crossings after the mend are ss_hot_low_rclow for the phase margin (63.03 deg),
 ss_hot_ref_low for the unity-gain frequency (11.06 MHz), ss_cold_low for the CMRR
 (64.60 dB) and ff_cold_ref_high for the supply current (107.37 uA). On the schematic the
@@ -209,9 +215,9 @@ The worst crossing of each family that missed before the mend is a `[[corner]]` 
 The cold family missed at every passive corner alike, and the low passives make
 sf_cold_low_rclow the weakest of the three in phase margin, so it is the one kept. The
 passives family missed at ss_rclow (59.8 deg) by the same mechanism as the hot one, and
-holds 65.2 deg after the mend. Neither reference crossing missed on sky130, so none is kept
-there. The offset row keeps its 40 samples at the five locked corners. At a kept corner
-signoff runs openloop, loop, dc, cmrr, psrr, noise and slew once each, which took 29 to 32
+holds 65.2 deg after the mend. Neither of the two reference crossings missed on sky130,
+so none is kept there. The offset row keeps its 40 samples at the five locked corners. At a
+kept corner signoff runs openloop, loop, dc, cmrr, psrr, noise and slew once each, which took 29 to 32
 CPU-seconds per corner (`signoff sim ... --corner C --samples 0` on four cores), plus the
 rows of the three design faults. The whole configuration's times are in the CI time
 document ("Op-amp sign-off").

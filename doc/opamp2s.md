@@ -648,9 +648,12 @@ bench's set-up (the DC servo through lservo and cservo, AC 1 on INP), and it ste
 common mode 10 mV at a time from the bench common mode down to 0 V and then up to VDD, with
 one AC run a step. The range is where the open-loop unity-gain frequency stays within 10%
 of its value at the bench common mode, above or below. We do not judge the gain, because
-it hardly depends on the tail current (on the sky130 schematic at tt it is still 69 dB at
-0.3 V, where the tail is crushed), while the unity-gain frequency follows gm1 and so the
-tail. A few rules fix the figure:
+towards the lower edge it hardly depends on the tail current (on the sky130 schematic at tt
+it is still 69 dB at 0.3 V, where the tail is crushed), while the unity-gain frequency
+follows gm1 and so the tail. Towards the upper edges that no longer holds. The pair is left
+with little room across it, and on the extracted sky130 netlist the gain and the CMRR fall
+far below their rows inside the range. The range is therefore where the unity-gain
+frequency holds, not where the specification does. A few rules fix the figure:
 
 - An edge is the last step inside, so it lies up to 10 mV inside the true crossing. It is
   not interpolated, because at the first step outside the op-amp may show no crossing at
