@@ -5,9 +5,10 @@ nominal, its poly resistor and MIM capacitor anywhere in their spread and the 5 
 20% either way, except that on sky130, with the reference 20% low at 125 C and both
 passives at their low corner, the phase margin falls just under its 60 deg row. No crossing
 below takes that combination, on either kit. signoff runs five locked corners (tt, ss_hot,
-ff_cold, sf, fs), and these leave out combinations where the block is weaker than at any of them. The crossings study
-runs the benches of every binding row at those combinations on the schematic and on the
-extracted netlist, and the sizing code takes the same combinations as corners.
+ff_cold, sf, fs), and these leave out combinations where the block is weaker than at any of
+them. The crossings study runs the benches of every binding row at those combinations on the
+schematic and on the extracted netlist, and the sizing code takes the same combinations as
+corners.
 
 ## The crossings
 
