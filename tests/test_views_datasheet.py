@@ -123,18 +123,19 @@ def _preamble(path, pattern):
 def committed_inputs(short):
     """The characterisation and sign-off run behind the committed datasheet, read back from its files."""
     from kadri.views.build import places
-    from kadri.views.characterise import Characterisation, read_figures
+    from kadri.views.characterise import (FIGURES_FILE, MODEL_CHECK_FILE, SAMPLES_FILE, Characterisation,
+                                          read_figures)
 
     kit = get_kit({"sky130": "sky130", "sg13g2": "ihp-sg13g2"}[short])
     where = places("opamp2s", kit)
-    figures_file, samples_file = where.committed / "characterisation.csv", where.committed / "offset_samples.csv"
+    figures_file, samples_file = where.committed / FIGURES_FILE, where.committed / SAMPLES_FILE
     commit, day = _preamble(figures_file, r"at (\S+) on (\S+)\. Do not edit")
     checksum, = _preamble(figures_file, r"sha256 ([0-9a-f]{64})\.")
     corner_command, = _preamble(figures_file, r"Corner runs: `(.*)`\.")
     sample_command, = _preamble(samples_file, r"Mismatch run: `(.*)`\.")
     figures = read_figures(figures_file)
     samples = [line.split(",") for line in samples_file.read_text().splitlines()[4:]]
-    checks = [line.split(",") for line in (where.committed / "model_check.csv").read_text().splitlines()[4:]]
+    checks = [line.split(",") for line in (where.committed / MODEL_CHECK_FILE).read_text().splitlines()[4:]]
     result = Characterisation(
         kit=kit, netlist=None, checksum=checksum, commit=commit, day=day, corners=list(figures), figures=figures,
         folders={}, offset_corner=samples[0][0], samples=[(int(row[1]), row[3], float(row[2])) for row in samples],
